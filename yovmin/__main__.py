@@ -1,0 +1,3 @@
+from yovmin.cli import main
+
+raise SystemExit(main())

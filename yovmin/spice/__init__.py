@@ -1,0 +1,1 @@
+"""ngspice decks (templates filled strictly), one session per job, results cached by deck text."""
