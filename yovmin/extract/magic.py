@@ -1,0 +1,122 @@
+"""Magic 8.3 R+C extraction of one kit cell from its .mag view, checked by netgen LVS.
+
+Magic runs in batch in a work folder under build/ (``extract do local``), so nothing is
+written beside the kit's layouts.  With ``-noconsole`` Magic exits 0 even when its
+script fails, so ``extract.tcl`` prints ``YOVMIN_DONE`` at the end and ``YOVMIN_FAIL
+<step>`` on a caught error; a missing marker or netlist is an error naming the cell.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from yovmin import kit
+from yovmin.extract import lvs, netlist_dir
+from yovmin.spice.cache import build_dir
+
+TCL = Path(__file__).with_name("extract.tcl")
+
+
+class ExtractionError(RuntimeError):
+    """Magic did not produce a usable netlist for a cell."""
+
+    def __init__(self, cell: str, why: str, log: Path | None = None):
+        self.cell, self.log = cell, log
+        where = f" (log: {log})" if log else ""
+        super().__init__(f"extraction of {cell} failed: {why}{where}")
+
+
+@dataclass(frozen=True)
+class Extraction:
+    cell: str
+    netlist: Path
+    wall_s: float
+    counts: lvs.Counts
+    lvs: str
+    reused: bool
+
+
+def work_dir(cell: str) -> Path:
+    return build_dir() / "extract" / kit.short_name(cell)
+
+
+def run_magic(cell: str, work: Path) -> Path:
+    """Run extract.tcl for one cell in ``work``; return the raw RC netlist Magic wrote."""
+    full = kit.cell_name(cell)
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    log = work / "magic.log"
+    env = dict(os.environ, YOVMIN_CELL=full)
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(TCL)]
+    try:
+        proc = subprocess.run(cmd, cwd=work, env=env, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, timeout=600)
+    except FileNotFoundError:
+        raise ExtractionError(cell, "magic not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ExtractionError(cell, "magic did not finish in 600 s") from None
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    fail = re.search(r"^YOVMIN_FAIL (.*)$", text, re.M)
+    if fail:
+        raise ExtractionError(cell, f"magic step {fail.group(1).strip()}", log)
+    if f"YOVMIN_DONE {full}" not in text:
+        raise ExtractionError(cell, f"magic script did not finish (exit {proc.returncode})", log)
+    raw = work / f"{full}.spice"
+    if not raw.exists() or raw.stat().st_size == 0:
+        raise ExtractionError(cell, f"magic wrote no netlist {raw.name}", log)
+    return raw
+
+
+def _check_ports(cell: str, netlist: Path) -> None:
+    name, ports = lvs.subckt_ports(netlist)
+    want = kit.kit_subckt_ports(cell)
+    if name != kit.cell_name(cell) or ports != want:
+        raise ExtractionError(cell, f"subckt {name} ports {' '.join(ports)} differ from the kit's "
+                                    f"{' '.join(want)}")
+
+
+def _fresh(out: Path, cell: str) -> bool:
+    if not out.exists() or not out.with_suffix(".json").exists():
+        return False
+    t = out.stat().st_mtime
+    return t > kit.mag_view(cell).stat().st_mtime and t > TCL.stat().st_mtime
+
+
+def extract(cell: str, force: bool = False) -> Extraction:
+    """Extract one cell with R and C into build/netlists/extracted/<cell>.spice, LVS-checked.
+
+    A netlist newer than the .mag and extract.tcl is reused (its LVS passed when it was
+    written); ``force`` re-extracts.
+    """
+    kit.mag_view(cell)
+    kit.kit_subckt_ports(cell)
+    out = netlist_dir("extracted") / f"{kit.short_name(cell)}.spice"
+    meta = out.with_suffix(".json")
+    if not force and _fresh(out, cell):
+        m = json.loads(meta.read_text())
+        return Extraction(cell, out, m["wall_s"], lvs.Counts(**m["counts"]), m["lvs"], True)
+    t0 = time.perf_counter()
+    raw = run_magic(cell, work_dir(cell))
+    wall = time.perf_counter() - t0
+    _check_ports(cell, raw)
+    result = lvs.check(cell, raw)
+    counts = lvs.count_elements(raw)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".spice.tmp")
+    shutil.copyfile(raw, tmp)
+    meta.write_text(json.dumps({"wall_s": wall, "counts": counts.__dict__, "lvs": str(result)}))
+    tmp.replace(out)
+    return Extraction(cell, out, wall, counts, str(result), False)
+
+
+def extracted_netlist(cell: str, force: bool = False) -> Path:
+    """Path of the cell's LVS-clean R+C netlist (one subckt, kit port order)."""
+    return extract(cell, force).netlist
