@@ -42,6 +42,9 @@ class SimulationError(RuntimeError):
         what = f" measure {measure!r}" if measure else ""
         super().__init__(f"ngspice deck {deck}:{what} {why} (log: {log})")
 
+    def __reduce__(self):
+        return (SimulationError, (self.deck, self.log, self.measure, self.why))
+
 
 @dataclass
 class Job:
