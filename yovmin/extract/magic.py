@@ -12,6 +12,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -43,15 +44,15 @@ class Extraction:
 
 
 def work_dir(cell: str) -> Path:
+    """Magic's files of the last extraction of a cell (each run works in its own temp folder
+    beside it, so parallel callers never share one)."""
     return build_dir() / "extract" / kit.short_name(cell)
 
 
 def run_magic(cell: str, work: Path) -> Path:
     """Run extract.tcl for one cell in ``work``; return the raw RC netlist Magic wrote."""
     full = kit.cell_name(cell)
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    work.mkdir(parents=True, exist_ok=True)
     log = work / "magic.log"
     env = dict(os.environ, YOVMIN_CELL=full)
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(TCL)]
@@ -103,17 +104,27 @@ def extract(cell: str, force: bool = False) -> Extraction:
     if not force and _fresh(out, cell):
         m = json.loads(meta.read_text())
         return Extraction(cell, out, m["wall_s"], lvs.Counts(**m["counts"]), m["lvs"], True)
+    final = work_dir(cell)
+    final.parent.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f"{final.name}.", dir=final.parent))
     t0 = time.perf_counter()
-    raw = run_magic(cell, work_dir(cell))
+    raw = run_magic(cell, work)
     wall = time.perf_counter() - t0
     _check_ports(cell, raw)
     result = lvs.check(cell, raw)
     counts = lvs.count_elements(raw)
     out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".spice.tmp")
-    shutil.copyfile(raw, tmp)
-    meta.write_text(json.dumps({"wall_s": wall, "counts": counts.__dict__, "lvs": str(result)}))
-    tmp.replace(out)
+    tag = f".{os.getpid()}.tmp"
+    shutil.copyfile(raw, out.with_suffix(tag))
+    meta.with_suffix(tag + "json").write_text(
+        json.dumps({"wall_s": wall, "counts": counts.__dict__, "lvs": str(result)}))
+    meta.with_suffix(tag + "json").replace(meta)
+    out.with_suffix(tag).replace(out)
+    shutil.rmtree(final, ignore_errors=True)
+    try:
+        work.rename(final)
+    except OSError:
+        shutil.rmtree(work, ignore_errors=True)
     return Extraction(cell, out, wall, counts, str(result), False)
 
 
