@@ -1,0 +1,99 @@
+* static-chain VDDmin: bisection on the supply inside one session (one mismatch sample)
+* --- options
+.option temp=${temp_C}
+.option seed=${seed}
+* --- models and cells
+.lib "${model_lib}" tt_mm
+.include "${cell_netlist}"
+* --- DUT: ${stages}-stage chain of ${gate} (input A; unused inputs tied to VPWR); same
+* --- instances in the same order as the ring deck, so the same agauss draws
+${stage_lines}
+* --- stage inputs: v(sel)=1 ties every stage input to y0 (each stage's own transfer
+* --- curve in one DC sweep); v(sel)=0 connects stage k to y(k-1) (the chain)
+${link_lines}
+* --- sources
+vdd vpwr 0 ${v_start}
+vin y0 0 0
+vsel sel 0 0
+* --- control: coarse descent by ${coarse_mV} mV from ${v_start} V, then bisection to ${res_mV} mV
+.control
+setplot new
+set st = $$curplot
+let v = ${v_start}
+let vhi = 0
+let vlo = 0
+let mode = 0
+let nstep = 0
+let done = 0
+let pass = 0
+let worst = 0
+let wstage = 0
+let vms = vector(${stages}) * 0
+op
+${vth_first}
+destroy $$curplot
+setplot $$st
+while done lt 0.5
+  let dvs = v / ${sweep_points}
+  alter vdd dc = $$&v
+  alter vsel dc = 1
+  dc vin 0 $$&v $$&dvs
+${vtc_lines}
+  destroy $$curplot
+  setplot $$st
+  alter vsel dc = 0
+  dc vin 0 $$&v $$&v
+  let pol = 1 - 2 * vector(2)
+  let vms = {$$st}.vms
+  let wst = 1
+  let wk = 0
+${margin_lines}
+  let {$$st}.worst = wst
+  let {$$st}.wstage = wk
+  destroy $$curplot
+  setplot $$st
+  let pass = worst gt 0
+  let nstep = nstep + 1
+  let vmv = v * 1000
+  let wmv = worst * 1000
+  echo "YOVMIN step$$&nstep $$&vmv $$&pass $$&wmv $$&wstage"
+  if pass gt 0.5
+    let vhi = v
+    if mode lt 1.5
+      let mode = 1
+      let v = v - ${coarse_mV} / 1000
+      if v lt ${v_floor}
+        echo "YOVMIN below_floor 1"
+        let done = 1
+      end
+    else
+      let v = floor((vhi + vlo) * 500 + 0.5) / 1000
+    end
+  else
+    if vhi lt 0.001
+      echo "YOVMIN fails_at_start 1"
+      let done = 1
+    else
+      let vlo = v
+      let mode = 2
+      let v = floor((vhi + vlo) * 500 + 0.5) / 1000
+    end
+  end
+  if mode gt 1.5
+    if vhi - vlo lt ${res_mV} / 1000 + 1e-6
+      let done = 1
+    end
+  end
+end
+let vddmin_mV = vhi * 1000
+let vfail_mV = vlo * 1000
+echo "YOVMIN vddmin_mV $$&vddmin_mV"
+echo "YOVMIN vfail_mV $$&vfail_mV"
+echo "YOVMIN steps $$&nstep"
+alter vdd dc = ${v_start}
+alter vsel dc = 0
+alter vin dc = 0
+op
+${vth_last}
+.endc
+.end

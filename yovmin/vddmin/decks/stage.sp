@@ -1,0 +1,1 @@
+X${k} ${ports} ${subckt}
