@@ -10,6 +10,8 @@ import importlib
 import importlib.util
 import sys
 
+from yovmin.extract.lvs import LVSError
+from yovmin.extract.magic import ExtractionError
 from yovmin.kit import KitError
 from yovmin.spice.deck import DeckError
 from yovmin.spice.ngspice import SimulationError
@@ -31,7 +33,7 @@ def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
     try:
         return int(args.func(args) or 0)
-    except (KitError, SimulationError, DeckError, ValueError) as e:
+    except (KitError, SimulationError, DeckError, ExtractionError, LVSError, ValueError) as e:
         print(f"yovmin: error: {e}", file=sys.stderr)
         return 2
 
