@@ -62,6 +62,13 @@ LEAKAGE_COLUMNS = ["cell", "corner", "when", "value"]
 KINDS = ("timing", "pins", "leakage")
 
 
+def kit_ref(corner: str) -> str:
+    """Kit corner whose conventions and grids a corner follows: itself if shipped, else
+    tt_025C_1v80 (units, thresholds and derate are the same in every shipped hd Liberty)."""
+    from yovmin import kit
+    return corner if corner in kit.shipped_corners() else "tt_025C_1v80"
+
+
 def char_dir(corner: str, netlist: str) -> Path:
     return build_dir() / "char" / corner / netlist
 

@@ -17,6 +17,7 @@ import pandas as pd
 from liberty.types import Attribute, EscapedString, Group
 
 from yovmin import kit
+from yovmin.characterize import kit_ref
 from yovmin.corners import Corner
 from yovmin.spice.cache import build_dir
 
@@ -130,7 +131,7 @@ def _nan(x) -> bool:
 def cell_group(cell: str, corner: str, timing: pd.DataFrame, pins: pd.DataFrame,
                leakage: pd.DataFrame, extras: dict | None = None) -> Group:
     """One Liberty ``cell`` group from the three frames (and the ff extras)."""
-    kitcell = kit.cell_group(corner, cell)
+    kitcell = kit.cell_group(kit_ref(corner), cell)
     g = Group("cell", [q(kit.cell_name(cell))])
     g["area"] = fnum(float(kitcell["area"]))
     for _, r in leakage.sort_values("when").iterrows():
@@ -190,7 +191,7 @@ def templates_used(cells: list[Group]) -> list[str]:
 
 def library_group(corner: str, cells: list[Group], name: str | None = None) -> Group:
     """A library group with the kit's header conventions at ``corner`` around ``cells``."""
-    h = kit.header(corner)
+    h = kit.header(kit_ref(corner))
     c = Corner.parse(corner)
     lib = Group("library", [q(name or f"{LIB_PREFIX}__{corner}")])
     lib["technology"] = [q("cmos")]

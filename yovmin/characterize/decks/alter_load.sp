@@ -1,0 +1,1 @@
+alter CL_${pin} = ${cap}

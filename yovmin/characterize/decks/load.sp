@@ -1,0 +1,1 @@
+CL_${pin} ${pin} 0 ${cap}
