@@ -253,8 +253,11 @@ def timing_groups(corner: str, cell: str) -> list[dict]:
             for tab in t.groups:
                 if tab.group_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                       "rise_constraint", "fall_constraint"):
-                    grid = {"template": _s(tab.args[0]) if tab.args else None,
-                            "index_1": [float(x) for x in tab.get_array("index_1").ravel()]}
+                    grid = {"template": _s(tab.args[0]) if tab.args else None}
+                    if tab["index_1"] is None:  # scalar table (e.g. three_state_disable transitions)
+                        row["tables"][tab.group_name] = grid
+                        continue
+                    grid["index_1"] = [float(x) for x in tab.get_array("index_1").ravel()]
                     if tab["index_2"] is not None:
                         grid["index_2"] = [float(x) for x in tab.get_array("index_2").ravel()]
                     row["tables"][tab.group_name] = grid

@@ -1,0 +1,2 @@
+meas tran ${name} integ i(${src}) from=${t0} to=${t1}
+echo "YOVMIN ${name} $$&${name}"

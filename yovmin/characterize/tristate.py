@@ -1,0 +1,132 @@
+"""ebufn_2: A->Z data arcs (when !TE_B), TE_B->Z three_state_enable and
+three_state_disable, input capacitance and leakage.
+
+Disable test load (Liberty measures disable as the time for the output to leave its
+driven level once the driver lets go, which a pure capacitor would never show): the
+table's own capacitance plus ``RPULL_OHM`` to the opposite rail; the delay ends when Z
+has moved ``DISABLE_FRAC`` * VDD from the level it held just before the TE_B edge.
+cell_rise of the disable arc is 0->Z (A low), cell_fall is 1->Z (A high), as Liberty
+defines them.  The kit writes its disable transitions as scalar zeros; we write the
+measured 20-80 % swing of Z toward the pull rail (an RC of the test load, which is
+what a following stage sees on a released net).
+"""
+from __future__ import annotations
+
+import time
+
+import numpy as np
+import pandas as pd
+
+from yovmin import kit
+from yovmin.characterize import LEAKAGE_COLUMNS, PIN_COLUMNS, TIMING_COLUMNS, seqdeck
+from yovmin.characterize.sequential import grids
+from yovmin.corners import Corner
+from yovmin.spice import ngspice
+from yovmin.spice.deck import num
+
+CELLS = ("ebufn_2",)
+RPULL_OHM = 50e3
+DISABLE_FRAC = 0.10
+
+
+def sweep_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[float]) -> ngspice.Job:
+    v = seqdeck.base_values(cell, corner, netlist)
+    vdd = Corner.parse(corner).vdd_V
+    r = seqdeck.ramp_s(slew, corner)
+    P = 2 * r + 3e-9 * seqdeck.slow_factor(corner)
+    c_F = seqdeck.cap_pf_to_F(corner)
+    te = [(0, 0)]
+    for k, to in ((1, 1), (3, 0), (6, 1), (8, 0)):
+        te += [(k * P, (1 - to) * vdd), (k * P + r, to * vdd)]
+    a = [(0, 0)]
+    for k, to in ((2, 1), (4, 0), (5, 1), (7, 0)):
+        a += [(k * P, (1 - to) * vdd), (k * P + r, to * vdd)]
+    te.append((9 * P, 0))
+    a.append((9 * P, 0))
+    v.update(a_pwl=seqdeck.pwl(a), te_pwl=seqdeck.pwl(te), c0=num(loads_pf[0] * c_F),
+             loads=" ".join(num(c * c_F) for c in loads_pf), tstep=num(2e-12), tstop=num(9 * P),
+             tstop_dis=num(P + 8 * RPULL_OHM * loads_pf[-1] * c_F), t_dis=num(0.9 * P), t_en_r=num(2.9 * P), t_a_f=num(3.9 * P),
+             t_a_r=num(4.9 * P), t_en_f=num(7.9 * P), rpull=num(RPULL_OHM), dis_frac=num(DISABLE_FRAC),
+             dis_pct=num(100 * DISABLE_FRAC))
+    return ngspice.Job(f"{cell}_tri_{slew:g}",
+                       seqdeck.deck("tristate.sp", v, f"{cell} {corner} {netlist} slew {slew:g}"),
+                       expect=tuple(f"disable_cell_rise_{k}" for k in range(len(loads_pf))),
+                       label=f"{cell} {corner} data/enable/disable slew {slew:g}")
+
+
+def static_job(cell: str, corner: str, netlist: str) -> ngspice.Job:
+    """Charge per edge of A (enabled) and TE_B (A low), then supply current in 4 states."""
+    v = seqdeck.base_values(cell, corner, netlist)
+    vdd = Corner.parse(corner).vdd_V
+    r = seqdeck.ramp_s(0.1, corner)
+    W = 10e-9 * seqdeck.slow_factor(corner)
+    H = 200e-9 * seqdeck.slow_factor(corner)
+    # cap: A up at W, down at 2W; TE_B up at 3W, down at 4W; leakage states from 5W
+    a = [(0, 0), (W, 0), (W + r, vdd), (2 * W, vdd), (2 * W + r, 0)]
+    te = [(0, 0), (3 * W, 0), (3 * W + r, vdd), (4 * W, vdd), (4 * W + r, 0)]
+    t0 = 5 * W
+    # states (A, TE_B): (0,0) (1,0) (1,1) (0,1)
+    a += [(t0 + H, 0), (t0 + H + r, vdd), (t0 + 3 * H, vdd), (t0 + 3 * H + r, 0), (t0 + 4 * H, 0)]
+    te += [(t0 + 2 * H, 0), (t0 + 2 * H + r, vdd), (t0 + 4 * H, vdd)]
+    v.update(a_pwl=seqdeck.pwl(a), te_pwl=seqdeck.pwl(te), cload=num(5e-15), tstep=num(10e-12),
+             tstop_cap=num(t0), tmax_cap=num(20e-12), tstop=num(t0 + 4 * H), tmax=num(1e-9),
+             w1=num(W - r), w2=num(2 * W - r), w3=num(3 * W - r), w4=num(4 * W - r), w5=num(5 * W - r),
+             **{f"l{k}a": num(t0 + (k + 0.75) * H) for k in range(4)},
+             **{f"l{k}b": num(t0 + (k + 1) * H) for k in range(4)})
+    return ngspice.Job(f"{cell}_tri_static", seqdeck.deck("tristate_static.sp", v, f"{cell} {corner} static"),
+                       expect=("q_rise_a", "q_fall_a", "q_rise_te_b", "q_fall_te_b", "i_0", "i_1", "i_2", "i_3"),
+                       label=f"{cell} {corner} pin capacitance and leakage")
+
+
+LEAK_WHEN = ("!A&!TE_B", "A&!TE_B", "A&TE_B", "!A&TE_B")
+
+
+def _row(cell, corner, netlist, rp, tt, sense, when, table, i, j, x1, x2, value):
+    return dict(cell=cell, corner=corner, netlist=netlist, pin="Z", related_pin=rp, timing_type=tt,
+                timing_sense=sense, when=when, table=table, i=i, j=j, index_1=x1, index_2=x2, value=value)
+
+
+def characterize_cell(cell: str, corner: str, netlist: str = "extracted", workers: int = 1,
+                      reduced: bool = False, ref_corner: str | None = None):
+    """Timing, pin and leakage frames (and no extras) of a tristate buffer at one corner."""
+    if cell not in CELLS:
+        raise ValueError(f"unknown tristate cell {cell!r}: one of {', '.join(CELLS)}")
+    Corner.parse(corner)
+    ref = ref_corner or (corner if corner in kit.shipped_corners() else "tt_025C_1v80")
+    t0 = time.perf_counter()
+    slews, loads = grids(cell, ref, reduced)[("Z", "TE_B", "three_state_enable")]
+    jobs = [sweep_job(cell, corner, netlist, s, loads) for s in slews]
+    sjob = static_job(cell, corner, netlist)
+    res = ngspice.run_many(jobs + [sjob], workers, what=f"char {cell} {corner}")
+    tl = seqdeck.time_to_lib(corner)
+    vdd = Corner.parse(corner).vdd_V
+    rows = []
+    for i, s in enumerate(slews):
+        r = res[f"{cell}_tri_{s:g}"]
+        for j, c in enumerate(loads):
+            for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                rows.append(_row(cell, corner, netlist, "A", "combinational", "positive_unate", "!TE_B",
+                                 t, i, j, s, c, r[f"data_{t}_{j}"] * tl))
+                rows.append(_row(cell, corner, netlist, "TE_B", "three_state_enable", "negative_unate", "",
+                                 t, i, j, s, c, r[f"enable_{t}_{j}"] * tl))
+            for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                rows.append(_row(cell, corner, netlist, "TE_B", "three_state_disable", "positive_unate", "",
+                                 t, i, j, s, c, r[f"disable_{t}_{j}"] * tl))
+    timing = pd.DataFrame(rows, columns=TIMING_COLUMNS)
+    st = res[sjob.name]
+    c_F = seqdeck.cap_pf_to_F(corner)
+    pins = []
+    for p in ("A", "TE_B"):
+        cr, cf = abs(st[f"q_rise_{p.lower()}"]) / vdd / c_F, abs(st[f"q_fall_{p.lower()}"]) / vdd / c_F
+        pins.append(dict(cell=cell, corner=corner, pin=p, direction="input", capacitance=(cr + cf) / 2,
+                         rise_capacitance=cr, fall_capacitance=cf, function="", three_state="", clock=False))
+    pins.append(dict(cell=cell, corner=corner, pin="Z", direction="output", capacitance=np.nan,
+                     rise_capacitance=np.nan, fall_capacitance=np.nan, function="(A)",
+                     three_state="(TE_B)", clock=False))
+    leak = [dict(cell=cell, corner=corner, when=w, value=abs(st[f"i_{k}"]) * vdd * 1e9)
+            for k, w in enumerate(LEAK_WHEN)]
+    leak.insert(0, dict(cell=cell, corner=corner, when="", value=float(np.mean([x["value"] for x in leak]))))
+    info = {"points": len(timing), "decks": len(jobs) + 1, "total_s": time.perf_counter() - t0,
+            "disable_levels": {k: v for r in res.values() for k, v in r.items() if k.startswith("disable_level")}}
+    return (timing, pd.DataFrame(pins, columns=PIN_COLUMNS), pd.DataFrame(leak, columns=LEAKAGE_COLUMNS),
+            {}, info)
