@@ -1,0 +1,2 @@
+let ${name} = @m.x${name}.m${model}[vth]
+echo "YOVMIN ${name} $$&${name}"
