@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from yovmin.spice import cache
 from yovmin.spice.cache import build_dir
 from yovmin.spice.ngspice import run_many
 from yovmin.vddmin import ring, static_chain
@@ -65,7 +66,7 @@ def run(method: str, s: Setup, samples: int = 100, seed: int = 1, workers: int =
     wall = time.perf_counter() - t0
     rows = []
     for i, j in enumerate(jobs):
-        r = mod.parse(j.name, res[j.name])
+        r = mod.parse(str(cache.entry(j.deck) / f"{j.name}.sp"), res[j.name])
         r.update(sample=i, seed=sample_seed(seed, i))
         rows.append(r)
     _write_samples(per_sample_csv(method, s, seed, samples), rows)

@@ -133,10 +133,12 @@ def job(s: Setup, seed: int, label: str = "") -> Job:
 
 def parse(name: str, res: dict) -> dict:
     """Check a sample's results (devices unchanged, bisection closed); return its figures."""
-    if "no_oscillation_at_start" in res or "below_floor" in res:
-        why = "no oscillation at the start supply" if "no_oscillation_at_start" in res else \
-            f"still oscillating below the floor {V_FLOOR} V"
-        raise SimulationError(Path(name), Path(name), "vddmin_mV", why)
+    flags = {"no_oscillation_at_start": f"no oscillation at the start supply {V_START} V",
+             "fails_at_start": f"chain levels wrong already at the start supply {V_START} V",
+             "below_floor": f"still passing below the floor {V_FLOOR} V"}
+    for flag, why in flags.items():
+        if flag in res:
+            raise SimulationError(Path(name), Path(name), "vddmin_mV", why)
     first = {k[len("vth_first_"):]: v for k, v in res.items() if k.startswith("vth_first_")}
     last = {k[len("vth_last_"):]: v for k, v in res.items() if k.startswith("vth_last_")}
     if not first or first != last:

@@ -49,8 +49,7 @@ def job(s: Setup, seed: int, label: str = "") -> Job:
 
 
 def parse(name: str, res: dict) -> dict:
-    out = ring.parse(name, {k: v for k, v in res.items() if k != "fails_at_start"} |
-                     ({"no_oscillation_at_start": 1} if "fails_at_start" in res else {}))
+    out = ring.parse(name, res)
     out["fail_stage"] = None
     steps = out["trace"]
     fails = [st for st in steps if isinstance(st, list) and st[1] < 0.5]

@@ -1,0 +1,72 @@
+"""CI share of issue 7 (reduced, stated): inv_1 ring, 11 stages, 25 C, 10 samples, base seed 7,
+extracted netlists, combined library; the static chain on the same samples.
+
+Full runs (100 samples, 31/101 stages, three temperatures and gates) are the CLI's and the
+slow tests' (``tests/tools/test_chain.py``); their numbers are in reports/vddmin_ring.md.
+"""
+import numpy as np
+import pytest
+
+from conftest import need
+from yovmin.vddmin import montecarlo
+from yovmin.vddmin.ring import Setup
+
+SEED = 7
+SAMPLES = 10
+SETUP = Setup("inv_1", 11, 25, "combined", "extracted")
+# Ring (swing criterion) minus chain, per sample, measured on 100 samples of inv_1 x11, 25 C,
+# seed 1 (reports/vddmin_ring.md): worst |d| = WORST_100_mV.  The bound below is that worst
+# case; a 10-sample subset cannot exceed it unless the method changed.
+AGREE_BOUND_mV = 16
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    need("ngspice")
+    need("magic")
+    mp = pytest.MonkeyPatch()
+    mp.setenv("YOVMIN_BUILD", str(tmp_path_factory.mktemp("ring_a")))
+    out = {m: montecarlo.run(m, SETUP, SAMPLES, SEED, workers=2) for m in ("ring", "chain")}
+    mp.setenv("YOVMIN_BUILD", str(tmp_path_factory.mktemp("ring_b")))
+    out["again"] = {m: montecarlo.run(m, SETUP, 2, SEED, workers=2) for m in ("ring", "chain")}
+    mp.undo()
+    return out
+
+
+@pytest.mark.tools
+def test_same_seed_gives_the_same_vddmin_bit_for_bit(runs):
+    """Second run in a fresh build folder (no cache), first two samples: identical."""
+    for m in ("ring", "chain"):
+        a = [(r["vddmin_mV"], r["vth"], r["trace"]) for r in runs[m][:2]]
+        b = [(r["vddmin_mV"], r["vth"], r["trace"]) for r in runs["again"][m]]
+        assert a == b, m
+
+
+@pytest.mark.tools
+def test_different_samples_have_different_devices_and_vddmin(runs):
+    vths = [tuple(sorted(r["vth"].items())) for r in runs["ring"]]
+    assert len(set(vths)) == SAMPLES
+    v = [r["vddmin_mV"] for r in runs["ring"]]
+    assert len(set(v)) >= 5, v
+
+
+@pytest.mark.tools
+def test_ring_and_chain_of_a_sample_have_the_same_devices(runs):
+    """Same seed, same instance order: vth of stage 1 and stage 11 devices at the same bias agree."""
+    for r, c in zip(runs["ring"], runs["chain"]):
+        assert r["vth"] == c["vth"] and len(r["vth"]) == 4
+
+
+@pytest.mark.tools
+def test_bisection_closes_at_1mV_and_vddmin_is_near_threshold(runs):
+    for m in ("ring", "chain"):
+        for r in runs[m]:
+            assert r["vddmin_mV"] - r["vfail_mV"] == 1
+            # tt inv_1 11-stage ring stops near 0.2 V (TOOLCHAIN_NOTES section 4); mismatch spreads it.
+            assert 120 <= r["vddmin_mV"] <= 350, (m, r)
+
+
+@pytest.mark.tools
+def test_ring_and_chain_agree_per_sample(runs):
+    d = np.array([r["vddmin_mV"] for r in runs["ring"]]) - np.array([c["vddmin_mV"] for c in runs["chain"]])
+    assert np.abs(d).max() <= AGREE_BOUND_mV, d

@@ -1,0 +1,89 @@
+"""Ring and chain deck templates: strict rendering, identical instance lists (same draws), inputs."""
+import re
+
+import numpy as np
+import pytest
+
+from yovmin.spice import deck
+from yovmin.vddmin import montecarlo, ring, static_chain
+from yovmin.vddmin.ring import DECKS, Setup
+
+
+def x_lines(text):
+    return [l.split() for l in text.splitlines() if l.startswith("X")]
+
+
+@pytest.mark.parametrize("gate", ring.GATES)
+def test_ring_and_chain_have_the_same_instances_in_the_same_order(build, gate):
+    """agauss is drawn per instance in netlist order: same instances + same seed = same devices."""
+    s = Setup(gate, 11, 25, kind="schematic")
+    r, c = x_lines(ring.ring_deck(s, 7)), x_lines(static_chain.chain_deck(s, 7))
+    assert [l[0] for l in r] == [f"X{k}" for k in range(1, 12)]
+    assert [(l[0], l[-1]) for l in r] == [(l[0], l[-1]) for l in c]
+    # Only the signal input differs: ring stage k reads y(k-1), chain stage k reads i(k).
+    assert [l[1] for l in r] == [f"y{k - 1}" for k in range(1, 12)]
+    assert [l[1] for l in c] == [f"i{k}" for k in range(1, 12)]
+    assert [l[2:] for l in r] == [l[2:] for l in c]
+
+
+def test_nand_unused_inputs_tied_to_vpwr(build):
+    # kit port order of nand3_1: A B C VGND VNB VPB VPWR Y
+    assert ring.stage_ports("nand3_1", "y0", "y1") == "y0 vpwr vpwr 0 0 vpwr vpwr y1"
+    assert ring.stage_ports("inv_1", "y0", "y1") == "y0 0 0 vpwr vpwr y1"
+
+
+@pytest.mark.parametrize("make", [ring.ring_deck, static_chain.chain_deck])
+def test_decks_render_fully(build, make):
+    text = make(Setup("nand2_1", 31, -40, kind="schematic"), 123)
+    assert "${" not in text
+    assert ".option temp=-40" in text and ".option seed=123" in text
+    assert "tt_mm" in text
+
+
+def test_chain_margin_compares_last_node_with_first_stage(build):
+    """The chain is the ring cut open: y_N is checked against stage 1's inversion voltage."""
+    text = static_chain.chain_deck(Setup("inv_1", 5, 25, kind="schematic"), 1)
+    assert re.search(r"let mg = 1 \* pol \* \(v\(y5\) - vms\[0\]\)", text)
+    assert re.search(r"let mg = -1 \* pol \* \(v\(y2\) - vms\[2\]\)", text)
+
+
+def test_every_per_stage_template_has_only_declared_keys():
+    keys = {"stage.sp": {"k", "ports", "subckt"}, "chain_link.sp": {"k", "km1"},
+            "chain_vtc.sp": {"k", "km1"}, "chain_margin.sp": {"k", "knext0", "sign"},
+            "vth_probe.sp": {"k", "dev", "model", "tag"}}
+    for name, want in keys.items():
+        assert deck.placeholders((DECKS / name).read_text()) == want, name
+
+
+@pytest.mark.parametrize("bad", [dict(gate="nor2_1"), dict(stages=10), dict(stages=1), dict(lib="bsim"),
+                                 dict(criterion="half")])
+def test_bad_setup_is_named(bad):
+    args = dict(gate="inv_1", stages=11, temp_C=25) | bad
+    with pytest.raises(ValueError, match=str(list(bad.values())[0])):
+        Setup(**args)
+
+
+def test_sample_seeds_are_distinct_and_positive():
+    seeds = [montecarlo.sample_seed(b, i) for b in (1, 2, 3) for i in range(1000)]
+    assert len(set(seeds)) == len(seeds) and min(seeds) > 0
+
+
+def test_parse_refuses_changed_devices():
+    res = {"vddmin_mV": 200, "vfail_mV": 199, "steps": 9, "vth_first_x1_x0": 0.77, "vth_last_x1_x0": 0.78}
+    with pytest.raises(Exception, match="devices changed"):
+        ring.parse("d", res)
+    res["vth_last_x1_x0"] = 0.77
+    assert ring.parse("d", res)["vddmin_mV"] == 200
+
+
+def test_agreement_and_summary(tmp_path):
+    a = montecarlo.agreement(np.array([200, 210, 190]), np.array([198, 211, 180]))
+    assert a["mean_mV"] == pytest.approx(11 / 3) and a["worst_abs_mV"] == 10 and a["min_mV"] == -1
+    s = Setup("inv_1", 11, 25, kind="extracted")
+    p = tmp_path / "v.csv"
+    montecarlo.update_summary(montecarlo.summary_row("ring", s, np.array([200, 204])), p)
+    montecarlo.update_summary(montecarlo.summary_row("ring", s, np.array([210, 214])), p)
+    montecarlo.update_summary(montecarlo.summary_row("chain", s, np.array([190])), p)
+    lines = p.read_text().splitlines()
+    assert lines[0] == "gate,stages,temp_C,method,samples,mean_mV,sigma_mV,min_mV,max_mV"
+    assert lines[1:] == ["inv_1,11,25,chain,1,190.0,nan,190,190", "inv_1,11,25,ring,2,212.0,2.8,210,214"]
