@@ -160,3 +160,22 @@ def job(cell: str, corner: str, netlist: str, check: Check, clk_slew: float, pin
     return Job(name, text, expect=("tref", "x_pass", "x_fail"),
                label=f"{cell} {corner} {check.timing_type} {check.table} "
                      f"clk {clk_slew:g} pin {pin_slew:g}")
+
+
+def direct_job(cell: str, corner: str, netlist: str, check: Check, clk_slew: float, pin_slew: float,
+               x_s: float, pushout: float = PUSHOUT) -> Job:
+    """One pass/fail simulation at separation ``x_s`` (after the relaxed reference run):
+    the same criterion, no bisection (resolution wider than any interval)."""
+    v = seqdeck.base_values(cell, corner, netlist)
+    v.update(pulse_timeline(check, corner, pin_slew) if check.timing_type == "min_pulse_width"
+             else timeline(check, corner, clk_slew, pin_slew))
+    v.update(pushout=num(pushout), resolution="1", tstep=num(TSTEP_S), cload=num(5e-15),
+             x_lo=num(x_s, 9), lo_may_pass="1")
+    name = f"{cell}_{check.timing_type}_{check.table}_{clk_slew:g}_{pin_slew:g}_at_{x_s:.4e}"
+    text = seqdeck.deck("seq_constraint.sp", v, f"{cell} {corner} {netlist} direct {name}")
+    return Job(name, text, expect=("tref", "x_pass", "x_fail"), label=f"{cell} direct {name}")
+
+
+def passes(result: dict, x_s: float) -> bool:
+    """Read a ``direct_job`` result: the point passed if the loop stopped on it."""
+    return abs(result["x_pass"] - x_s) < 1e-15

@@ -45,7 +45,7 @@ def sweep_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[
     a.append((9 * P, 0))
     v.update(a_pwl=seqdeck.pwl(a), te_pwl=seqdeck.pwl(te), c0=num(loads_pf[0] * c_F),
              loads=" ".join(num(c * c_F) for c in loads_pf), tstep=num(2e-12), tstop=num(9 * P),
-             tstop_dis=num(P + 8 * RPULL_OHM * loads_pf[-1] * c_F), t_dis=num(0.9 * P), t_en_r=num(2.9 * P), t_a_f=num(3.9 * P),
+             tstep_dis=num(10e-12), t_dis_end=num(2 * P), t_dis=num(0.9 * P), t_en_r=num(2.9 * P), t_a_f=num(3.9 * P),
              t_a_r=num(4.9 * P), t_en_f=num(7.9 * P), rpull=num(RPULL_OHM), dis_frac=num(DISABLE_FRAC),
              dis_pct=num(100 * DISABLE_FRAC))
     return ngspice.Job(f"{cell}_tri_{slew:g}",

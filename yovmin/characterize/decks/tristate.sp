@@ -44,11 +44,12 @@ while k < n
   echo "YOVMIN data_cell_fall_$$&k $$&a_f"
   echo "YOVMIN data_fall_transition_$$&k $$&a_ft"
   destroy all
-* disable from high: A high, pull to ground
+* disable from high: A high, pull to ground; window grows with the test load's RC
+  let tsd = ${t_dis_end} + 3 * ${rpull} * loads[k]
   alter rpull = ${rpull}
   alter vpull dc = 0
   alter @va[pwl] = [ 0 ${vdd} 1 ${vdd} ]
-  tran ${tstep} ${tstop_dis}
+  tran ${tstep_dis} $$&tsd
   meas tran z0 find v(z) at=${t_dis}
   let vth = z0 - ${dis_frac} * ${vdd}
   meas tran dis_f trig v(te_b) val=${vmid} rise=1 td=${t_dis} targ v(z) val=$$&vth fall=1 td=${t_dis}
@@ -60,7 +61,7 @@ while k < n
 * disable from low: A low, pull to VDD
   alter vpull dc = ${vdd}
   alter @va[pwl] = [ 0 0 1 0 ]
-  tran ${tstep} ${tstop_dis}
+  tran ${tstep_dis} $$&tsd
   meas tran z0 find v(z) at=${t_dis}
   let vth = z0 + ${dis_frac} * ${vdd}
   meas tran dis_r trig v(te_b) val=${vmid} rise=1 td=${t_dis} targ v(z) val=$$&vth rise=1 td=${t_dis}

@@ -1,0 +1,109 @@
+"""CI share of issue 4: dfrtp_1 and ebufn_2 at tt_025C_1v80 on the reduced grid from
+scratch (delay tables at slews index 0 and 3 x loads index 0 and 3; constraints and
+pulse widths at the smallest slews), OpenSTA reads them and times a register-to-register
+path, and one setup and one hold value are checked by direct pass/fail simulations."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import need
+from yovmin import kit
+from yovmin.characterize import constraint, load_frames
+from yovmin.sta import opensta
+
+pytestmark = pytest.mark.tools
+
+CORNER, NETLIST = "tt_025C_1v80", os.environ.get("YOVMIN_SEQ_NETLIST", "extracted")
+CASES = Path(__file__).parents[1] / "cases"
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    need("ngspice")
+    b = tmp_path_factory.mktemp("seq") / "build"
+    env = dict(os.environ, YOVMIN_BUILD=str(b))
+    subprocess.run([sys.executable, "-m", "yovmin.characterize.sequential", "--cell", "dfrtp_1", "ebufn_2",
+                    "--corner", CORNER, "--netlist", NETLIST, "--reduced", "-j", "2"], env=env, check=True)
+    old = os.environ.get("YOVMIN_BUILD")
+    os.environ["YOVMIN_BUILD"] = str(b)
+    yield b
+    if old is None:
+        del os.environ["YOVMIN_BUILD"]
+    else:
+        os.environ["YOVMIN_BUILD"] = old
+
+
+def _t(frame, **kw):
+    m = frame
+    for k, v in kw.items():
+        m = m[m[k] == v]
+    return m
+
+
+def test_flop_tables_are_physical(build):
+    t = load_frames("dfrtp_1", CORNER, NETLIST)[0]
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        g = _t(t, timing_type="rising_edge", table=table, i=0).sort_values("j")
+        assert g["value"].is_monotonic_increasing and g["value"].iloc[0] > 0, table
+    clr = _t(t, timing_type="clear", table="cell_fall").sort_values("j")
+    assert clr["value"].is_monotonic_increasing and clr["value"].iloc[0] > 0
+    # data must be stable over a window of positive width around the clock edge
+    for table in ("rise_constraint", "fall_constraint"):
+        s = _t(t, timing_type="setup_rising", table=table)["value"].iloc[0]
+        h = _t(t, timing_type="hold_rising", table=table)["value"].iloc[0]
+        assert s + h > 0, (table, s, h)
+    rec = _t(t, timing_type="recovery_rising")["value"].iloc[0]
+    rem = _t(t, timing_type="removal_rising")["value"].iloc[0]
+    assert rec + rem > 0
+    mpw = _t(t, timing_type="min_pulse_width")
+    assert len(mpw) == 3 and (mpw["value"] >= 0.01 / 0.6 - 1e-9).all()
+
+
+def test_tristate_tables_are_physical(build):
+    t = load_frames("ebufn_2", CORNER, NETLIST)[0]
+    for tt in ("combinational", "three_state_enable", "three_state_disable"):
+        for table in ("cell_rise", "cell_fall"):
+            g = _t(t, timing_type=tt, table=table, i=0).sort_values("j")
+            assert g["value"].is_monotonic_increasing and g["value"].iloc[0] > 0, (tt, table)
+    assert set(_t(t, timing_type="combinational")["when"]) == {"!TE_B"}
+
+
+def test_sta_reads_and_times_a_register_path(build):
+    need("sta")
+    libs = [build / "lib" / NETLIST / CORNER / f"{c}.lib" for c in ("dfrtp_1", "ebufn_2")]
+    assert sorted(opensta.read_liberty(libs)) == sorted(kit.cell_name(c) for c in ("dfrtp_1", "ebufn_2"))
+    out = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", str(CASES / "seq_reg2reg.tcl")],
+                         env=dict(os.environ, YOVMIN_LIBS=" ".join(map(str, libs)),
+                                  YOVMIN_VERILOG=str(CASES / "seq_reg2reg.v")),
+                         capture_output=True, text=True, check=True).stdout
+    assert "Warning" not in out and "Error" not in out
+    for line in ("library setup time", "library hold time", "library recovery time"):
+        assert line in out, line
+    text = libs[0].read_text()
+    assert 'next_state : "D"' in text and 'clear : "!RESET_B"' in text
+    assert 'three_state : "(TE_B)"' in libs[1].read_text()
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+def test_constraint_agrees_with_direct_pass_fail(build, timing_type):
+    """A direct simulation 1 ps beyond the reported value passes and one 1 ps inside the
+    last failing separation fails (bisection interval <= 1 ps resolution)."""
+    from yovmin.spice import ngspice
+    t = load_frames("dfrtp_1", CORNER, NETLIST)[0]
+    row = _t(t, timing_type=timing_type, table="rise_constraint").iloc[0]
+    check = next(c for c in constraint.CHECKS if (c.timing_type, c.table) == (timing_type, "rise_constraint"))
+    x = row["value"] * kit.header(CORNER).time_scale_s
+    r = constraint.job("dfrtp_1", CORNER, NETLIST, check, row["index_1"], row["index_2"])
+    res = ngspice.run(r)  # cached: the bisection that produced the table entry
+    assert res["x_pass"] == pytest.approx(x, abs=1e-15)
+    assert res["x_pass"] - res["x_fail"] <= constraint.RESOLUTION_PS * 1e-12
+    ok = ngspice.run(constraint.direct_job("dfrtp_1", CORNER, NETLIST, check, row["index_1"], row["index_2"],
+                                           res["x_pass"] + 1e-12))
+    bad = ngspice.run(constraint.direct_job("dfrtp_1", CORNER, NETLIST, check, row["index_1"], row["index_2"],
+                                            res["x_fail"] - 1e-12))
+    assert constraint.passes(ok, res["x_pass"] + 1e-12)
+    assert not constraint.passes(bad, res["x_fail"] - 1e-12)

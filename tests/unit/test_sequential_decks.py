@@ -1,0 +1,81 @@
+"""Sequential/tristate deck timelines: every edge in order and inside the window at every
+shipped corner, thresholds and grids from the kit, leakage states as the kit lists them."""
+import re
+
+import pytest
+
+from yovmin import kit
+from yovmin.characterize import constraint, seqdeck, sequential, tristate
+
+CORNERS = ["tt_025C_1v80", "ss_n40C_1v28", "ff_n40C_1v95"]
+
+
+def _times(pwl: str) -> list[float]:
+    v = [float(x) for x in pwl.split()]
+    return v[0::2]
+
+
+def test_ramp_is_slew_over_the_kit_slew_span():
+    # kit: 20-80 % slew thresholds, derate 1 -> full ramp = slew / 0.6
+    assert seqdeck.ramp_s(0.5, "tt_025C_1v80") == pytest.approx(0.5e-9 / 0.6)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("check", constraint.CHECKS, ids=lambda c: f"{c.timing_type}-{c.table}")
+@pytest.mark.parametrize("slews", [(0.01, 0.01), (1.5, 1.5), (0.01, 1.5)])
+def test_constraint_moving_edge_stays_between_fixed_events(corner, check, slews):
+    t = constraint.timeline(check, corner, *slews)
+    c50, span, rm = float(t["t_clk50"]), float(t["x_hi"]), float(t["ramp_move"])
+    earliest, latest = c50 - span - rm / 2, c50 + span + rm / 2
+    clk = _times(t["clk_pwl"])
+    # prep clock edge (and its fall) is over before the moving window opens
+    assert clk[4] + 1e-12 < earliest
+    # the check/second edge comes after the moving window closes
+    assert latest < float(t["t_check"]) < float(t["tstop"])
+    for w in ("clk_pwl", "d_pwl", "rb_pwl"):
+        ts = _times(t[w])
+        assert ts == sorted(ts) and ts[-1] <= float(t["tstop"]) + 1e-15
+    assert float(t["x_lo"]) == -span
+
+
+@pytest.mark.parametrize("check", constraint.PULSES, ids=lambda c: f"{c.pin}-{c.table}")
+def test_pulse_lower_limit_is_the_full_ramp(check):
+    t = constraint.pulse_timeline(check, "tt_025C_1v80", 0.5)
+    assert float(t["x_lo"]) == pytest.approx(0.5e-9 / 0.6)
+    assert t["lo_may_pass"] == "1"
+
+
+def test_constraint_grids_are_the_kit_grids():
+    g = sequential.grids("dfrtp_1", "tt_025C_1v80")
+    assert g[("D", "CLK", "setup_rising")] == ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
+    assert len(g[("Q", "CLK", "rising_edge")][0]) == 7
+    r = sequential.grids("dfrtp_1", "tt_025C_1v80", reduced=True)
+    assert r[("D", "CLK", "hold_rising")] == ([0.01], [0.01])
+    assert len(r[("Q", "CLK", "rising_edge")][1]) == 2
+
+
+def test_flop_leakage_states_are_the_kits():
+    kitwhen = {lp["when"].value if hasattr(lp["when"], "value") else str(lp["when"]).strip('"')
+               for lp in kit.cell_group("tt_025C_1v80", "dfrtp_1").get_groups("leakage_power")}
+    ours = {sequential.when_of(s) for s in sequential.STATES}
+    assert {frozenset(w.split("&")) for w in ours} == {frozenset(w.split("&")) for w in kitwhen}
+
+
+def test_tristate_leakage_states_are_the_kits():
+    kitwhen = {str(lp["when"]).strip('"')
+               for lp in kit.cell_group("tt_025C_1v80", "ebufn_2").get_groups("leakage_power")}
+    assert {frozenset(w.split("&")) for w in tristate.LEAK_WHEN} == {frozenset(w.split("&")) for w in kitwhen}
+
+
+def test_constraint_deck_names_its_point_and_criterion():
+    j = constraint.job("dfrtp_1", "tt_025C_1v80", "schematic", constraint.CHECKS[0], 0.01, 0.5)
+    assert "let pushout = 0.1" in j.deck
+    assert re.search(r"alter @vdm\[pwl\]", j.deck)
+    assert ".option temp=25" in j.deck
+
+
+def test_unknown_cell_is_named():
+    with pytest.raises(ValueError, match="inv_1"):
+        sequential.characterize_cell("inv_1", "tt_025C_1v80")
+    with pytest.raises(ValueError, match="nand2_1"):
+        tristate.characterize_cell("nand2_1", "tt_025C_1v80")
