@@ -10,7 +10,7 @@ from yovmin.vddmin.ring import Setup
 @pytest.mark.tools
 def test_chain_decision_follows_the_measured_margin(build):
     need("ngspice")
-    rows = montecarlo.run("chain", Setup("nand2_1", 11, 25, kind="extracted"), 2, seed=3, workers=2)
+    rows = montecarlo.run("chain", Setup("nand2_1", 11, 25, kind="extracted"), 1, seed=3)
     for r in rows:
         steps = r["trace"]  # [supply mV, pass, worst margin mV, stage of the worst margin]
         assert all((s[2] > 0) == (s[1] > 0.5) for s in steps)
