@@ -24,11 +24,30 @@ fails with probability 2 P_err, so 25 % is the median of the VDDmin distribution
 """
 from __future__ import annotations
 
+import ctypes
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
 from scipy.special import ndtr
+
+def _one_blas_thread() -> None:
+    """Matrix products here are small (400 x 400); a multi-threaded OpenBLAS in each of several
+    processes on a shared machine ran them 10x slower than one thread (measured 160 vs 16 ms)."""
+    try:
+        maps = open("/proc/self/maps").read().split()
+    except OSError:
+        return
+    for path in {m for m in maps if "openblas" in m.lower() and ".so" in m}:
+        lib = ctypes.CDLL(path)
+        for name in ("scipy_openblas_set_num_threads64_", "openblas_set_num_threads64_",
+                     "openblas_set_num_threads"):
+            if hasattr(lib, name):
+                getattr(lib, name)(1)
+                break
+
+
+_one_blas_thread()
 
 P_ERR_VDDMIN = 0.25
 GRID_CELLS = 400
@@ -107,7 +126,12 @@ def chain_pdf(inv: Inverter, stages: int, vdd: float, cells: int = GRID_CELLS):
     edges, centres = grid(vdd, cells)
     first = np.diff(inv.out_cdf(edges, 0.0, vdd))
     kernel = np.diff(inv.out_cdf(edges[:, None], centres[None, :], vdd), axis=0)
-    prob = np.linalg.matrix_power(kernel, stages - 2) @ first
+    if stages <= 64:
+        prob = first
+        for _ in range(stages - 2):
+            prob = kernel @ prob
+    else:
+        prob = np.linalg.matrix_power(kernel, stages - 2) @ first
     return centres, prob / prob.sum()
 
 

@@ -1,0 +1,1 @@
+"""Subthreshold current model, inverter transfer curves (reference paper section 3.2)."""

@@ -1,0 +1,167 @@
+"""Cascaded-PDF VDDmin per temperature and stage count against the direct chain Monte Carlo:
+reports/vddmin_cascade.csv, reports/vddmin.md and small plots."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from yovmin.spice.cache import build_dir
+from yovmin.subvt import montecarlo as mc
+from yovmin.subvt import vtc
+from yovmin.vddmin import cascade
+
+STAGES = (11, 31, 101, 1001, 1_000_001)
+MC_STAGES = (11, 31)
+QUANTILES = (0.1, 0.5, 0.9)
+
+
+def cascade_rows(fits: dict, sigmas: dict, temps, stages=STAGES, cells: int = cascade.GRID_CELLS) -> list[dict]:
+    """VDDmin quantiles per temperature and stage count, with the grid-halving check."""
+    rows = []
+    for t in temps:
+        s = sigmas[float(t)]
+        inv = vtc.inverter(fits, t, s["sigma_vth_n_V"], s["sigma_vth_p_V"])
+        for n in stages:
+            q = cascade.vddmin_quantiles(lambda v: inv, n, QUANTILES, cells)
+            half = cascade.vddmin(lambda v: inv, n, cells=cells // 2)
+            rows.append(dict(temp_C=float(t), stages=n, method="cascade", vddmin_mV=1000 * q[0.5],
+                             p10_mV=1000 * q[0.1], p90_mV=1000 * q[0.9],
+                             grid_half_shift_mV=1000 * (half - q[0.5]), samples=np.nan))
+            print(f"[yovmin] cascade {t:g} C {n} stages: {1000 * q[0.5]:.1f} mV", file=sys.stderr)
+    return rows
+
+
+def mc_rows(runs: dict) -> list[dict]:
+    rows = []
+    for (t, n), r in sorted(runs.items()):
+        v = r.vddmin_V()
+        rows.append(dict(temp_C=t, stages=n, method="montecarlo", vddmin_mV=1000 * float(np.median(v)),
+                         p10_mV=1000 * float(np.quantile(v, 0.1)), p90_mV=1000 * float(np.quantile(v, 0.9)),
+                         grid_half_shift_mV=np.nan, samples=len(v),
+                         p_err25_input0_mV=1000 * r.vdd_at_error_fraction(0.25),
+                         any_stage_median_mV=1000 * float(np.median(r.vddmin_V("any")))))
+    return rows
+
+
+def write_csv(rows: list[dict], path: Path) -> None:
+    df = pd.DataFrame(rows)[["temp_C", "stages", "method", "vddmin_mV"]]
+    df.sort_values(["temp_C", "stages", "method"]).to_csv(path, index=False, float_format="%.1f")
+
+
+def plot_vs_stages(rows: list[dict], path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    df = pd.DataFrame(rows)
+    fig, ax = plt.subplots(figsize=(5, 3.6), dpi=80)
+    for t, g in df.groupby("temp_C"):
+        c = g[g.method == "cascade"].sort_values("stages")
+        line, = ax.plot(np.log10(c.stages), c.vddmin_mV, "-o", ms=3, label=f"cascade {t:g} C")
+        ax.fill_between(np.log10(c.stages), c.p10_mV, c.p90_mV, color=line.get_color(), alpha=0.15)
+        m = g[g.method == "montecarlo"]
+        if len(m):
+            ax.errorbar(np.log10(m.stages), m.vddmin_mV, yerr=[m.vddmin_mV - m.p10_mV, m.p90_mV - m.vddmin_mV],
+                        fmt="s", ms=4, color=line.get_color(), mfc="none", label=f"chain MC {t:g} C")
+    ax.set_xlabel("log10(stages)")
+    ax.set_ylabel("VDDmin (mV): median, 10-90 %")
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_histograms(runs: dict, fits: dict, sigmas: dict, path: Path) -> None:
+    """MC VDDmin histograms with the cascade's VDDmin density (d/dV of 1 - 2 P_err)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    keys = sorted(runs)
+    fig, axes = plt.subplots(1, len(keys), figsize=(2.2 * len(keys), 2.4), dpi=80, squeeze=False)
+    for ax, (t, n) in zip(axes[0], keys):
+        v = 1000 * runs[(t, n)].vddmin_V()
+        ax.hist(v, bins=np.arange(v.min() - 5, v.max() + 7.5, 2.5), density=True, alpha=0.6, label="MC")
+        s = sigmas[t]
+        inv = vtc.inverter(fits, t, s["sigma_vth_n_V"], s["sigma_vth_p_V"])
+        grid = np.linspace(max(0.03, v.min() / 1000 - 0.04), v.max() / 1000 + 0.04, 60)
+        pe = np.array([cascade.error_probability(inv, n, g, 200) for g in grid])
+        cdf = np.clip(1 - 2 * pe, 0, 1)
+        ax.plot(1000 * grid[1:], np.diff(cdf) / np.diff(1000 * grid), "k-", lw=1, label="cascade")
+        ax.set_title(f"{n} st, {t:g} C", fontsize=8)
+        ax.set_xlabel("VDDmin (mV)", fontsize=7)
+        ax.tick_params(labelsize=6)
+    axes[0][0].legend(fontsize=6)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path | None) -> str:
+    L = ["# VDDmin: cascaded-PDF calculation against direct Monte Carlo", "",
+         "Made by `yovmin subvt all` (yovmin/subvt/report.py). Combined sky130 model library, "
+         "kit schematic netlist of inv_1, gmin 1e-15 S in every deck.", "",
+         "## Subthreshold fit (reports/subvt_fit.csv)", "",
+         "| device | T (C) | Vth (V) | C1 (A) | C2 (1/V) | mV/dec | C3 (1/V) | rms ln I | max ln I | Vgs (V) | Vds (V) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for f in fit_rows:
+        L.append(f"| {f.device} | {f.temp_C:g} | {f.vth_V:.3f} | {f.c1_A:.3g} | {f.c2_per_V:.2f} | "
+                 f"{f.subthreshold_slope_mV_dec:.0f} | {f.c3_per_V:.2f} | {f.rms_ln:.3f} | {f.max_abs_ln:.3f} | "
+                 f"{f.vgs_lo_V:.2f}-{f.vgs_hi_V:.2f} | {f.vds_lo_V:.2f}-{f.vds_hi_V:.2f} |")
+    L += ["", "## Transfer curves: model against ngspice (worst |Vout error| / VDD)", "",
+          "| VDD (V) | " + " | ".join(f"{t:g} C" for t in sorted({r['temp_C'] for r in vtc_rows})) + " |",
+          "|---|" + "---|" * len({r['temp_C'] for r in vtc_rows})]
+    temps = sorted({r["temp_C"] for r in vtc_rows})
+    for v in sorted({r["vdd_V"] for r in vtc_rows}):
+        cells = [next(f"{100 * r['max_err_frac_vdd']:.1f} %" for r in vtc_rows
+                      if r["temp_C"] == t and r["vdd_V"] == v) for t in temps]
+        L.append(f"| {v:g} | " + " | ".join(cells) + " |")
+    L.append("")
+    for t in temps:
+        ok = vtc.within_bound(vtc_rows, t)
+        L.append(f"- {t:g} C: breakdown supply (error > 5 % of VDD at it and every higher supply) "
+                 f"{vtc.breakdown_supply(vtc_rows, t):g} V; within 5 % at: "
+                 f"{', '.join(f'{v:g}' for v in ok) or 'no supply'} V.")
+    L += ["", "## Mismatch (tt_mm, 200 samples, inv_1 sizes)", "",
+          "| T (C) | sigma Vth n (mV) | sigma Vth p (mV) | sigma ln Id n | sigma ln Id p |", "|---|---|---|---|---|"]
+    for t, s in sorted(sigmas.items()):
+        L.append(f"| {t:g} | {1000 * s['sigma_vth_n_V']:.1f} | {1000 * s['sigma_vth_p_V']:.1f} | "
+                 f"{s['sigma_ln_id_n']:.3f} | {s['sigma_ln_id_p']:.3f} |")
+    L += ["", "## VDDmin per temperature and stage count (reports/vddmin_cascade.csv)", "",
+          "Distribution as median with the 10 % and 90 % points. Cascade: P(VDDmin > V) = 2 P_err(V); "
+          f"grid {cascade.GRID_CELLS} cells over [0, VDD], shift on halving the grid given. "
+          "Chain MC: per-sample VDDmin on a 2.5 mV grid (stage n checked, both input levels); "
+          "`P_err=25 %` is the supply where 25 % of samples are wrong with input 0 V (the cascade's own "
+          "quantity); `any stage` checks every stage.", "",
+          "| T (C) | stages | method | median (mV) | 10 % | 90 % | grid-half shift (mV) | MC P_err=25 % (mV) | MC any stage (mV) |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for r in sorted(crows + mrows, key=lambda r: (r["temp_C"], r["stages"], r["method"])):
+        g = "" if np.isnan(r["grid_half_shift_mV"]) else f"{r['grid_half_shift_mV']:+.2f}"
+        L.append(f"| {r['temp_C']:g} | {r['stages']} | {r['method']} | {r['vddmin_mV']:.1f} | {r['p10_mV']:.1f} | "
+                 f"{r['p90_mV']:.1f} | {g} | {r.get('p_err25_input0_mV', float('nan')):.1f} | "
+                 f"{r.get('any_stage_median_mV', float('nan')):.1f} |")
+    L += ["", "![VDDmin against log10 stages](vddmin_vs_stages.png)", "",
+          "![VDDmin histograms](vddmin_hist.png)", "",
+          "## Largest-value check (reports/extreme_value.csv)", "",
+          "| n | exact peak (sigma) | mean + 2 sqrt(log10 n) | gap (sigma) |", "|---|---|---|---|"]
+    for r in ext_rows:
+        L.append(f"| {r['n']} | {r['exact_peak_sigma']:.3f} | {r['approx_sigma']:.3f} | {r['gap_sigma']:+.3f} |")
+    L += ["", "## Cascade against chain Monte Carlo", ""]
+    for r in sorted(mrows, key=lambda r: (r["temp_C"], r["stages"])):
+        c = next(x for x in crows if x["temp_C"] == r["temp_C"] and x["stages"] == r["stages"])
+        L.append(f"- {r['temp_C']:g} C, {r['stages']} stages: cascade {c['vddmin_mV']:.1f} mV, MC median "
+                 f"{r['vddmin_mV']:.1f} mV ({c['vddmin_mV'] - r['vddmin_mV']:+.1f} mV); against MC P_err=25 % "
+                 f"{r['p_err25_input0_mV']:.1f} mV ({c['vddmin_mV'] - r['p_err25_input0_mV']:+.1f} mV).")
+    if ring_csv is not None and ring_csv.exists():
+        ring = pd.read_csv(ring_csv)
+        ring = ring[ring["gate"] == "inv_1"] if "gate" in ring else ring
+        L += ["", f"Ring-helper Monte Carlo ({ring_csv}), inv_1 rows:", "", "```",
+              ring.to_csv(index=False).strip(), "```"]
+    return "\n".join(L) + "\n"
+
+
+def out_dirs() -> tuple[Path, Path]:
+    return Path("reports"), build_dir() / "subvt"
