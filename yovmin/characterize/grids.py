@@ -1,0 +1,142 @@
+"""Table grids below the shipped supplies: one scaling rule, written into the Liberty.
+
+At and above the kit's lowest shipped supply (1.28 V) every arc keeps the kit's own
+grid.  Below it, delays grow by orders of magnitude, so a slew grid of 10 ps-1.5 ns
+would sit entirely in the fast-input corner of the table.  The rule:
+
+    s(corner)  = FO4 output slew of a reference inv_1 at the corner
+                 / the same at tt_025C_1v80 (our own ngspice runs),
+                 rounded to two significant digits (s >= 1)
+    index_1    = kit index_1 x s    (input_net_transition, related_pin_transition)
+    index_2    = kit index_2        (total_output_net_capacitance: loads do not scale)
+                 constraint tables:  constrained_pin_transition x s (it is a slew too)
+
+The FO4 deck (``decks/fo4.sp``) drives the reference through two shaping inv_1 so its
+input edge is the cell's own; its window starts from a supply-scaled guess, grows
+tenfold until both output edges land, then is set to 40 FO4 slews with a ramp of one.
+The library's lu_table_templates carry the scaled base grid (kit 0.01-1.5 ns x s), so
+the rule is readable from every library written below the shipped supplies.
+"""
+from __future__ import annotations
+
+import functools
+from pathlib import Path
+
+from yovmin import kit
+from yovmin.corners import Corner
+from yovmin.spice import ngspice
+from yovmin.spice.deck import num, render
+
+DECKS = Path(__file__).parent / "decks"
+REF_CORNER = "tt_025C_1v80"
+REF_CELL = "inv_1"
+FO4_TRIES = 6
+FO4_WINDOW_SLEWS = 40
+BASE_SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
+CONSTRAINT_SLEWS_NS = (0.01, 0.5, 1.5)
+SLEW_VARS = ("input_net_transition", "related_pin_transition", "constrained_pin_transition")
+
+
+def lowest_shipped_V() -> float:
+    return min(Corner.parse(c).vdd_V for c in kit.shipped_corners())
+
+
+def _fo4_job(corner: str, netlist: str, window_s: float, ramp_s: float) -> ngspice.Job:
+    from yovmin.extract import netlist as cell_netlist
+    c = Corner.parse(corner)
+    h = kit.header("tt_025C_1v80")
+    ports = kit.kit_subckt_ports(REF_CELL)
+    if ports != ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]:
+        raise kit.KitError(f"{kit.cell_name(REF_CELL)} ports {ports}: fo4.sp expects A VGND VNB VPB VPWR Y")
+    t0, t1 = 0.05 * window_s, 0.5 * window_s
+    vals = {"temp_C": num(c.temp_C), "model_lib": kit.model_lib("combined"), "section": c.model_section,
+            "netlist": cell_netlist(REF_CELL, netlist), "ports": " ".join(ports),
+            "subckt": kit.cell_name(REF_CELL), "vdd": num(c.vdd_V),
+            "t0": num(t0), "t0_end": num(t0 + ramp_s), "t1": num(t1), "t1_end": num(t1 + ramp_s),
+            "tstep": num(window_s / 4000), "tstop": num(window_s),
+            "vlo": num(c.vdd_V * h.slew_lower_threshold_pct_rise / 100),
+            "vhi": num(c.vdd_V * h.slew_upper_threshold_pct_rise / 100),
+            "vmid": num(c.vdd_V * h.input_threshold_pct_rise / 100)}
+    deck = render(DECKS / "fo4.sp", vals, title=f"fo4 {REF_CELL} {corner} {netlist}")
+    return ngspice.Job(f"fo4_{corner}", deck, ("rise_transition", "fall_transition", "cell_rise", "cell_fall"),
+                       label=f"fo4 {corner} {netlist}")
+
+
+@functools.lru_cache(maxsize=None)
+def fo4(corner: str, netlist: str = "extracted") -> dict:
+    """FO4 slew and delay (s) of the reference inv_1: mean of rise and fall."""
+    from yovmin.characterize.combinational import probe_guess_s
+    window = probe_guess_s(Corner.parse(corner).vdd_V)
+    for _ in range(FO4_TRIES):
+        try:
+            r = ngspice.run(_fo4_job(corner, netlist, window, window / 50))
+        except ngspice.SimulationError as e:
+            if e.measure is None:
+                raise
+            window *= 10
+            continue
+        slew = max(r["rise_transition"], r["fall_transition"])
+        if slew < window / 10:
+            r = ngspice.run(_fo4_job(corner, netlist, FO4_WINDOW_SLEWS * slew, slew))
+            return {"slew_s": (r["rise_transition"] + r["fall_transition"]) / 2,
+                    "delay_s": (r["cell_rise"] + r["cell_fall"]) / 2}
+        window *= 10
+    raise ngspice.SimulationError(Path(f"fo4_{corner}"), Path("-"), None,
+                                  f"reference {REF_CELL} FO4 at {corner} does not switch within {window:.3g} s "
+                                  f"(the inverter stops switching here)")
+
+
+def round2(x: float) -> float:
+    """Two significant digits.
+
+    >>> round2(1234.5), round2(1.04), round2(0.0567)
+    (1200.0, 1.0, 0.057)
+    """
+    return float(f"{x:.2g}")
+
+
+@functools.lru_cache(maxsize=None)
+def scale(corner: str) -> float:
+    """Slew-grid factor s of a corner (1 at and above the lowest shipped supply); the reference
+    is always the extracted inv_1, so one corner has one grid whichever netlist is characterised."""
+    c = Corner.parse(corner)
+    if corner in kit.shipped_corners() or c.vdd_V >= lowest_shipped_V():
+        return 1.0
+    return max(1.0, round2(fo4(corner)["slew_s"] / fo4(REF_CORNER)["slew_s"]))
+
+
+def scaled(index_1, index_2, s: float, constraint: bool = False) -> tuple[list[float], list[float] | None]:
+    """Apply the rule to one kit grid.
+
+    >>> scaled([0.01, 1.5], [0.0005, 0.18], 100.0)
+    ([1.0, 150.0], [0.0005, 0.18])
+    >>> scaled([0.01, 1.5], [0.01, 1.5], 100.0, constraint=True)
+    ([1.0, 150.0], [1.0, 150.0])
+    """
+    i1 = [float(f"{x * s:.7g}") for x in index_1]
+    if index_2 is None:
+        return i1, None
+    i2 = [float(f"{x * s:.7g}") for x in index_2] if constraint else [float(x) for x in index_2]
+    return i1, i2
+
+
+def comb_grids(setup, s: float) -> dict[int, tuple[list[float], list[float]]]:
+    """Scaled (index_1, index_2) per arc of a combinational ``Setup`` (kit grid when s == 1)."""
+    return {k: scaled(*setup.grid(a), s) for k, a in enumerate(setup.arcs)}
+
+
+def template_group(corner: str, name: str):
+    """lu_table_template ``name`` for a library at ``corner``: the kit's placeholder template at
+    shipped supplies, else one whose slew indices are the kit base grid x s (the rule, in the file)."""
+    from yovmin.liberty.write import _row, template_group as plain
+    g = plain(name)
+    s = scale(corner)
+    if s == 1.0:
+        return g
+    parts = name.split("_")
+    sizes = (int(parts[2]), int(parts[3])) if name.startswith("del") else (int(parts[1]), int(parts[2]))
+    for key, var, n in (("index_1", "variable_1", sizes[0]), ("index_2", "variable_2", sizes[1])):
+        if n and str(g[var]).strip('"') in SLEW_VARS:
+            base = BASE_SLEWS_NS if n == len(BASE_SLEWS_NS) else CONSTRAINT_SLEWS_NS[:n]
+            g[key] = [_row([x * s for x in base])]
+    return g
