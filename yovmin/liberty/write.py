@@ -222,7 +222,8 @@ def library_group(corner: str, cells: list[Group], name: str | None = None) -> G
     oc["tree_type"] = q("balanced_tree")
     oc["voltage"] = fnum(c.vdd_V)
     lib.groups.append(oc)
-    lib.groups.extend(template_group(t) for t in templates_used(cells))
+    from yovmin.characterize import grids
+    lib.groups.extend(grids.template_group(corner, t) for t in templates_used(cells))
     lib.groups.extend(sorted(cells, key=lambda g: str(g.args[0])))
     return lib
 
