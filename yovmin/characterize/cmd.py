@@ -6,7 +6,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
 from yovmin import kit
-from yovmin.characterize import combinational, save_frames
+from yovmin.characterize import combinational, grids, kit_ref, save_frames
 from yovmin.corners import Corner
 from yovmin.liberty.write import write_cell
 
@@ -15,7 +15,10 @@ def char_one(cell: str, corner: str, netlist: str, ref_corner: str | None = None
     """Characterise one cell at one corner, save its frames and write its Liberty."""
     Corner.parse(corner)
     t0 = time.perf_counter()
-    timing, pins, leak, info = combinational.characterize(cell, corner, netlist, ref_corner)
+    s = grids.scale(corner)
+    g = grids.comb_grids(combinational.Setup(cell, corner, netlist, ref_corner or kit_ref(corner)), s) \
+        if s != 1.0 else None
+    timing, pins, leak, info = combinational.characterize(cell, corner, netlist, ref_corner, grids=g)
     save_frames(cell, corner, netlist, timing, pins, leak)
     path = write_cell(cell, corner, netlist, timing, pins, leak)
     info["total_s"] = time.perf_counter() - t0
