@@ -14,7 +14,7 @@ import numpy as np
 import pandas as pd
 
 from yovmin import kit
-from yovmin.characterize import combinational, load_frames
+from yovmin.characterize import combinational, grids as gridmod, kit_ref, load_frames
 from yovmin.liberty.write import cell_lib_path
 from yovmin.spice.cache import build_dir
 from yovmin.sta import opensta
@@ -46,8 +46,9 @@ def heldout_points(cell: str, corner: str = "tt_025C_1v80", netlist: str = "extr
     if not lib.exists():
         raise FileNotFoundError(f"no Liberty {lib}: run yovmin char --cell {cell} --corner {corner} "
                                 f"--netlist {netlist} first")
-    s = combinational.Setup(cell, corner, netlist, corner)
-    grids = {k: tuple(midpoints(list(g)) for g in s.grid(a)) for k, a in enumerate(s.arcs)}
+    s = combinational.Setup(cell, corner, netlist, kit_ref(corner))
+    grids = {k: tuple(midpoints(list(g)) for g in grid)
+             for k, grid in gridmod.comb_grids(s, gridmod.scale(corner)).items()}
     direct, _, _, _ = combinational.characterize(cell, corner, netlist, grids=grids)
     tables, _, _ = load_frames(cell, corner, netlist)
     points = sorted({(r.index_1, r.index_2) for r in direct.itertuples()})
@@ -65,7 +66,7 @@ def heldout_points(cell: str, corner: str = "tt_025C_1v80", netlist: str = "extr
             d = np.max(np.abs(_neighbourhood(g, r.slew, r.load) - np.array(r.neighbours)))
             if d < best_d:
                 best, best_d = when, d
-        if best is None or best_d > 1e-5:
+        if best is None or best_d > 1e-5 + 1e-6 * max(abs(x) for x in r.neighbours):  # sta prints float32
             raise ValueError(f"{cell}: OpenSTA arc {r.related_pin}->{r.pin} {r.timing_sense} {table} "
                              f"matches none of our tables (closest off by {best_d:.3g} ns)")
         d = direct[(direct["related_pin"] == r.related_pin) & (direct["pin"] == r.pin)
