@@ -1,0 +1,77 @@
+"""``yovmin correlate``: map a design, time its worst paths, replay them in ngspice, write the tables."""
+from __future__ import annotations
+
+import csv
+import sys
+from pathlib import Path
+
+from yovmin.corners import Corner
+
+REPORT_DIR = Path("reports")
+
+
+def default_lib(corner: str) -> Path:
+    from yovmin.liberty.write import merged_lib_path
+    return merged_lib_path(corner, "extracted")
+
+
+def merge_summary(rows: list[dict], path: Path) -> None:
+    """Replace the rows of the same corner and design in reports/paths.csv, keep the others."""
+    from yovmin.sta.correlate import SUMMARY_FIELDS
+    old = []
+    if path.exists():
+        with open(path) as f:
+            old = list(csv.DictReader(f))
+    keys = {(r["corner"], r["design"]) for r in rows}
+    keep = [r for r in old if (r["corner"], r["design"]) not in keys]
+    allrows = sorted(keep + [{k: r[k] for k in SUMMARY_FIELDS} for r in rows],
+                     key=lambda r: (r["corner"], r["design"], int(r["path"])))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=list(SUMMARY_FIELDS))
+        w.writeheader()
+        w.writerows(allrows)
+
+
+def run(args) -> int:
+    from yovmin.sta import correlate as co
+    from yovmin.sta import sdf
+    corner = Corner.parse(args.corner)
+    lib = Path(args.lib) if args.lib else default_lib(corner.name)
+    res = co.correlate(Path(args.design), args.top, corner, lib, n_paths=args.paths,
+                       kinds=tuple(args.netlist), workers=args.jobs, sdc=args.sdc, clock_port=args.clock,
+                       period=args.period, input_slew=args.input_slew, output_load=args.output_load,
+                       replay_paths=args.replay)
+    setup = co.Setup(lib, res["out"] / f"{args.top}.mapped.v", args.top,
+                     Path(args.sdc or co.TCL / "default.sdc"), args.clock, res["period"], res["input_slew"],
+                     args.output_load)
+    ann = sdf.write_and_read(setup, res["out"])
+    st = co.stats(res["paths"], res["stages"])
+    ws = st["worst_stage"]
+    print(f"{corner.name} {args.top}: {len(res['paths'])} paths, worst |rel_err| {st['worst']:.3f}, "
+          f"median {st['median']:.3f}; worst stage {ws['cell']} {ws['arc']} {float(ws['rel_err']):+.3f} "
+          f"(path {ws['path']}); {res['wall_s']:.0f} s; SDF {ann['sdf']} read back, "
+          f"{ann['annotated']}/{ann['total']} arcs annotated")
+    if args.report:
+        merge_summary([r for r in res["paths"] if r["rel_err"] != ""], REPORT_DIR / "paths.csv")
+    return 0
+
+
+def add_parser(sub) -> None:
+    p = sub.add_parser("correlate", help="map a design, time its worst paths with OpenSTA, replay them in ngspice")
+    p.add_argument("--design", required=True, help="Verilog file")
+    p.add_argument("--top", required=True, help="top module")
+    p.add_argument("--corner", required=True, help="corner, e.g. tt_025C_1v80")
+    p.add_argument("--paths", type=int, default=10, help="worst paths to time (default 10)")
+    p.add_argument("--replay", type=int, help="replay only this many of them (default all)")
+    p.add_argument("--lib", help="Liberty (default: build/lib/extracted/<merged library of the corner>)")
+    p.add_argument("--netlist", nargs="+", default=["extracted", "schematic"],
+                   choices=["extracted", "schematic"], help="cell netlists to replay with")
+    p.add_argument("--sdc", help="constraints (default: yovmin/sta/tcl/default.sdc)")
+    p.add_argument("--clock", default="clk", help="clock port (default clk)")
+    p.add_argument("--period", type=float, help="clock period in the library time unit")
+    p.add_argument("--input-slew", type=float, help="input and clock transition (library time unit)")
+    p.add_argument("--output-load", type=float, default=0.005, help="output load (library cap unit)")
+    p.add_argument("-j", "--jobs", type=int, default=2, help="ngspice processes (default 2)")
+    p.add_argument("--report", action="store_true", help="merge the summary into reports/paths.csv")
+    p.set_defaults(func=run)

@@ -1,0 +1,4 @@
+// $_TBUF_ (Y = E ? A : z) onto sky130_fd_sc_hd__ebufn_2, enabled by TE_B low.
+module \$_TBUF_ (input A, input E, output Y);
+    sky130_fd_sc_hd__ebufn_2 _TECHMAP_REPLACE_ (.A(A), .TE_B(~E), .Z(Y));
+endmodule
