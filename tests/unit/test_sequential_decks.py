@@ -79,3 +79,22 @@ def test_unknown_cell_is_named():
         sequential.characterize_cell("inv_1", "tt_025C_1v80")
     with pytest.raises(ValueError, match="nand2_1"):
         tristate.characterize_cell("nand2_1", "tt_025C_1v80")
+
+
+def test_bound_is_interval_plus_half_the_pushout_spread():
+    import pandas as pd
+    from yovmin.characterize.seqcompare import bounds
+    s = pd.DataFrame([dict(timing_type="setup_rising", table="rise_constraint", i=0, j=0, pushout=p,
+                           x_pass_ps=x, x_fail_ps=x - 0.75, tref_ps=200.0)
+                      for p, x in ((0.05, 45.0), (0.10, 39.0), (0.20, 31.0))])
+    b = bounds(s).iloc[0]
+    assert b["value_ps"] == 39.0 and b["bound_ps"] == pytest.approx(0.75 + 7.0)
+
+
+def test_kit_values_read_every_constraint_point():
+    from yovmin.characterize.seqcompare import kit_values
+    k = kit_values("tt_025C_1v80", "dfrtp_1")
+    assert len(k[k.timing_type == "setup_rising"]) == 18
+    assert len(k[k.timing_type == "min_pulse_width"]) == 9
+    e = kit_values("tt_025C_1v80", "ebufn_2")
+    assert set(e[e.timing_type == "three_state_disable"].table) == {"cell_rise", "cell_fall"}

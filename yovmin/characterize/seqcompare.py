@@ -36,11 +36,14 @@ def kit_values(corner: str, cell: str) -> pd.DataFrame:
                 continue  # scalar placeholder (kit's disable transitions)
             tab = next(t for t in r["group"].groups if t.group_name == name)
             vals = np.atleast_2d(tab.get_array("values"))
+            two_d = "index_2" in grid
+            if not two_d:
+                vals = vals.reshape(-1, 1)  # a 1-D table is one row of values
             for i, x1 in enumerate(grid["index_1"]):
                 for j in range(vals.shape[1]):
-                    x2 = grid["index_2"][j] if "index_2" in grid else np.nan
+                    x2 = grid["index_2"][j] if two_d else np.nan
                     rows.append(dict(pin=r["pin"], related_pin=r["related_pin"], timing_type=r["timing_type"],
-                                     table=name, i=i, j=j if "index_2" in grid else -1,
+                                     table=name, i=i, j=j if two_d else -1,
                                      index_1=x1, index_2=x2, kit=float(vals[i, j])))
     return pd.DataFrame(rows)
 
@@ -48,11 +51,10 @@ def kit_values(corner: str, cell: str) -> pd.DataFrame:
 def joined(corner: str, netlist: str, cell: str) -> pd.DataFrame:
     ours = load_frames(cell, corner, netlist)[0]
     k = kit_values(corner, cell)
-    keys = ["pin", "related_pin", "timing_type", "table"]
-    m = ours.merge(k, on=keys + ["index_1"] + (["index_2"] if True else []), how="inner",
-                   suffixes=("", "_kit"))
-    ours_2d = ours[ours["j"] < 0].merge(k[k["j"] < 0], on=keys + ["index_1"], suffixes=("", "_kit"))
-    m = pd.concat([m, ours_2d], ignore_index=True)
+    keys = ["pin", "related_pin", "timing_type", "table", "i", "j"]
+    m = ours.merge(k, on=keys, how="inner", suffixes=("", "_kit"))
+    if not np.allclose(m["index_1"], m["index_1_kit"]):
+        raise ValueError(f"{cell}: our index_1 differs from the kit's at the same table position")
     m["rel_err"] = (m["value"] - m["kit"]) / m["kit"].abs()
     m["abs_err_ps"] = (m["value"] - m["kit"]) * kit.header(corner).time_scale_s * 1e12
     return m
@@ -108,6 +110,45 @@ def bounds(sens: pd.DataFrame) -> pd.DataFrame:
     return pd.DataFrame(out)
 
 
+def heldout(cell: str, corner: str, netlist: str, slew_idx=(0, 2, 4), workers: int = 2) -> pd.DataFrame:
+    """Direct SPICE at geometric midpoints of the grid vs OpenSTA's interpolation of our table
+    (CLK->Q of dfrtp_1, A->Z of ebufn_2); every load midpoint, the slew midpoints chosen."""
+    from yovmin.characterize import sequential, tristate
+    from yovmin.liberty.write import cell_lib_path
+    from yovmin.report.heldout import midpoints
+    from yovmin.sta import opensta
+    from yovmin.spice.cache import build_dir
+    flop = cell in sequential.CELLS
+    key = ("Q", "CLK", "rising_edge") if flop else ("Z", "A", "combinational")
+    s_all, l_all = sequential.grids(cell, corner)[key]
+    slews = [midpoints(s_all)[k] for k in slew_idx]
+    loads = midpoints(l_all)
+    if flop:
+        jobs = [sequential.clkq_job(cell, corner, netlist, x, loads) for x in slews]
+        res = ngspice.run_many(jobs, workers, what=f"held-out {cell} {corner}")
+        direct = pd.DataFrame(sequential.clkq_rows(cell, corner, netlist, slews, loads, res))
+    else:
+        jobs = [tristate.sweep_job(cell, corner, netlist, x, loads) for x in slews]
+        res = ngspice.run_many(jobs, workers, what=f"held-out {cell} {corner}")
+        direct = tristate.sweep_frame(cell, corner, netlist, slews, loads, res)
+    direct = direct[(direct["related_pin"] == key[1]) & (direct["timing_type"] == key[2])]
+    pins = [p for p in kit.kit_subckt_ports(cell) if not p.startswith("V")]
+    v = opensta.one_cell_verilog(kit.cell_name(cell), pins, [key[0]], build_dir() / "sta" / "heldout" / f"{cell}.v")
+    sta = opensta.dcalc(cell_lib_path(cell, corner, netlist), v, [(a, b) for a in slews for b in loads],
+                        [(key[1], key[0])])
+    rows = []
+    for r in sta.itertuples():
+        table = f"cell_{r.out_edge}" if r.kind == "delay" else f"{r.out_edge}_transition"
+        d = direct[(direct["table"] == table) & np.isclose(direct["index_1"], r.slew, rtol=1e-6)
+                   & np.isclose(direct["index_2"], r.load, rtol=1e-6)]
+        if len(d) != 1:
+            raise ValueError(f"{cell}: no direct SPICE point for {table} at slew {r.slew} load {r.load}")
+        spice = float(d["value"].iloc[0])
+        rows.append(dict(corner=corner, netlist=netlist, cell=cell, arc_type=table, slew=r.slew, load=r.load,
+                         spice=spice, sta=r.value, rel_err=abs(r.value - spice) / abs(spice)))
+    return pd.DataFrame(rows)
+
+
 def main(argv=None) -> int:
     import argparse
     p = argparse.ArgumentParser(prog="python -m yovmin.characterize.seqcompare")
@@ -116,6 +157,7 @@ def main(argv=None) -> int:
     p.add_argument("--sensitivity", action="store_true", help="also run the pushout sensitivity decks")
     p.add_argument("-j", "--jobs", type=int, default=2)
     p.add_argument("--out", default="reports")
+    p.add_argument("--heldout", action="store_true", help="also run the held-out SPICE vs OpenSTA points")
     a = p.parse_args(argv)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -128,6 +170,14 @@ def main(argv=None) -> int:
     df = pd.concat(frames, ignore_index=True)
     df.to_csv(out / "kit_compare_seq.csv", index=False, float_format="%.4g")
     print(df.to_string(index=False))
+    if a.heldout:
+        pts = pd.concat([heldout(c, a.corner, n, workers=a.jobs) for n in a.netlist
+                         for c in ("dfrtp_1", "ebufn_2")], ignore_index=True)
+        pts.to_csv(out / "heldout_seq_points.csv", index=False, float_format="%.5g")
+        summ = (pts.groupby(["corner", "netlist", "cell", "arc_type"])["rel_err"]
+                .agg(n_points="size", worst_rel_err="max").reset_index())
+        summ.to_csv(out / "heldout_seq.csv", index=False, float_format="%.4g")
+        print(summ.to_string(index=False))
     if a.sensitivity:
         for n in a.netlist:
             s = sensitivity(a.corner, n, workers=a.jobs)

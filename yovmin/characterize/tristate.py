@@ -45,7 +45,7 @@ def sweep_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[
     a.append((9 * P, 0))
     v.update(a_pwl=seqdeck.pwl(a), te_pwl=seqdeck.pwl(te), c0=num(loads_pf[0] * c_F),
              loads=" ".join(num(c * c_F) for c in loads_pf), tstep=num(2e-12), tstop=num(9 * P),
-             tstep_dis=num(10e-12), t_dis_end=num(2 * P), t_dis=num(0.9 * P), t_en_r=num(2.9 * P), t_a_f=num(3.9 * P),
+             tstep_dis=num(10e-12), t_dis_end=num(2 * P), te_dis_pwl=seqdeck.pwl(te[:3]), t_dis=num(0.9 * P), t_en_r=num(2.9 * P), t_a_f=num(3.9 * P),
              t_a_r=num(4.9 * P), t_en_f=num(7.9 * P), rpull=num(RPULL_OHM), dis_frac=num(DISABLE_FRAC),
              dis_pct=num(100 * DISABLE_FRAC))
     return ngspice.Job(f"{cell}_tri_{slew:g}",
@@ -86,20 +86,9 @@ def _row(cell, corner, netlist, rp, tt, sense, when, table, i, j, x1, x2, value)
                 timing_sense=sense, when=when, table=table, i=i, j=j, index_1=x1, index_2=x2, value=value)
 
 
-def characterize_cell(cell: str, corner: str, netlist: str = "extracted", workers: int = 1,
-                      reduced: bool = False, ref_corner: str | None = None):
-    """Timing, pin and leakage frames (and no extras) of a tristate buffer at one corner."""
-    if cell not in CELLS:
-        raise ValueError(f"unknown tristate cell {cell!r}: one of {', '.join(CELLS)}")
-    Corner.parse(corner)
-    ref = ref_corner or (corner if corner in kit.shipped_corners() else "tt_025C_1v80")
-    t0 = time.perf_counter()
-    slews, loads = grids(cell, ref, reduced)[("Z", "TE_B", "three_state_enable")]
-    jobs = [sweep_job(cell, corner, netlist, s, loads) for s in slews]
-    sjob = static_job(cell, corner, netlist)
-    res = ngspice.run_many(jobs + [sjob], workers, what=f"char {cell} {corner}")
+def sweep_frame(cell, corner, netlist, slews, loads, res) -> pd.DataFrame:
+    """Timing rows of the sweep decks (one per slew)."""
     tl = seqdeck.time_to_lib(corner)
-    vdd = Corner.parse(corner).vdd_V
     rows = []
     for i, s in enumerate(slews):
         r = res[f"{cell}_tri_{s:g}"]
@@ -112,7 +101,23 @@ def characterize_cell(cell: str, corner: str, netlist: str = "extracted", worker
             for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 rows.append(_row(cell, corner, netlist, "TE_B", "three_state_disable", "positive_unate", "",
                                  t, i, j, s, c, r[f"disable_{t}_{j}"] * tl))
-    timing = pd.DataFrame(rows, columns=TIMING_COLUMNS)
+    return pd.DataFrame(rows, columns=TIMING_COLUMNS)
+
+
+def characterize_cell(cell: str, corner: str, netlist: str = "extracted", workers: int = 1,
+                      reduced: bool = False, ref_corner: str | None = None):
+    """Timing, pin and leakage frames (and no extras) of a tristate buffer at one corner."""
+    if cell not in CELLS:
+        raise ValueError(f"unknown tristate cell {cell!r}: one of {', '.join(CELLS)}")
+    Corner.parse(corner)
+    ref = ref_corner or (corner if corner in kit.shipped_corners() else "tt_025C_1v80")
+    t0 = time.perf_counter()
+    slews, loads = grids(cell, ref, reduced)[("Z", "TE_B", "three_state_enable")]
+    jobs = [sweep_job(cell, corner, netlist, s, loads) for s in slews]
+    sjob = static_job(cell, corner, netlist)
+    res = ngspice.run_many(jobs + [sjob], workers, what=f"char {cell} {corner}")
+    timing = sweep_frame(cell, corner, netlist, slews, loads, res)
+    vdd = Corner.parse(corner).vdd_V
     st = res[sjob.name]
     c_F = seqdeck.cap_pf_to_F(corner)
     pins = []

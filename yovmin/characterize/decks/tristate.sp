@@ -26,6 +26,7 @@ while k < n
   alter cl = loads[k]
   alter rpull = 1e12
   alter @va[pwl] = [ ${a_pwl} ]
+  alter @vte[pwl] = [ ${te_pwl} ]
   tran ${tstep} ${tstop}
   meas tran en_r trig v(te_b) val=${vmid} fall=1 td=${t_en_r} targ v(z) val=${vout} rise=1 td=${t_en_r}
   meas tran en_rt trig v(z) val=${vlo} rise=1 td=${t_en_r} targ v(z) val=${vhi} rise=1 td=${t_en_r}
@@ -45,10 +46,11 @@ while k < n
   echo "YOVMIN data_fall_transition_$$&k $$&a_ft"
   destroy all
 * disable from high: A high, pull to ground; window grows with the test load's RC
-  let tsd = ${t_dis_end} + 3 * ${rpull} * loads[k]
+  let tsd = ${t_dis_end} + 4 * ${rpull} * loads[k]
   alter rpull = ${rpull}
   alter vpull dc = 0
   alter @va[pwl] = [ 0 ${vdd} 1 ${vdd} ]
+  alter @vte[pwl] = [ ${te_dis_pwl} ]
   tran ${tstep_dis} $$&tsd
   meas tran z0 find v(z) at=${t_dis}
   let vth = z0 - ${dis_frac} * ${vdd}
