@@ -24,13 +24,14 @@ from pathlib import Path
 
 from yovmin import kit
 from yovmin.corners import Corner
-from yovmin.spice import ngspice
+from yovmin.spice import cache, ngspice
 from yovmin.spice.deck import num, render
 
 DECKS = Path(__file__).parent / "decks"
 REF_CORNER = "tt_025C_1v80"
 REF_CELL = "inv_1"
 FO4_TRIES = 6
+REFINE = 2
 FO4_WINDOW_SLEWS = 40
 BASE_SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
 CONSTRAINT_SLEWS_NS = (0.01, 0.5, 1.5)
@@ -67,9 +68,12 @@ def fo4(corner: str, netlist: str = "extracted") -> dict:
     """FO4 slew and delay (s) of the reference inv_1: mean of rise and fall."""
     from yovmin.characterize.combinational import probe_guess_s
     window = probe_guess_s(Corner.parse(corner).vdd_V)
+    last = None
     for _ in range(FO4_TRIES):
+        job = _fo4_job(corner, netlist, window, window / 50)
+        last = cache.entry(job.deck) / f"{job.name}.sp"
         try:
-            r = ngspice.run(_fo4_job(corner, netlist, window, window / 50))
+            r = ngspice.run(job)
         except ngspice.SimulationError as e:
             if e.measure is None:
                 raise
@@ -81,9 +85,9 @@ def fo4(corner: str, netlist: str = "extracted") -> dict:
             return {"slew_s": (r["rise_transition"] + r["fall_transition"]) / 2,
                     "delay_s": (r["cell_rise"] + r["cell_fall"]) / 2}
         window *= 10
-    raise ngspice.SimulationError(Path(f"fo4_{corner}"), Path("-"), None,
-                                  f"reference {REF_CELL} FO4 at {corner} does not switch within {window:.3g} s "
-                                  f"(the inverter stops switching here)")
+    raise ngspice.SimulationError(last, last.with_suffix(".log"), None,
+                                  f"reference {REF_CELL} FO4 at {corner} does not switch within "
+                                  f"{window / 10:.3g} s: the inverter stops switching here")
 
 
 def round2(x: float) -> float:
@@ -105,19 +109,33 @@ def scale(corner: str) -> float:
     return max(1.0, round2(fo4(corner)["slew_s"] / fo4(REF_CORNER)["slew_s"]))
 
 
-def scaled(index_1, index_2, s: float, constraint: bool = False) -> tuple[list[float], list[float] | None]:
-    """Apply the rule to one kit grid.
+def refine(xs, k: int) -> list[float]:
+    """Split every interval of a grid into ``k`` geometric steps.
 
-    >>> scaled([0.01, 1.5], [0.0005, 0.18], 100.0)
-    ([1.0, 150.0], [0.0005, 0.18])
-    >>> scaled([0.01, 1.5], [0.01, 1.5], 100.0, constraint=True)
-    ([1.0, 150.0], [1.0, 150.0])
+    >>> refine([1.0, 4.0, 16.0], 2)
+    [1.0, 2.0, 4.0, 8.0, 16.0]
     """
-    i1 = [float(f"{x * s:.7g}") for x in index_1]
+    out = [float(xs[0])]
+    for a, b in zip(xs[:-1], xs[1:]):
+        out += [float(f"{a * (b / a) ** (m / k):.7g}") for m in range(1, k + 1)]
+    return out
+
+
+def scaled(index_1, index_2, s: float, constraint: bool = False) -> tuple[list[float], list[float] | None]:
+    """Apply the rule to one kit grid: slews x s, every interval split in REFINE (s > 1 only).
+
+    >>> scaled([0.01, 1.0], [0.0005, 0.05], 100.0)
+    ([1.0, 10.0, 100.0], [0.0005, 0.005, 0.05])
+    >>> scaled([0.01, 1.0], [0.01, 1.0], 100.0, constraint=True)
+    ([1.0, 10.0, 100.0], [1.0, 10.0, 100.0])
+    >>> scaled([0.01, 1.0], [0.0005, 0.05], 1.0)
+    ([0.01, 1.0], [0.0005, 0.05])
+    """
+    k = REFINE if s != 1.0 else 1
+    i1 = refine([x * s for x in index_1], k)
     if index_2 is None:
         return i1, None
-    i2 = [float(f"{x * s:.7g}") for x in index_2] if constraint else [float(x) for x in index_2]
-    return i1, i2
+    return i1, refine([x * s for x in index_2] if constraint else list(index_2), k)
 
 
 def comb_grids(setup, s: float) -> dict[int, tuple[list[float], list[float]]]:
@@ -137,6 +155,6 @@ def template_group(corner: str, name: str):
     sizes = (int(parts[2]), int(parts[3])) if name.startswith("del") else (int(parts[1]), int(parts[2]))
     for key, var, n in (("index_1", "variable_1", sizes[0]), ("index_2", "variable_2", sizes[1])):
         if n and str(g[var]).strip('"') in SLEW_VARS:
-            base = BASE_SLEWS_NS if n == len(BASE_SLEWS_NS) else CONSTRAINT_SLEWS_NS[:n]
-            g[key] = [_row([x * s for x in base])]
+            base = next(b for b in (BASE_SLEWS_NS, CONSTRAINT_SLEWS_NS) if len(refine(b, REFINE)) == n)
+            g[key] = [_row(refine([x * s for x in base], REFINE))]
     return g

@@ -1,0 +1,197 @@
+"""Near-threshold sweep: cells x corners (tt at -40, 25, 125 C, 1.80 V down into subthreshold).
+
+Each (cell, temperature) is a chain run from the highest supply down, so a corner's
+windows start from a probe at that corner (``combinational.probe``) and the chain stops
+at the first supply where the cell no longer switches: the probe's window grew
+10 000-fold and an output edge still never crossed its threshold.  That supply is
+reported as a clear message naming the deck, never as a default value, and the
+lower supplies of the chain are skipped.  Chains run over a process pool; progress
+(cell, corner, done/total) goes to stderr and a status table to build/sweep/status.csv.
+
+The optional held-out check (``report.heldout``) runs right after each corner.
+"""
+from __future__ import annotations
+
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import pandas as pd
+
+from yovmin.corners import Corner
+from yovmin.spice.cache import build_dir
+from yovmin.spice.ngspice import SimulationError
+
+TEMPS_C = (-40, 25, 125)
+SUPPLIES_V = (1.80, 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45, 0.40, 0.35,
+              0.30, 0.25, 0.20)
+STATUS_COLUMNS = ["cell", "corner", "temp_C", "vdd_V", "status", "char_s", "heldout_s", "message"]
+
+
+def corners(temps=TEMPS_C, supplies=SUPPLIES_V) -> list[str]:
+    """Kit-style names, supplies descending per temperature.
+
+    >>> corners((-40,), (0.45, 1.8))
+    ['tt_n40C_1v80', 'tt_n40C_0v45']
+    """
+    return [Corner("tt", t, v).name for t in temps for v in sorted(supplies, reverse=True)]
+
+
+def stops_switching(e: SimulationError) -> bool:
+    """A measure never found inside the largest window: the output did not cross its threshold."""
+    return e.measure is not None or "did not settle" in e.why or "does not switch" in e.why
+
+
+def chain(cell: str, temp_C: float, supplies: list[float], netlist: str, heldout: bool) -> list[dict]:
+    """One cell at one temperature, supplies descending, until it stops switching."""
+    from yovmin.characterize.cmd import char_one
+    from yovmin.report import heldout as ho
+    rows = []
+    for v in sorted(supplies, reverse=True):
+        corner = Corner("tt", temp_C, v).name
+        row = {"cell": cell, "corner": corner, "temp_C": temp_C, "vdd_V": v, "status": "ok",
+               "char_s": float("nan"), "heldout_s": float("nan"), "message": ""}
+        t0 = time.perf_counter()
+        try:
+            char_one(cell, corner, netlist)
+            row["char_s"] = time.perf_counter() - t0
+            if heldout:
+                t1 = time.perf_counter()
+                pts = ho.heldout_points(cell, corner, netlist)
+                d = build_dir() / "report" / "heldout" / corner / netlist
+                d.mkdir(parents=True, exist_ok=True)
+                pts.to_csv(d / f"{cell}.points.csv", index=False)
+                row["heldout_s"] = time.perf_counter() - t1
+        except SimulationError as e:
+            if not stops_switching(e):
+                raise
+            row.update(status="stops_switching", char_s=time.perf_counter() - t0,
+                       message=f"{cell} stops switching at {corner}: {e}")
+            print(f"[yovmin] sweep: {row['message']}", file=sys.stderr, flush=True)
+            rows.append(row)
+            for w in [w for w in supplies if w < v]:
+                rows.append(dict(row, corner=Corner("tt", temp_C, w).name, vdd_V=w, status="skipped",
+                                 char_s=float("nan"), message=f"below {corner}, where {cell} stops switching"))
+            break
+        rows.append(row)
+        print(f"[yovmin] sweep: {cell} {corner} {netlist} ok ({row['char_s']:.1f} s char, "
+              f"{row['heldout_s']:.1f} s held-out)", file=sys.stderr, flush=True)
+    return rows
+
+
+def status_path() -> Path:
+    return build_dir() / "sweep" / "status.csv"
+
+
+def save_status(rows: list[dict]) -> Path:
+    """Merge ``rows`` into the status table (a rerun replaces its own cell/corner rows)."""
+    p = status_path()
+    p.parent.mkdir(parents=True, exist_ok=True)
+    new = pd.DataFrame(rows, columns=STATUS_COLUMNS)
+    if p.exists():
+        old = pd.read_csv(p, keep_default_na=False, na_values=[""])
+        keep = ~old.set_index(["cell", "corner"]).index.isin(new.set_index(["cell", "corner"]).index)
+        new = pd.concat([old[keep], new], ignore_index=True)
+    new.sort_values(["temp_C", "vdd_V", "cell"], ascending=[True, False, True]).to_csv(p, index=False)
+    return p
+
+
+def run_sweep(cells: list[str], temps, supplies, netlist: str = "extracted", jobs: int = 3,
+              heldout: bool = True) -> pd.DataFrame:
+    """Every (cell, temperature) chain over a pool of ``jobs`` ngspice processes."""
+    from yovmin.characterize import grids
+    for t in temps:  # the FO4 references first, so the chains find them in the deck cache
+        for v in supplies:
+            try:
+                grids.scale(Corner("tt", t, v).name)
+            except SimulationError as e:  # the chains report it where the cells stop switching
+                print(f"[yovmin] sweep: {e}", file=sys.stderr, flush=True)
+    work = [(c, t) for t in temps for c in cells]
+    rows, t0 = [], time.perf_counter()
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(chain, c, t, list(supplies), netlist, heldout): (c, t) for c, t in work}
+        for k, f in enumerate(as_completed(futs), 1):
+            got = f.result()
+            rows += got
+            save_status(got)
+            c, t = futs[f]
+            print(f"[yovmin] sweep: chain {c} {t:g} C done {k}/{len(work)} "
+                  f"({time.perf_counter() - t0:.0f} s elapsed)", file=sys.stderr, flush=True)
+    return pd.DataFrame(rows, columns=STATUS_COLUMNS)
+
+
+def lowest_supply(status: pd.DataFrame) -> pd.DataFrame:
+    """Per temperature, the lowest supply at which every cell in the table characterised."""
+    out = []
+    for t, g in status.groupby("temp_C"):
+        ok = g.pivot_table(index="vdd_V", columns="cell", values="status", aggfunc="first")
+        full = [v for v, r in ok.iterrows() if (r == "ok").all()]
+        out.append({"temp_C": t, "lowest_all_ok_V": min(full) if full else float("nan"),
+                    "cells": ok.shape[1]})
+    return pd.DataFrame(out)
+
+
+def band(vdd_V: float) -> str:
+    """Held-out report band of a supply.
+
+    >>> band(1.8), band(0.6), band(0.45)
+    ('shipped (>= 1.28 V)', '0.6-1.0 V', '< 0.6 V')
+    """
+    from yovmin.characterize.grids import lowest_shipped_V
+    if vdd_V >= lowest_shipped_V():
+        return "shipped (>= 1.28 V)"
+    return "0.6-1.0 V" if vdd_V >= 0.6 else "< 0.6 V"
+
+
+def write_heldout(csv: Path, netlist: str = "extracted") -> pd.DataFrame:
+    """Summarise every held-out point file of the sweep into ``csv`` (rows of other corners kept)."""
+    from yovmin.report import heldout as ho
+    files = sorted((build_dir() / "report" / "heldout").glob(f"*/{netlist}/*.points.csv"))
+    if not files:
+        raise FileNotFoundError(f"no held-out points under {build_dir() / 'report' / 'heldout'}")
+    summ = ho.summarise(pd.concat([pd.read_csv(f, keep_default_na=False) for f in files], ignore_index=True))
+    csv = Path(csv)
+    if csv.exists():
+        old = pd.read_csv(csv)
+        summ = pd.concat([old[~old["corner"].isin(summ["corner"])], summ], ignore_index=True)
+    summ = summ.sort_values(["corner", "cell", "arc_type"]).reset_index(drop=True)
+    csv.parent.mkdir(parents=True, exist_ok=True)
+    summ.to_csv(csv, index=False)
+    return summ
+
+
+def bands(summary: pd.DataFrame) -> pd.DataFrame:
+    """Worst held-out error per temperature and supply band."""
+    s = summary.copy()
+    c = s["corner"].map(Corner.parse)
+    s["temp_C"], s["band"] = c.map(lambda k: k.temp_C), c.map(lambda k: band(k.vdd_V))
+    return (s.groupby(["temp_C", "band"]).agg(worst_rel_err=("worst_rel_err", "max"),
+                                             corners=("corner", "nunique")).reset_index())
+
+
+def main(argv=None) -> int:
+    import argparse
+    from yovmin.characterize.combinational import COMB_CELLS
+    p = argparse.ArgumentParser(prog="python -m yovmin.characterize.sweep",
+                                description="near-threshold sweep: cells x tt corners, held-out checks")
+    p.add_argument("--cell", nargs="+", default=list(COMB_CELLS))
+    p.add_argument("--temp", nargs="+", type=float, default=list(TEMPS_C))
+    p.add_argument("--vdd", nargs="+", type=float, default=list(SUPPLIES_V))
+    p.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"])
+    p.add_argument("-j", "--jobs", type=int, default=3)
+    p.add_argument("--no-heldout", action="store_true")
+    p.add_argument("--heldout-csv", help="merge the held-out summary into this CSV (reports/heldout.csv)")
+    a = p.parse_args(argv)
+    t0 = time.perf_counter()
+    st = run_sweep(a.cell, a.temp, a.vdd, a.netlist, a.jobs, not a.no_heldout)
+    print(lowest_supply(st).to_string(index=False), file=sys.stderr)
+    if a.heldout_csv and not a.no_heldout:
+        print(bands(write_heldout(Path(a.heldout_csv), a.netlist)).to_string(index=False), file=sys.stderr)
+    print(f"[yovmin] sweep: total {time.perf_counter() - t0:.0f} s", file=sys.stderr)
+    print(status_path())
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
