@@ -33,8 +33,50 @@ def merge_summary(rows: list[dict], path: Path) -> None:
         w.writerows(allrows)
 
 
+def section(corner: str, top: str, res: dict, ann: dict, kinds: tuple) -> str:
+    """The reports/paths.md section of one corner and design."""
+    from yovmin.sta.correlate import stats
+    st = stats(res["paths"], res["stages"])
+    ws = st["worst_stage"]
+    lines = [f"## {corner} {top}", "",
+             f"{len(res['paths'])} paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with "
+             f"{' and '.join(kinds)} cell netlists in {res['wall_s']:.0f} s. Whole-path error (STA - SPICE) / "
+             f"SPICE with extracted cells: worst {st['worst']:.1%}, median {st['median']:.1%}. Worst stage: "
+             f"{ws['cell']} {ws['arc']} in path {ws['path']}, {float(ws['rel_err']):+.1%} "
+             f"(STA {ws['sta_delay_ps']} ps, SPICE {ws['spice_delay_ps']} ps, input slew {ws['input_slew_ps']} ps, "
+             f"load {ws['load_fF']} fF). SDF written and read back with no warning, "
+             f"{ann['annotated']}/{ann['total']} delays annotated.", "",
+             "| path | from -> to | stages | STA ps | SPICE ps | rel err |", "|---|---|---|---|---|---|"]
+    for r in res["paths"]:
+        err = f"{float(r['rel_err']):+.1%}" if r["rel_err"] != "" else r.get("note", "")
+        lines.append(f"| {r['path']} | {r.get('note', '').split(' (')[0]} | {r['stages']} | {r['sta_ps']} | "
+                     f"{r['spice_ps']} | {err} |")
+    return "\n".join(lines) + "\n"
+
+
+def merge_md(text: str, path: Path) -> None:
+    """Replace this corner and design's section of reports/paths.md, keep the others."""
+    head = "# Path correlation: OpenSTA on yovmin Liberty against ngspice replay\n\n" \
+           "Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<design>/stages.csv.\n\n"
+    parts = {}
+    if path.exists():
+        for chunk in path.read_text().split("\n## ")[1:]:
+            parts[chunk.split("\n", 1)[0]] = "## " + chunk.rstrip("\n") + "\n"
+    key = text.split("\n", 1)[0][3:]
+    parts[key] = text
+    path.write_text(head + "\n".join(parts[k] for k in sorted(parts)))
+
+
 def run(args) -> int:
     from yovmin.sta import correlate as co
+    try:
+        return _run(args, co)
+    except co.ToolError as e:
+        print(f"yovmin: error: {e}", file=sys.stderr)
+        return 2
+
+
+def _run(args, co) -> int:
     from yovmin.sta import sdf
     corner = Corner.parse(args.corner)
     lib = Path(args.lib) if args.lib else default_lib(corner.name)
@@ -42,10 +84,7 @@ def run(args) -> int:
                        kinds=tuple(args.netlist), workers=args.jobs, sdc=args.sdc, clock_port=args.clock,
                        period=args.period, input_slew=args.input_slew, output_load=args.output_load,
                        replay_paths=args.replay)
-    setup = co.Setup(lib, res["out"] / f"{args.top}.mapped.v", args.top,
-                     Path(args.sdc or co.TCL / "default.sdc"), args.clock, res["period"], res["input_slew"],
-                     args.output_load)
-    ann = sdf.write_and_read(setup, res["out"])
+    ann = sdf.write_and_read(res["setup"], res["out"])
     st = co.stats(res["paths"], res["stages"])
     ws = st["worst_stage"]
     print(f"{corner.name} {args.top}: {len(res['paths'])} paths, worst |rel_err| {st['worst']:.3f}, "
@@ -54,6 +93,7 @@ def run(args) -> int:
           f"{ann['annotated']}/{ann['total']} arcs annotated")
     if args.report:
         merge_summary([r for r in res["paths"] if r["rel_err"] != ""], REPORT_DIR / "paths.csv")
+        merge_md(section(corner.name, args.top, res, ann, tuple(args.netlist)), REPORT_DIR / "paths.md")
     return 0
 
 

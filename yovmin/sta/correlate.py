@@ -187,8 +187,7 @@ def correlate(design: Path, top: str, corner: Corner, lib: Path, n_paths: int = 
     write_csv(out / "paths.csv", SUMMARY_FIELDS + ("note",), summary)
     wall = time.perf_counter() - t0
     _progress(f"{len(summary)} paths in {wall:.0f} s; tables in {out}")
-    return {"paths": summary, "stages": rows, "out": out, "wall_s": wall, "period": setup.period,
-            "input_slew": setup.input_slew}
+    return {"paths": summary, "stages": rows, "out": out, "wall_s": wall, "setup": setup}
 
 
 def _ps(x_s: float) -> str:

@@ -1,0 +1,106 @@
+"""Path correlation with the tools: Yosys map, OpenSTA paths and write_path_spice, ngspice replay, SDF.
+
+CI uses the characterised sample (char_sample: inv_1, nand2_1, nand3_1, buf_8 at tt_025C_1v80,
+extracted, from fresh ngspice runs) and tests/cases/sta_comb.v, which maps onto those cells
+only.  The default design (tests/cases/sta_datapath.v: fa_1, xnor2_1, a21oi_2, o2bb2ai_1,
+dfrtp_1, ebufn_2, ...) needs the whole library and is a slow test.
+"""
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from char_sample import CORNER, MAP_SAMPLE, NETLIST, sample_build
+from conftest import need
+
+from yovmin import kit
+from yovmin.corners import Corner
+
+CASES = Path(__file__).parents[1] / "cases"
+BOUND = 0.10   # user's bound on whole-path error against the replay
+
+
+@pytest.fixture(scope="module")
+def sample(tmp_path_factory):
+    for tool in ("ngspice", "sta", "yosys"):
+        need(tool)
+    build = sample_build(tmp_path_factory)
+    return build, build / "lib" / NETLIST / f"sky130_fd_sc_hd__yovmin__{CORNER}.lib"
+
+
+@pytest.fixture(scope="module")
+def comb(sample, tmp_path_factory):
+    """sta_comb correlated on the sample library: worst path replayed with extracted cells."""
+    from yovmin.sta.correlate import correlate
+    build, lib = sample
+    old = os.environ.get("YOVMIN_BUILD")
+    os.environ["YOVMIN_BUILD"] = str(build)
+    try:
+        return correlate(CASES / "sta_comb.v", "sta_comb", Corner.parse(CORNER), lib, n_paths=3,
+                         kinds=("extracted",), replay_paths=1, cells=MAP_SAMPLE,
+                         out=tmp_path_factory.mktemp("correlate"))
+    finally:
+        if old is None:
+            os.environ.pop("YOVMIN_BUILD")
+        else:
+            os.environ["YOVMIN_BUILD"] = old
+
+
+@pytest.mark.tools
+def test_worst_path_replay_within_bound(comb):
+    worst = comb["paths"][0]
+    assert int(worst["stages"]) >= 5, "the comparator's worst path has several stages"
+    assert abs(float(worst["rel_err"])) <= BOUND, worst
+    assert {r["cell"] for r in comb["stages"]} <= set(MAP_SAMPLE)
+    assert all(float(r["spice_delay_ps"]) > 0 and float(r["sta_delay_ps"]) > 0 for r in comb["stages"])
+    # the stage delays add up to the path delay (wires are 1 ohm): both sides, within 1 %
+    sta_sum = sum(float(r["sta_delay_ps"]) for r in comb["stages"])
+    sp_sum = sum(float(r["spice_delay_ps"]) for r in comb["stages"])
+    assert sta_sum == pytest.approx(float(worst["sta_ps"]), rel=0.01)
+    assert sp_sum == pytest.approx(float(worst["spice_ps"]), rel=0.01)
+    assert (comb["out"] / "stages.csv").exists() and (comb["out"] / "paths.csv").exists()
+
+
+@pytest.mark.tools
+def test_sdf_written_and_read_back_without_warning(comb):
+    from yovmin.sta.sdf import write_and_read
+    ann = write_and_read(comb["setup"], comb["out"] / "sdf")   # raises on any Error or Warning line
+    assert "Warning" not in ann["log"] and "Error" not in ann["log"]
+    assert ann["cell_arcs"] > 50 and ann["cell_arcs_annotated"] == ann["cell_arcs"]
+
+
+@pytest.mark.tools
+def test_write_path_spice_needs_the_stub_file(comb, tmp_path):
+    """OpenSTA 3.1.0 refuses the kit netlist as -lib_subckt_file (error 1605: it reads the
+    'l=150000u' of transistor lines as subckt names) and accepts our stub file."""
+    from yovmin.sta import correlate as co
+    from yovmin.sta.pathspice import parse_paths
+    path = parse_paths((comb["out"] / "paths.txt").read_text())[0]
+    assert "YOVMIN written" in (comb["out"] / f"path_{path.index}.log").read_text()
+    stubs = (comb["out"] / "stubs.sp").read_text()
+    assert stubs and all(l.startswith((".subckt", ".ends")) for l in stubs.splitlines())
+    (tmp_path / "m.sp").write_text("* models\n")
+    env = {**os.environ, **{k: str(v) for k, v in comb["setup"].env().items()},
+           "YOVMIN_PATH_ARGS": path.args, "YOVMIN_SPICE_FILE": str(tmp_path / "kit"),
+           "YOVMIN_STUBS": str(kit.spice_netlist()), "YOVMIN_MODELS": str(tmp_path / "m.sp"),
+           "YOVMIN_POWER": "VPWR", "YOVMIN_GROUND": "VGND"}
+    bad = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(co.TCL / "path_spice.tcl")],
+                         env=env, capture_output=True, text=True)
+    assert "1605" in bad.stdout + bad.stderr
+
+
+@pytest.mark.tools
+@pytest.mark.slow
+def test_default_design_worst_paths_within_bound(tmp_path):
+    """sta_datapath on the merged library of build/ (make char, the sequential/tristate
+    characterisation and make lib first): 10 worst paths, extracted and schematic replays."""
+    from yovmin.liberty.write import merged_lib_path
+    from yovmin.sta.correlate import correlate
+    lib = merged_lib_path(CORNER, "extracted")
+    if not lib.exists():
+        pytest.fail(f"{lib} not built: characterise all cells at {CORNER} and make lib first")
+    res = correlate(CASES / "sta_datapath.v", "sta_datapath", Corner.parse(CORNER), lib, n_paths=10,
+                    out=tmp_path)
+    errs = [abs(float(r["rel_err"])) for r in res["paths"] if r["rel_err"] != ""]
+    assert errs and max(errs) <= BOUND
