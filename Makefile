@@ -2,6 +2,9 @@
 # make lib [CORNER=tt_025C_1v80] [NETLIST=extracted]   merge per-cell Liberty into one library
 # make char [CORNER=...] [NETLIST=...] [J=3]            characterise the ten combinational cells
 # make lib-all                                          merge every corner/netlist characterised so far
+# make sweep-nt [NT_CELLS=...] [NT_TEMPS=...] [NT_VDDS=...] [J=3]   tt corners -40/25/125 C, 1.80 V down until
+#                                                       each cell stops switching; held-out rows into reports/heldout.csv
+# make mc-nt [NT_CELLS=...] [MC_CORNERS=...] [J=3]      delay Monte Carlo (tt_mm, 100 samples) -> reports/delay_mc.csv
 PY ?= python
 BUILD ?= $(or $(YOVMIN_BUILD),build)
 CORNER ?= tt_025C_1v80
@@ -13,7 +16,12 @@ CELL_LIBS = $(sort $(wildcard $(BUILD)/lib/$(NETLIST)/$(CORNER)/*.lib))
 MERGED = $(BUILD)/lib/$(NETLIST)/sky130_fd_sc_hd__yovmin__$(CORNER).lib
 CHARACTERISED = $(patsubst $(BUILD)/lib/%/,%,$(sort $(dir $(wildcard $(BUILD)/lib/*/*/*.lib))))
 
-.PHONY: lib lib-all char
+NT_CELLS ?= inv_1 nand2_1 inv_4 nand3_1 a21oi_2 o2bb2ai_1 mux2i_1 xnor2_1 fa_1 buf_8
+NT_TEMPS ?= -40 25 125
+NT_VDDS ?= 1.80 1.60 1.40 1.20 1.00 0.90 0.80 0.70 0.60 0.55 0.50 0.45 0.40 0.35 0.30 0.25 0.20
+MC_CORNERS ?= $(foreach t,n40C 025C 125C,tt_$(t)_1v80 tt_$(t)_0v60 tt_$(t)_0v45 tt_$(t)_0v35)
+
+.PHONY: lib lib-all char sweep-nt mc-nt
 
 lib: $(MERGED)
 
@@ -25,3 +33,9 @@ lib-all:
 
 char:
 	$(PY) -m yovmin char --corner $(CORNER) --netlist $(NETLIST) -j $(J)
+
+sweep-nt:
+	$(PY) -m yovmin.characterize.sweep --cell $(NT_CELLS) --temp $(NT_TEMPS) --vdd $(NT_VDDS) -j $(J) --heldout-csv reports/heldout.csv
+
+mc-nt:
+	$(PY) -m yovmin.report.distributions --cell $(NT_CELLS) --corner $(MC_CORNERS) -j $(J) --csv reports/delay_mc.csv

@@ -155,6 +155,7 @@ def template_group(corner: str, name: str):
     sizes = (int(parts[2]), int(parts[3])) if name.startswith("del") else (int(parts[1]), int(parts[2]))
     for key, var, n in (("index_1", "variable_1", sizes[0]), ("index_2", "variable_2", sizes[1])):
         if n and str(g[var]).strip('"') in SLEW_VARS:
-            base = next(b for b in (BASE_SLEWS_NS, CONSTRAINT_SLEWS_NS) if len(refine(b, REFINE)) == n)
-            g[key] = [_row(refine([x * s for x in base], REFINE))]
+            base = next((b for b in (BASE_SLEWS_NS, CONSTRAINT_SLEWS_NS) if len(refine(b, REFINE)) == n), None)
+            if base is not None:  # a table on an unscaled kit grid keeps the kit's placeholder template
+                g[key] = [_row(refine([x * s for x in base], REFINE))]
     return g

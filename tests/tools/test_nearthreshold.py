@@ -1,0 +1,98 @@
+"""Near-threshold corner from scratch (CI): tt_025C_0v45, inv_1 and nand3_1.
+
+Characterised on the scaled grid, merged, read by OpenSTA without a warning, held-out
+midpoints within 5 % of our direct SPICE, and the grid rule visible in the Liberty.
+The Monte Carlo and stop-switching checks are @slow.
+"""
+import os
+
+import numpy as np
+import pandas as pd
+import pytest
+from liberty.parser import parse_liberty
+
+from yovmin.characterize import grids, load_frames, sweep
+from yovmin.liberty.merge import merge
+from yovmin.liberty.write import cell_lib_path, merged_lib_path
+from yovmin.sta import opensta
+
+pytestmark = pytest.mark.tools
+CORNER = "tt_025C_0v45"
+CELLS = ("inv_1", "nand3_1")
+HELDOUT_BOUND = 0.05   # the issue's bound on the worst held-out error per corner
+
+
+@pytest.fixture(scope="module")
+def nt_build(tmp_path_factory):
+    b = tmp_path_factory.mktemp("nt") / "build"
+    old = os.environ.get("YOVMIN_BUILD")
+    os.environ["YOVMIN_BUILD"] = str(b)
+    rows = sweep.run_sweep(list(CELLS), [25], [0.45], "extracted", jobs=2, heldout=True)
+    yield b, rows
+    if old is None:
+        os.environ.pop("YOVMIN_BUILD")
+    else:
+        os.environ["YOVMIN_BUILD"] = old
+
+
+def test_every_cell_characterises(nt_build):
+    _, rows = nt_build
+    assert list(rows["status"]) == ["ok", "ok"], rows["message"].tolist()
+
+
+def test_slew_grid_scaled_by_fo4_ratio(nt_build):
+    s = grids.scale(CORNER)
+    # inv_1 FO4 slew: ~4.6 us at 0.45 V vs ~0.10 ns at 1.8 V (extracted, combined tt, ngspice 45)
+    assert 1e4 < s < 2e5
+    timing, _, _ = load_frames("inv_1", CORNER, "extracted")
+    i1 = np.sort(timing["index_1"].unique())
+    i2 = np.sort(timing["index_2"].unique())
+    assert len(i1) == 13 and len(i2) == 13
+    assert i1[0] == pytest.approx(0.01 * s, rel=1e-5) and i1[-1] == pytest.approx(1.5 * s, rel=1e-5)
+    assert i2[-1] == pytest.approx(0.1812842, rel=1e-4)        # kit inv_1 loads kept
+    # the grid covers the slews that occur: at a fan-out-of-four load inv_1's own output
+    # transitions fall inside index_1, above its first point
+    fo4_load = i2[np.argmin(np.abs(i2 - 4 * 0.0024))]
+    tr = timing[timing["table"].str.endswith("transition") & np.isclose(timing["index_2"], fo4_load)]
+    assert i1[0] < tr["value"].min() and tr["value"].max() < i1[-1]
+
+
+def test_liberty_has_the_rule_and_opensta_reads_it(nt_build):
+    b, _ = nt_build
+    out = merge([cell_lib_path(c, CORNER, "extracted") for c in CELLS], CORNER,
+                merged_lib_path(CORNER, "extracted"))
+    lib = parse_liberty(out.read_text())
+    assert float(lib["nom_voltage"]) == 0.45
+    t = lib.get_group("lu_table_template", "del_1_13_13")
+    i1 = [float(x) for x in str(t["index_1"][0]).strip('"').split(",")]
+    assert i1[-1] == pytest.approx(1.5 * grids.scale(CORNER), rel=1e-5)
+    assert sorted(opensta.read_liberty([out])) == sorted(f"sky130_fd_sc_hd__{c}" for c in CELLS)
+
+
+def test_heldout_within_bound(nt_build):
+    b, _ = nt_build
+    pts = pd.concat([pd.read_csv(b / "report" / "heldout" / CORNER / "extracted" / f"{c}.points.csv")
+                     for c in CELLS])
+    assert len(pts) >= 4 * 144 * 4          # 12 x 12 midpoints, 4 tables, inv_1 + nand3_1's 3 arcs
+    worst = pts.groupby("cell")["rel_err"].max()
+    assert (worst <= HELDOUT_BOUND).all(), worst.to_dict()
+
+
+@pytest.mark.slow
+def test_reference_inverter_stops_switching_at_0v20(build):
+    from yovmin.spice.ngspice import SimulationError
+    with pytest.raises(SimulationError, match=r"fo4_tt_025C_0v20\.sp.*stops switching"):
+        grids.fo4("tt_025C_0v20")
+
+
+@pytest.mark.slow
+def test_monte_carlo_reproducible_and_spread(nt_build, tmp_path, monkeypatch):
+    from yovmin.characterize import montecarlo
+    a = montecarlo.run("inv_1", CORNER, samples=8)
+    # a fresh cache (same frames): the same seed gives the same samples
+    monkeypatch.setattr("yovmin.spice.cache.cache_root", lambda: tmp_path / "cache")
+    b = montecarlo.run("inv_1", CORNER, samples=8)
+    assert np.array_equal(a["value"].to_numpy(), b["value"].to_numpy())
+    for table, g in a.groupby("table"):
+        v = g["value"].to_numpy()
+        assert v.std() > 0.02 * v.mean(), table         # mismatch moves the delay
