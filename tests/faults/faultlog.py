@@ -1,0 +1,60 @@
+"""Shared pieces of the planted-fault tests: the CI sample build, a fault build beside it,
+and the session's record of caught faults (written as faults.csv at the end).
+
+The CSV goes to $YOVMIN_FAULTS_CSV if set (``YOVMIN_FAULTS_CSV=reports/faults.csv`` refreshes
+the committed report), else into the session's temporary folder.
+"""
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parents[1] / "tools"))
+from char_sample import CORNER, NETLIST, sample_build  # noqa: E402
+
+from yovmin.report import faults  # noqa: E402
+
+RECORDS: list = []
+
+
+@pytest.fixture(scope="session")
+def faults_csv(tmp_path_factory):
+    """Session record of every caught fault; written when the session ends."""
+    yield RECORDS
+    if RECORDS:
+        path = Path(os.environ.get("YOVMIN_FAULTS_CSV") or tmp_path_factory.getbasetemp() / "faults.csv")
+        faults.write_csv(RECORDS, path)
+        print(f"\nfaults: {len(RECORDS)} rows in {path}")
+
+
+def record(c):
+    """Assert the fault was caught by value (baseline passing) and keep its row."""
+    RECORDS.append(faults.require_caught(c))
+    return c
+
+
+class use_build:
+    """Point YOVMIN_BUILD at a folder for the duration of a with-block."""
+
+    def __init__(self, path):
+        self.path, self.old = str(path), None
+
+    def __enter__(self):
+        self.old = os.environ.get("YOVMIN_BUILD")
+        os.environ["YOVMIN_BUILD"] = self.path
+        return Path(self.path)
+
+    def __exit__(self, *exc):
+        if self.old is None:
+            os.environ.pop("YOVMIN_BUILD", None)
+        else:
+            os.environ["YOVMIN_BUILD"] = self.old
+
+
+@pytest.fixture(scope="session")
+def sample(tmp_path_factory):
+    """The CI sample build (inv_1, nand2_1, nand3_1, buf_8 at tt_025C_1v80, extracted), made
+    fresh in the session; $YOVMIN_FAULT_SAMPLE names an existing one instead (for reruns by hand)."""
+    given = os.environ.get("YOVMIN_FAULT_SAMPLE")
+    return Path(given) if given else sample_build(tmp_path_factory)

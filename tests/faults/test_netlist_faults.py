@@ -1,0 +1,105 @@
+"""One transistor's length doubled in a copy of an extracted netlist, caught by value.
+
+- inv_1 (the CI sample): its nMOS length doubled in the netlist used for characterisation;
+  inv_1 is re-characterised from that netlist on a small grid (kit index positions 0, 3, 6
+  of both axes: 9 points) and its A->Y cell_fall (the edge the nMOS drives) is compared with
+  the kit's table at those points.  Bound: median relative error <= 10 % (extracted), and
+  the unfaulted tables must meet it on the same points.
+- nand3_1 on the worst correlated path of tests/cases/sta_comb.v mapped onto the sample
+  library: the nMOS whose gate is the pin the path enters by gets twice its length; the
+  replay of that path must move by more than 10 % and its correlation against the unchanged
+  Liberty must fail the path bound (10 %).  CI characterises only tt_025C_1v80, so this runs
+  there, not at the lowest characterised supply.
+"""
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from faultlog import CORNER, NETLIST, faults_csv, record, sample, use_build  # noqa: F401
+from yovmin import kit
+from yovmin.characterize import combinational, kit_ref, save_frames
+from yovmin.corners import Corner
+from yovmin.extract import netlist as cell_netlist
+from yovmin.liberty.write import cell_lib_path, merged_lib_path, write_cell
+from yovmin.report import faults, libvalues as lv
+from yovmin.report.faults import Caught, measure
+
+pytestmark = [pytest.mark.faults, pytest.mark.tools]
+CASES = Path(__file__).parents[1] / "cases"
+SUB = (0, 3, 6)
+KIT_MEDIAN = 0.10
+PATH_BOUND = 0.10
+MAP_SAMPLE = ("inv_1", "nand2_1", "nand3_1", "buf_8")
+
+
+def near(col, xs):
+    return np.isclose(col.to_numpy()[:, None], np.asarray(xs)[None, :], rtol=1e-5, atol=0).any(axis=1)
+
+
+def plant_netlist(build, cell, pick):
+    """Double the length of the transistor ``pick(devices)`` in build's netlist of ``cell``."""
+    with use_build(build):
+        path = cell_netlist(cell, NETLIST)
+    text = path.read_text()
+    inst = pick(faults.devices(text))
+    path.write_text(faults.plant_length(text, inst, 2.0))
+    return inst
+
+
+def test_inv_1_length_doubled_caught_against_kit(sample, tmp_path, faults_csv):
+    fb = faults.fault_build(sample, tmp_path / "build")
+    inst = plant_netlist(fb, "inv_1", lambda ds: next(i for i, m, g, l in ds if "nfet" in m))
+    s = combinational.Setup("inv_1", CORNER, NETLIST, kit_ref(CORNER))
+    grids = {k: tuple([ax[x] for x in SUB] for ax in s.grid(a)) for k, a in enumerate(s.arcs)}
+    slews, loads = grids[0]
+
+    def median(lib):
+        p = lv.vs_kit(lib, "inv_1", CORNER)
+        p = p[(p.table == "cell_fall") & near(p.index_1_num, slews) & near(p.index_2_num, loads)]
+        assert len(p) == len(SUB) ** 2, p
+        return p["rel_err"].median()
+
+    with use_build(sample):
+        base = median(cell_lib_path("inv_1", CORNER, NETLIST))
+    f = f"inv_1 nMOS {inst} length doubled in the characterisation netlist"
+
+    def faulted():
+        with use_build(fb):
+            timing, pins, leak, _ = combinational.characterize("inv_1", CORNER, NETLIST, grids=grids)
+            save_frames("inv_1", CORNER, NETLIST, timing, pins, leak)
+            return median(write_cell("inv_1", CORNER, NETLIST, timing, pins, leak))
+    record(Caught(f, "re-characterised Liberty vs kit table, median rel err (9 points)",
+                  "inv_1 A->Y cell_fall", measure(f, faulted), KIT_MEDIAN, baseline=base))
+
+
+def correlate(build, out):
+    from yovmin.sta.correlate import correlate as run
+    with use_build(build):
+        return run(CASES / "sta_comb.v", "sta_comb", Corner.parse(CORNER), merged_lib_path(CORNER, NETLIST),
+                   n_paths=3, kinds=(NETLIST,), replay_paths=1, cells=MAP_SAMPLE, out=out)
+
+
+def test_nand3_1_length_doubled_on_worst_path(sample, tmp_path, faults_csv):
+    base = correlate(sample, tmp_path / "base")
+    worst = base["paths"][0]
+    stages = [r for r in base["stages"] if r["path"] == worst["path"]]
+    nand3 = [r for r in stages if r["cell"] == "nand3_1"]
+    assert nand3, f"the worst path {worst['note']} has no nand3_1: {[r['cell'] for r in stages]}"
+    pins = {re.match(r"(\w+?)[v^]->", r["arc"])[1] for r in nand3}   # arc as "C^->Yv"
+    fb = faults.fault_build(sample, tmp_path / "build")
+    inst = plant_netlist(fb, "nand3_1", lambda ds: next(i for i, m, g, l in ds if "nfet" in m and g in pins))
+    f = f"nand3_1 nMOS {inst} (gate {'/'.join(sorted(pins))}) length doubled on the worst path"
+    bad = {}
+
+    def replay():
+        r = correlate(fb, tmp_path / "fault")
+        bad.update(r["paths"][0])
+        assert bad["note"] == worst["note"], "the unchanged Liberty must time the same worst path"
+        return abs(float(bad["spice_ps"]) - float(worst["spice_ps"])) / float(worst["spice_ps"])
+    moved = measure(f, replay)
+    arc = f"sta_comb path {worst['note']} ({worst['stages']} stages, {len(nand3)} nand3_1)"
+    record(Caught(f, "replayed path delay change (extracted netlists)", arc, moved, PATH_BOUND))
+    record(Caught(f, "path correlation vs unchanged Liberty, |sta - spice| / spice", arc,
+                  abs(float(bad["rel_err"])), PATH_BOUND, baseline=abs(float(worst["rel_err"]))))
