@@ -74,15 +74,36 @@ def test_inv_1_length_doubled_caught_against_kit(sample, tmp_path, faults_csv):
                   "inv_1 A->Y cell_fall", measure(f, faulted), KIT_MEDIAN, baseline=base))
 
 
-def correlate(build, out):
+def correlate(build, out, corner=CORNER):
     from yovmin.sta.correlate import correlate as run
     with use_build(build):
-        return run(CASES / "sta_comb.v", "sta_comb", Corner.parse(CORNER), merged_lib_path(CORNER, NETLIST),
+        return run(CASES / "sta_comb.v", "sta_comb", Corner.parse(corner), merged_lib_path(corner, NETLIST),
                    n_paths=3, kinds=(NETLIST,), replay_paths=1, cells=MAP_SAMPLE, out=out)
 
 
 def test_nand3_1_length_doubled_on_worst_path(sample, tmp_path, faults_csv):
-    base = correlate(sample, tmp_path / "base")
+    nand3_1_path_fault(sample, tmp_path, CORNER)
+
+
+@pytest.mark.slow
+def test_nand3_1_length_doubled_on_worst_path_lowest_supply(tmp_path, faults_csv):
+    """The same at the lowest supply with a merged library of the map sample in ./build
+    (characterise inv_1, nand2_1, nand3_1 and buf_8 there and make lib first)."""
+    from yovmin.spice.cache import build_dir
+    build = build_dir()
+    libs = {}
+    for lib in (build / "lib" / NETLIST).glob("sky130_fd_sc_hd__yovmin__*.lib"):
+        corner = lib.stem.split("__")[-1]
+        text = lib.read_text()
+        if all(f'"{kit.cell_name(c)}"' in text for c in MAP_SAMPLE):
+            libs[corner] = Corner.parse(corner).vdd_V
+    if not libs:
+        pytest.fail(f"no merged library of {', '.join(MAP_SAMPLE)} in {build}: characterise them first")
+    nand3_1_path_fault(build, tmp_path, min(libs, key=libs.get))
+
+
+def nand3_1_path_fault(sample, tmp_path, corner):
+    base = correlate(sample, tmp_path / "base", corner)
     worst = base["paths"][0]
     stages = [r for r in base["stages"] if r["path"] == worst["path"]]
     nand3 = [r for r in stages if r["cell"] == "nand3_1"]
@@ -94,12 +115,12 @@ def test_nand3_1_length_doubled_on_worst_path(sample, tmp_path, faults_csv):
     bad = {}
 
     def replay():
-        r = correlate(fb, tmp_path / "fault")
+        r = correlate(fb, tmp_path / "fault", corner)
         bad.update(r["paths"][0])
         assert bad["note"] == worst["note"], "the unchanged Liberty must time the same worst path"
         return abs(float(bad["spice_ps"]) - float(worst["spice_ps"])) / float(worst["spice_ps"])
     moved = measure(f, replay)
-    arc = f"sta_comb path {worst['note']} ({worst['stages']} stages, {len(nand3)} nand3_1)"
+    arc = f"{corner} sta_comb path {worst['note']} ({worst['stages']} stages, {len(nand3)} nand3_1)"
     record(Caught(f, "replayed path delay change (extracted netlists)", arc, moved, PATH_BOUND))
     record(Caught(f, "path correlation vs unchanged Liberty, |sta - spice| / spice", arc,
                   abs(float(bad["rel_err"])), PATH_BOUND, baseline=abs(float(worst["rel_err"]))))
