@@ -98,6 +98,7 @@ def _read(path: Path) -> np.ndarray:
         raise ngspice.SimulationError(path.parent / "chain.sp", path.parent / "chain.log",
                                       path.name, "node file missing")
     d = np.loadtxt(path)
+    d = d[np.argsort(d[:, 0])]
     return d[:, 0], d[:, 1::2]
 
 

@@ -1,0 +1,100 @@
+# VDDmin: cascaded-PDF calculation against direct Monte Carlo
+
+Made by `yovmin subvt all` (yovmin/subvt/report.py). Combined sky130 model library, kit schematic netlist of inv_1, gmin 1e-15 S in every deck.
+
+## Subthreshold fit (reports/subvt_fit.csv)
+
+| device | T (C) | Vth (V) | C1 (A) | C2 (1/V) | mV/dec | C3 (1/V) | rms ln I | max ln I | Vgs (V) | Vds (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | -40 | 0.816 | 4.27e-05 | 34.13 | 67 | 10.03 | 0.146 | 0.394 | 0.23-0.40 | 0.02-0.40 |
+| nfet_01v8 | 25 | 0.766 | 1.61e-05 | 27.05 | 85 | 11.57 | 0.129 | 0.309 | 0.11-0.40 | 0.02-0.40 |
+| nfet_01v8 | 125 | 0.689 | 4.93e-06 | 19.99 | 115 | 12.93 | 0.102 | 0.203 | 0.12-0.40 | 0.02-0.40 |
+| pfet_01v8 | -40 | 0.883 | 5.11e-05 | 25.54 | 90 | 7.75 | 0.249 | 0.637 | 0.12-0.40 | 0.02-0.40 |
+| pfet_01v8 | 25 | 0.731 | 2.78e-06 | 17.08 | 135 | 12.39 | 0.187 | 0.494 | 0.10-0.40 | 0.02-0.40 |
+| pfet_01v8 | 125 | 0.497 | 1.06e-06 | 11.43 | 201 | 14.48 | 0.088 | 0.176 | 0.17-0.40 | 0.02-0.40 |
+| pfet_01v8_hvt | -40 | 0.994 | 3.73e-05 | 32.17 | 72 | 3.83 | 0.015 | 0.029 | 0.39-0.40 | 0.02-0.40 |
+| pfet_01v8_hvt | 25 | 0.859 | 5.97e-05 | 28.98 | 79 | 15.81 | 0.125 | 0.265 | 0.16-0.40 | 0.02-0.40 |
+| pfet_01v8_hvt | 125 | 0.651 | 4.09e-06 | 19.71 | 117 | 16.94 | 0.114 | 0.265 | 0.11-0.40 | 0.02-0.40 |
+
+## Transfer curves: model against ngspice (worst |Vout error| / VDD)
+
+| VDD (V) | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| 0.05 | 50.3 % | 16.7 % | 11.6 % |
+| 0.075 | 50.1 % | 10.4 % | 13.4 % |
+| 0.1 | 49.7 % | 5.5 % | 14.9 % |
+| 0.125 | 49.1 % | 4.2 % | 16.0 % |
+| 0.15 | 48.0 % | 6.3 % | 16.4 % |
+| 0.2 | 43.6 % | 7.5 % | 14.8 % |
+| 0.25 | 37.9 % | 5.5 % | 10.6 % |
+| 0.3 | 28.5 % | 3.5 % | 5.8 % |
+| 0.35 | 21.7 % | 6.3 % | 6.0 % |
+| 0.4 | 20.7 % | 9.8 % | 7.9 % |
+| 0.45 | 19.3 % | 11.6 % | 12.8 % |
+| 0.5 | 16.4 % | 15.4 % | 16.4 % |
+| 0.6 | 12.3 % | 19.6 % | 21.8 % |
+
+- -40 C: breakdown supply (error > 5 % of VDD at it and every higher supply) 0.05 V; within 5 % at: no supply V.
+- 25 C: breakdown supply (error > 5 % of VDD at it and every higher supply) 0.35 V; within 5 % at: 0.125, 0.3 V.
+- 125 C: breakdown supply (error > 5 % of VDD at it and every higher supply) 0.05 V; within 5 % at: no supply V.
+
+## Mismatch (tt_mm, 200 samples, inv_1 sizes)
+
+| T (C) | sigma Vth n (mV) | sigma Vth p (mV) | sigma ln Id n | sigma ln Id p |
+|---|---|---|---|---|
+| -40 | 29.8 | 13.8 | 0.939 | 0.022 |
+| 25 | 29.8 | 13.8 | 0.808 | 0.386 |
+| 125 | 29.8 | 13.8 | 0.602 | 0.258 |
+
+## VDDmin per temperature and stage count (reports/vddmin_cascade.csv)
+
+Distribution as median with the 10 % and 90 % points. Cascade: P(VDDmin > V) = 2 P_err(V); grid 400 cells over [0, VDD], shift on halving the grid given. Chain MC: per-sample VDDmin on a 2.5 mV grid (stage n checked, both input levels); `P_err=25 %` is the supply where 25 % of samples are wrong with input 0 V (the cascade's own quantity); `any stage` checks every stage.
+
+| T (C) | stages | method | median (mV) | 10 % | 90 % | grid-half shift (mV) | MC P_err=25 % (mV) | MC any stage (mV) |
+|---|---|---|---|---|---|---|---|---|
+| -40 | 11 | cascade | 173.2 | 136.4 | 206.1 | +0.29 | nan | nan |
+| -40 | 11 | montecarlo | 272.5 | 257.5 | 290.0 |  | 268.9 | 277.5 |
+| -40 | 31 | cascade | 194.0 | 169.5 | 221.3 | +0.44 | nan | nan |
+| -40 | 31 | montecarlo | 287.5 | 275.0 | 295.0 |  | 287.8 | 290.0 |
+| -40 | 101 | cascade | 212.3 | 193.8 | 235.8 | +0.55 | nan | nan |
+| -40 | 1001 | cascade | 240.5 | 226.6 | 259.6 | +0.66 | nan | nan |
+| -40 | 1000001 | cascade | 300.8 | 291.9 | 313.9 | +0.81 | nan | nan |
+| 25 | 11 | cascade | 120.2 | 90.7 | 148.7 | +0.03 | nan | nan |
+| 25 | 11 | montecarlo | 137.5 | 117.2 | 167.8 |  | 135.8 | 140.0 |
+| 25 | 31 | cascade | 138.3 | 117.7 | 162.2 | +0.12 | nan | nan |
+| 25 | 31 | montecarlo | 155.0 | 137.5 | 175.0 |  | 153.9 | 157.5 |
+| 25 | 101 | cascade | 154.3 | 138.2 | 175.3 | +0.25 | nan | nan |
+| 25 | 1001 | cascade | 179.6 | 167.0 | 197.1 | +0.44 | nan | nan |
+| 25 | 1000001 | cascade | 235.4 | 227.1 | 247.6 | +0.61 | nan | nan |
+| 125 | 11 | cascade | 105.2 | 84.2 | 128.2 | +0.00 | nan | nan |
+| 125 | 11 | montecarlo | 95.0 | 75.0 | 112.8 |  | 90.5 | 97.5 |
+| 125 | 31 | cascade | 121.2 | 106.0 | 139.7 | +0.00 | nan | nan |
+| 125 | 31 | montecarlo | 110.0 | 95.0 | 127.8 |  | 111.5 | 112.5 |
+| 125 | 101 | cascade | 134.0 | 121.9 | 149.8 | +0.00 | nan | nan |
+| 125 | 1001 | cascade | 153.2 | 143.7 | 167.0 | +0.00 | nan | nan |
+| 125 | 1000001 | cascade | 200.1 | 192.6 | 211.4 | +0.06 | nan | nan |
+
+![VDDmin against log10 stages](vddmin_vs_stages.png)
+
+![VDDmin histograms](vddmin_hist.png)
+
+## Largest-value check (reports/extreme_value.csv)
+
+| n | exact peak (sigma) | mean + 2 sqrt(log10 n) | gap (sigma) |
+|---|---|---|---|
+| 11 | 1.466 | 2.041 | +0.575 |
+| 31 | 1.926 | 2.442 | +0.517 |
+| 101 | 2.378 | 2.831 | +0.453 |
+| 1000 | 3.115 | 3.464 | +0.349 |
+| 10000 | 3.735 | 4.000 | +0.265 |
+| 100000 | 4.276 | 4.472 | +0.196 |
+| 1000000 | 4.762 | 4.899 | +0.137 |
+
+## Cascade against chain Monte Carlo
+
+- -40 C, 11 stages: cascade 173.2 mV, MC median 272.5 mV (-99.3 mV); against MC P_err=25 % 268.9 mV (-95.7 mV).
+- -40 C, 31 stages: cascade 194.0 mV, MC median 287.5 mV (-93.5 mV); against MC P_err=25 % 287.8 mV (-93.8 mV).
+- 25 C, 11 stages: cascade 120.2 mV, MC median 137.5 mV (-17.3 mV); against MC P_err=25 % 135.8 mV (-15.7 mV).
+- 25 C, 31 stages: cascade 138.3 mV, MC median 155.0 mV (-16.7 mV); against MC P_err=25 % 153.9 mV (-15.6 mV).
+- 125 C, 11 stages: cascade 105.2 mV, MC median 95.0 mV (+10.2 mV); against MC P_err=25 % 90.5 mV (+14.7 mV).
+- 125 C, 31 stages: cascade 121.2 mV, MC median 110.0 mV (+11.2 mV); against MC P_err=25 % 111.5 mV (+9.7 mV).
