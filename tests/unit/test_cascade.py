@@ -94,3 +94,31 @@ def test_bad_input(inv):
         cascade.chain_pdf(vtc.inverter(fitmod.read_csv(FITS), 25.0), 11, 0.2)
     with pytest.raises(ValueError, match="supply"):
         cascade.chain_pdf(inv, 11, 0.0)
+
+
+def _leaky(c0n, c0p, nodes=24):
+    return cascade.LeakyInverter(cascade.LeakDevice(1.6e-5, 27.0, 11.0, 0.77, SIGMA_N_V, c0n, 0.0257),
+                                 cascade.LeakDevice(6e-5, 29.0, 15.0, 0.86, SIGMA_P_V, c0p, 0.0257), nodes)
+
+
+def test_leaky_inverter_without_floor_is_the_plain_one():
+    plain = cascade.Inverter(cascade.Device(1.6e-5, 27.0, 11.0, 0.77, SIGMA_N_V),
+                             cascade.Device(6e-5, 29.0, 15.0, 0.86, SIGMA_P_V))
+    v = np.linspace(0.001, 0.149, 15)
+    assert np.allclose(_leaky(0.0, 0.0, 40).out_cdf(v, 0.05, 0.15), plain.out_cdf(v, 0.05, 0.15), atol=1e-9)
+
+
+def test_leaky_output_cdf_matches_sampled_vth():
+    """Gauss-Hermite over dVthp against 50k sampled (dVthn, dVthp) pairs, floor 1e-14 A."""
+    inv = _leaky(1e-14, 1e-14)
+    rng = np.random.default_rng(4)
+    vdd, vin = 0.15, 0.03
+    dn, dp = rng.normal(0, SIGMA_N_V, 50_000), rng.normal(0, SIGMA_P_V, 50_000)
+    lo, hi = np.zeros(dn.size), np.full(dn.size, vdd)
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        up = inv.n.current(vin, mid, dn) < inv.p.current(vdd - vin, vdd - mid, dp)
+        lo, hi = np.where(up, mid, lo), np.where(up, hi, mid)
+    vo = np.sort(0.5 * (lo + hi))
+    emp = np.arange(1, vo.size + 1) / vo.size
+    assert np.max(np.abs(inv.out_cdf(vo, vin, vdd) - emp)) < 1.63 / np.sqrt(vo.size) * 1.5

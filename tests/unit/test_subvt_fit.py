@@ -61,3 +61,13 @@ def test_templates_fill_strictly(name):
 def test_unknown_device_is_named():
     with pytest.raises(ValueError, match="nfet_bogus"):
         fitmod.sweep_deck("nfet_bogus", 25.0)
+
+
+def test_leakage_fit_recovers_the_floor():
+    sw = _synthetic(floor_S=0.0)
+    vt = 8.617333e-5 * 298.15
+    g, d = np.meshgrid(sw.vgs_V, sw.vds_V)
+    i = sw.id_A + 1e-14 * -np.expm1(-d / vt)
+    f = fitmod.fit_leak(fitmod.Sweep(sw.device, 25.0, sw.vth_V, sw.vgs_V, sw.vds_V, i))
+    assert f.c0_A == pytest.approx(1e-14, rel=1e-4)
+    assert f.c2_per_V == pytest.approx(27.0, rel=1e-4) and f.rms_ln < 1e-6

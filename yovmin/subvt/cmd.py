@@ -91,14 +91,19 @@ def cmd_cascade(a) -> int:
         for n in (report.MC_STAGES if a.mc_stages is None else a.mc_stages):
             runs[(t, n)] = mc.chain_mc(t, n, a.mc_samples, workers=a.workers)
     mrows = report.mc_rows(runs)
+    sweeps = fitmod.sweeps((vtc.N_DEV, vtc.P_DEV), tuple(a.temps), workers=a.workers)
+    leak = {k: fitmod.fit_leak(sw) for k, sw in sweeps.items()}
+    krows = report.cascade_leak_rows(leak, sigmas, a.temps, tuple(a.stages or report.STAGES))
     curves = vtc.spice_vtcs(a.temps, workers=a.workers)
     vrows = vtc.compare(fits, curves)
+    lrows = vtc.compare(leak, curves, leak=True)
     report.write_csv(crows + mrows, reports / "vddmin_cascade.csv")
-    report.plot_vs_stages(crows + mrows, reports / "vddmin_vs_stages.png")
+    report.plot_vs_stages(crows + mrows + krows, reports / "vddmin_vs_stages.png")
     if runs:
         report.plot_histograms(runs, fits, sigmas, reports / "vddmin_hist.png")
     fit_rows = [fits[k] for k in sorted(fits)]
-    text = report.markdown(fit_rows, vrows, sigmas, crows, mrows, extreme.table(), a.ring_csv)
+    text = report.markdown(fit_rows, vrows, sigmas, crows, mrows, extreme.table(), a.ring_csv,
+                           [leak[k] for k in sorted(leak)], lrows, krows)
     (reports / "vddmin.md").write_text(text)
     print(reports / "vddmin.md", file=sys.stderr)
     return 0

@@ -157,6 +157,53 @@ def fit_all(devices=tuple(DEVICES), temps=TEMPS_C, model: str = "combined",
     return fits
 
 
+@dataclass(frozen=True)
+class LeakFit:
+    """Eq. 1 plus a junction-leakage floor: I = C1 e^{C2 (Vgs - Vth)} (1 - e^{-C3 Vds}) + C0 (1 - e^{-Vds/VT}).
+
+    Not the reference's model: a sensitivity variant, because at -40 C the pfet_01v8_hvt's
+    subthreshold current at |Vgs| < 0.3 V lies below the ~1e-14 A drain leakage ngspice shows."""
+    device: str
+    temp_C: float
+    vth_V: float
+    c1_A: float
+    c2_per_V: float
+    c3_per_V: float
+    c0_A: float
+    vt_V: float
+    rms_ln: float
+    max_abs_ln: float
+
+    def current(self, vgs, vds, dvth=0.0):
+        vgs, vds = np.asarray(vgs, float), np.asarray(vds, float)
+        return (self.c1_A * np.exp(self.c2_per_V * (vgs - self.vth_V - dvth)) * -np.expm1(-self.c3_per_V * vds)
+                + self.c0_A * -np.expm1(-vds / self.vt_V))
+
+
+def fit_leak(sw: Sweep, window: dict = WINDOW) -> LeakFit:
+    """Fit C1, C2, C3, C0 in log space over the whole window (no floor cut)."""
+    vg, vd = np.meshgrid(sw.vgs_V, sw.vds_V)
+    w = window
+    m = ((vg >= w["vgs_lo"] - 1e-9) & (vg <= w["vgs_hi"] + 1e-9)
+         & (vd >= w["vds_lo"] - 1e-9) & (vd <= w["vds_hi"] + 1e-9))
+    x, y, li = vg[m], vd[m], np.log(sw.id_A[m])
+    vt = 8.617333e-5 * (sw.temp_C + 273.15)
+    base = fit(sw, window)
+
+    def model(p):
+        lnc1, c2, c3, lnc0 = p
+        return np.logaddexp(lnc1 + c2 * (x - sw.vth_V) + np.log(-np.expm1(-c3 * y)),
+                            lnc0 + np.log(-np.expm1(-y / vt)))
+
+    p0 = [np.log(base.c1_A), base.c2_per_V, base.c3_per_V, np.log(sw.id_A[-1, 0])]
+    r = least_squares(lambda p: model(p) - li, p0, bounds=([-np.inf, 1.0, 0.1, -80], [np.inf, 200.0, 500.0, 0]))
+    if not r.success:
+        raise ValueError(f"{sw.device} {sw.temp_C} C: leakage fit did not converge ({r.message})")
+    e = model(r.x) - li
+    return LeakFit(sw.device, float(sw.temp_C), sw.vth_V, float(np.exp(r.x[0])), float(r.x[1]), float(r.x[2]),
+                   float(np.exp(r.x[3])), vt, float(np.sqrt(np.mean(e ** 2))), float(np.max(np.abs(e))))
+
+
 CSV_COLUMNS = list(Fit.__dataclass_fields__)
 
 

@@ -34,6 +34,20 @@ def cascade_rows(fits: dict, sigmas: dict, temps, stages=STAGES, cells: int = ca
     return rows
 
 
+def cascade_leak_rows(leak_fits: dict, sigmas: dict, temps, stages=STAGES) -> list[dict]:
+    """Median VDDmin of the sensitivity variant with the junction-leakage floor."""
+    rows = []
+    for t in temps:
+        s = sigmas[float(t)]
+        inv = vtc.leaky_inverter(leak_fits, t, s["sigma_vth_n_V"], s["sigma_vth_p_V"])
+        for n in stages:
+            v = cascade.vddmin(lambda x: inv, n)
+            rows.append(dict(temp_C=float(t), stages=n, method="cascade_leakage", vddmin_mV=1000 * v,
+                             p10_mV=np.nan, p90_mV=np.nan, grid_half_shift_mV=np.nan, samples=np.nan))
+            print(f"[yovmin] cascade with leakage {t:g} C {n} stages: {1000 * v:.1f} mV", file=sys.stderr)
+    return rows
+
+
 def mc_rows(runs: dict) -> list[dict]:
     rows = []
     for (t, n), r in sorted(runs.items()):
@@ -48,6 +62,7 @@ def mc_rows(runs: dict) -> list[dict]:
 
 def write_csv(rows: list[dict], path: Path) -> None:
     df = pd.DataFrame(rows)[["temp_C", "stages", "method", "vddmin_mV"]]
+    df = df[df.method.isin(["cascade", "montecarlo"])]
     df.sort_values(["temp_C", "stages", "method"]).to_csv(path, index=False, float_format="%.1f")
 
 
@@ -61,6 +76,10 @@ def plot_vs_stages(rows: list[dict], path: Path) -> None:
         c = g[g.method == "cascade"].sort_values("stages")
         line, = ax.plot(np.log10(c.stages), c.vddmin_mV, "-o", ms=3, label=f"cascade {t:g} C")
         ax.fill_between(np.log10(c.stages), c.p10_mV, c.p90_mV, color=line.get_color(), alpha=0.15)
+        k = g[g.method == "cascade_leakage"].sort_values("stages")
+        if len(k):
+            ax.plot(np.log10(k.stages), k.vddmin_mV, ":", color=line.get_color(), lw=1.2,
+                    label=f"cascade + leakage {t:g} C")
         m = g[g.method == "montecarlo"]
         if len(m):
             ax.errorbar(np.log10(m.stages), m.vddmin_mV, yerr=[m.vddmin_mV - m.p10_mV, m.p90_mV - m.vddmin_mV],
@@ -100,7 +119,8 @@ def plot_histograms(runs: dict, fits: dict, sigmas: dict, path: Path) -> None:
     plt.close(fig)
 
 
-def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path | None) -> str:
+def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path | None,
+             leak_rows=(), leak_vtc_rows=(), krows=()) -> str:
     L = ["# VDDmin: cascaded-PDF calculation against direct Monte Carlo", "",
          "Made by `yovmin subvt all` (yovmin/subvt/report.py). Combined sky130 model library, "
          "kit schematic netlist of inv_1, gmin 1e-15 S in every deck.", "",
@@ -125,6 +145,25 @@ def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path 
         L.append(f"- {t:g} C: breakdown supply (error > 5 % of VDD at it and every higher supply) "
                  f"{vtc.breakdown_supply(vtc_rows, t):g} V; within 5 % at: "
                  f"{', '.join(f'{v:g}' for v in ok) or 'no supply'} V.")
+    if leak_rows:
+        L += ["", "## Sensitivity variant: eq. 1 plus a junction-leakage floor", "",
+              "I = C1 exp(C2 (Vgs - Vth)) (1 - exp(-C3 Vds)) + C0 (1 - exp(-Vds/VT)), fitted over the same "
+              "window without the floor cut. Not the reference's model; added because ngspice shows a "
+              "~1e-14 A drain leakage that exceeds the pfet_01v8_hvt's subthreshold current at -40 C.", "",
+              "| device | T (C) | C1 (A) | C2 (1/V) | C3 (1/V) | C0 (A) | rms ln I | max ln I |", "|---|---|---|---|---|---|---|---|"]
+        for f in leak_rows:
+            L.append(f"| {f.device} | {f.temp_C:g} | {f.c1_A:.3g} | {f.c2_per_V:.2f} | {f.c3_per_V:.2f} | "
+                     f"{f.c0_A:.3g} | {f.rms_ln:.3f} | {f.max_abs_ln:.3f} |")
+        L += ["", "Worst transfer-curve error / VDD with the floor:", "",
+              "| VDD (V) | " + " | ".join(f"{t:g} C" for t in temps) + " |", "|---|" + "---|" * len(temps)]
+        for v in sorted({r["vdd_V"] for r in leak_vtc_rows}):
+            cells = [next(f"{100 * r['max_err_frac_vdd']:.1f} %" for r in leak_vtc_rows
+                          if r["temp_C"] == t and r["vdd_V"] == v) for t in temps]
+            L.append(f"| {v:g} | " + " | ".join(cells) + " |")
+        L.append("")
+        for t in temps:
+            L.append(f"- {t:g} C with the floor: breakdown supply {vtc.breakdown_supply(list(leak_vtc_rows), t):g} V; "
+                     f"within 5 % at: {', '.join(f'{v:g}' for v in vtc.within_bound(list(leak_vtc_rows), t)) or 'no supply'} V.")
     L += ["", "## Mismatch (tt_mm, 200 samples, inv_1 sizes)", "",
           "| T (C) | sigma Vth n (mV) | sigma Vth p (mV) | sigma ln Id n | sigma ln Id p |", "|---|---|---|---|---|"]
     for t, s in sorted(sigmas.items()):
@@ -138,7 +177,7 @@ def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path 
           "quantity); `any stage` checks every stage.", "",
           "| T (C) | stages | method | median (mV) | 10 % | 90 % | grid-half shift (mV) | MC P_err=25 % (mV) | MC any stage (mV) |",
           "|---|---|---|---|---|---|---|---|---|"]
-    for r in sorted(crows + mrows, key=lambda r: (r["temp_C"], r["stages"], r["method"])):
+    for r in sorted(crows + mrows + list(krows), key=lambda r: (r["temp_C"], r["stages"], r["method"])):
         g = "" if np.isnan(r["grid_half_shift_mV"]) else f"{r['grid_half_shift_mV']:+.2f}"
         L.append(f"| {r['temp_C']:g} | {r['stages']} | {r['method']} | {r['vddmin_mV']:.1f} | {r['p10_mV']:.1f} | "
                  f"{r['p90_mV']:.1f} | {g} | {r.get('p_err25_input0_mV', float('nan')):.1f} | "
@@ -149,12 +188,29 @@ def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path 
           "| n | exact peak (sigma) | mean + 2 sqrt(log10 n) | gap (sigma) |", "|---|---|---|---|"]
     for r in ext_rows:
         L.append(f"| {r['n']} | {r['exact_peak_sigma']:.3f} | {r['approx_sigma']:.3f} | {r['gap_sigma']:+.3f} |")
-    L += ["", "## Cascade against chain Monte Carlo", ""]
+    L += ["", "## Method and reading", "",
+          "- Cascade: one Gaussian u = C2n dVthn - C2p dVthp per stage sets the stage's output exactly "
+          "(yovmin/vddmin/cascade.py), so the stage-to-stage map is a column-stochastic matrix on the "
+          "voltage grid; stages draw independent Vth, so the chain is a Markov chain and the (n-1)-stage "
+          "PDF is K^(n-2) applied to stage 1's output. For 1k and 1M stages K^(n-2) comes from repeated "
+          "squaring (about 20 products for 1M), exact for the discretised model. The independence is "
+          "also why VDDmin grows like the largest of n draws: P_fail(n) = 1 - (1 - p)^n for small per-stage p, "
+          "whose 25 % point moves like mean + c sqrt(log n) sigma (eq. 4, checked below).",
+          "- Stage counts 1001 and 1000001 stand for 1k and 1M (a ring needs an odd count).",
+          "- The chain MC uses the same inv_1 netlist and tt_mm draws of every device parameter; the "
+          "cascade varies only Vth (sigma measured above) and uses the fitted eq. 1. Their difference "
+          "follows the transfer-curve error tables: where eq. 1 misses the drain leakage floor (-40 C: "
+          "the pfet_01v8_hvt is weaker than the leakage) the cascade is far too optimistic; with the floor "
+          "added the gap shrinks to the size of the remaining transfer-curve error.", ""]
+    L += ["## Cascade against chain Monte Carlo", ""]
     for r in sorted(mrows, key=lambda r: (r["temp_C"], r["stages"])):
         c = next(x for x in crows if x["temp_C"] == r["temp_C"] and x["stages"] == r["stages"])
         L.append(f"- {r['temp_C']:g} C, {r['stages']} stages: cascade {c['vddmin_mV']:.1f} mV, MC median "
                  f"{r['vddmin_mV']:.1f} mV ({c['vddmin_mV'] - r['vddmin_mV']:+.1f} mV); against MC P_err=25 % "
-                 f"{r['p_err25_input0_mV']:.1f} mV ({c['vddmin_mV'] - r['p_err25_input0_mV']:+.1f} mV).")
+                 f"{r['p_err25_input0_mV']:.1f} mV ({c['vddmin_mV'] - r['p_err25_input0_mV']:+.1f} mV)."
+                 + "".join(f" With the leakage floor: {k['vddmin_mV']:.1f} mV "
+                           f"({k['vddmin_mV'] - r['p_err25_input0_mV']:+.1f} mV against P_err=25 %)."
+                           for k in krows if k["temp_C"] == r["temp_C"] and k["stages"] == r["stages"]))
     if ring_csv is not None and ring_csv.exists():
         ring = pd.read_csv(ring_csv)
         ring = ring[ring["gate"] == "inv_1"] if "gate" in ring else ring

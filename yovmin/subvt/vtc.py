@@ -16,7 +16,7 @@ from yovmin import kit
 from yovmin.extract import netlist
 from yovmin.spice import cache, deck, ngspice
 from yovmin.subvt import fit as fitmod
-from yovmin.vddmin.cascade import Device, Inverter
+from yovmin.vddmin.cascade import Device, Inverter, LeakDevice, LeakyInverter
 
 DECK = Path(__file__).with_name("decks") / "vtc_dc.sp"
 SUPPLIES_V = (0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6)
@@ -34,6 +34,17 @@ def inverter(fits: dict, temp_C: float, sigma_n_V: float = 0.0, sigma_p_V: float
             raise ValueError(f"no fit for {name} at {temp_C} C")
         return Device(f.c1_A, f.c2_per_V, f.c3_per_V, f.vth_V, s)
     return Inverter(dev(N_DEV, sigma_n_V), dev(P_DEV, sigma_p_V))
+
+
+def leaky_inverter(leak_fits: dict, temp_C: float, sigma_n_V: float = 0.0,
+                   sigma_p_V: float = 0.0) -> LeakyInverter:
+    """Model inverter with the junction-leakage floor (fit.fit_leak) at one temperature."""
+    def dev(name, s):
+        f = leak_fits.get((name, float(temp_C)))
+        if f is None:
+            raise ValueError(f"no leakage fit for {name} at {temp_C} C")
+        return LeakDevice(f.c1_A, f.c2_per_V, f.c3_per_V, f.vth_V, s, f.c0_A, f.vt_V)
+    return LeakyInverter(dev(N_DEV, sigma_n_V), dev(P_DEV, sigma_p_V))
 
 
 def vtc_deck(temp_C: float, supplies=SUPPLIES_V, kind: str = "schematic",
@@ -63,11 +74,12 @@ def spice_vtcs(temps, supplies=SUPPLIES_V, kind: str = "schematic", workers: int
     return out
 
 
-def compare(fits: dict, curves: dict) -> list[dict]:
-    """Worst model error per temperature and supply."""
+def compare(fits: dict, curves: dict, leak: bool = False) -> list[dict]:
+    """Worst model error per temperature and supply (``leak``: fits are fit.LeakFit)."""
     rows = []
     for (t, vdd), (vin, vout) in sorted(curves.items()):
-        model = inverter(fits, t).vout(vin, vdd)
+        inv = leaky_inverter(fits, t) if leak else inverter(fits, t)
+        model = inv.vout(vin, vdd)
         err = np.abs(model - vout)
         rows.append(dict(temp_C=t, vdd_V=vdd, max_err_mV=1000 * float(err.max()),
                          max_err_frac_vdd=float(err.max() / vdd),

@@ -105,7 +105,60 @@ class Inverter:
         return ndtr((self.level(x, vdd) - self.drive(x, vdd)) / self.sigma_u)
 
 
-def _check(inv: Inverter, stages: int, vdd: float) -> None:
+@dataclass(frozen=True)
+class LeakDevice(Device):
+    """Device with a junction-leakage floor C0 (1 - exp(-Vds/VT)) added to eq. 1 (not varied by Vth)."""
+    c0_A: float = 0.0
+    vt_V: float = 0.0257
+
+    def current(self, vgs, vds, dvth=0.0):
+        return (self.c1_A * np.exp(self.c2_per_V * (vgs - self.vth_V - dvth)) * -np.expm1(-self.c3_per_V * vds)
+                + self.c0_A * -np.expm1(-np.asarray(vds, float) / self.vt_V))
+
+
+@dataclass(frozen=True)
+class LeakyInverter:
+    """Inverter of LeakDevices.  The floor breaks the single-variable form, so P(Vout <= v | Vin)
+    = E over dVthp of Phi(dVthn* / sn), where dVthn* makes In = Ip at v (closed form in dVthn),
+    and the expectation is a Gauss-Hermite sum over dVthp (``nodes`` points)."""
+    n: LeakDevice
+    p: LeakDevice
+    nodes: int = 24
+
+    @property
+    def sigma_u(self) -> float:
+        return float(np.hypot(self.n.c2_per_V * self.n.sigma_vth_V, self.p.c2_per_V * self.p.sigma_vth_V))
+
+    def out_cdf(self, v, vin, vdd):
+        n, p = self.n, self.p
+        v, vin = np.broadcast_arrays(np.asarray(v, float), np.asarray(vin, float))
+        t, w = np.polynomial.hermite.hermgauss(self.nodes)
+        out = np.zeros(v.shape)
+        gn = -np.expm1(-n.c3_per_V * v)
+        with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+            for ti, wi in zip(t, w):
+                r = p.current(vdd - vin, vdd - v, np.sqrt(2) * p.sigma_vth_V * ti) \
+                    - n.c0_A * -np.expm1(-v / n.vt_V)
+                dvn = vin - n.vth_V - np.log(r / (n.c1_A * gn)) / n.c2_per_V
+                cdf = np.where(r <= 0, 1.0, ndtr(dvn / n.sigma_vth_V))
+                out += wi / np.sqrt(np.pi) * np.nan_to_num(cdf, nan=0.0)
+        return out
+
+    def vinv_cdf(self, x, vdd):
+        return self.out_cdf(x, x, vdd)
+
+    def vout(self, vin, vdd, iterations: int = 60):
+        """Nominal output voltage (no Vth shift): root of In = Ip by bisection."""
+        vin = np.asarray(vin, float)
+        lo, hi = np.zeros(vin.shape), np.full(vin.shape, float(vdd))
+        for _ in range(iterations):
+            mid = 0.5 * (lo + hi)
+            up = self.n.current(vin, mid) < self.p.current(vdd - vin, vdd - mid)
+            lo, hi = np.where(up, mid, lo), np.where(up, hi, mid)
+        return 0.5 * (lo + hi)
+
+
+def _check(inv: Inverter | LeakyInverter, stages: int, vdd: float) -> None:
     if stages < 3 or stages % 2 == 0:
         raise ValueError(f"stages must be odd and at least 3, got {stages}")
     if not vdd > 0:

@@ -38,6 +38,41 @@ Made by `yovmin subvt all` (yovmin/subvt/report.py). Combined sky130 model libra
 - 25 C: breakdown supply (error > 5 % of VDD at it and every higher supply) 0.35 V; within 5 % at: 0.125, 0.3 V.
 - 125 C: breakdown supply (error > 5 % of VDD at it and every higher supply) 0.05 V; within 5 % at: no supply V.
 
+## Sensitivity variant: eq. 1 plus a junction-leakage floor
+
+I = C1 exp(C2 (Vgs - Vth)) (1 - exp(-C3 Vds)) + C0 (1 - exp(-Vds/VT)), fitted over the same window without the floor cut. Not the reference's model; added because ngspice shows a ~1e-14 A drain leakage that exceeds the pfet_01v8_hvt's subthreshold current at -40 C.
+
+| device | T (C) | C1 (A) | C2 (1/V) | C3 (1/V) | C0 (A) | rms ln I | max ln I |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8 | -40 | 5.45e-05 | 34.62 | 9.48 | 1e-14 | 0.104 | 0.404 |
+| nfet_01v8 | 25 | 1.68e-05 | 27.13 | 11.14 | 1.05e-14 | 0.123 | 0.330 |
+| nfet_01v8 | 125 | 5.18e-06 | 20.11 | 12.74 | 1.66e-25 | 0.104 | 0.212 |
+| pfet_01v8_hvt | -40 | 0.000626 | 37.68 | 11.00 | 1e-14 | 0.057 | 0.382 |
+| pfet_01v8_hvt | 25 | 7.26e-05 | 29.34 | 15.26 | 9.83e-15 | 0.105 | 0.278 |
+| pfet_01v8_hvt | 125 | 5.42e-06 | 20.48 | 16.85 | 2.61e-30 | 0.133 | 0.351 |
+
+Worst transfer-curve error / VDD with the floor:
+
+| VDD (V) | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| 0.05 | 0.6 % | 4.3 % | 5.9 % |
+| 0.075 | 0.5 % | 3.5 % | 7.7 % |
+| 0.1 | 1.0 % | 3.7 % | 8.9 % |
+| 0.125 | 2.8 % | 6.3 % | 9.6 % |
+| 0.15 | 4.3 % | 6.9 % | 9.7 % |
+| 0.2 | 6.7 % | 6.8 % | 8.0 % |
+| 0.25 | 9.3 % | 5.2 % | 5.6 % |
+| 0.3 | 10.9 % | 3.2 % | 3.8 % |
+| 0.35 | 10.9 % | 5.0 % | 8.6 % |
+| 0.4 | 10.3 % | 8.5 % | 12.3 % |
+| 0.45 | 11.3 % | 11.6 % | 16.7 % |
+| 0.5 | 12.1 % | 14.2 % | 18.3 % |
+| 0.6 | 17.6 % | 18.7 % | 22.1 % |
+
+- -40 C with the floor: breakdown supply 0.2 V; within 5 % at: 0.05, 0.075, 0.1, 0.125, 0.15 V.
+- 25 C with the floor: breakdown supply 0.35 V; within 5 % at: 0.05, 0.075, 0.1, 0.3 V.
+- 125 C with the floor: breakdown supply 0.35 V; within 5 % at: 0.3 V.
+
 ## Mismatch (tt_mm, 200 samples, inv_1 sizes)
 
 | T (C) | sigma Vth n (mV) | sigma Vth p (mV) | sigma ln Id n | sigma ln Id p |
@@ -53,26 +88,41 @@ Distribution as median with the 10 % and 90 % points. Cascade: P(VDDmin > V) = 2
 | T (C) | stages | method | median (mV) | 10 % | 90 % | grid-half shift (mV) | MC P_err=25 % (mV) | MC any stage (mV) |
 |---|---|---|---|---|---|---|---|---|
 | -40 | 11 | cascade | 173.2 | 136.4 | 206.1 | +0.29 | nan | nan |
+| -40 | 11 | cascade_leakage | 257.9 | nan | nan |  | nan | nan |
 | -40 | 11 | montecarlo | 272.5 | 257.5 | 290.0 |  | 268.9 | 277.5 |
 | -40 | 31 | cascade | 194.0 | 169.5 | 221.3 | +0.44 | nan | nan |
+| -40 | 31 | cascade_leakage | 271.4 | nan | nan |  | nan | nan |
 | -40 | 31 | montecarlo | 287.5 | 275.0 | 295.0 |  | 287.8 | 290.0 |
 | -40 | 101 | cascade | 212.3 | 193.8 | 235.8 | +0.55 | nan | nan |
+| -40 | 101 | cascade_leakage | 280.1 | nan | nan |  | nan | nan |
 | -40 | 1001 | cascade | 240.5 | 226.6 | 259.6 | +0.66 | nan | nan |
+| -40 | 1001 | cascade_leakage | 292.5 | nan | nan |  | nan | nan |
 | -40 | 1000001 | cascade | 300.8 | 291.9 | 313.9 | +0.81 | nan | nan |
+| -40 | 1000001 | cascade_leakage | 323.0 | nan | nan |  | nan | nan |
 | 25 | 11 | cascade | 120.2 | 90.7 | 148.7 | +0.03 | nan | nan |
+| 25 | 11 | cascade_leakage | 131.7 | nan | nan |  | nan | nan |
 | 25 | 11 | montecarlo | 137.5 | 117.2 | 167.8 |  | 135.8 | 140.0 |
 | 25 | 31 | cascade | 138.3 | 117.7 | 162.2 | +0.12 | nan | nan |
+| 25 | 31 | cascade_leakage | 147.1 | nan | nan |  | nan | nan |
 | 25 | 31 | montecarlo | 155.0 | 137.5 | 175.0 |  | 153.9 | 157.5 |
 | 25 | 101 | cascade | 154.3 | 138.2 | 175.3 | +0.25 | nan | nan |
+| 25 | 101 | cascade_leakage | 160.5 | nan | nan |  | nan | nan |
 | 25 | 1001 | cascade | 179.6 | 167.0 | 197.1 | +0.44 | nan | nan |
+| 25 | 1001 | cascade_leakage | 182.5 | nan | nan |  | nan | nan |
 | 25 | 1000001 | cascade | 235.4 | 227.1 | 247.6 | +0.61 | nan | nan |
+| 25 | 1000001 | cascade_leakage | 236.1 | nan | nan |  | nan | nan |
 | 125 | 11 | cascade | 105.2 | 84.2 | 128.2 | +0.00 | nan | nan |
+| 125 | 11 | cascade_leakage | 101.5 | nan | nan |  | nan | nan |
 | 125 | 11 | montecarlo | 95.0 | 75.0 | 112.8 |  | 90.5 | 97.5 |
 | 125 | 31 | cascade | 121.2 | 106.0 | 139.7 | +0.00 | nan | nan |
+| 125 | 31 | cascade_leakage | 117.3 | nan | nan |  | nan | nan |
 | 125 | 31 | montecarlo | 110.0 | 95.0 | 127.8 |  | 111.5 | 112.5 |
 | 125 | 101 | cascade | 134.0 | 121.9 | 149.8 | +0.00 | nan | nan |
+| 125 | 101 | cascade_leakage | 129.6 | nan | nan |  | nan | nan |
 | 125 | 1001 | cascade | 153.2 | 143.7 | 167.0 | +0.00 | nan | nan |
+| 125 | 1001 | cascade_leakage | 148.2 | nan | nan |  | nan | nan |
 | 125 | 1000001 | cascade | 200.1 | 192.6 | 211.4 | +0.06 | nan | nan |
+| 125 | 1000001 | cascade_leakage | 193.5 | nan | nan |  | nan | nan |
 
 ![VDDmin against log10 stages](vddmin_vs_stages.png)
 
@@ -90,11 +140,17 @@ Distribution as median with the 10 % and 90 % points. Cascade: P(VDDmin > V) = 2
 | 100000 | 4.276 | 4.472 | +0.196 |
 | 1000000 | 4.762 | 4.899 | +0.137 |
 
+## Method and reading
+
+- Cascade: one Gaussian u = C2n dVthn - C2p dVthp per stage sets the stage's output exactly (yovmin/vddmin/cascade.py), so the stage-to-stage map is a column-stochastic matrix on the voltage grid; stages draw independent Vth, so the chain is a Markov chain and the (n-1)-stage PDF is K^(n-2) applied to stage 1's output. For 1k and 1M stages K^(n-2) comes from repeated squaring (about 20 products for 1M), exact for the discretised model. The independence is also why VDDmin grows like the largest of n draws: P_fail(n) = 1 - (1 - p)^n for small per-stage p, whose 25 % point moves like mean + c sqrt(log n) sigma (eq. 4, checked below).
+- Stage counts 1001 and 1000001 stand for 1k and 1M (a ring needs an odd count).
+- The chain MC uses the same inv_1 netlist and tt_mm draws of every device parameter; the cascade varies only Vth (sigma measured above) and uses the fitted eq. 1. Their difference follows the transfer-curve error tables: where eq. 1 misses the drain leakage floor (-40 C: the pfet_01v8_hvt is weaker than the leakage) the cascade is far too optimistic; with the floor added the gap shrinks to the size of the remaining transfer-curve error.
+
 ## Cascade against chain Monte Carlo
 
-- -40 C, 11 stages: cascade 173.2 mV, MC median 272.5 mV (-99.3 mV); against MC P_err=25 % 268.9 mV (-95.7 mV).
-- -40 C, 31 stages: cascade 194.0 mV, MC median 287.5 mV (-93.5 mV); against MC P_err=25 % 287.8 mV (-93.8 mV).
-- 25 C, 11 stages: cascade 120.2 mV, MC median 137.5 mV (-17.3 mV); against MC P_err=25 % 135.8 mV (-15.7 mV).
-- 25 C, 31 stages: cascade 138.3 mV, MC median 155.0 mV (-16.7 mV); against MC P_err=25 % 153.9 mV (-15.6 mV).
-- 125 C, 11 stages: cascade 105.2 mV, MC median 95.0 mV (+10.2 mV); against MC P_err=25 % 90.5 mV (+14.7 mV).
-- 125 C, 31 stages: cascade 121.2 mV, MC median 110.0 mV (+11.2 mV); against MC P_err=25 % 111.5 mV (+9.7 mV).
+- -40 C, 11 stages: cascade 173.2 mV, MC median 272.5 mV (-99.3 mV); against MC P_err=25 % 268.9 mV (-95.7 mV). With the leakage floor: 257.9 mV (-11.0 mV against P_err=25 %).
+- -40 C, 31 stages: cascade 194.0 mV, MC median 287.5 mV (-93.5 mV); against MC P_err=25 % 287.8 mV (-93.8 mV). With the leakage floor: 271.4 mV (-16.4 mV against P_err=25 %).
+- 25 C, 11 stages: cascade 120.2 mV, MC median 137.5 mV (-17.3 mV); against MC P_err=25 % 135.8 mV (-15.7 mV). With the leakage floor: 131.7 mV (-4.1 mV against P_err=25 %).
+- 25 C, 31 stages: cascade 138.3 mV, MC median 155.0 mV (-16.7 mV); against MC P_err=25 % 153.9 mV (-15.6 mV). With the leakage floor: 147.1 mV (-6.8 mV against P_err=25 %).
+- 125 C, 11 stages: cascade 105.2 mV, MC median 95.0 mV (+10.2 mV); against MC P_err=25 % 90.5 mV (+14.7 mV). With the leakage floor: 101.5 mV (+11.0 mV against P_err=25 %).
+- 125 C, 31 stages: cascade 121.2 mV, MC median 110.0 mV (+11.2 mV); against MC P_err=25 % 111.5 mV (+9.7 mV). With the leakage floor: 117.3 mV (+5.8 mV against P_err=25 %).
