@@ -8,10 +8,13 @@
 - nand3_1 on the worst correlated path of tests/cases/sta_comb.v mapped onto the sample
   library: the nMOS whose gate is the pin the path enters by gets twice its length; the
   replay of that path must move by more than 10 % and its correlation against the unchanged
-  Liberty must fail the path bound (10 %).  CI characterises only tt_025C_1v80, so this runs
-  there, not at the lowest characterised supply.
+  Liberty must fail the path bound (10 %).  The CI sample that Yosys can map onto is
+  characterised at tt_025C_1v80 only, so CI runs it there; the lowest-supply version is
+  @slow, on a merged Liberty with inv_1 and nand3_1 in ./build and the gate-level case
+  tests/cases/fault_nand3_chain.v.
 """
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -74,37 +77,49 @@ def test_inv_1_length_doubled_caught_against_kit(sample, tmp_path, faults_csv):
                   "inv_1 A->Y cell_fall", measure(f, faulted), KIT_MEDIAN, baseline=base))
 
 
-def correlate(build, out, corner=CORNER):
-    from yovmin.sta.correlate import correlate as run
+def correlate(build, out, corner, design, monkeypatch):
+    """Worst path of ``design`` timed on build's merged Liberty and replayed (extracted).
+    A gate-level case (``fault_*.v``) is used as its own mapped netlist (no Yosys)."""
+    from yovmin.sta import correlate as co
+    top = design.stem
+    if top.startswith("fault_"):
+        def given(d, t, lib, o, cells=None):
+            o.mkdir(parents=True, exist_ok=True)
+            return Path(shutil.copyfile(d, o / f"{t}.mapped.v"))
+        monkeypatch.setattr(co, "map_design", given)
     with use_build(build):
-        return run(CASES / "sta_comb.v", "sta_comb", Corner.parse(corner), merged_lib_path(corner, NETLIST),
-                   n_paths=3, kinds=(NETLIST,), replay_paths=1, cells=MAP_SAMPLE, out=out)
+        return co.correlate(design, top, Corner.parse(corner), merged_lib_path(corner, NETLIST), n_paths=3,
+                            kinds=(NETLIST,), replay_paths=1, cells=MAP_SAMPLE, out=out)
 
 
-def test_nand3_1_length_doubled_on_worst_path(sample, tmp_path, faults_csv):
-    nand3_1_path_fault(sample, tmp_path, CORNER)
+def test_nand3_1_length_doubled_on_worst_path(sample, tmp_path, faults_csv, monkeypatch):
+    nand3_1_path_fault(sample, tmp_path, CORNER, CASES / "sta_comb.v", monkeypatch)
 
 
 @pytest.mark.slow
-def test_nand3_1_length_doubled_on_worst_path_lowest_supply(tmp_path, faults_csv):
-    """The same at the lowest supply with a merged library of the map sample in ./build
-    (characterise inv_1, nand2_1, nand3_1 and buf_8 there and make lib first)."""
+def test_nand3_1_length_doubled_on_worst_path_lowest_supply(tmp_path, faults_csv, monkeypatch):
+    """The same at the lowest supply with a merged Liberty holding inv_1 and nand3_1 in
+    ./build (Yosys cannot map onto those two alone, so the design is the gate-level
+    tests/cases/fault_nand3_chain.v)."""
     from yovmin.spice.cache import build_dir
     build = build_dir()
     libs = {}
     for lib in (build / "lib" / NETLIST).glob("sky130_fd_sc_hd__yovmin__*.lib"):
         corner = lib.stem.split("__")[-1]
         text = lib.read_text()
-        if all(f'"{kit.cell_name(c)}"' in text for c in MAP_SAMPLE):
+        if all(f'"{kit.cell_name(c)}"' in text for c in ("inv_1", "nand3_1")):
             libs[corner] = Corner.parse(corner).vdd_V
     if not libs:
-        pytest.fail(f"no merged library of {', '.join(MAP_SAMPLE)} in {build}: characterise them first")
-    nand3_1_path_fault(build, tmp_path, min(libs, key=libs.get))
+        pytest.fail(f"no merged Liberty with inv_1 and nand3_1 in {build}: characterise them first")
+    nand3_1_path_fault(build, tmp_path, min(libs, key=libs.get), CASES / "fault_nand3_chain.v", monkeypatch)
 
 
-def nand3_1_path_fault(sample, tmp_path, corner):
-    base = correlate(sample, tmp_path / "base", corner)
+def nand3_1_path_fault(sample, tmp_path, corner, design, monkeypatch):
+    base = correlate(sample, tmp_path / "base", corner, design, monkeypatch)
     worst = base["paths"][0]
+    assert abs(float(worst["rel_err"])) <= PATH_BOUND, (
+        f"{corner}: the unfaulted worst path already misses the path bound ({worst}); "
+        f"a planted fault cannot be told from that")
     stages = [r for r in base["stages"] if r["path"] == worst["path"]]
     nand3 = [r for r in stages if r["cell"] == "nand3_1"]
     assert nand3, f"the worst path {worst['note']} has no nand3_1: {[r['cell'] for r in stages]}"
@@ -115,12 +130,12 @@ def nand3_1_path_fault(sample, tmp_path, corner):
     bad = {}
 
     def replay():
-        r = correlate(fb, tmp_path / "fault", corner)
+        r = correlate(fb, tmp_path / "fault", corner, design, monkeypatch)
         bad.update(r["paths"][0])
         assert bad["note"] == worst["note"], "the unchanged Liberty must time the same worst path"
         return abs(float(bad["spice_ps"]) - float(worst["spice_ps"])) / float(worst["spice_ps"])
     moved = measure(f, replay)
-    arc = f"{corner} sta_comb path {worst['note']} ({worst['stages']} stages, {len(nand3)} nand3_1)"
+    arc = f"{corner} {design.stem} {worst['note']} ({worst['stages']} stages, {len(nand3)} nand3_1)"
     record(Caught(f, "replayed path delay change (extracted netlists)", arc, moved, PATH_BOUND))
     record(Caught(f, "path correlation vs unchanged Liberty, |sta - spice| / spice", arc,
                   abs(float(bad["rel_err"])), PATH_BOUND, baseline=abs(float(worst["rel_err"]))))
