@@ -101,3 +101,21 @@ def test_wrong_timing_sense_caught_by_simulation(sample, planted, faults_csv):
         b = base[base.related_pin == "B"].iloc[0]["swing"]
         record(Caught(f, "simulated output swing in the Liberty's sense (fraction of VDD)",
                       "nand3_1 B->Y", measure(f, swing), sense.MIN_SWING, bad_above=False, baseline=b))
+
+
+def test_opensta_lookup_alone_is_blind_to_a_time_unit_slip(sample, planted):
+    """Why the Liberty checks read the header units themselves: OpenSTA takes its command and
+    report units from the first library it reads, so a Liberty whose time_unit says 1ps over ns
+    numbers gives the same report_dcalc numbers as the right one (held-out through OpenSTA
+    alone would pass it); the value check above sees every time 1000x too small."""
+    from conftest import need
+    from yovmin import kit
+    from yovmin.sta import opensta
+    need("sta")
+    src, bad = planted("inv_1", faults.plant_time_unit, "1ps")
+    v = opensta.one_cell_verilog(kit.cell_name("inv_1"), ["A", "Y"], ["Y"], bad.parent / "inv_1.v")
+    good, slipped = (opensta.dcalc(lib, v, [(0.05, 0.01)], [("A", "Y")])["value"].to_numpy()
+                     for lib in (src, bad))
+    assert len(good) == 4 and abs(slipped - good).max() <= 1e-6 * abs(good).max()
+    with use_build(sample):
+        assert spice_worst(bad, "inv_1", "cell_fall") > 0.99
