@@ -37,6 +37,8 @@ def add_parser(sub) -> None:
     c.add_argument("--stages", type=int, nargs="+", default=None)
     c.add_argument("--mc-stages", type=int, nargs="*", default=None)
     c.add_argument("--mc-samples", type=int, default=100)
+    c.add_argument("--no-library-sensitivity", action="store_true",
+                   help="skip the ngspice-library sigma run at 25 C")
     c.add_argument("--ring-csv", type=Path, default=Path("reports/vddmin.csv"))
     c.set_defaults(func=cmd_cascade)
 
@@ -101,9 +103,14 @@ def cmd_cascade(a) -> int:
     report.plot_vs_stages(crows + mrows + krows, reports / "vddmin_vs_stages.png")
     if runs:
         report.plot_histograms(runs, fits, sigmas, reports / "vddmin_hist.png")
+    lib_rows = []
+    if not a.no_library_sensitivity and 25.0 in sigmas:
+        lib_rows = report.library_sensitivity(
+            fits, {"combined": sigmas[25.0], "ngspice": mc.sigma_vth(25.0, model="ngspice")}, 25.0,
+            tuple(a.stages or report.STAGES))
     fit_rows = [fits[k] for k in sorted(fits)]
     text = report.markdown(fit_rows, vrows, sigmas, crows, mrows, extreme.table(), a.ring_csv,
-                           [leak[k] for k in sorted(leak)], lrows, krows)
+                           [leak[k] for k in sorted(leak)], lrows, krows, lib_rows)
     (reports / "vddmin.md").write_text(text)
     print(reports / "vddmin.md", file=sys.stderr)
     return 0

@@ -48,6 +48,22 @@ def cascade_leak_rows(leak_fits: dict, sigmas: dict, temps, stages=STAGES) -> li
     return rows
 
 
+def library_sensitivity(fits: dict, sig_by_lib: dict, temp_C: float, stages=STAGES) -> list[dict]:
+    """Cascade VDDmin per model library, with the effective sigma Vth = sigma(ln Id) / C2.
+
+    The ngspice library varies more than vth0 (a toxe term), so its sigma of BSIM vth understates
+    the current spread; sigma(ln Id) at the subthreshold bias is what the cascade's u needs."""
+    rows = []
+    fn, fp = fits[(vtc.N_DEV, float(temp_C))], fits[(vtc.P_DEV, float(temp_C))]
+    for lib, s in sorted(sig_by_lib.items()):
+        sn, sp = s["sigma_ln_id_n"] / fn.c2_per_V, s["sigma_ln_id_p"] / fp.c2_per_V
+        inv = vtc.inverter(fits, temp_C, sn, sp)
+        rows.append(dict(library=lib, sigma_vth_n_mV=1000 * s["sigma_vth_n_V"], sigma_vth_p_mV=1000 * s["sigma_vth_p_V"],
+                         sigma_eff_n_mV=1000 * sn, sigma_eff_p_mV=1000 * sp,
+                         **{f"x{n}": 1000 * cascade.vddmin(lambda v: inv, n) for n in stages}))
+    return rows
+
+
 def mc_rows(runs: dict) -> list[dict]:
     rows = []
     for (t, n), r in sorted(runs.items()):
@@ -120,7 +136,7 @@ def plot_histograms(runs: dict, fits: dict, sigmas: dict, path: Path) -> None:
 
 
 def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path | None,
-             leak_rows=(), leak_vtc_rows=(), krows=()) -> str:
+             leak_rows=(), leak_vtc_rows=(), krows=(), lib_rows=(), lib_temp_C=25.0) -> str:
     L = ["# VDDmin: cascaded-PDF calculation against direct Monte Carlo", "",
          "Made by `yovmin subvt all` (yovmin/subvt/report.py). Combined sky130 model library, "
          "kit schematic netlist of inv_1, gmin 1e-15 S in every deck.", "",
@@ -188,6 +204,16 @@ def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path 
           "| n | exact peak (sigma) | mean + 2 sqrt(log10 n) | gap (sigma) |", "|---|---|---|---|"]
     for r in ext_rows:
         L.append(f"| {r['n']} | {r['exact_peak_sigma']:.3f} | {r['approx_sigma']:.3f} | {r['gap_sigma']:+.3f} |")
+    if lib_rows:
+        st = [k for k in lib_rows[0] if k.startswith("x")]
+        L += ["", f"## Model-library sensitivity ({lib_temp_C:g} C, eq. 1 cascade, tt_mm 200 samples each)", "",
+              "Effective sigma = sigma(ln Id at |Vgs| = |Vds| = 0.25 V) / C2: the ngspice library varies more "
+              "than vth0, so its BSIM-vth sigma understates the current spread.", "",
+              "| library | sigma vth n / p (mV) | effective n / p (mV) | " + " | ".join(f"{k[1:]} st (mV)" for k in st) + " |",
+              "|---|---|---|" + "---|" * len(st)]
+        for r in lib_rows:
+            L.append(f"| {r['library']} | {r['sigma_vth_n_mV']:.1f} / {r['sigma_vth_p_mV']:.1f} | "
+                     f"{r['sigma_eff_n_mV']:.1f} / {r['sigma_eff_p_mV']:.1f} | " + " | ".join(f"{r[k]:.1f}" for k in st) + " |")
     L += ["", "## Method and reading", "",
           "- Cascade: one Gaussian u = C2n dVthn - C2p dVthp per stage sets the stage's output exactly "
           "(yovmin/vddmin/cascade.py), so the stage-to-stage map is a column-stochastic matrix on the "

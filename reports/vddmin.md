@@ -140,6 +140,15 @@ Distribution as median with the 10 % and 90 % points. Cascade: P(VDDmin > V) = 2
 | 100000 | 4.276 | 4.472 | +0.196 |
 | 1000000 | 4.762 | 4.899 | +0.137 |
 
+## Model-library sensitivity (25 C, eq. 1 cascade, tt_mm 200 samples each)
+
+Effective sigma = sigma(ln Id at |Vgs| = |Vds| = 0.25 V) / C2: the ngspice library varies more than vth0, so its BSIM-vth sigma understates the current spread.
+
+| library | sigma vth n / p (mV) | effective n / p (mV) | 11 st (mV) | 31 st (mV) | 101 st (mV) | 1001 st (mV) | 1000001 st (mV) |
+|---|---|---|---|---|---|---|---|
+| combined | 29.8 / 13.8 | 29.9 / 13.3 | 120.0 | 138.1 | 154.0 | 179.2 | 234.8 |
+| ngspice | 15.4 / 17.5 | 26.3 / 28.4 | 130.8 | 152.5 | 172.0 | 202.7 | 269.3 |
+
 ## Method and reading
 
 - Cascade: one Gaussian u = C2n dVthn - C2p dVthp per stage sets the stage's output exactly (yovmin/vddmin/cascade.py), so the stage-to-stage map is a column-stochastic matrix on the voltage grid; stages draw independent Vth, so the chain is a Markov chain and the (n-1)-stage PDF is K^(n-2) applied to stage 1's output. For 1k and 1M stages K^(n-2) comes from repeated squaring (about 20 products for 1M), exact for the discretised model. The independence is also why VDDmin grows like the largest of n draws: P_fail(n) = 1 - (1 - p)^n for small per-stage p, whose 25 % point moves like mean + c sqrt(log n) sigma (eq. 4, checked below).
