@@ -66,9 +66,14 @@ def test_cascade_against_chain_monte_carlo_11_stages(fresh_fits):
     (reports/vddmin.md): the model's transfer curve is off by 4-8 % of VDD at 0.1-0.2 V.  The
     bound is that measured gap plus 3 bootstrap standard errors of the MC quantity."""
     s = mc.sigma_vth(25.0)
-    # Pelgrom with the combined library's geometry factors: 32 mV (n), 15 mV (p); 200 samples: +-10 %
-    assert s["sigma_vth_n_V"] == pytest.approx(0.032, rel=0.15)
-    assert s["sigma_vth_p_V"] == pytest.approx(0.0152, rel=0.15)
+    # combined models_fet.spice: pfet_01v8_hvt delvto carries 5.5e-3 agauss / sqrt(l w) with no
+    # geometry factor: 14.2 mV at W=1 L=0.15; 200 samples put sigma within +-10 % (95 %), bound 15 %
+    assert s["sigma_vth_p_V"] == pytest.approx(5.5e-3 / math.sqrt(0.15), rel=0.15)
+    # subthreshold: sigma(ln Id) = C2 sigma(Vth) when Vth is what varies (measured 0.808 vs 0.806 (n),
+    # 0.386 vs 0.399 (p)); 15 % is the same sampling bound
+    for d, k in (("nfet_01v8", "n"), ("pfet_01v8_hvt", "p")):
+        c2 = fresh_fits[(d, 25.0)].c2_per_V
+        assert s[f"sigma_ln_id_{k}"] == pytest.approx(c2 * s[f"sigma_vth_{k}_V"], rel=0.15), d
     inv = vtc.inverter(fresh_fits, 25.0, s["sigma_vth_n_V"], s["sigma_vth_p_V"])
     casc = cascade.vddmin(lambda v: inv, 11)
     run = mc.chain_mc(25.0, 11, samples=100)
