@@ -39,6 +39,8 @@ def add_parser(sub) -> None:
     c.add_argument("--mc-samples", type=int, default=100)
     c.add_argument("--no-library-sensitivity", action="store_true",
                    help="skip the ngspice-library sigma run at 25 C")
+    c.add_argument("--gmin-sensitivity", action="store_true",
+                   help="also run the 11-stage chain MC with ngspice's default gmin (1e-12 S)")
     c.add_argument("--ring-csv", type=Path, default=Path("reports/vddmin.csv"))
     c.set_defaults(func=cmd_cascade)
 
@@ -80,6 +82,7 @@ def cmd_vtc(a) -> int:
 
 
 def cmd_cascade(a) -> int:
+    import numpy as np
     from yovmin.subvt import montecarlo as mc
     from yovmin.subvt import report, vtc
     from yovmin.vddmin import extreme
@@ -108,9 +111,15 @@ def cmd_cascade(a) -> int:
         lib_rows = report.library_sensitivity(
             fits, {"combined": sigmas[25.0], "ngspice": mc.sigma_vth(25.0, model="ngspice")}, 25.0,
             tuple(a.stages or report.STAGES))
+    gmin_rows = []
+    if a.gmin_sensitivity:
+        for t in a.temps:
+            r = mc.chain_mc(t, 11, a.mc_samples, workers=a.workers, gmin_S=1e-12)
+            gmin_rows.append(dict(temp_C=t, stages=11, gmin_S=1e-12, p_err25_mV=1000 * r.vdd_at_error_fraction(),
+                                  median_mV=1000 * float(np.median(r.vddmin_V()))))
     fit_rows = [fits[k] for k in sorted(fits)]
     text = report.markdown(fit_rows, vrows, sigmas, crows, mrows, extreme.table(), a.ring_csv,
-                           [leak[k] for k in sorted(leak)], lrows, krows, lib_rows)
+                           [leak[k] for k in sorted(leak)], lrows, krows, lib_rows, gmin_rows=gmin_rows)
     (reports / "vddmin.md").write_text(text)
     print(reports / "vddmin.md", file=sys.stderr)
     return 0

@@ -26,8 +26,8 @@ VBIAS_V = 0.25
 VDD_LO, VDD_HI, VDD_STEP = 0.05, 0.5, 0.0025
 
 
-def _common(temp_C: float, model: str) -> dict:
-    return dict(temp_C=deck.num(temp_C), gmin=deck.num(fitmod.GMIN_S),
+def _common(temp_C: float, model: str, gmin_S: float | None = None) -> dict:
+    return dict(temp_C=deck.num(temp_C), gmin=deck.num(fitmod.GMIN_S if gmin_S is None else gmin_S),
                 model_lib=kit.model_lib(model), corner="tt_mm")
 
 
@@ -82,11 +82,11 @@ class ChainMC:
 
 
 def chain_deck(temp_C: float, stages: int, samples: int, seed: int, model: str = "combined",
-               kind: str = "schematic") -> str:
+               kind: str = "schematic", gmin_S: float | None = None) -> str:
     stage = (DECKS / "chain_stage.sp").read_text()
     lines = "".join(deck.fill(stage, dict(k=k, km1=k - 1, subckt=kit.cell_name(CELL)),
                               "chain_stage.sp") for k in range(1, stages + 1))
-    values = _common(temp_C, model) | dict(
+    values = _common(temp_C, model, gmin_S) | dict(
         netlist=netlist(CELL, kind), stages=stages, stage_lines=lines, seed=seed, samples=samples,
         vdd_lo=deck.num(VDD_LO), vdd_hi=deck.num(VDD_HI), vdd_step=deck.num(VDD_STEP),
         nodes=" ".join(f"v(y{k})" for k in range(stages + 1)))
@@ -103,12 +103,12 @@ def _read(path: Path) -> np.ndarray:
 
 
 def chain_mc(temp_C: float, stages: int, samples: int = 100, seed: int = 1, decks: int = 2,
-             workers: int = 2, model: str = "combined") -> ChainMC:
+             workers: int = 2, model: str = "combined", gmin_S: float | None = None) -> ChainMC:
     """Direct Monte Carlo of the chain; samples split over ``decks`` sessions (seeds seed..)."""
     if stages < 3 or stages % 2 == 0:
         raise ValueError(f"stages must be odd and at least 3, got {stages}")
     per = -(-samples // decks)
-    texts = [chain_deck(temp_C, stages, min(per, samples - i * per), seed + i, model)
+    texts = [chain_deck(temp_C, stages, min(per, samples - i * per), seed + i, model, gmin_S=gmin_S)
              for i in range(decks) if samples - i * per > 0]
     jobs = [ngspice.Job(f"chain_{i}", t, ("samples",), f"chain x{stages} {temp_C} C part {i + 1}")
             for i, t in enumerate(texts)]

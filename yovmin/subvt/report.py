@@ -136,7 +136,7 @@ def plot_histograms(runs: dict, fits: dict, sigmas: dict, path: Path) -> None:
 
 
 def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path | None,
-             leak_rows=(), leak_vtc_rows=(), krows=(), lib_rows=(), lib_temp_C=25.0) -> str:
+             leak_rows=(), leak_vtc_rows=(), krows=(), lib_rows=(), lib_temp_C=25.0, gmin_rows=()) -> str:
     L = ["# VDDmin: cascaded-PDF calculation against direct Monte Carlo", "",
          "Made by `yovmin subvt all` (yovmin/subvt/report.py). Combined sky130 model library, "
          "kit schematic netlist of inv_1, gmin 1e-15 S in every deck.", "",
@@ -214,6 +214,15 @@ def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path 
         for r in lib_rows:
             L.append(f"| {r['library']} | {r['sigma_vth_n_mV']:.1f} / {r['sigma_vth_p_mV']:.1f} | "
                      f"{r['sigma_eff_n_mV']:.1f} / {r['sigma_eff_p_mV']:.1f} | " + " | ".join(f"{r[k]:.1f}" for k in st) + " |")
+    if gmin_rows:
+        L += ["", "## gmin sensitivity of the chain Monte Carlo (11 stages, same seeds)", "",
+              "ngspice's default gmin (1e-12 S across every junction and device) carries more current than a "
+              "subthreshold device near VDDmin; every deck here sets 1e-15 S.", "",
+              "| T (C) | gmin 1e-15 S: P_err=25 % (mV) | gmin 1e-12 S: P_err=25 % (mV) | median 1e-12 S (mV) |",
+              "|---|---|---|---|"]
+        for g in gmin_rows:
+            base = next(r for r in mrows if r["temp_C"] == g["temp_C"] and r["stages"] == 11)
+            L.append(f"| {g['temp_C']:g} | {base['p_err25_input0_mV']:.1f} | {g['p_err25_mV']:.1f} | {g['median_mV']:.1f} |")
     L += ["", "## Method and reading", "",
           "- Cascade: one Gaussian u = C2n dVthn - C2p dVthp per stage sets the stage's output exactly "
           "(yovmin/vddmin/cascade.py), so the stage-to-stage map is a column-stochastic matrix on the "

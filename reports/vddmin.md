@@ -149,6 +149,16 @@ Effective sigma = sigma(ln Id at |Vgs| = |Vds| = 0.25 V) / C2: the ngspice libra
 | combined | 29.8 / 13.8 | 29.9 / 13.3 | 120.0 | 138.1 | 154.0 | 179.2 | 234.8 |
 | ngspice | 15.4 / 17.5 | 26.3 / 28.4 | 130.8 | 152.5 | 172.0 | 202.7 | 269.3 |
 
+## gmin sensitivity of the chain Monte Carlo (11 stages, same seeds)
+
+ngspice's default gmin (1e-12 S across every junction and device) carries more current than a subthreshold device near VDDmin; every deck here sets 1e-15 S.
+
+| T (C) | gmin 1e-15 S: P_err=25 % (mV) | gmin 1e-12 S: P_err=25 % (mV) | median 1e-12 S (mV) |
+|---|---|---|---|
+| -40 | 268.9 | 438.1 | 437.5 |
+| 25 | 135.8 | 190.0 | 195.0 |
+| 125 | 90.5 | 90.5 | 95.0 |
+
 ## Method and reading
 
 - Cascade: one Gaussian u = C2n dVthn - C2p dVthp per stage sets the stage's output exactly (yovmin/vddmin/cascade.py), so the stage-to-stage map is a column-stochastic matrix on the voltage grid; stages draw independent Vth, so the chain is a Markov chain and the (n-1)-stage PDF is K^(n-2) applied to stage 1's output. For 1k and 1M stages K^(n-2) comes from repeated squaring (about 20 products for 1M), exact for the discretised model. The independence is also why VDDmin grows like the largest of n draws: P_fail(n) = 1 - (1 - p)^n for small per-stage p, whose 25 % point moves like mean + c sqrt(log n) sigma (eq. 4, checked below).
@@ -163,3 +173,10 @@ Effective sigma = sigma(ln Id at |Vgs| = |Vds| = 0.25 V) / C2: the ngspice libra
 - 25 C, 31 stages: cascade 138.3 mV, MC median 155.0 mV (-16.7 mV); against MC P_err=25 % 153.9 mV (-15.6 mV). With the leakage floor: 147.1 mV (-6.8 mV against P_err=25 %).
 - 125 C, 11 stages: cascade 105.2 mV, MC median 95.0 mV (+10.2 mV); against MC P_err=25 % 90.5 mV (+14.7 mV). With the leakage floor: 101.5 mV (+11.0 mV against P_err=25 %).
 - 125 C, 31 stages: cascade 121.2 mV, MC median 110.0 mV (+11.2 mV); against MC P_err=25 % 111.5 mV (+9.7 mV). With the leakage floor: 117.3 mV (+5.8 mV against P_err=25 %).
+
+Ring-helper Monte Carlo (reports/vddmin.csv), inv_1 rows:
+
+```
+gate,stages,temp_C,method,samples,mean_mV,sigma_mV,min_mV,max_mV
+inv_1,11,25,ring,64,203.4,10.4,188,239
+```
