@@ -195,9 +195,8 @@ def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path 
           "|---|---|---|---|---|---|---|---|---|"]
     for r in sorted(crows + mrows + list(krows), key=lambda r: (r["temp_C"], r["stages"], r["method"])):
         g = "" if np.isnan(r["grid_half_shift_mV"]) else f"{r['grid_half_shift_mV']:+.2f}"
-        L.append(f"| {r['temp_C']:g} | {r['stages']} | {r['method']} | {r['vddmin_mV']:.1f} | {r['p10_mV']:.1f} | "
-                 f"{r['p90_mV']:.1f} | {g} | {r.get('p_err25_input0_mV', float('nan')):.1f} | "
-                 f"{r.get('any_stage_median_mV', float('nan')):.1f} |")
+        L.append(f"| {r['temp_C']:g} | {r['stages']} | {r['method']} | {r['vddmin_mV']:.1f} | {_mv(r['p10_mV'])} | "
+                 f"{_mv(r['p90_mV'])} | {g} | {_mv(r.get('p_err25_input0_mV'))} | {_mv(r.get('any_stage_median_mV'))} |")
     L += ["", "![VDDmin against log10 stages](vddmin_vs_stages.png)", "",
           "![VDDmin histograms](vddmin_hist.png)", "",
           "## Largest-value check (reports/extreme_value.csv)", "",
@@ -252,6 +251,10 @@ def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path 
         L += ["", f"Ring-helper Monte Carlo ({ring_csv}), inv_1 rows:", "", "```",
               ring.to_csv(index=False).strip(), "```"]
     return "\n".join(L) + "\n"
+
+
+def _mv(x) -> str:
+    return "" if x is None or np.isnan(x) else f"{x:.1f}"
 
 
 def out_dirs() -> tuple[Path, Path]:

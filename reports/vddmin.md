@@ -87,42 +87,42 @@ Distribution as median with the 10 % and 90 % points. Cascade: P(VDDmin > V) = 2
 
 | T (C) | stages | method | median (mV) | 10 % | 90 % | grid-half shift (mV) | MC P_err=25 % (mV) | MC any stage (mV) |
 |---|---|---|---|---|---|---|---|---|
-| -40 | 11 | cascade | 173.2 | 136.4 | 206.1 | +0.29 | nan | nan |
-| -40 | 11 | cascade_leakage | 257.9 | nan | nan |  | nan | nan |
+| -40 | 11 | cascade | 173.2 | 136.4 | 206.1 | +0.29 |  |  |
+| -40 | 11 | cascade_leakage | 257.9 |  |  |  |  |  |
 | -40 | 11 | montecarlo | 272.5 | 257.5 | 290.0 |  | 268.9 | 277.5 |
-| -40 | 31 | cascade | 194.0 | 169.5 | 221.3 | +0.44 | nan | nan |
-| -40 | 31 | cascade_leakage | 271.4 | nan | nan |  | nan | nan |
+| -40 | 31 | cascade | 194.0 | 169.5 | 221.3 | +0.44 |  |  |
+| -40 | 31 | cascade_leakage | 271.4 |  |  |  |  |  |
 | -40 | 31 | montecarlo | 287.5 | 275.0 | 295.0 |  | 287.8 | 290.0 |
-| -40 | 101 | cascade | 212.3 | 193.8 | 235.8 | +0.55 | nan | nan |
-| -40 | 101 | cascade_leakage | 280.1 | nan | nan |  | nan | nan |
-| -40 | 1001 | cascade | 240.5 | 226.6 | 259.6 | +0.66 | nan | nan |
-| -40 | 1001 | cascade_leakage | 292.5 | nan | nan |  | nan | nan |
-| -40 | 1000001 | cascade | 300.8 | 291.9 | 313.9 | +0.81 | nan | nan |
-| -40 | 1000001 | cascade_leakage | 323.0 | nan | nan |  | nan | nan |
-| 25 | 11 | cascade | 120.2 | 90.7 | 148.7 | +0.03 | nan | nan |
-| 25 | 11 | cascade_leakage | 131.7 | nan | nan |  | nan | nan |
+| -40 | 101 | cascade | 212.3 | 193.8 | 235.8 | +0.55 |  |  |
+| -40 | 101 | cascade_leakage | 280.1 |  |  |  |  |  |
+| -40 | 1001 | cascade | 240.5 | 226.6 | 259.6 | +0.66 |  |  |
+| -40 | 1001 | cascade_leakage | 292.5 |  |  |  |  |  |
+| -40 | 1000001 | cascade | 300.8 | 291.9 | 313.9 | +0.81 |  |  |
+| -40 | 1000001 | cascade_leakage | 323.0 |  |  |  |  |  |
+| 25 | 11 | cascade | 120.2 | 90.7 | 148.7 | +0.03 |  |  |
+| 25 | 11 | cascade_leakage | 131.7 |  |  |  |  |  |
 | 25 | 11 | montecarlo | 137.5 | 117.2 | 167.8 |  | 135.8 | 140.0 |
-| 25 | 31 | cascade | 138.3 | 117.7 | 162.2 | +0.12 | nan | nan |
-| 25 | 31 | cascade_leakage | 147.1 | nan | nan |  | nan | nan |
+| 25 | 31 | cascade | 138.3 | 117.7 | 162.2 | +0.12 |  |  |
+| 25 | 31 | cascade_leakage | 147.1 |  |  |  |  |  |
 | 25 | 31 | montecarlo | 155.0 | 137.5 | 175.0 |  | 153.9 | 157.5 |
-| 25 | 101 | cascade | 154.3 | 138.2 | 175.3 | +0.25 | nan | nan |
-| 25 | 101 | cascade_leakage | 160.5 | nan | nan |  | nan | nan |
-| 25 | 1001 | cascade | 179.6 | 167.0 | 197.1 | +0.44 | nan | nan |
-| 25 | 1001 | cascade_leakage | 182.5 | nan | nan |  | nan | nan |
-| 25 | 1000001 | cascade | 235.4 | 227.1 | 247.6 | +0.61 | nan | nan |
-| 25 | 1000001 | cascade_leakage | 236.1 | nan | nan |  | nan | nan |
-| 125 | 11 | cascade | 105.2 | 84.2 | 128.2 | +0.00 | nan | nan |
-| 125 | 11 | cascade_leakage | 101.5 | nan | nan |  | nan | nan |
+| 25 | 101 | cascade | 154.3 | 138.2 | 175.3 | +0.25 |  |  |
+| 25 | 101 | cascade_leakage | 160.5 |  |  |  |  |  |
+| 25 | 1001 | cascade | 179.6 | 167.0 | 197.1 | +0.44 |  |  |
+| 25 | 1001 | cascade_leakage | 182.5 |  |  |  |  |  |
+| 25 | 1000001 | cascade | 235.4 | 227.1 | 247.6 | +0.61 |  |  |
+| 25 | 1000001 | cascade_leakage | 236.1 |  |  |  |  |  |
+| 125 | 11 | cascade | 105.2 | 84.2 | 128.2 | +0.00 |  |  |
+| 125 | 11 | cascade_leakage | 101.5 |  |  |  |  |  |
 | 125 | 11 | montecarlo | 95.0 | 75.0 | 112.8 |  | 90.5 | 97.5 |
-| 125 | 31 | cascade | 121.2 | 106.0 | 139.7 | +0.00 | nan | nan |
-| 125 | 31 | cascade_leakage | 117.3 | nan | nan |  | nan | nan |
+| 125 | 31 | cascade | 121.2 | 106.0 | 139.7 | +0.00 |  |  |
+| 125 | 31 | cascade_leakage | 117.3 |  |  |  |  |  |
 | 125 | 31 | montecarlo | 110.0 | 95.0 | 127.8 |  | 111.5 | 112.5 |
-| 125 | 101 | cascade | 134.0 | 121.9 | 149.8 | +0.00 | nan | nan |
-| 125 | 101 | cascade_leakage | 129.6 | nan | nan |  | nan | nan |
-| 125 | 1001 | cascade | 153.2 | 143.7 | 167.0 | +0.00 | nan | nan |
-| 125 | 1001 | cascade_leakage | 148.2 | nan | nan |  | nan | nan |
-| 125 | 1000001 | cascade | 200.1 | 192.6 | 211.4 | +0.06 | nan | nan |
-| 125 | 1000001 | cascade_leakage | 193.5 | nan | nan |  | nan | nan |
+| 125 | 101 | cascade | 134.0 | 121.9 | 149.8 | +0.00 |  |  |
+| 125 | 101 | cascade_leakage | 129.6 |  |  |  |  |  |
+| 125 | 1001 | cascade | 153.2 | 143.7 | 167.0 | +0.00 |  |  |
+| 125 | 1001 | cascade_leakage | 148.2 |  |  |  |  |  |
+| 125 | 1000001 | cascade | 200.1 | 192.6 | 211.4 | +0.06 |  |  |
+| 125 | 1000001 | cascade_leakage | 193.5 |  |  |  |  |  |
 
 ![VDDmin against log10 stages](vddmin_vs_stages.png)
 
