@@ -83,7 +83,7 @@ def _run(args, co) -> int:
     res = co.correlate(Path(args.design), args.top, corner, lib, n_paths=args.paths,
                        kinds=tuple(args.netlist), workers=args.jobs, sdc=args.sdc, clock_port=args.clock,
                        period=args.period, input_slew=args.input_slew, output_load=args.output_load,
-                       replay_paths=args.replay)
+                       replay_paths=args.replay, **({"cells": tuple(args.cells)} if args.cells else {}))
     ann = sdf.write_and_read(res["setup"], res["out"])
     st = co.stats(res["paths"], res["stages"])
     ws = st["worst_stage"]
@@ -107,6 +107,7 @@ def add_parser(sub) -> None:
     p.add_argument("--lib", help="Liberty (default: build/lib/extracted/<merged library of the corner>)")
     p.add_argument("--netlist", nargs="+", default=["extracted", "schematic"],
                    choices=["extracted", "schematic"], help="cell netlists to replay with")
+    p.add_argument("--cells", nargs="+", help="short cell names Yosys may use (default: the characterised set)")
     p.add_argument("--sdc", help="constraints (default: yovmin/sta/tcl/default.sdc)")
     p.add_argument("--clock", default="clk", help="clock port (default clk)")
     p.add_argument("--period", type=float, help="clock period in the library time unit")
