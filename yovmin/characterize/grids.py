@@ -30,7 +30,7 @@ from yovmin.spice.deck import num, render
 DECKS = Path(__file__).parent / "decks"
 REF_CORNER = "tt_025C_1v80"
 REF_CELL = "inv_1"
-FO4_TRIES = 6
+FO4_TRIES = 8   # window up to 1e7 x the supply guess: cold subthreshold edges take seconds
 REFINE = 2
 FO4_WINDOW_SLEWS = 40
 BASE_SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
