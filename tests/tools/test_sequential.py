@@ -17,7 +17,7 @@ from yovmin.sta import opensta
 
 pytestmark = pytest.mark.tools
 
-CORNER, NETLIST = "tt_025C_1v80", os.environ.get("YOVMIN_SEQ_NETLIST", "extracted")
+CORNER, NETLIST = "tt_025C_1v80", os.environ.get("YOVMIN_SEQ_NETLIST", "schematic")
 CASES = Path(__file__).parents[1] / "cases"
 
 
@@ -107,3 +107,15 @@ def test_constraint_agrees_with_direct_pass_fail(build, timing_type):
                                             res["x_fail"] - 1e-12))
     assert constraint.passes(ok, res["x_pass"] + 1e-12)
     assert not constraint.passes(bad, res["x_fail"] - 1e-12)
+
+
+def test_yosys_maps_flops_onto_dfrtp(build):
+    need("yosys")
+    lib = build / "lib" / NETLIST / CORNER / "dfrtp_1.lib"
+    out = subprocess.run([shutil.which("yosys"), "-c", str(CASES / "seq_dfflibmap.tcl")],
+                         env=dict(os.environ, YOVMIN_LIB=str(lib), YOVMIN_VERILOG=str(CASES / "seq_dff.v")),
+                         capture_output=True, text=True, check=True).stdout
+    counts = [l.split() for l in out.splitlines() if "sky130_fd_sc_hd__dfrtp_1" in l]
+    # stat prints "<count> <area> sky130_fd_sc_hd__dfrtp_1" (Yosys 0.69) or "cell   count"
+    assert any("4" in parts for parts in counts), out[-2000:]
+    assert "$_DFF" not in out.split("Printing statistics")[-1]

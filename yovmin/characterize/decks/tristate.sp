@@ -1,8 +1,8 @@
-* tristate buffer (Z = A when TE_B low): A->Z data arcs and TE_B->Z enable with a
-* capacitive load; TE_B->Z disable into the same capacitance plus a pull resistor to
-* the opposite rail, measured when Z has left its driven level by ${dis_pct} % of VDD;
-* the disable transition is Z's 20-80 % swing toward the pull rail through that load.
-* One input slew, a .control loop over the loads.
+* tristate buffer (Z = A when TE_B low): A->Z data arcs and TE_B->Z enable with the
+* table's capacitive load, one input slew, a .control loop over the loads.  Disable:
+* once per slew, into a fixed test load (${c_test} F to ground plus ${rpull} ohm to the
+* opposite rail), measured when Z has left the level it held just before the TE_B edge
+* by ${dis_pct} % of VDD; the disable transition is Z's 20-80 % swing through that load.
 .lib "${model_lib}" ${section}
 .include "${netlist}"
 .option temp=${temp}
@@ -45,8 +45,10 @@ while k < n
   echo "YOVMIN data_cell_fall_$$&k $$&a_f"
   echo "YOVMIN data_fall_transition_$$&k $$&a_ft"
   destroy all
-* disable from high: A high, pull to ground; window grows with the test load's RC
-  let tsd = ${t_dis_end} + 4 * ${rpull} * loads[k]
+  if k eq 0
+* disable from high: A high, pull to ground
+  alter cl = ${c_test}
+  let tsd = ${t_dis_end} + 4 * ${rpull} * ${c_test}
   alter rpull = ${rpull}
   alter vpull dc = 0
   alter @va[pwl] = [ 0 ${vdd} 1 ${vdd} ]
@@ -73,6 +75,7 @@ while k < n
   echo "YOVMIN disable_level_low_$$&k $$&z0"
   destroy all
   alter vpull dc = 0
+  end
   let k = k + 1
 end
 quit
