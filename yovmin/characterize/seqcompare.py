@@ -77,7 +77,7 @@ def compare(corner: str, netlist: str, cells=("dfrtp_1", "ebufn_2")) -> pd.DataF
 
 
 def sensitivity(corner: str, netlist: str, cell: str = "dfrtp_1", pushouts=(0.05, 0.10, 0.20),
-                points=((0, 0), (1, 1), (2, 2)), workers: int = 2) -> pd.DataFrame:
+                points=((0, 0),), workers: int = 2) -> pd.DataFrame:
     """Setup/hold at a few grid points under several pushout criteria (ps)."""
     from yovmin.characterize.sequential import grids
     g = grids(cell, corner)
@@ -167,9 +167,10 @@ def main(argv=None) -> int:
             frames.append(compare(a.corner, n))
         except FileNotFoundError as e:
             print(f"skip {n}: {e}", file=sys.stderr)
-    df = pd.concat(frames, ignore_index=True)
-    df.to_csv(out / "kit_compare_seq.csv", index=False, float_format="%.4g")
-    print(df.to_string(index=False))
+    if frames:
+        df = pd.concat(frames, ignore_index=True)
+        df.to_csv(out / "kit_compare_seq.csv", index=False, float_format="%.4g")
+        print(df.to_string(index=False))
     if a.heldout:
         pts = pd.concat([heldout(c, a.corner, n, workers=a.jobs) for n in a.netlist
                          for c in ("dfrtp_1", "ebufn_2")], ignore_index=True)

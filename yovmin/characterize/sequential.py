@@ -92,13 +92,16 @@ def clkq_rows(cell, corner, netlist, slews, loads, results) -> list[dict]:
     return rows
 
 
-def constraint_jobs(cell, corner, netlist, g, pushout=constraint.PUSHOUT) -> list[tuple]:
-    """(check, i, j, clk_slew, pin_slew, job) for every constraint and pulse-width point."""
+def constraint_jobs(cell, corner, netlist, g, pushout=constraint.PUSHOUT, diagonal=False) -> list[tuple]:
+    """(check, i, j, clk_slew, pin_slew, job) for every constraint and pulse-width point
+    (``diagonal``: only i == j of the 2-D constraint tables, for the kit comparison)."""
     out = []
     for ch in constraint.CHECKS:
         i1, i2 = g[(ch.pin, "CLK", ch.timing_type)]
         for i, cs in enumerate(i1):
             for j, ps in enumerate(i2):
+                if diagonal and i != j:
+                    continue
                 out.append((ch, i, j, cs, ps, constraint.job(cell, corner, netlist, ch, cs, ps, pushout)))
     for ch in constraint.PULSES:
         i1, _ = g[(ch.pin, ch.pin, "min_pulse_width")]
@@ -211,8 +214,9 @@ def static_frames(cell, corner, names, res) -> tuple[pd.DataFrame, pd.DataFrame]
 
 
 def characterize_cell(cell: str, corner: str, netlist: str = "extracted", workers: int = 1,
-                      reduced: bool = False, ref_corner: str | None = None):
-    """Timing, pin and leakage frames plus the ff extras of a flop at one corner."""
+                      reduced: bool = False, ref_corner: str | None = None, diagonal: bool = False):
+    """Timing, pin and leakage frames plus the ff extras of a flop at one corner
+    (``diagonal``: constraint tables only at i == j; such frames are for comparison only)."""
     if cell not in CELLS:
         raise ValueError(f"unknown sequential cell {cell!r}: one of {', '.join(CELLS)}")
     Corner.parse(corner)
@@ -221,7 +225,7 @@ def characterize_cell(cell: str, corner: str, netlist: str = "extracted", worker
     g = grids(cell, ref, reduced)
     slews, loads = g[("Q", "CLK", "rising_edge")]
     jobs = [clkq_job(cell, corner, netlist, s, loads) for s in slews]
-    cjobs = constraint_jobs(cell, corner, netlist, g)
+    cjobs = constraint_jobs(cell, corner, netlist, g, diagonal=diagonal)
     sjob, names = static_job(cell, corner, netlist)
     res = ngspice.run_many(jobs + [j[-1] for j in cjobs] + [sjob], workers, what=f"char {cell} {corner}")
     rows = clkq_rows(cell, corner, netlist, slews, loads, res) + constraint_rows(cell, corner, netlist, cjobs, res)
@@ -233,15 +237,19 @@ def characterize_cell(cell: str, corner: str, netlist: str = "extracted", worker
 
 
 def char_and_write(cell: str, corner: str, netlist: str = "extracted", workers: int = 1,
-                   reduced: bool = False) -> tuple[str, dict]:
-    """Characterise dfrtp_1 or ebufn_2, save the frames, write the per-cell Liberty."""
+                   reduced: bool = False, diagonal: bool = False) -> tuple[str, dict]:
+    """Characterise dfrtp_1 or ebufn_2, save the frames, write the per-cell Liberty
+    (not for ``diagonal`` frames, whose constraint tables are incomplete)."""
     from yovmin.characterize import save_frames, tristate
     from yovmin.liberty.write import write_cell
     mod = {c: m for m in (__import__(__name__, fromlist=["CELLS"]), tristate) for c in m.CELLS}
     if cell not in mod:
         raise ValueError(f"unknown sequential/tristate cell {cell!r}: one of {', '.join(mod)}")
-    timing, pins, leak, extras, info = mod[cell].characterize_cell(cell, corner, netlist, workers, reduced)
-    save_frames(cell, corner, netlist, timing, pins, leak)
+    kw = {"diagonal": True} if diagonal and cell in CELLS else {}
+    timing, pins, leak, extras, info = mod[cell].characterize_cell(cell, corner, netlist, workers, reduced, **kw)
+    paths = save_frames(cell, corner, netlist, timing, pins, leak)
+    if kw:
+        return str(paths["timing"]), info
     path = write_cell(cell, corner, netlist, timing, pins, leak, extras or None)
     return str(path), info
 
@@ -256,11 +264,13 @@ def main(argv=None) -> int:
     p.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"])
     p.add_argument("-j", "--jobs", type=int, default=2)
     p.add_argument("--reduced", action="store_true", help="grid ends only (the CI grid)")
+    p.add_argument("--diagonal", action="store_true",
+                   help="dfrtp_1 constraints at i == j only; frames for the kit comparison, no Liberty")
     a = p.parse_args(argv)
     corners = kit.shipped_corners() if a.corner == ["all"] else a.corner
     for corner in corners:
         for cell in a.cell:
-            path, info = char_and_write(cell, corner, a.netlist, a.jobs, a.reduced)
+            path, info = char_and_write(cell, corner, a.netlist, a.jobs, a.reduced, a.diagonal)
             print(f"[yovmin] char: {cell} {corner} {a.netlist} {info['points']} points "
                   f"{info['total_s']:.1f} s", file=sys.stderr, flush=True)
             print(path, flush=True)
