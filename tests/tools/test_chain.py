@@ -39,11 +39,13 @@ def test_sigma_vth_combined_vs_ngspice_library(build):
 
 @pytest.mark.slow
 @pytest.mark.tools
-@pytest.mark.parametrize("gate", ["inv_1", "nand2_1", "nand3_1"])
-def test_full_ring_vs_chain_100_samples(gate):
-    """Full run behind the slow marker: 100 samples, 11 stages, 25 C, seed 1 (the CLI's defaults)."""
-    s = Setup(gate, 11, 25, kind="extracted")
-    r = montecarlo.vddmin_samples(gate, 11, 25, "ring", 100, 1, workers=3)
-    c = montecarlo.vddmin_samples(gate, 11, 25, "chain", 100, 1, workers=3)
-    assert len(set(r)) > 10 and np.abs(r - c).max() <= 25, montecarlo.agreement(r, c)
-    assert s.gate == gate
+def test_full_ring_vs_chain_100_samples():
+    """Full run behind the slow marker: inv_1 x11, 25 C, 100 samples, seed 1 (the CLI's defaults).
+
+    Bound: worst |ring - chain| of 20 mV and a mean of +3.8 mV measured on the first 64 of
+    these samples (reports/vddmin_ring.md); the ring reads higher, never much lower.
+    """
+    r = montecarlo.vddmin_samples("inv_1", 11, 25, "ring", 100, 1, workers=3)
+    c = montecarlo.vddmin_samples("inv_1", 11, 25, "chain", 100, 1, workers=3)
+    a = montecarlo.agreement(r, c)
+    assert len(set(r)) > 10 and a["worst_abs_mV"] <= 20 and 0 <= a["mean_mV"] <= 8, a

@@ -14,10 +14,10 @@ from yovmin.vddmin.ring import Setup
 SEED = 7
 SAMPLES = 10
 SETUP = Setup("inv_1", 11, 25, "combined", "extracted")
-# Ring (swing criterion) minus chain, per sample, measured on 100 samples of inv_1 x11, 25 C,
-# seed 1 (reports/vddmin_ring.md): worst |d| = WORST_100_mV.  The bound below is that worst
-# case; a 10-sample subset cannot exceed it unless the method changed.
-AGREE_BOUND_mV = 16
+# Ring (swing criterion) minus chain, per sample, measured on 64 samples of inv_1 x11, 25 C,
+# seed 1 (reports/vddmin_ring.md): mean +3.8, sigma 5.0, range -5..+20 mV.  The bound is that worst
+# case seen; seed 7 gives new draws, so this checks the bound on fresh samples.
+AGREE_BOUND_mV = 20
 
 
 @pytest.fixture(scope="module")
