@@ -79,10 +79,12 @@ def test_heldout_within_bound(nt_build):
 
 
 @pytest.mark.slow
-def test_reference_inverter_stops_switching_at_0v20(build):
+def test_reference_inverter_stops_switching_at_0v15(build):
+    # inv_1 DC gain at 0.15 V is 0.71 (TOOLCHAIN_NOTES section 4): three stages cannot restore a
+    # 20-80 % swing, so the FO4 run must end in an error naming its deck, never in a value
     from yovmin.spice.ngspice import SimulationError
-    with pytest.raises(SimulationError, match=r"fo4_tt_025C_0v20\.sp.*stops switching"):
-        grids.fo4("tt_025C_0v20")
+    with pytest.raises(SimulationError, match=r"fo4_tt_025C_0v15\.sp.*stops switching"):
+        grids.fo4("tt_025C_0v15")
 
 
 @pytest.mark.slow
