@@ -11,13 +11,19 @@ from yovmin.corners import Corner
 from yovmin.liberty.write import write_cell
 
 
-def char_one(cell: str, corner: str, netlist: str, ref_corner: str | None = None) -> tuple[str, dict]:
-    """Characterise one cell at one corner, save its frames and write its Liberty."""
+def char_one(cell: str, corner: str, netlist: str, grid: str = "full",
+             ref_corner: str | None = None) -> tuple[str, dict]:
+    """Characterise one cell at one corner, save its frames and write its Liberty.
+
+    ``grid``: "full" (the kit's grids; scaled below the shipped supplies) or "reduced"
+    (their 3 x 3 subset, for short CI runs)."""
     Corner.parse(corner)
     t0 = time.perf_counter()
     s = grids.scale(corner)
     g = grids.comb_grids(combinational.Setup(cell, corner, netlist, ref_corner or kit_ref(corner)), s) \
         if s != 1.0 else None
+    if grid == "reduced":
+        g = combinational.reduced_grids_of(g) if g else "reduced"
     timing, pins, leak, info = combinational.characterize(cell, corner, netlist, ref_corner, grids=g)
     save_frames(cell, corner, netlist, timing, pins, leak)
     path = write_cell(cell, corner, netlist, timing, pins, leak)
@@ -38,7 +44,7 @@ def run(args) -> int:
         if c not in combinational.COMB_CELLS:
             raise ValueError(f"unknown or non-combinational cell {c!r}: one of "
                              f"{', '.join(combinational.COMB_CELLS)}")
-    jobs = [(c, k, n) for k in corners for n in args.netlist for c in cells]
+    jobs = [(c, k, n, args.grid) for k in corners for n in args.netlist for c in cells]
     done = 0
     if args.jobs <= 1 or len(jobs) == 1:
         for j in jobs:
@@ -56,7 +62,7 @@ def run(args) -> int:
 
 
 def _report(job, path, info, done, total):
-    cell, corner, netlist = job
+    cell, corner, netlist, _ = job
     print(f"[yovmin] char: {cell} {corner} {netlist} done {done}/{total} "
           f"({info['points']} points, {info['total_s']:.1f} s)", file=sys.stderr, flush=True)
     print(path, flush=True)
@@ -67,5 +73,7 @@ def add_parser(sub) -> None:
     p.add_argument("--cell", nargs="+", help="short cell names (default: all ten combinational cells)")
     p.add_argument("--corner", nargs="+", help="kit corners (default: every shipped corner)")
     p.add_argument("--netlist", nargs="+", default=["extracted"], choices=["extracted", "schematic"])
+    p.add_argument("--grid", default="full", choices=["full", "reduced"],
+                   help="the kit's 7x7 grids, or their 3x3 subset (first, middle, last index)")
     p.add_argument("-j", "--jobs", type=int, default=1, help="cells run in parallel (ngspice processes)")
     p.set_defaults(func=run)

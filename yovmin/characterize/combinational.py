@@ -8,8 +8,10 @@ inputs held at the arc's sensitising state, and measures both output edges.
 Input ramp: the kit's index_1 is the slew between its slew thresholds divided by
 slew_derate_from_library, so the 0-100 % ramp is slew * derate / (upper - lower).
 Windows: a short probe session measures the slowest point of every arc (largest slew
-and load); each point's edge spacing is its ramp plus twice that delay and transition,
-so no measurement falls outside the window at any supply.  The probe window starts
+and load), d = 2 x max(delay, transition).  A point's expected delay is d scaled by the
+larger of its slew and load fractions of the grid's largest (at least 10 %); its edge
+spacing is its ramp plus three times that, so no measurement falls outside the window
+at any supply (a missing one is an error naming the deck, never a default).  The probe window starts
 from a supply-scaled guess and grows tenfold until every probe measure lands.
 """
 from __future__ import annotations
@@ -33,7 +35,8 @@ COMB_CELLS = ("inv_1", "nand2_1", "inv_4", "nand3_1", "a21oi_2", "o2bb2ai_1", "m
               "xnor2_1", "fa_1", "buf_8")
 OPTIONS = "reltol=1e-4 noinit"
 PROBE_GROWTH, PROBE_TRIES = 10.0, 5
-STEPS_PER_EDGE = 200
+STEPS_PER_EDGE = 200   # max step = (ramp + expected delay) / 200: transitions at slow ramps need it
+WINDOW_FLOOR = 0.1     # expected delay of a point >= 10 % of the arc's slowest (delay + transition)
 
 
 def snippet(name: str, values: dict) -> str:
@@ -179,19 +182,38 @@ def delay_points(s: Setup, slowest: dict[int, float], grids: dict | None = None)
         d = slowest[a_idx]
         for i, slew in enumerate(i1):
             for j, load in enumerate(i2):
-                frac = max(slew / max(i1), load / max(i2), 0.02)
-                block, names = tran_block(s, arc, k, slew, load, 2 * d + s.ramp_s(slew), d * frac)
+                est = d * max(slew / max(i1), load / max(i2), WINDOW_FLOOR)
+                block, names = tran_block(s, arc, k, slew, load, s.ramp_s(slew) + 3 * est, est)
                 yield block, {m: (arc, t, i, j, slew, load) for m, t in names.items()}
                 k += 1
 
 
+REDUCED = (0, 3, 6)  # kit grid positions kept by grid="reduced": first, middle, last
+
+
+def reduced_grids(s: Setup) -> dict:
+    """3 x 3 subset of each arc's kit grid (same points, so they compare with the kit's)."""
+    return {k: tuple([g[i] for i in REDUCED] for g in s.grid(a)) for k, a in enumerate(s.arcs)}
+
+
+def reduced_grids_of(grids: dict) -> dict:
+    """The same 3 x 3 subset of explicit grids."""
+    return {k: tuple([g[i] for i in REDUCED] for g in v) for k, v in grids.items()}
+
+
 def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner: str | None = None,
-                 grids: dict | None = None):
-    """Run one cell at one corner; return (timing, pins, leakage) frames and run info."""
+                 grids: dict | str | None = None):
+    """Run one cell at one corner; return (timing, pins, leakage) frames and run info.
+
+    ``grids``: None for the kit's grids, "reduced" for their 3 x 3 subset, or
+    {arc index: (index_1, index_2)} for any other points (held-out checks).
+    """
     if cell not in COMB_CELLS:
         raise ValueError(f"{cell} is not a combinational cell yovmin characterises "
                          f"({', '.join(COMB_CELLS)})")
     s = Setup(cell, corner, netlist, ref_corner or kit_ref(corner))
+    if grids == "reduced":
+        grids = reduced_grids(s)
     slowest = probe(s)
     blocks, rows = [], {}
     for b, info in delay_points(s, slowest, grids):

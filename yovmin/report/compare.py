@@ -28,13 +28,21 @@ def _state(when: str, pins: list[str]) -> tuple:
 
 
 def kit_tables(corner: str, cell: str) -> dict:
-    """{(pin, related_pin, timing_type, timing_sense, table): values array} from the kit."""
+    """{(pin, related_pin, timing_type, timing_sense, table): (index_1, index_2, values)} from the kit."""
     out = {}
     for r in kit.timing_groups(corner, cell):
-        for name in r["tables"]:
-            out[(r["pin"], r["related_pin"], r["timing_type"], r["timing_sense"] or "", name)] = \
-                r["group"].get_group(name).get_array("values")
+        for name, grid in r["tables"].items():
+            out[(r["pin"], r["related_pin"], r["timing_type"], r["timing_sense"] or "", name)] = (
+                np.array(grid["index_1"]), np.array(grid.get("index_2", [])),
+                r["group"].get_group(name).get_array("values"))
     return out
+
+
+def _at(index: np.ndarray, x: float, what: str) -> int:
+    hit = np.flatnonzero(np.isclose(index, x, rtol=1e-6, atol=0))
+    if len(hit) != 1:
+        raise KeyError(f"{what} {x} is not a kit grid point")
+    return int(hit[0])
 
 
 def point_errors(corner: str, netlist: str, cell: str, kit_corner: str | None = None) -> pd.DataFrame:
@@ -47,8 +55,9 @@ def point_errors(corner: str, netlist: str, cell: str, kit_corner: str | None = 
         key = (r["pin"], r["related_pin"], r["timing_type"], r["timing_sense"], r["table"])
         if key not in ref:
             raise KeyError(f"{cell}: kit has no {key} table to compare with")
-        v = ref[key]
-        k = v[int(r["i"]), int(r["j"])] if int(r["j"]) >= 0 else v.ravel()[int(r["i"])]
+        i1, i2, v = ref[key]
+        i = _at(i1, r["index_1"], f"{cell} {key} index_1")
+        k = v[i, _at(i2, r["index_2"], f"{cell} {key} index_2")] if int(r["j"]) >= 0 else v.ravel()[i]
         rows.append({"arc_type": r["table"], "pin": r["pin"], "related_pin": r["related_pin"],
                      "when": r["when"], "i": r["i"], "j": r["j"], "ours": r["value"], "kit": k})
     kcell = kit.cell_group(kc, cell)
@@ -86,3 +95,21 @@ def summarise(points: pd.DataFrame, per_cell: bool = True) -> pd.DataFrame:
             out.append(dict(zip(keys, k), n_points=len(e), median_rel_err=round(float(np.median(e)), 4),
                             max_rel_err=round(float(np.max(e)), 4)))
     return pd.DataFrame(out, columns=SUMMARY_COLUMNS)
+
+
+def drive_ratio(points: pd.DataFrame) -> pd.DataFrame:
+    """Per cell and delay table: ours/kit of the slope d(value)/d(load) between the two largest
+    loads at the smallest slew.  There the external load dwarfs the cell's own parasitics, so the
+    ratio measures intrinsic drive: 1.3 means our devices deliver ~1/1.3 of the kit's current."""
+    out = []
+    d = points[points["arc_type"].isin(DELAY_TABLES)]
+    for (corner, netlist, cell, arc_type), g in d.groupby(["corner", "netlist", "cell", "arc_type"]):
+        g = g[g["i"] == 0]
+        jmax = int(g["j"].max())
+        ratios = []
+        for _, h in g.groupby(["pin", "related_pin", "when"]):
+            hi, lo = h[h["j"] == jmax].iloc[0], h[h["j"] == jmax - 1].iloc[0]
+            ratios.append((hi["ours"] - lo["ours"]) / (hi["kit"] - lo["kit"]))
+        out.append({"corner": corner, "netlist": netlist, "cell": cell, "arc_type": arc_type,
+                    "drive_slope_ratio": round(float(np.median(ratios)), 3)})
+    return pd.DataFrame(out)
