@@ -20,8 +20,8 @@ proc edge_name { pt } {
 }
 
 # A path as plain data (path end objects die at the next search):
-# {slack {{pin rf arrival slew cell} ...}}
-proc path_data { pe } {
+# {slack {{pin rf arrival slew cell} ...} unconstrained}
+proc path_data { pe unconstrained } {
   set points {}
   foreach pt [get_property $pe points] {
     set pin [$pt pin]
@@ -33,7 +33,7 @@ proc path_data { pe } {
     lappend points [list [get_full_name $pin] $rf [get_property $pt arrival] \
                       [get_property $pin slew_max_$rf] $cell]
   }
-  return [list [get_property $pe slack] $points]
+  return [list [get_property $pe slack] $points $unconstrained]
 }
 
 proc path_key { data } {
@@ -41,34 +41,67 @@ proc path_key { data } {
   return "[lindex [lindex $pts 0] 0]>[lindex [lindex $pts end] 0]"
 }
 
-# Worst N path ends (one per endpoint), then the worst path through each
-# tristate buffer pin and the worst register-to-register path if not yet taken.
+proc arrival_of { data } { return [lindex [lindex [lindex $data 1] end] 2] }
+
+proc compare_arrival { a b } {
+  set x [arrival_of $a]
+  set y [arrival_of $b]
+  return [expr {$x < $y ? -1 : ($x > $y ? 1 : 0)}]
+}
+
+proc register_inputs {} {
+  set pins {}
+  foreach pin [get_pins -quiet -of_objects [all_registers -cells] -filter "direction==input"] {
+    if { ![get_property $pin is_register_clock] } { lappend pins $pin }
+  }
+  return $pins
+}
+
+# The N latest-arriving paths (one per endpoint) among the clock groups' constrained paths and,
+# where the library gives a register no setup check, the unconstrained paths into registers;
+# then the worst path through each tristate buffer pin and the worst register-to-register path.
 proc select_paths { n } {
-  set paths {}
-  set keys {}
-  set searches [list [list -group_path_count $n -endpoint_path_count 1 -sort_by_slack]]
+  set found {}
+  foreach pe [find_timing_paths -path_group [clock_groups] -group_path_count $n \
+                -endpoint_path_count 1 -sort_by_slack] {
+    lappend found [path_data $pe 0]
+  }
+  set data_pins [all_registers -data_pins]
+  set reg_in [register_inputs]
+  if { $data_pins == "" && $reg_in != "" } {
+    foreach pe [find_timing_paths -unconstrained -to $reg_in -group_path_count $n -endpoint_path_count 1] {
+      lappend found [path_data $pe 1]
+    }
+  }
+  set found [lrange [lsort -decreasing -command compare_arrival $found] 0 [expr {$n - 1}]]
+  set searches {}
   set tristate [get_cells -quiet -filter "ref_name =~ *__ebufn_*"]
   if { $tristate != "" } {
     foreach pin_name {A TE_B} {
       set pins {}
       foreach inst $tristate { lappend pins [get_full_name $inst]/$pin_name }
-      lappend searches [list -group_path_count 1 -through [get_pins $pins]]
+      lappend searches [list 0 -group_path_count 1 -through [get_pins $pins]]
     }
   }
   set clock_pins [all_registers -clock_pins]
-  if { $clock_pins != "" } {
-    lappend searches [list -group_path_count 1 -from $clock_pins -to [all_registers -data_pins]]
+  if { $clock_pins != "" && $data_pins != "" } {
+    lappend searches [list 0 -group_path_count 1 -from $clock_pins -to $data_pins]
+  } elseif { $clock_pins != "" && $reg_in != "" } {
+    lappend searches [list 1 -unconstrained -group_path_count 1 -from $clock_pins -to $reg_in]
   }
-  foreach args $searches {
-    foreach pe [find_timing_paths -path_group [clock_groups] {*}$args] {
-      set data [path_data $pe]
+  set keys {}
+  foreach data $found { lappend keys [path_key $data] }
+  foreach search $searches {
+    set args [lrange $search 1 end]
+    foreach pe [find_timing_paths {*}$args] {
+      set data [path_data $pe [lindex $search 0]]
       if { [lsearch -exact $keys [path_key $data]] < 0 } {
         lappend keys [path_key $data]
-        lappend paths $data
+        lappend found $data
       }
     }
   }
-  return $paths
+  return $found
 }
 
 proc write_path { f k data out } {
@@ -77,6 +110,7 @@ proc write_path { f k data out } {
   puts $f "PATH $k [lindex [lindex $pts 0] 0] [lindex $end 0] [lindex $data 0] [lindex $end 1]"
   flush $f
   set path_args {}
+  if { [lindex $data 2] } { lappend path_args -unconstrained }
   set i 0
   foreach pt $pts {
     lassign $pt pin rf arrival slew cell
