@@ -72,7 +72,8 @@ def mc_rows(runs: dict) -> list[dict]:
                          p10_mV=1000 * float(np.quantile(v, 0.1)), p90_mV=1000 * float(np.quantile(v, 0.9)),
                          grid_half_shift_mV=np.nan, samples=len(v),
                          p_err25_input0_mV=1000 * r.vdd_at_error_fraction(0.25),
-                         any_stage_median_mV=1000 * float(np.median(r.vddmin_V("any")))))
+                         any_stage_median_mV=1000 * float(np.median(r.vddmin_V("any"))),
+                         any_stage_mean_mV=1000 * float(np.mean(r.vddmin_V("any")))))
     return rows
 
 
@@ -250,6 +251,13 @@ def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path 
         ring = ring[ring["gate"] == "inv_1"] if "gate" in ring else ring
         L += ["", f"Ring-helper Monte Carlo ({ring_csv}), inv_1 rows:", "", "```",
               ring.to_csv(index=False).strip(), "```"]
+        for x in ring.itertuples():
+            mine = [r for r in mrows if r["temp_C"] == float(x.temp_C) and r["stages"] == int(x.stages)]
+            gm = [g for g in gmin_rows if g["temp_C"] == float(x.temp_C) and int(x.stages) == 11]
+            if mine:
+                L.append(f"- {x.method} {x.stages} stages {x.temp_C} C: mean {x.mean_mV} mV (their decks keep ngspice's "
+                         f"default gmin); this chain MC, every stage checked, mean {mine[0]['any_stage_mean_mV']:.1f} mV "
+                         f"at gmin 1e-15 S" + (f", median {gm[0]['median_mV']:.1f} mV at 1e-12 S" if gm else "") + ".")
     return "\n".join(L) + "\n"
 
 

@@ -178,5 +178,8 @@ Ring-helper Monte Carlo (reports/vddmin.csv), inv_1 rows:
 
 ```
 gate,stages,temp_C,method,samples,mean_mV,sigma_mV,min_mV,max_mV
+inv_1,11,25,chain,64,199.6,12.3,180,239
 inv_1,11,25,ring,64,203.4,10.4,188,239
 ```
+- chain 11 stages 25 C: mean 199.6 mV (their decks keep ngspice's default gmin); this chain MC, every stage checked, mean 143.0 mV at gmin 1e-15 S, median 195.0 mV at 1e-12 S.
+- ring 11 stages 25 C: mean 203.4 mV (their decks keep ngspice's default gmin); this chain MC, every stage checked, mean 143.0 mV at gmin 1e-15 S, median 195.0 mV at 1e-12 S.
