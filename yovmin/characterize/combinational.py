@@ -34,7 +34,7 @@ DECKS = Path(__file__).parent / "decks"
 COMB_CELLS = ("inv_1", "nand2_1", "inv_4", "nand3_1", "a21oi_2", "o2bb2ai_1", "mux2i_1",
               "xnor2_1", "fa_1", "buf_8")
 OPTIONS = "reltol=1e-4 noinit"
-PROBE_GROWTH, PROBE_TRIES = 10.0, 5
+PROBE_GROWTH, PROBE_TRIES = 10.0, 8  # 8: cold near-threshold corners need up to 1e7 x the first guess
 STEPS_PER_EDGE = 200   # max step = (ramp + expected delay) / 200: transitions at slow ramps need it
 WINDOW_FLOOR = 0.1     # expected delay of a point >= 10 % of the arc's slowest (delay + transition)
 
