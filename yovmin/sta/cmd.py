@@ -48,7 +48,7 @@ def section(corner: str, top: str, res: dict, ann: dict, kinds: tuple) -> str:
              f"{ann['annotated']}/{ann['total']} delays annotated.", "",
              "| path | from -> to | stages | STA ps | SPICE ps | rel err |", "|---|---|---|---|---|---|"]
     for r in res["paths"]:
-        err = f"{float(r['rel_err']):+.1%}" if r["rel_err"] != "" else r.get("note", "")
+        err = f"{float(r['rel_err']):+.1%}" if r["rel_err"] != "" else r.get("note", "").split(" (", 1)[-1].rstrip(")")
         lines.append(f"| {r['path']} | {r.get('note', '').split(' (')[0]} | {r['stages']} | {r['sta_ps']} | "
                      f"{r['spice_ps']} | {err} |")
     return "\n".join(lines) + "\n"

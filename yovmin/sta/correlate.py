@@ -169,7 +169,8 @@ def correlate(design: Path, top: str, corner: Corner, lib: Path, n_paths: int = 
         try:
             deck = write_path_spice(setup, path, out, stubs).read_text()
         except ToolError as e:
-            skipped[path.index] = f"write_path_spice failed: {e}"
+            why = "segmentation fault" if "exit code -11" in str(e) else str(e)
+            skipped[path.index] = f"{path.start} -> {path.end} (not replayed: OpenSTA write_path_spice {why})"
             _progress(f"path {path.index}: {skipped[path.index]}")
             continue
         for k in kinds:
