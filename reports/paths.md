@@ -19,7 +19,7 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 | 9 | _366_/Q -> _397_/D | 10 | 1577.02 | 1581.07 | -0.3% |
 | 10 | _390_/Q -> _409_/D | 10 | 1573.14 | 1560.71 | +0.8% |
 | 11 | _402_/Q -> y[0] | 2 | 513.80 | 513.20 | +0.1% |
-| 12 | write_path_spice failed: OpenSTA path_spice.tcl: exit code -11 |  | 236.39 |  | write_path_spice failed: OpenSTA path_spice.tcl: exit code -11 (log: /work/main/build/sta/tt_025C_1v80/sta_datapath/path_12.log) |
+| 12 | _416_/Q -> y[0] |  | 236.39 |  | not replayed: OpenSTA write_path_spice segmentation fault |
 
 ## Notes: library, unreplayed path, schematic column and stage misses
 
