@@ -4,7 +4,7 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 
 ## tt_025C_1v80 sta_datapath
 
-12 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 341 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 1.3%, median 0.5%. Worst stage: nand2_1 B^->Yv in path 3, +27.2% (STA 104.29 ps, SPICE 81.99 ps, input slew 193.15 ps, load 5.236 fF). SDF written and read back with no warning, 1185/1209 delays annotated.
+12 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists: 581 s for the 11 extracted decks, 341 s more for the schematic column (2 ngspice workers on a machine at load ~25). Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 1.3%, median 0.5%. Worst stage: nand2_1 B^->Yv in path 3, +27.2% (STA 104.29 ps, SPICE 81.99 ps, input slew 193.15 ps, load 5.236 fF). SDF written and read back with no warning, 1185/1209 delays annotated.
 
 | path | from -> to | stages | STA ps | SPICE ps | rel err |
 |---|---|---|---|---|---|
