@@ -157,8 +157,8 @@ def job(cell: str, corner: str, netlist: str, check: Check, clk_slew: float, pin
              cload=num(cload_F))
     name = f"{cell}_{check.timing_type}_{check.table}_{clk_slew:g}_{pin_slew:g}_{pushout:g}"
     text = seqdeck.deck("seq_constraint.sp", v, f"{cell} {corner} {netlist} {name}")
-    return Job(name, text, expect=("tref", "x_pass", "x_fail"),
-               label=f"{cell} {corner} {check.timing_type} {check.table} "
+    return Job(f"{name}_{check.pin}", text, expect=("tref", "x_pass", "x_fail"),
+               label=f"{cell} {corner} {check.pin} {check.timing_type} {check.table} "
                      f"clk {clk_slew:g} pin {pin_slew:g}")
 
 

@@ -1,8 +1,10 @@
 """Our dfrtp_1 / ebufn_2 tables against the kit's at the same grid points, and the
 sensitivity of setup/hold to the pushout criterion.
 
-Relative error is (ours - kit) / |kit|.  Constraints can sit near zero, where a relative
-error says nothing: for setup and hold the rows also give the absolute error in ps,
+Relative error is (ours - kit) / |kit|.  Constraints and the disable delay cross zero,
+where a relative error says nothing: for those arc types points where the kit value is
+within NEAR_ZERO_PS of zero are left out of the relative columns (counted in n_near_zero)
+and every point is in the absolute columns (ps);
 and ``bounds`` derives the absolute uncertainty of our own values (bisection interval
 plus half the spread between the 5 % and 20 % pushout results).
 """
@@ -22,7 +24,8 @@ ARC_TYPE = {"three_state_enable": "three_state_enable", "three_state_disable": "
             "rising_edge": "clock_to_q", "clear": "clear", "setup_rising": "setup",
             "hold_rising": "hold", "recovery_rising": "recovery", "removal_rising": "removal",
             "min_pulse_width": "min_pulse_width", "combinational": "combinational"}
-NEAR_ZERO_PS = 20.0
+NEAR_ZERO_PS = 20.0  # kit values below this (in magnitude) count by absolute error only
+SIGNED = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "three_state_disable")
 COLUMNS = ["corner", "netlist", "cell", "arc_type", "n_points", "median_rel_err", "max_rel_err",
            "median_abs_err_ps", "max_abs_err_ps", "n_near_zero"]
 
@@ -66,13 +69,14 @@ def compare(corner: str, netlist: str, cells=("dfrtp_1", "ebufn_2")) -> pd.DataF
         m = joined(corner, netlist, cell)
         for tt, g in m.groupby("timing_type"):
             near = (g["kit"].abs() * kit.header(corner).time_scale_s * 1e12) < NEAR_ZERO_PS
-            rel = g.loc[~near, "rel_err"].abs() if tt in ("setup_rising", "hold_rising") else g["rel_err"].abs()
+            signed = tt in SIGNED
+            rel = g.loc[~near, "rel_err"].abs() if signed else g["rel_err"].abs()
             out.append(dict(corner=corner, netlist=netlist, cell=cell, arc_type=ARC_TYPE[tt], n_points=len(g),
                             median_rel_err=float(rel.median()) if len(rel) else np.nan,
                             max_rel_err=float(rel.max()) if len(rel) else np.nan,
                             median_abs_err_ps=float(g["abs_err_ps"].abs().median()),
                             max_abs_err_ps=float(g["abs_err_ps"].abs().max()),
-                            n_near_zero=int(near.sum()) if tt in ("setup_rising", "hold_rising") else 0))
+                            n_near_zero=int(near.sum()) if signed else 0))
     return pd.DataFrame(out, columns=COLUMNS)
 
 
