@@ -37,6 +37,7 @@ OPTIONS = "reltol=1e-4 noinit"
 PROBE_GROWTH, PROBE_TRIES = 10.0, 8  # 8: cold near-threshold corners need up to 1e7 x the first guess
 STEPS_PER_EDGE = 200   # max step = (ramp + expected delay) / 200: transitions at slow ramps need it
 WINDOW_FLOOR = 0.1     # expected delay of a point >= 10 % of the arc's slowest (delay + transition)
+SESSION_TIMEOUT_S = 6 * 3600  # fa_1 extracted: 882 points ran > 1 h on a loaded 8-core machine
 
 
 def snippet(name: str, values: dict) -> str:
@@ -158,7 +159,7 @@ def probe(s: Setup) -> dict[int, float]:
         job = ngspice.Job(f"probe_{s.cell}", s.deck(blocks), tuple(names),
                           label=f"probe {s.cell} {s.corner} {s.netlist}")
         try:
-            res = ngspice.run(job)
+            res = ngspice.run(job, timeout_s=SESSION_TIMEOUT_S)
         except ngspice.SimulationError as e:
             if e.measure is None:
                 raise
@@ -224,7 +225,7 @@ def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner:
     expect = tuple(rows) + tuple(cap_names) + tuple(leak_names)
     job = ngspice.Job(f"comb_{cell}", s.deck(blocks + cap_blocks + leak_blocks), expect,
                       label=f"{cell} {corner} {netlist} ({len(blocks)} points)")
-    res = ngspice.run(job)
+    res = ngspice.run(job, timeout_s=SESSION_TIMEOUT_S)
     scale = s.t_s
     derate = s.h.slew_derate_from_library
     trows = []
