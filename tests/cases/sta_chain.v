@@ -1,0 +1,13 @@
+// Structural inverter/NAND2 chain for path correlation where only inv_1 and nand2_1 are
+// characterised (near-threshold corners): already mapped, Yosys keeps the cells.
+module sta_chain (input wire clk, input wire a, input wire b, output wire y);
+    wire n1, n2, n3, n4, n5, n6, n7;
+    sky130_fd_sc_hd__inv_1   u1 (.A(a),  .Y(n1));
+    sky130_fd_sc_hd__nand2_1 u2 (.A(b),  .B(n1), .Y(n2));
+    sky130_fd_sc_hd__inv_1   u3 (.A(n2), .Y(n3));
+    sky130_fd_sc_hd__nand2_1 u4 (.A(b),  .B(n3), .Y(n4));
+    sky130_fd_sc_hd__nand2_1 u5 (.A(n4), .B(n4), .Y(n5));
+    sky130_fd_sc_hd__inv_1   u6 (.A(n5), .Y(n6));
+    sky130_fd_sc_hd__nand2_1 u7 (.A(n6), .B(b),  .Y(n7));
+    sky130_fd_sc_hd__inv_1   u8 (.A(n7), .Y(y));
+endmodule
