@@ -15,9 +15,9 @@ SEED = 7
 SAMPLES = 10
 SETUP = Setup("inv_1", 11, 25, "combined", "extracted")
 # Ring (swing criterion) minus chain, per sample, measured on 64 samples of inv_1 x11, 25 C,
-# seed 1 (reports/vddmin_ring.md): mean +3.8, sigma 5.0, range -5..+20 mV.  The bound is that worst
-# case seen; seed 7 gives new draws, so this checks the bound on fresh samples.
-AGREE_BOUND_mV = 20
+# seed 1 (reports/vddmin_ring.md): mean +3.8, sigma 5.0, range -5..+20 mV.  Seed 7 draws new
+# samples, so the bound is mean + 4 sigma of that measured distribution (3.8 + 4 x 5.0).
+AGREE_BOUND_mV = 24
 
 
 @pytest.fixture(scope="module")
