@@ -7,7 +7,9 @@
 .include "${netlist}"
 .option temp=${temp}
 .temp ${temp}
-.option method=gear
+* trtol=1 (default 7): near-metastable iterations at 1.5 ns slews died with "Timestep too
+* small" at the clock's falling edge with the default (also with trap and 1 Gohm shunts)
+.option method=gear trtol=1
 
 VPWR vpwr 0 ${vdd}
 VCLK clk cm pwl(${clk_pwl})
