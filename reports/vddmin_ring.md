@@ -76,8 +76,21 @@ pays for 100 sessions.  The ngspice set is run as a sensitivity below.
 | inv_1 | 11 | 25 | chain-ngspicelib | 6 | 170.5 | 23.2 | 140 | 210 |
 | inv_1 | 11 | 25 | ring | 64 | 203.4 | 10.4 | 188 | 239 |
 | inv_1 | 11 | 25 | ring-ngspicelib | 6 | 177.8 | 17.2 | 159 | 210 |
+| inv_1 | 31 | 25 | chain | 20 | 208.6 | 7.6 | 198 | 228 |
 
 Methods: `ring` / `chain` = combined library, swing criterion; `-ngspicelib` = the same seeds with the ngspice library (sensitivity; its agauss draws feed a different model set, so these are other devices).  Histograms: `build/vddmin/hist_*.png`; the committed one is `reports/vddmin_hist_inv_1_11_25C.png`.
+
+Stage count (chain, inv_1, 25 C): the mean rises from 199.6 mV (11 stages, 64 samples) to
+208.6 mV (31 stages, 20 samples) while sigma falls from 12.3 to 7.6 mV, the largest-of-n
+behaviour of the paper's figures 5-6 (a ring is set by its worst stage).  Plot:
+`reports/vddmin_vs_stages_chain_25C.png` (`yovmin vddmin plot --method chain --temp 25`).
+
+Temperature: at -40 C VDDmin is 443 (chain) / 454 mV (ring), more than twice the 25 C value
+with a smaller spread: the pfet_01v8_hvt vth rises to about 0.99 V cold (0.86 V at 25 C) and
+the n/p imbalance, not mismatch, dominates (the paper's "offset").
+
+Library sensitivity (inv_1 x11, 25 C, 6 samples, same seeds): the ngspice library gives
+177.8 mV (ring) / 170.5 mV (chain), i.e. 26-29 mV below the combined library's 203.4 / 199.6 mV.
 
 ## Ring vs chain on the same samples
 
