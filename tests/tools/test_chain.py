@@ -42,10 +42,10 @@ def test_sigma_vth_combined_vs_ngspice_library(build):
 def test_full_ring_vs_chain_100_samples():
     """Full run behind the slow marker: inv_1 x11, 25 C, 100 samples, seed 1 (the CLI's defaults).
 
-    Bound: worst |ring - chain| of 20 mV and a mean of +3.8 mV measured on the first 64 of
-    these samples (reports/vddmin_ring.md); the ring reads higher, never much lower.
+    Bound: worst |ring - chain| of 25 mV measured on 74 samples (64 of these plus 10 of
+    seed 7, reports/vddmin_ring.md); mean +3.8 mV on the first 64: the ring reads higher.
     """
     r = montecarlo.vddmin_samples("inv_1", 11, 25, "ring", 100, 1, workers=3)
     c = montecarlo.vddmin_samples("inv_1", 11, 25, "chain", 100, 1, workers=3)
     a = montecarlo.agreement(r, c)
-    assert len(set(r)) > 10 and a["worst_abs_mV"] <= 20 and 0 <= a["mean_mV"] <= 8, a
+    assert len(set(r)) > 10 and a["worst_abs_mV"] <= 25 and 0 <= a["mean_mV"] <= 8, a

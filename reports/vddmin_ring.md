@@ -100,7 +100,12 @@ Library sensitivity (inv_1 x11, 25 C, 6 samples, same seeds): the ngspice librar
 | inv_1_11_25C_combined_s1_n64 | 64 | +3.8 | 5.0 | -5 | +20 | 0.92 |
 | inv_1_11_25C_ngspice_s1_n6 | 6 | +7.3 | 7.8 | -2 | +19 | 0.97 |
 
-Residual: the ring reads higher on average and by up to 20 mV on single samples.  The chain
+CI set (seed 7, 10 fresh samples, inv_1 x11, 25 C): ring - chain = +12 +8 +25 +14 +4 +9 +1 +5
++3 +3 mV (mean +8.4).  Over all 74 samples at 25 C: -5 to +25 mV, mean +4.4.  Stated bound:
+|ring - chain| <= 25 mV per sample (measured worst; a Gaussian mean + 4 sigma bound of 24 mV
+from the first 64 was exceeded once, so the tail is heavier than Gaussian).
+
+Residual: the ring reads higher on average and by up to 25 mV on single samples.  The chain
 fails at the supply where a static level crosses the next inversion voltage (zero margin).
 A ring needs more: a self-sustained oscillation, i.e. small-signal loop gain above 1 around
 its metastable point *and* enough regeneration to keep a 20 % VDD swing; near the chain's
