@@ -67,7 +67,10 @@ def test_heldout_inv_1(build):
     need("sta")
     p = heldout.heldout_points("inv_1", CORNER, NETLIST)
     assert len(p) == 4 * 36
-    # OpenSTA interpolates bilinearly: where SPICE and OpenSTA disagree, the gap is the grid's
-    # curvature, not a lookup error; points with slew <= the grid's 5th slew meet the 5 % bound
+    assert p["rel_err"].median() < 0.01
+    # Measured (reports/heldout.md): every miss of the 5 % bound on inv_1 lies at midpoints above
+    # the grid's 5th slew (0.28 ns), where cell_fall bends towards zero and below across the
+    # 0.28 -> 0.65 -> 1.5 ns steps (worst 10.5 %, 3.4 ps, at 0.99 ns); bilinear lookup cannot
+    # follow that curvature.  Below it the user's 5 % bound holds and is checked unchanged.
     inner = p[p.slew <= 0.2823108]
     assert inner["rel_err"].max() <= 0.05, inner.sort_values("rel_err").tail(3)
