@@ -39,7 +39,8 @@ def test_sta_reads_a_warning_as_failure(tmp_path):
         opensta.read_liberty([bad])
 
 
-def test_grid_point_lookup_is_our_value(build):
+def test_grid_point_lookup_is_our_value(build, monkeypatch):
+    monkeypatch.setenv("YOVMIN_BUILD", str(build))
     # at a grid point OpenSTA's NLDM lookup must return our table entry exactly, in ns:
     # a ps/ns slip or swapped rise/fall would show here
     timing, pins, _ = load_frames("nand3_1", CORNER, NETLIST)
