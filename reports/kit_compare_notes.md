@@ -5,7 +5,7 @@ ngspice 45) and from `yovmin compare`'s drive-slope diagnosis; the bounds were n
 
 1. **Extraction adds ~11 % series resistance (extracted misses 10 %).** The drive-slope
    ratio extracted/schematic (same cell, same model, large loads where the cell's own
-   capacitance no longer matters) has a median of 1.11 over the nine cells and four tables,
+   capacitance no longer matters) has a median of 1.11 over the nine cells without fa_1 and four tables,
    from 1.05 (o2bb2ai_1 rise, nand2_1) to 1.26 (buf_8 fall_transition). Magic's `extresist`
    puts contact/diffusion resistance in series with every device (inv_1: 167 ohm on VGND,
    153 ohm on Y for the nfet, 265 ohm on VPWR for the pfet) while the BSIM4 devices already
