@@ -38,3 +38,97 @@ no ngspice: results are cached per deck, so an interrupted sweep resumes where i
 
 `python -m pytest -m "not slow"` runs unit tests (no tools), tool tests (marker `tools`: ngspice, magic, netgen,
 sta, yosys) and planted faults (marker `faults`). Long sweeps are behind the marker `slow` or make targets.
+
+## Packages
+
+All Python packages the user named are served by PyPI and installed by `pip install -e '.[test]'`:
+numpy, scipy, pandas, matplotlib, liberty-parser (0.0.29; it pulls lark and sympy) and pytest. No substitute was
+needed.
+
+## Model library
+
+We use `libs.tech/combined/sky130.lib.spice`, chosen by measurement (`python scripts/bench_models.py`). On inv_1 at
+tt, 1.8 V, 25 C, 5 fF and 20 ps input slew, ngspice takes 3.9 s to load the combined library and 13.9 s to load
+`libs.tech/ngspice/sky130.lib.spice` (3.5x); each analysis takes only 0.05–0.2 s, so model loading dominates every
+run. The delays differ by 8–9 %:
+
+| netlist | combined tphl / tplh | ngspice lib tphl / tplh |
+|---|---|---|
+| extracted R+C | 35.7 / 70.4 ps | 32.6 / 65.2 ps |
+| kit schematic | 29.2 / 56.7 ps | 26.7 / 52.0 ps |
+
+The combined library's mismatch follows the kit's Pelgrom coefficients with the foundry geometry factor
+(σVth of nfet_01v8 0.42/0.15: 52 mV combined vs 19.5 mV ngspice library); VDDmin with the ngspice library is reported
+as a sensitivity in `reports/vddmin_ring.md` and `reports/vddmin.md`. Every deck sets `.option temp=` (ngspice's
+default is 27 C).
+
+## Extraction and LVS
+
+`yovmin extract --cell inv_1|all [-j N] [--out DIR]` runs Magic 8.3 in batch on the kit's `.mag` views with the kit
+magicrc (`yovmin/extract/extract.tcl`), with R (`extresist`) and C (`cthresh 0`) parasitics, one subckt per file in
+`build/netlists/extracted/<cell>.spice`, ports in the kit's spice order. Magic works under `build/extract/` with
+`extract do local`, so nothing lands in `$PDK_ROOT`. Magic exits 0 even when its script fails, so the script prints a
+completion marker; a missing marker or netlist is an error naming the cell. netgen LVS compares each netlist with the
+kit's transistor netlist (kit netgen setup): parasitic resistors split nets, so LVS runs on the same RC file with
+every R shorted and every C dropped; device W/L property errors fail LVS like topology errors. All twelve cells match;
+extraction takes 0.3–0.4 s per cell plus about 0.4 s of LVS.
+
+## Characterisation and Liberty
+
+`yovmin char --cell CELL --corner CORNER [--netlist extracted|schematic] [--grid full|reduced] [-j N]` runs a short
+probe session that sizes the simulation windows, then one ngspice session per cell and corner for every table point
+(cell_rise, cell_fall, rise_transition, fall_transition on the kit's grids, delays at the kit header's input/output
+thresholds, slews between its slew thresholds divided by slew_derate_from_library), input capacitance (charge over
+each edge) and leakage per input state. Arcs come from each cell's Liberty `function`; arcs with several sensitising
+side-input states get one timing group per state with `when`; the arc set is checked against the kit's.
+dfrtp_1 (clock-to-q, clear, setup/hold/recovery/removal by bisection inside one ngspice `.control` loop per point at
+1 ps resolution, min_pulse_width; the deck pulses RESET_B first) and ebufn_2 (data, three_state_enable,
+three_state_disable into a fixed test load of the grid's smallest C plus 50 kΩ to the opposite rail, 10 % of VDD
+departure) go through the same command. Frames land in `build/char/<corner>/<netlist>/`, Liberty in
+`build/lib/<netlist>/<corner>/<cell>.lib`; `make lib CORNER=… NETLIST=…` merges them into
+`build/lib/<netlist>/sky130_fd_sc_hd__yovmin__<corner>.lib`.
+
+**Grids below the shipped supplies.** At and above 1.28 V (the kit's lowest shipped supply) every table uses the
+kit's own index_1/index_2. Below it the slew axis is stretched by s = FO4 output slew (20–80 %, mean of rise and fall)
+of the extracted inv_1 driving four inv_1 at the corner ÷ the same at tt_025C_1v80, rounded to two significant digits
+(`yovmin/characterize/grids.py`, deck `fo4.sp`; e.g. s = 44 000 at tt_025C_0v45). total_output_net_capacitance is
+kept. Every interval of both axes is split into two geometric steps (7×7 → 13×13): at 0.45 V the kit's 7-point
+spacing gave 8.5 % worst held-out error on inv_1 transitions, the 13-point grid 3.0 %. The rule is written into the
+Liberty's lu_table_templates. `make sweep-nt` runs tt at -40/25/125 C from 1.80 V down until each cell stops
+switching (an error naming the deck), `make mc-nt` the delay Monte Carlo (tt_mm, 100 samples, one session per cell
+and corner).
+
+## Checks against references
+
+- `yovmin compare --corner tt_025C_1v80` — our tables vs the kit's at the same grid points, per arc type, CSV and
+  histograms (`reports/kit_compare.md`, with the measured reasons where a bound is missed).
+- `yovmin heldout --corner C --cell …` — direct SPICE at geometric midpoints of the grid vs OpenSTA's `report_dcalc`
+  lookup of our table (`reports/heldout.md`).
+- `yovmin correlate --design FILE.v --top TOP --corner C [--paths N]` — Yosys (`yovmin/sta/tcl/synth.tcl`) maps the
+  design onto our merged library; OpenSTA (`tcl/paths.tcl`) times the worst paths, runs report_dcalc on every arc and
+  write_path_spice for every path; `yovmin/sta/pathspice.py` repairs OpenSTA 3.1.0's decks (stub subckt file then the
+  real netlists, our own `.meas` per stage, the output port load, the stop time, the launching register's reset,
+  sensitising side inputs, the clock ramp, 1 Ω wires) and each path is replayed in ngspice with the extracted cells
+  (`reports/paths.md`). OpenSTA writes and reads back an SDF per corner; any Error or Warning fails. OpenSTA 3.1.0's
+  write_path_spice segfaults on a path through ebufn_2 TE_B; such paths are listed as not replayed.
+- `tests/faults/` plants faults into copies of our Liberty and netlists (time unit off by 1000, capacitance unit off by
+  1000, rise/fall swapped on an a21oi_2 arc, a wrong timing_sense, a doubled transistor length, the nand3_1 nMOS length
+  on the worst path, ln for log10) and requires each to fail on a value outside its tolerance
+  (`reports/faults.csv`).
+
+## VDDmin
+
+- `yovmin vddmin compare --gate inv_1 --stages 11 --temp 25 --samples 100 --seed 1 -j 3` finds VDDmin by ring
+  oscillator and by static chain on the same `tt_mm` mismatch samples (combined library, extracted cells). Each sample
+  is one ngspice session seeded from the base seed and the sample index; the whole 1 mV bisection runs inside it, and
+  the deck proves the devices stayed the same. The ring counts as oscillating when it sustains 3 cycles of at least
+  20 % VDD peak-to-peak; the chain fails when a node level crosses the next stage's inversion voltage, taken from that
+  stage's own transfer curve in the same sample. Results: `reports/vddmin.csv`, `reports/vddmin_ring.md`.
+- `yovmin subvt fit|vtc|cascade|extreme` fits I = C1 e^{C2(Vgs−Vth)}(1−e^{−C3 Vds}) to ngspice sweeps of nfet_01v8,
+  pfet_01v8_hvt and pfet_01v8 at -40/25/125 C, compares the model's inverter transfer curve with ngspice, computes the
+  cascaded-PDF VDDmin for 11 stages to 1M stages (Markov chain on a 400-cell voltage grid, VDDmin at CDF = 25 %)
+  against a direct Monte Carlo, and writes the largest-value table (`reports/vddmin.md`,
+  `reports/vddmin_cascade.csv`, `reports/extreme_value.csv`).
+- **gmin.** ngspice's default gmin (1e-12 S) carries more current than the devices near VDDmin: the subthreshold decks
+  set `.option gmin=1e-15`; it lowered the 11-stage chain VDDmin from 190 to 136 mV at 25 C and from 438 to 269 mV at
+  -40 C. The ring/chain decks of `yovmin vddmin` and the characterisation decks still use the default (open work).
