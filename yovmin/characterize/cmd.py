@@ -6,7 +6,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
 from yovmin import kit
-from yovmin.characterize import combinational, grids, kit_ref, save_frames
+from yovmin.characterize import combinational, grids, kit_ref, save_frames, sequential, tristate
 from yovmin.corners import Corner
 from yovmin.liberty.write import write_cell
 
@@ -19,6 +19,10 @@ def char_one(cell: str, corner: str, netlist: str, grid: str = "full",
     (their 3 x 3 subset, for short CI runs)."""
     Corner.parse(corner)
     t0 = time.perf_counter()
+    if cell in SEQ_CELLS:
+        path, info = sequential.char_and_write(cell, corner, netlist, reduced=(grid == "reduced"))
+        info["total_s"] = time.perf_counter() - t0
+        return path, info
     s = grids.scale(corner)
     g = grids.comb_grids(combinational.Setup(cell, corner, netlist, ref_corner or kit_ref(corner)), s) \
         if s != 1.0 else None
@@ -31,6 +35,10 @@ def char_one(cell: str, corner: str, netlist: str, grid: str = "full",
     return str(path), info
 
 
+SEQ_CELLS = tuple(sequential.CELLS) + tuple(tristate.CELLS)
+ALL_CELLS = tuple(combinational.COMB_CELLS) + SEQ_CELLS
+
+
 def expand(values: list[str] | None, every: list[str]) -> list[str]:
     if not values or values == ["all"]:
         return list(every)
@@ -41,9 +49,8 @@ def run(args) -> int:
     cells = expand(args.cell, combinational.COMB_CELLS)
     corners = expand(args.corner, kit.shipped_corners())
     for c in cells:
-        if c not in combinational.COMB_CELLS:
-            raise ValueError(f"unknown or non-combinational cell {c!r}: one of "
-                             f"{', '.join(combinational.COMB_CELLS)}")
+        if c not in ALL_CELLS:
+            raise ValueError(f"unknown cell {c!r}: one of {', '.join(ALL_CELLS)}")
     jobs = [(c, k, n, args.grid) for k in corners for n in args.netlist for c in cells]
     done = 0
     if args.jobs <= 1 or len(jobs) == 1:
@@ -64,13 +71,13 @@ def run(args) -> int:
 def _report(job, path, info, done, total):
     cell, corner, netlist, _ = job
     print(f"[yovmin] char: {cell} {corner} {netlist} done {done}/{total} "
-          f"({info['points']} points, {info['total_s']:.1f} s)", file=sys.stderr, flush=True)
+          f"({info.get('points', '?')} points, {info['total_s']:.1f} s)", file=sys.stderr, flush=True)
     print(path, flush=True)
 
 
 def add_parser(sub) -> None:
-    p = sub.add_parser("char", help="characterise combinational cells; print the Liberty written")
-    p.add_argument("--cell", nargs="+", help="short cell names (default: all ten combinational cells)")
+    p = sub.add_parser("char", help="characterise cells; print the Liberty written")
+    p.add_argument("--cell", nargs="+", help="short cell names (default: the ten combinational cells; dfrtp_1 and ebufn_2 by name)")
     p.add_argument("--corner", nargs="+", help="kit corners (default: every shipped corner)")
     p.add_argument("--netlist", nargs="+", default=["extracted"], choices=["extracted", "schematic"])
     p.add_argument("--grid", default="full", choices=["full", "reduced"],
