@@ -21,6 +21,8 @@ import tempfile
 import time
 from pathlib import Path
 
+from yovmin.spice import ngspice
+
 
 def char(cells, corner, netlist, jobs, build: Path) -> float:
     env = dict(os.environ, YOVMIN_BUILD=str(build))
@@ -32,7 +34,7 @@ def char(cells, corner, netlist, jobs, build: Path) -> float:
 
 def _ngspice(deck: Path) -> float:
     t0 = time.perf_counter()
-    subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=dict(os.environ, OMP_NUM_THREADS="1"),
+    subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=dict(os.environ, **ngspice.NGSPICE_ENV),
                    capture_output=True, text=True, check=True)
     return time.perf_counter() - t0
 

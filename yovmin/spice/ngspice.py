@@ -19,6 +19,12 @@ from yovmin.spice import cache
 
 RUNS = 0  # ngspice processes started by this Python process (tests count them)
 
+# ngspice 45 here is built with OpenMP.  One thread per process (a pool supplies the
+# parallelism), and a passive wait policy: with more ngspice processes than cores (2-core CI)
+# the default spin-wait made three copies of a 4 s deck finish nothing in 40 s on 2 cores;
+# with PASSIVE all three finished (measured with taskset -c 0,1).
+NGSPICE_ENV = {"OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"}
+
 _RESULT = re.compile(r"^YOVMIN\s+(\S+)\s*(.*)$")
 _FATAL = (
     re.compile(r"timestep too small", re.I),
@@ -84,7 +90,7 @@ def run(job: Job, timeout_s: float = 3600) -> dict:
     deck = d / f"{job.name}.sp"
     log = d / f"{job.name}.log"
     deck.write_text(job.deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, **NGSPICE_ENV)
     RUNS += 1
     t0 = time.perf_counter()
     try:
