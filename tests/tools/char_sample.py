@@ -32,3 +32,15 @@ def sample_build(tmp_path_factory) -> Path:
         subprocess.run([sys.executable, "-m", "yovmin", "merge", "--corner", CORNER, "--netlist", NETLIST],
                        env=env, check=True)
     return build
+
+
+def sample_env(tmp_path_factory):
+    """Generator for a module fixture: the sample build, with YOVMIN_BUILD pointing at it meanwhile."""
+    b = sample_build(tmp_path_factory)
+    old = os.environ.get("YOVMIN_BUILD")
+    os.environ["YOVMIN_BUILD"] = str(b)
+    yield b
+    if old is None:
+        os.environ.pop("YOVMIN_BUILD")
+    else:
+        os.environ["YOVMIN_BUILD"] = old

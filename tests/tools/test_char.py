@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from char_sample import CORNER, KIT_SAMPLE, MAP_SAMPLE, NETLIST, sample_build
+from char_sample import CORNER, KIT_SAMPLE, MAP_SAMPLE, NETLIST, sample_env
 from yovmin.characterize import arcs, load_frames
 
 pytestmark = pytest.mark.tools
@@ -16,14 +16,7 @@ pytestmark = pytest.mark.tools
 
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
-    b = sample_build(tmp_path_factory)
-    old = os.environ.get("YOVMIN_BUILD")
-    os.environ["YOVMIN_BUILD"] = str(b)
-    yield b
-    if old is None:
-        os.environ.pop("YOVMIN_BUILD")
-    else:
-        os.environ["YOVMIN_BUILD"] = old
+    yield from sample_env(tmp_path_factory)
 
 
 @pytest.mark.parametrize("cell", MAP_SAMPLE)

@@ -6,11 +6,10 @@ cause, and this test checks that cause on the same data instead of widening the 
 the large-load slope ratio (ours/kit) of that table, which measures intrinsic drive and
 is insensitive to the cell's parasitics, must itself be off by more than the bound.
 """
-import os
 
 import pytest
 
-from char_sample import CORNER, KIT_SAMPLE, NETLIST, sample_build
+from char_sample import CORNER, KIT_SAMPLE, NETLIST, sample_env
 from conftest import need
 from yovmin.report import compare, heldout
 
@@ -20,14 +19,7 @@ BOUND = 0.10
 
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
-    b = sample_build(tmp_path_factory)
-    old = os.environ.get("YOVMIN_BUILD")
-    os.environ["YOVMIN_BUILD"] = str(b)
-    yield b
-    if old is None:
-        os.environ.pop("YOVMIN_BUILD")
-    else:
-        os.environ["YOVMIN_BUILD"] = old
+    yield from sample_env(tmp_path_factory)
 
 
 @pytest.fixture(scope="module")
