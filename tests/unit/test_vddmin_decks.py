@@ -87,3 +87,33 @@ def test_agreement_and_summary(tmp_path):
     lines = p.read_text().splitlines()
     assert lines[0] == "gate,stages,temp_C,method,samples,mean_mV,sigma_mV,min_mV,max_mV"
     assert lines[1:] == ["inv_1,11,25,chain,1,190.0,nan,190,190", "inv_1,11,25,ring,2,212.0,2.8,210,214"]
+
+
+# Per-stage / per-device fragments, rendered into the full decks; every other template is a deck.
+FRAGMENTS = {"stage.sp", "chain_link.sp", "chain_vtc.sp", "chain_margin.sp", "vth_probe.sp",
+             "mismatch_device.sp", "mismatch_probe.sp"}
+
+
+def test_every_deck_template_sets_gmin():
+    """ngspice's default gmin (1e-12 S) raised the 11-stage chain VDDmin by 54 mV at 25 C and
+    169 mV at -40 C: every full deck in decks/ must lower it (1e-15 S, as the subvt decks)."""
+    decks = sorted(p for p in DECKS.glob("*.sp") if p.name not in FRAGMENTS)
+    assert {p.name for p in decks} >= {"ring.sp", "chain.sp", "mismatch_vth.sp"}
+    for p in decks:
+        text = p.read_text()
+        assert re.search(r"^\.end\s*$", text, re.M), f"{p.name}: not a full deck; list it in FRAGMENTS"
+        assert re.search(r"^\.option gmin=\$\{gmin\}\s*$", text, re.M), p.name
+    for p in (DECKS / f for f in FRAGMENTS):
+        assert not re.search(r"^\.end\b", p.read_text(), re.M), p.name
+    assert float(ring.GMIN_S) == 1e-15
+
+
+@pytest.mark.parametrize("make", [ring.ring_deck, static_chain.chain_deck])
+def test_rendered_decks_carry_gmin_1e_15(build, make):
+    text = make(Setup("inv_1", 11, 25, kind="schematic"), 1)
+    assert re.findall(r"^\.option gmin=(\S+)", text, re.M) == ["1e-15"]
+
+
+def test_mismatch_deck_carries_gmin_1e_15(build):
+    from yovmin.vddmin import mismatch
+    assert re.findall(r"^\.option gmin=(\S+)", mismatch.deck_text("combined", 2), re.M) == ["1e-15"]

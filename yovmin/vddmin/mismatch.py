@@ -14,6 +14,7 @@ import numpy as np
 from yovmin import kit
 from yovmin.spice import deck
 from yovmin.spice.ngspice import Job, run_many
+from yovmin.vddmin.ring import GMIN_S
 
 DECKS = Path(__file__).parent / "decks"
 VDS = 0.05
@@ -38,7 +39,7 @@ def deck_text(lib: str, count: int = 100, seed: int = 1, temp_C: float = 25) -> 
                                            "b": nodes[3], "model": model, "w_um": w, "l_um": l}))
             probes.append(deck.fill(probe_t, {"name": name, "model": model}))
     values = {"count": count, "temp_C": deck.num(temp_C), "seed": seed,
-              "model_lib": str(kit.model_lib(lib)), "vds": VDS, "vgs": VGS,
+              "model_lib": str(kit.model_lib(lib)), "gmin": deck.num(GMIN_S), "vds": VDS, "vgs": VGS,
               "vsrc": VSRC_P, "vdp": deck.num(VSRC_P - VDS), "vgp": deck.num(VSRC_P - VGS),
               "device_lines": "".join(lines), "probe_lines": "".join(probes)}
     return deck.render(DECKS / "mismatch_vth.sp", values, f"sigma vth {lib} x{count} seed {seed}")

@@ -42,6 +42,11 @@ V_START = 0.6
 V_FLOOR = 0.03
 GROWTH = 6.0
 CONFIRM_FACTOR = 4
+# Every ring/chain/mismatch deck sets gmin (ngspice's default is 1e-12 S, the same value
+# the subvt decks lower): 1e-12 S from every node to ground is a current comparable to a
+# pfet_01v8_hvt's subthreshold current near 0.15 V and raised the 11-stage chain VDDmin
+# from 136 to 190 mV at 25 C and from 269 to 438 mV at -40 C (same seeds).
+GMIN_S = 1e-15
 STAGE_DELAY_GUESS_S = 0.2e-6  # per stage at V_START, 25 C; the deck quadruples the window up to 3 times
 
 
@@ -109,7 +114,7 @@ def window0_s(stages: int) -> float:
 def common_values(s: Setup, seed: int) -> dict:
     cell = netlist(s.gate, s.kind)
     return {"temp_C": deck.num(s.temp_C), "seed": int(seed), "model_lib": str(kit.model_lib(s.lib)),
-            "cell_netlist": str(cell), "gate": s.gate, "stages": s.stages,
+            "gmin": deck.num(GMIN_S), "cell_netlist": str(cell), "gate": s.gate, "stages": s.stages,
             "v_start": deck.num(V_START), "v_floor": deck.num(V_FLOOR), "coarse_mV": COARSE_MV,
             "res_mV": RES_MV,
             "vth_first": vth_probes(cell, s.stages, "first"),
