@@ -18,6 +18,16 @@ MC_STAGES = (11, 31)
 QUANTILES = (0.1, 0.5, 0.9)
 
 
+def _vtc_error_rows(rows, temps) -> list[str]:
+    """Markdown rows: worst transfer-curve error / VDD per supply (rows) and temperature (columns)."""
+    out = []
+    for v in sorted({r["vdd_V"] for r in rows}):
+        cells = [next(f"{100 * r['max_err_frac_vdd']:.1f} %" for r in rows
+                      if r["temp_C"] == t and r["vdd_V"] == v) for t in temps]
+        out.append(f"| {v:g} | " + " | ".join(cells) + " |")
+    return out
+
+
 def cascade_rows(fits: dict, sigmas: dict, temps, stages=STAGES, cells: int = cascade.GRID_CELLS) -> list[dict]:
     """VDDmin quantiles per temperature and stage count, with the grid-halving check."""
     rows = []
@@ -152,10 +162,7 @@ def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path 
           "| VDD (V) | " + " | ".join(f"{t:g} C" for t in sorted({r['temp_C'] for r in vtc_rows})) + " |",
           "|---|" + "---|" * len({r['temp_C'] for r in vtc_rows})]
     temps = sorted({r["temp_C"] for r in vtc_rows})
-    for v in sorted({r["vdd_V"] for r in vtc_rows}):
-        cells = [next(f"{100 * r['max_err_frac_vdd']:.1f} %" for r in vtc_rows
-                      if r["temp_C"] == t and r["vdd_V"] == v) for t in temps]
-        L.append(f"| {v:g} | " + " | ".join(cells) + " |")
+    L += _vtc_error_rows(vtc_rows, temps)
     L.append("")
     for t in temps:
         ok = vtc.within_bound(vtc_rows, t)
@@ -173,10 +180,7 @@ def markdown(fit_rows, vtc_rows, sigmas, crows, mrows, ext_rows, ring_csv: Path 
                      f"{f.c0_A:.3g} | {f.rms_ln:.3f} | {f.max_abs_ln:.3f} |")
         L += ["", "Worst transfer-curve error / VDD with the floor:", "",
               "| VDD (V) | " + " | ".join(f"{t:g} C" for t in temps) + " |", "|---|" + "---|" * len(temps)]
-        for v in sorted({r["vdd_V"] for r in leak_vtc_rows}):
-            cells = [next(f"{100 * r['max_err_frac_vdd']:.1f} %" for r in leak_vtc_rows
-                          if r["temp_C"] == t and r["vdd_V"] == v) for t in temps]
-            L.append(f"| {v:g} | " + " | ".join(cells) + " |")
+        L += _vtc_error_rows(leak_vtc_rows, temps)
         L.append("")
         for t in temps:
             L.append(f"- {t:g} C with the floor: breakdown supply {vtc.breakdown_supply(list(leak_vtc_rows), t):g} V; "
