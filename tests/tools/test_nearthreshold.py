@@ -98,3 +98,38 @@ def test_monte_carlo_reproducible_and_spread(nt_build, tmp_path, monkeypatch):
     for table, g in a.groupby("table"):
         v = g["value"].to_numpy()
         assert v.std() > 0.02 * v.mean(), table         # mismatch moves the delay
+
+
+@pytest.fixture(scope="module")
+def pin_caps(tmp_path_factory):
+    """Input capacitances of inv_1 and nand3_1 at 1.8, 0.45 and 0.30 V (own build, 6 short sessions)."""
+    from yovmin.characterize import pincap
+    b = tmp_path_factory.mktemp("pincap") / "build"
+    old = os.environ.get("YOVMIN_BUILD")
+    os.environ["YOVMIN_BUILD"] = str(b)
+    try:
+        out = {(c, v): pincap.measure(c, f"tt_025C_{v}", "extracted").set_index("pin")
+               for c in CELLS for v in ("1v80", "0v45", "0v30")}
+    finally:
+        if old is None:
+            os.environ.pop("YOVMIN_BUILD")
+        else:
+            os.environ["YOVMIN_BUILD"] = old
+    return out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("low", ("0v45", "0v30"))
+def test_pin_cap_near_threshold_same_order_as_nominal(pin_caps, cell, low):
+    # Gate capacitance falls somewhat in weak inversion and the Miller share changes, but the
+    # charge an input takes over one edge stays a few fF.  Measured (extracted, tt, 25 C): inv_1 A
+    # 2.62/2.62 fF rise/fall at 1.8 V, 2.02/1.94 at 0.45 V, 2.01/1.92 at 0.30 V (ratios 0.73-0.77);
+    # nand3_1 0.70-0.78.  The meas-INTEG ringing defect gave 556 fF at 0.45 V and 28 pF at 0.30 V.
+    nom, lo = pin_caps[(cell, "1v80")], pin_caps[(cell, low)]
+    ins = nom.index[nom["direction"] == "input"]
+    assert len(ins) == {"inv_1": 1, "nand3_1": 3}[cell]
+    for p in ins:
+        for col in ("rise_capacitance", "fall_capacitance"):
+            assert 0.0015 < nom.loc[p, col] < 0.0040, (p, col, nom.loc[p, col])   # pF
+            r = lo.loc[p, col] / nom.loc[p, col]
+            assert 0.3 < r < 1.5, (cell, p, col, low, r)

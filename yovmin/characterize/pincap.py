@@ -55,3 +55,15 @@ def frame(s, res: dict, names: dict) -> pd.DataFrame:
                      "capacitance": np.nan, "rise_capacitance": np.nan, "fall_capacitance": np.nan,
                      "function": fns.get(p, ""), "three_state": "", "clock": False})
     return pd.DataFrame(rows, columns=PIN_COLUMNS)
+
+
+def measure(cell: str, corner: str, netlist: str = "extracted") -> pd.DataFrame:
+    """Pin capacitances of one cell at one corner alone (probe session + one capacitance session)."""
+    from yovmin.characterize import kit_ref
+    from yovmin.characterize.combinational import Setup, probe
+    from yovmin.spice import ngspice
+    s = Setup(cell, corner, netlist, kit_ref(corner))
+    out, names = blocks(s, probe(s))
+    res = ngspice.run(ngspice.Job(f"pincap_{cell}", s.deck(out), tuple(names),
+                                  label=f"pincap {cell} {corner} {netlist}"))
+    return frame(s, res, names)
