@@ -153,7 +153,8 @@ def job(cell: str, corner: str, netlist: str, check: Check, clk_slew: float, pin
         v.update(pulse_timeline(check, corner, pin_slew))
     else:
         v.update(timeline(check, corner, clk_slew, pin_slew))
-    v.update(pushout=num(pushout), resolution=num(resolution_ps * 1e-12), tstep=num(TSTEP_S),
+    sf = seqdeck.step_factor(corner)
+    v.update(pushout=num(pushout), resolution=num(resolution_ps * 1e-12 * sf), tstep=num(TSTEP_S * sf),
              cload=num(cload_F))
     name = f"{cell}_{check.timing_type}_{check.table}_{clk_slew:g}_{pin_slew:g}_{pushout:g}"
     text = seqdeck.deck("seq_constraint.sp", v, f"{cell} {corner} {netlist} {name}")
@@ -169,7 +170,8 @@ def direct_job(cell: str, corner: str, netlist: str, check: Check, clk_slew: flo
     v = seqdeck.base_values(cell, corner, netlist)
     v.update(pulse_timeline(check, corner, pin_slew) if check.timing_type == "min_pulse_width"
              else timeline(check, corner, clk_slew, pin_slew))
-    v.update(pushout=num(pushout), resolution="1", tstep=num(TSTEP_S), cload=num(5e-15),
+    v.update(pushout=num(pushout), resolution="1", tstep=num(TSTEP_S * seqdeck.step_factor(corner)),
+             cload=num(5e-15),
              x_lo=num(x_s, 9), lo_may_pass="1")
     name = f"{cell}_{check.timing_type}_{check.table}_{clk_slew:g}_{pin_slew:g}_at_{x_s:.4e}"
     text = seqdeck.deck("seq_constraint.sp", v, f"{cell} {corner} {netlist} direct {name}")

@@ -81,12 +81,12 @@ def compare(corner: str, netlist: str, cells=("dfrtp_1", "ebufn_2")) -> pd.DataF
 
 
 def sensitivity(corner: str, netlist: str, cell: str = "dfrtp_1", pushouts=(0.05, 0.10, 0.20),
-                points=((0, 0),), workers: int = 2) -> pd.DataFrame:
-    """Setup/hold at a few grid points under several pushout criteria (ps)."""
+                points=((0, 0),), workers: int = 2, checks=constraint.CHECKS[:4]) -> pd.DataFrame:
+    """Setup/hold (or the ``checks`` given) at a few grid points under several pushout criteria (ps)."""
     from yovmin.characterize.sequential import grids
     g = grids(cell, corner)
     jobs, meta = [], []
-    for ch in constraint.CHECKS[:4]:
+    for ch in checks:
         i1, i2 = g[(ch.pin, "CLK", ch.timing_type)]
         for i, j in points:
             for p in pushouts:

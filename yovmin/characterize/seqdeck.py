@@ -25,11 +25,42 @@ def ramp_s(slew_ns: float, corner: str) -> float:
     return slew_ns * h.time_scale_s * h.slew_derate_from_library / frac
 
 
+NT_MARGIN = 4.0  # windows below the shipped supplies: this x the measured FO4 delay ratio
+
+
+def near_threshold(corner: str) -> bool:
+    """Below the kit's lowest shipped supply (1.28 V): grids and windows scale by measurement."""
+    from yovmin.characterize import grids
+    return corner not in kit.shipped_corners() and Corner.parse(corner).vdd_V < grids.lowest_shipped_V()
+
+
+def delay_ratio(corner: str) -> float:
+    """FO4 delay of the extracted inv_1 at ``corner`` / the same at tt_025C_1v80 (ngspice runs)."""
+    from yovmin.characterize import grids
+    return grids.fo4(corner)["delay_s"] / grids.fo4(grids.REF_CORNER)["delay_s"]
+
+
 def slow_factor(corner: str) -> float:
-    """Generous time-window multiplier relative to tt 1.8 V (windows only; never a result)."""
+    """Time-window multiplier relative to tt 1.8 V (windows only; never a result).  At the shipped
+    supplies a generous process/supply guess; below them NT_MARGIN x the measured FO4 delay ratio
+    (the (1.8/V)^3 guess gave 64x at 0.45 V where the delay grows ~10^4x)."""
     c = Corner.parse(corner)
+    if near_threshold(corner):
+        return NT_MARGIN * delay_ratio(corner)
     proc = {"ss": 2.0, "tt": 1.0, "ff": 1.0, "sf": 1.5, "fs": 1.5}[c.process]
     return proc * max(1.0, (1.8 / c.vdd_V) ** 3)
+
+
+def step_factor(corner: str) -> float:
+    """Multiplier of the fixed time steps and the bisection resolution: 1 at the shipped supplies
+    (decks unchanged there), the window factor below them (same number of steps per window)."""
+    return slow_factor(corner) if near_threshold(corner) else 1.0
+
+
+def slew_scale(corner: str) -> float:
+    """Slew-grid factor of ``grids.scale`` (1 at the shipped supplies)."""
+    from yovmin.characterize import grids
+    return grids.scale(corner)
 
 
 def base_values(cell: str, corner: str, netlist_kind: str) -> dict:

@@ -16,6 +16,7 @@ import pandas as pd
 
 from yovmin import kit
 from yovmin.characterize import LEAKAGE_COLUMNS, PIN_COLUMNS, TIMING_COLUMNS, constraint, seqdeck
+from yovmin.characterize import grids as gridrule
 from yovmin.corners import Corner
 from yovmin.spice import ngspice
 from yovmin.spice.deck import fill, num
@@ -24,17 +25,22 @@ FF = {"IQ": "IQ", "IQN": "IQ_N", "next_state": "D", "clocked_on": "CLK", "clear"
 CELLS = ("dfrtp_1",)
 
 
-def grids(cell: str, ref_corner: str, reduced: bool = False) -> dict:
-    """Kit index grids per timing type; ``reduced`` keeps the grid's ends only
-    (delay 2 slews x 2 loads, constraints and pulse widths at the smallest slews)."""
+def grids(cell: str, ref_corner: str, reduced: bool = False, s: float = 1.0) -> dict:
+    """Kit index grids per timing type, slews scaled by ``s`` with the grid rule of
+    ``characterize.grids`` below the shipped supplies; ``reduced`` keeps the smallest and the
+    middle index (delay 2 slews x 2 loads, constraints and pulse widths at the smallest slews)."""
     out = {}
     for r in kit.timing_groups(ref_corner, cell):
         t = next(iter(r["tables"].values()))
         i1, i2 = t["index_1"], t.get("index_2")
+        if s != 1.0:
+            cons = r["timing_type"] not in ("rising_edge", "clear", "three_state_enable", "combinational",
+                                            "three_state_disable")
+            i1, i2 = gridrule.scaled(i1, i2, s, constraint=cons)
         if reduced:
             if r["timing_type"] in ("rising_edge", "clear", "three_state_enable", "combinational",
                                     "three_state_disable"):
-                i1, i2 = [i1[0], i1[3]], [i2[0], i2[3]]
+                i1, i2 = [i1[0], i1[len(i1) // 2]], [i2[0], i2[len(i2) // 2]]
             else:
                 i1, i2 = i1[:1], (i2[:1] if i2 else None)
         out[(r["pin"], r["related_pin"], r["timing_type"])] = (i1, i2)
@@ -59,7 +65,7 @@ def clkq_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[f
              t_d1=num(1.5 * P), t_d1_end=num(1.5 * P + rf), t_d2=num(3 * P), t_d2_end=num(3 * P + rf),
              t_d3=num(5 * P), t_d3_end=num(5 * P + rf), clk_pwl=seqdeck.pwl(clk)[len("0 0 "):],
              c0=num(loads_pf[0] * c_F), loads=" ".join(num(c * c_F) for c in loads_pf),
-             tstep=num(2e-12), tstop=num(8 * P), td1=num(1.9 * P), td2=num(3.9 * P),
+             tstep=num(2e-12 * seqdeck.step_factor(corner)), tstop=num(8 * P), td1=num(1.9 * P), td2=num(3.9 * P),
              td4=num(6.9 * P), t_chk3=num(6.9 * P))
     name = f"{cell}_clkq_{slew:g}"
     return ngspice.Job(name, seqdeck.deck("seq_clkq.sp", v, f"{cell} {corner} {netlist} clk->q slew {slew:g}"),
@@ -125,14 +131,19 @@ STATES = [  # (RESET_B, CLK, D, Q) in the order the static deck walks them; each
     (0, 0, 0, 0), (0, 0, 1, 0), (0, 1, 1, 0), (0, 1, 0, 0), (1, 1, 0, 0), (1, 1, 1, 0),
     (1, 0, 1, 0), (1, 0, 0, 0), (1, 0, 1, 0), (1, 1, 1, 1), (1, 1, 0, 1), (1, 0, 0, 1), (1, 0, 1, 1),
 ]
-LEAK_HOLD_NS = 200.0  # per state, so the switching currents have died out before averaging
+# Per state, so the switching currents have died out before averaging.  Measured (schematic,
+# tt 1.8 V, state !RESET_B&!CLK&!D&!Q): 200 ns gave 67.7 pA, still decaying (71 -> 64 pA over
+# the window), twice the operating point (.op 33.4 pA); 20 us gives 33.7 pA.  The max step
+# LEAK_TMAX_NS keeps every state right (100 ns lost Q in RESET_B&CLK&!D&Q; Q is now checked).
+LEAK_HOLD_NS = 20000.0
+LEAK_TMAX_NS = 10.0
 
 
 def static_job(cell, corner, netlist) -> tuple[ngspice.Job, dict]:
     """Pin charge (each input up then down, others quiet) and the twelve leakage states."""
     v = seqdeck.base_values(cell, corner, netlist)
     vdd = Corner.parse(corner).vdd_V
-    f = seqdeck.slow_factor(corner)
+    f, sf = seqdeck.slow_factor(corner), seqdeck.step_factor(corner)
     r = seqdeck.ramp_s(0.1, corner)
     W = 10e-9 * f
     wave = {"clk": [], "d": [], "reset_b": []}
@@ -172,13 +183,14 @@ def static_job(cell, corner, netlist) -> tuple[ngspice.Job, dict]:
         meas.append(fill((seqdeck.DECKS / "seq_meas_current.sp").read_text(),
                          {"name": name, "t0": num(t - hold / 4), "t1": num(t)}))
         names[name] = ("leak", k)
+        names[f"{name}_q"] = ("q", k)
     tstop = t + W
     for pin in wave:
         pts = [(0, 0)] + wave[pin] + [(tstop, level[pin] * vdd)]
         wave[pin] = seqdeck.pwl(pts)
     v.update(clk_pwl=wave["clk"], d_pwl=wave["d"], rb_pwl=wave["reset_b"], cload=num(5e-15),
-             tstep=num(10e-12), tstop=num(tstop), tmax=num(1e-9), tstop_cap=num(t_cap),
-             tmax_cap=num(20e-12), measures_cap="\n".join(meas[:n_cap]), measures_leak="\n".join(meas[n_cap:]))
+             tstep=num(10e-12 * sf), tstop=num(tstop), tmax=num(LEAK_TMAX_NS * 1e-9 * sf), tstop_cap=num(t_cap),
+             tmax_cap=num(20e-12 * sf), measures_cap="\n".join(meas[:n_cap]), measures_leak="\n".join(meas[n_cap:]))
     job = ngspice.Job(f"{cell}_static", seqdeck.deck("seq_static.sp", v, f"{cell} {corner} {netlist} static"),
                       expect=tuple(names), label=f"{cell} {corner} pin capacitance and leakage")
     return job, names
@@ -206,6 +218,10 @@ def static_frames(cell, corner, names, res) -> tuple[pd.DataFrame, pd.DataFrame]
     pins.append(dict(cell=cell, corner=corner, pin="Q", direction="output", capacitance=np.nan,
                      rise_capacitance=np.nan, fall_capacitance=np.nan, function="IQ", three_state="",
                      clock=False))
+    for m, key in names.items():
+        if key[0] == "q" and (res[m] > 0.5 * vdd) != bool(STATES[key[1]][3]):
+            raise ngspice.SimulationError(f"{cell} {corner} static deck", "", m,
+                                          f"Q = {res[m]:.3g} V in leakage state {when_of(STATES[key[1]])}")
     leak = [dict(cell=cell, corner=corner, when=when_of(STATES[key[1]]), value=abs(res[m]) * vdd * 1e9)
             for m, key in names.items() if key[0] == "leak"]
     mean = float(np.mean([x["value"] for x in leak]))
@@ -222,7 +238,7 @@ def characterize_cell(cell: str, corner: str, netlist: str = "extracted", worker
     Corner.parse(corner)
     ref = ref_corner or (corner if corner in kit.shipped_corners() else "tt_025C_1v80")
     t0 = time.perf_counter()
-    g = grids(cell, ref, reduced)
+    g = grids(cell, ref, reduced, seqdeck.slew_scale(corner))
     slews, loads = g[("Q", "CLK", "rising_edge")]
     jobs = [clkq_job(cell, corner, netlist, s, loads) for s in slews]
     cjobs = constraint_jobs(cell, corner, netlist, g, diagonal=diagonal)

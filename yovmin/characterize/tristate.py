@@ -40,6 +40,7 @@ def sweep_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[
     vdd = Corner.parse(corner).vdd_V
     r = seqdeck.ramp_s(slew, corner)
     P = 2 * r + 3e-9 * seqdeck.slow_factor(corner)
+    sf = seqdeck.step_factor(corner)
     c_F = seqdeck.cap_pf_to_F(corner)
     te = [(0, 0)]
     for k, to in ((1, 1), (3, 0), (6, 1), (8, 0)):
@@ -50,8 +51,8 @@ def sweep_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[
     te.append((9 * P, 0))
     a.append((9 * P, 0))
     v.update(a_pwl=seqdeck.pwl(a), te_pwl=seqdeck.pwl(te), c0=num(loads_pf[0] * c_F),
-             loads=" ".join(num(c * c_F) for c in loads_pf), tstep=num(2e-12), tstop=num(9 * P),
-             tstep_dis=num(10e-12), t_dis_end=num(2 * P), te_dis_pwl=seqdeck.pwl(te[:3]), c_test=num(C_TEST_PF * c_F), t_dis=num(0.9 * P), t_en_r=num(2.9 * P), t_a_f=num(3.9 * P),
+             loads=" ".join(num(c * c_F) for c in loads_pf), tstep=num(2e-12 * sf), tstop=num(9 * P),
+             tstep_dis=num(10e-12 * sf), t_dis_end=num(2 * P), te_dis_pwl=seqdeck.pwl(te[:3]), c_test=num(C_TEST_PF * c_F), t_dis=num(0.9 * P), t_en_r=num(2.9 * P), t_a_f=num(3.9 * P),
              t_a_r=num(4.9 * P), t_en_f=num(7.9 * P), rpull=num(RPULL_OHM), dis_frac=num(DISABLE_FRAC),
              dis_pct=num(100 * DISABLE_FRAC))
     return ngspice.Job(f"{cell}_tri_{slew:g}",
@@ -61,24 +62,19 @@ def sweep_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[
 
 
 def static_job(cell: str, corner: str, netlist: str) -> ngspice.Job:
-    """Charge per edge of A (enabled) and TE_B (A low), then supply current in 4 states."""
+    """Charge per edge of A (enabled) and TE_B (A low), then the operating-point supply
+    current in the 4 (A, TE_B) states (a transient average never settles with Z floating)."""
     v = seqdeck.base_values(cell, corner, netlist)
     vdd = Corner.parse(corner).vdd_V
     r = seqdeck.ramp_s(0.1, corner)
     W = 10e-9 * seqdeck.slow_factor(corner)
-    H = 200e-9 * seqdeck.slow_factor(corner)
-    # cap: A up at W, down at 2W; TE_B up at 3W, down at 4W; leakage states from 5W
-    a = [(0, 0), (W, 0), (W + r, vdd), (2 * W, vdd), (2 * W + r, 0)]
-    te = [(0, 0), (3 * W, 0), (3 * W + r, vdd), (4 * W, vdd), (4 * W + r, 0)]
-    t0 = 5 * W
-    # states (A, TE_B): (0,0) (1,0) (1,1) (0,1)
-    a += [(t0 + H, 0), (t0 + H + r, vdd), (t0 + 3 * H, vdd), (t0 + 3 * H + r, 0), (t0 + 4 * H, 0)]
-    te += [(t0 + 2 * H, 0), (t0 + 2 * H + r, vdd), (t0 + 4 * H, vdd)]
-    v.update(a_pwl=seqdeck.pwl(a), te_pwl=seqdeck.pwl(te), cload=num(5e-15), tstep=num(10e-12),
-             tstop_cap=num(t0), tmax_cap=num(20e-12), tstop=num(t0 + 4 * H), tmax=num(1e-9),
-             w1=num(W - r), w2=num(2 * W - r), w3=num(3 * W - r), w4=num(4 * W - r), w5=num(5 * W - r),
-             **{f"l{k}a": num(t0 + (k + 0.75) * H) for k in range(4)},
-             **{f"l{k}b": num(t0 + (k + 1) * H) for k in range(4)})
+    sf = seqdeck.step_factor(corner)
+    # cap: A up at W, down at 2W; TE_B up at 3W, down at 4W
+    a = [(0, 0), (W, 0), (W + r, vdd), (2 * W, vdd), (2 * W + r, 0), (5 * W, 0)]
+    te = [(0, 0), (3 * W, 0), (3 * W + r, vdd), (4 * W, vdd), (4 * W + r, 0), (5 * W, 0)]
+    v.update(a_pwl=seqdeck.pwl(a), te_pwl=seqdeck.pwl(te), cload=num(5e-15), tstep=num(10e-12 * sf),
+             tstop_cap=num(5 * W), tmax_cap=num(20e-12 * sf),
+             w1=num(W - r), w2=num(2 * W - r), w3=num(3 * W - r), w4=num(4 * W - r), w5=num(5 * W - r))
     return ngspice.Job(f"{cell}_tri_static", seqdeck.deck("tristate_static.sp", v, f"{cell} {corner} static"),
                        expect=("q_rise_a", "q_fall_a", "q_rise_te_b", "q_fall_te_b", "i_0", "i_1", "i_2", "i_3"),
                        label=f"{cell} {corner} pin capacitance and leakage")
@@ -117,7 +113,7 @@ def characterize_cell(cell: str, corner: str, netlist: str = "extracted", worker
     Corner.parse(corner)
     ref = ref_corner or (corner if corner in kit.shipped_corners() else "tt_025C_1v80")
     t0 = time.perf_counter()
-    slews, loads = grids(cell, ref, reduced)[("Z", "TE_B", "three_state_enable")]
+    slews, loads = grids(cell, ref, reduced, seqdeck.slew_scale(corner))[("Z", "TE_B", "three_state_enable")]
     jobs = [sweep_job(cell, corner, netlist, s, loads) for s in slews]
     sjob = static_job(cell, corner, netlist)
     res = ngspice.run_many(jobs + [sjob], workers, what=f"char {cell} {corner}")

@@ -8,8 +8,11 @@
 .option temp=${temp}
 .temp ${temp}
 * trtol=1 (default 7): near-metastable iterations at 1.5 ns slews died with "Timestep too
-* small" at the clock's falling edge with the default (also with trap and 1 Gohm shunts)
-.option method=gear trtol=1
+* small" at the clock's falling edge with the default (also with trap and 1 Gohm shunts).
+* reltol=1e-4 (default 1e-3): with trtol=1 alone hold rise (1.5, 1.5) schematic still died the
+* same way at x = -0.8125 ns (reproduced alone; passes with reltol=1e-4 or a 2 ps max step);
+* the whole bisection gives the same x_pass (-107.9 ps) in the same 11 s with reltol=1e-4.
+.option method=gear trtol=1 reltol=1e-4
 
 VPWR vpwr 0 ${vdd}
 VCLK clk cm pwl(${clk_pwl})

@@ -1,5 +1,5 @@
 * tristate buffer: input charge per edge of A (enabled) and TE_B (A low), then the
-* supply current in the four (A, TE_B) states for leakage
+* operating-point supply current in the four (A, TE_B) states for leakage
 .lib "${model_lib}" ${section}
 .include "${netlist}"
 .option temp=${temp}
@@ -24,14 +24,25 @@ echo "YOVMIN q_fall_a $$&q_fall_a"
 echo "YOVMIN q_rise_te_b $$&q_rise_te_b"
 echo "YOVMIN q_fall_te_b $$&q_fall_te_b"
 destroy all
-tran ${tstep} ${tstop} 0 ${tmax}
-meas tran i_0 avg i(vpwr) from=${l0a} to=${l0b}
-meas tran i_1 avg i(vpwr) from=${l1a} to=${l1b}
-meas tran i_2 avg i(vpwr) from=${l2a} to=${l2b}
-meas tran i_3 avg i(vpwr) from=${l3a} to=${l3b}
+* leakage: operating point in each (A, TE_B) state.  A transient average does not settle:
+* disabled, Z floats on the load with pA currents (tau ~ C V / I ~ ms); measured at 1.8 V
+* schematic after 200 ns: 0.076 and 1.35 nW vs 0.017 and 0.014 nW at the operating point
+alter @va[pwl] = [ 0 0 1 0 ]
+alter @vte[pwl] = [ 0 0 1 0 ]
+op
+let i_0 = i(vpwr)
 echo "YOVMIN i_0 $$&i_0"
+alter @va[pwl] = [ 0 ${vdd} 1 ${vdd} ]
+op
+let i_1 = i(vpwr)
 echo "YOVMIN i_1 $$&i_1"
+alter @vte[pwl] = [ 0 ${vdd} 1 ${vdd} ]
+op
+let i_2 = i(vpwr)
 echo "YOVMIN i_2 $$&i_2"
+alter @va[pwl] = [ 0 0 1 0 ]
+op
+let i_3 = i(vpwr)
 echo "YOVMIN i_3 $$&i_3"
 quit
 .endc
