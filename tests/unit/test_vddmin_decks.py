@@ -43,13 +43,22 @@ def test_decks_render_fully(build, make):
 def test_chain_margin_compares_last_node_with_first_stage(build):
     """The chain is the ring cut open: y_N is checked against stage 1's inversion voltage."""
     text = static_chain.chain_deck(Setup("inv_1", 5, 25, kind="schematic"), 1)
-    assert re.search(r"let mg = 1 \* pol \* \(v\(y5\) - vms\[0\]\)", text)
-    assert re.search(r"let mg = -1 \* pol \* \(v\(y2\) - vms\[2\]\)", text)
+    assert re.search(r"let yk\[1\] = v\(y5\)\[33\]\n  let mg = 1 \* pol \* \(yk - vms\[0\]\)", text)
+    assert re.search(r"let yk\[0\] = v\(y2\)\[16\]\n.*\n  let mg = -1 \* pol \* \(yk - vms\[2\]\)", text)
+
+
+def test_chain_levels_come_from_the_end_of_the_sel_continuation(build):
+    """Rows 16 and 33 of `dc vsel 1 0 -0.0625 vin 0 v v` are sel = 0 at input 0 and input VDD."""
+    text = static_chain.chain_deck(Setup("inv_1", 5, 25, kind="schematic"), 1)
+    assert "dc vsel 1 0 -0.0625 vin 0 $&v $&v" in text
+    sel = np.arange(1, -1e-9, -static_chain.SEL_STEP)
+    assert len(sel) == static_chain.SEL_POINTS and sel[-1] == 0
+    assert "if length(v(y1)) ne 34" in text
 
 
 def test_every_per_stage_template_has_only_declared_keys():
     keys = {"stage.sp": {"k", "ports", "subckt"}, "chain_link.sp": {"k", "km1"},
-            "chain_vtc.sp": {"k", "km1"}, "chain_margin.sp": {"k", "knext0", "sign"},
+            "chain_vtc.sp": {"k", "km1"}, "chain_margin.sp": {"k", "knext0", "sign", "i_lo", "i_hi"},
             "vth_probe.sp": {"k", "dev", "model", "tag"}}
     for name, want in keys.items():
         assert deck.placeholders((DECKS / name).read_text()) == want, name
@@ -112,6 +121,7 @@ def test_every_deck_template_sets_gmin():
 def test_rendered_decks_carry_gmin_1e_15(build, make):
     text = make(Setup("inv_1", 11, 25, kind="schematic"), 1)
     assert re.findall(r"^\.option gmin=(\S+)", text, re.M) == ["1e-15"]
+    assert re.findall(r"^\.option vntol=(\S+)", text, re.M) == ["0.0001"]
 
 
 def test_mismatch_deck_carries_gmin_1e_15(build):

@@ -47,6 +47,7 @@ CONFIRM_FACTOR = 4
 # pfet_01v8_hvt's subthreshold current near 0.15 V and raised the 11-stage chain VDDmin
 # from 136 to 190 mV at 25 C and from 269 to 438 mV at -40 C (same seeds).
 GMIN_S = 1e-15
+VNTOL_V = 1e-4  # Newton voltage tolerance in ring/chain decks; measured reason in decks/ring.sp
 STAGE_DELAY_GUESS_S = 0.2e-6  # per stage at V_START, 25 C; the deck quadruples the window up to 3 times
 
 
@@ -114,7 +115,7 @@ def window0_s(stages: int) -> float:
 def common_values(s: Setup, seed: int) -> dict:
     cell = netlist(s.gate, s.kind)
     return {"temp_C": deck.num(s.temp_C), "seed": int(seed), "model_lib": str(kit.model_lib(s.lib)),
-            "gmin": deck.num(GMIN_S), "cell_netlist": str(cell), "gate": s.gate, "stages": s.stages,
+            "gmin": deck.num(GMIN_S), "vntol": deck.num(VNTOL_V), "cell_netlist": str(cell), "gate": s.gate, "stages": s.stages,
             "v_start": deck.num(V_START), "v_floor": deck.num(V_FLOOR), "coarse_mV": COARSE_MV,
             "res_mV": RES_MV,
             "vth_first": vth_probes(cell, s.stages, "first"),
@@ -140,7 +141,8 @@ def parse(name: str, res: dict) -> dict:
     """Check a sample's results (devices unchanged, bisection closed); return its figures."""
     flags = {"no_oscillation_at_start": f"no oscillation at the start supply {V_START} V",
              "fails_at_start": f"chain levels wrong already at the start supply {V_START} V",
-             "below_floor": f"still passing below the floor {V_FLOOR} V"}
+             "below_floor": f"still passing below the floor {V_FLOOR} V",
+             "bad_sel_sweep": "the v(sel) continuation sweep returned the wrong number of rows"}
     for flag, why in flags.items():
         if flag in res:
             raise SimulationError(Path(name), Path(name), "vddmin_mV", why)

@@ -5,6 +5,12 @@
 * gmin ${gmin} S (ngspice default 1e-12 S): the default shunt on every junction rivals the
 * subthreshold currents near VDDmin (measured: 11-stage chain 190 -> 136 mV at 25 C, 438 -> 269 mV at -40 C)
 .option gmin=${gmin}
+* vntol ${vntol} V (default 1e-6 V): with gmin 1e-15 S, nodes of a -40 C stage near VDDmin have
+* conductances near 1e-15 S and Newton's updates there do not fall below 1 uV; the cold
+* operating point then fails and ngspice's 10 us pseudo-transient fallback returns a non-DC
+* state (measured, nand2_1 x11 chain, -40 C: 282 mV with the default, 205 mV with 1e-4 V,
+* 203-205 mV at gmin 1e-17-1e-18 S).  0.1 mV is 1 % of the 1 mV bisection step.
+.option vntol=${vntol}
 * --- models and cells
 .lib "${model_lib}" tt_mm
 .include "${cell_netlist}"
@@ -44,8 +50,14 @@ while done lt 0.5
 ${vtc_lines}
   destroy $$curplot
   setplot $$st
-  alter vsel dc = 0
-  dc vin 0 $$&v $$&v
+* the chain's levels by continuation in v(sel) from 1 (every stage on y0, solved just above)
+* to 0 (the chain), at input 0 and then at input VDD; a cold operating point of the chain
+* near VDDmin fails Newton, gmin and source stepping at -40 C, and ngspice's fallback (a
+* 10 us pseudo-transient) returns a state far from DC when node time constants are seconds
+  dc vsel 1 0 -${sel_step} vin 0 $$&v $$&v
+  if length(v(y1)) ne ${sel_rows}
+    echo "YOVMIN bad_sel_sweep $$&nstep"
+  end
   let pol = 1 - 2 * vector(2)
   let vms = {$$st}.vms
   let wst = 1

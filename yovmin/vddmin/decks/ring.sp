@@ -5,6 +5,12 @@
 * gmin ${gmin} S (ngspice default 1e-12 S): the default shunt on every junction rivals the
 * subthreshold currents near VDDmin (measured: 11-stage chain 190 -> 136 mV at 25 C, 438 -> 269 mV at -40 C)
 .option gmin=${gmin}
+* vntol ${vntol} V (default 1e-6 V): with gmin 1e-15 S, nodes of a -40 C stage near VDDmin have
+* conductances near 1e-15 S and Newton's updates there do not fall below 1 uV; the cold
+* operating point then fails and ngspice's 10 us pseudo-transient fallback returns a non-DC
+* state (measured, nand2_1 x11 chain, -40 C: 282 mV with the default, 205 mV with 1e-4 V,
+* 203-205 mV at gmin 1e-17-1e-18 S).  0.1 mV is 1 % of the 1 mV bisection step.
+.option vntol=${vntol}
 * --- models and cells
 .lib "${model_lib}" tt_mm
 .include "${cell_netlist}"
