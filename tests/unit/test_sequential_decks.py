@@ -98,3 +98,39 @@ def test_kit_values_read_every_constraint_point():
     assert len(k[k.timing_type == "min_pulse_width"]) == 9
     e = kit_values("tt_025C_1v80", "ebufn_2")
     assert set(e[e.timing_type == "three_state_disable"].table) == {"cell_rise", "cell_fall"}
+
+
+@pytest.fixture
+def fake_nt(monkeypatch):
+    """0.45 V without ngspice: the FO4 delay ratio and slew scale as measured on inv_1
+    (grids.scale 44 000 at tt_025C_0v45, README); the decks must follow them."""
+    from yovmin.characterize import grids
+    monkeypatch.setattr(seqdeck, "delay_ratio", lambda corner: 3.0e4)
+    monkeypatch.setattr(grids, "scale", lambda corner: 44000.0)
+    return "tt_025C_0v45"
+
+
+def test_near_threshold_windows_and_steps_follow_the_measured_delay(fake_nt):
+    assert seqdeck.near_threshold(fake_nt) and not seqdeck.near_threshold("ss_n40C_1v28")
+    f = seqdeck.slow_factor(fake_nt)
+    assert f == pytest.approx(seqdeck.NT_MARGIN * 3.0e4)
+    assert seqdeck.step_factor(fake_nt) == f and seqdeck.step_factor("ss_n40C_1v28") == 1.0
+    g = sequential.grids("dfrtp_1", "tt_025C_1v80", s=44000.0)
+    i1, i2 = g[("D", "CLK", "setup_rising")]
+    assert i1[0] == pytest.approx(0.01 * 44000) and len(i1) == 5 and len(i2) == 5
+    assert g[("Q", "CLK", "rising_edge")][1][0] == pytest.approx(0.0005)  # loads do not scale
+    for ch in constraint.CHECKS:
+        t = constraint.timeline(ch, fake_nt, i1[-1], i2[-1])
+        c50, span, rm = float(t["t_clk50"]), float(t["x_hi"]), float(t["ramp_move"])
+        assert _times(t["clk_pwl"])[4] < c50 - span - rm / 2
+        assert c50 + span + rm / 2 < float(t["t_check"]) < float(t["tstop"])
+    j = constraint.job("dfrtp_1", fake_nt, "schematic", constraint.CHECKS[0], i1[0], i2[0])
+    assert f"let res = {constraint.RESOLUTION_PS * 1e-12 * f:g}" in j.deck
+
+
+def test_leakage_state_with_wrong_q_is_an_error():
+    from yovmin.spice.ngspice import SimulationError
+    job_names = {"i_state_9": ("leak", 9), "i_state_9_q": ("q", 9)}   # state 9 holds Q = 1
+    res = {"i_state_9": -3.6e-11, "i_state_9_q": 0.0}
+    with pytest.raises(SimulationError, match="RESET_B&CLK&D&Q"):
+        sequential.static_frames("dfrtp_1", "tt_025C_1v80", job_names, res)

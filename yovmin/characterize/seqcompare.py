@@ -10,6 +10,7 @@ plus half the spread between the 5 % and 20 % pushout results).
 """
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
@@ -114,42 +115,101 @@ def bounds(sens: pd.DataFrame) -> pd.DataFrame:
     return pd.DataFrame(out)
 
 
+_HEAD = re.compile(r"^(\S+) ([\^v]) -> (\S+) (\S+)$")
+_ENABLE_EDGE = {"Z1": "rise", "Z0": "fall", "0Z": "rise", "1Z": "fall", "^": "rise", "v": "fall"}
+_STA_TYPE = {"tristate enable": "three_state_enable", "tristate disable": "three_state_disable",
+             "setup": "setup_rising", "hold": "hold_rising", "Reg Clk to Q": "rising_edge",
+             "combinational": "combinational"}
+
+
+def sta_lookups(lib: Path, verilog: Path, points, arcs) -> pd.DataFrame:
+    """OpenSTA's report_dcalc lookups, every arc type (delay and slew for delay arcs, the check
+    value for setup/hold): one row per (point, arc type, table)."""
+    from yovmin.sta import opensta
+    env = {"YOVMIN_LIB": str(lib), "YOVMIN_VERILOG": str(verilog),
+           "YOVMIN_POINTS": " ".join(f"{a:.9g} {b:.9g}" for a, b in points),
+           "YOVMIN_ARCS": " ".join(f"{a} {b}" for a, b in arcs)}
+    out = opensta.sta("dcalc_cell.tcl", env)
+    rows, point, atype, head, k = [], None, None, None, 0
+    for line in out.splitlines():
+        t = line.strip()
+        if t.startswith("YOVMIN_POINT"):
+            point = tuple(float(x) for x in t.split()[1:3])
+        elif t.startswith("Arc type:"):
+            atype = t.split(":", 1)[1].strip()
+        elif _HEAD.match(t):
+            head, k = _HEAD.match(t).groups(), 0
+        elif t.startswith("Table value ="):
+            tt = _STA_TYPE.get(atype)
+            if tt is None:
+                raise ValueError(f"OpenSTA arc type {atype!r} not known here ({lib})")
+            edge = _ENABLE_EDGE[head[3]]
+            if tt in ("setup_rising", "hold_rising"):
+                table = f"{edge}_constraint"
+            else:
+                table = f"cell_{edge}" if k == 0 else f"{edge}_transition"
+            rows.append(dict(slew=point[0], load=point[1], timing_type=tt, related_pin=head[0], pin=head[2],
+                             table=table, sta=float(t.split("=")[1])))
+            k += 1
+    return pd.DataFrame(rows)
+
+
 def heldout(cell: str, corner: str, netlist: str, slew_idx=(0, 2, 4), workers: int = 2) -> pd.DataFrame:
-    """Direct SPICE at geometric midpoints of the grid vs OpenSTA's interpolation of our table
-    (CLK->Q of dfrtp_1, A->Z of ebufn_2); every load midpoint, the slew midpoints chosen."""
+    """Direct SPICE at geometric midpoints of the grid vs OpenSTA's interpolation of our table:
+    dfrtp_1 CLK->Q (slew midpoints chosen x every load midpoint) and setup/hold (both diagonal
+    midpoints, clock slew = data slew, as OpenSTA's one input transition gives); ebufn_2 A->Z
+    and TE_B->Z enable and disable (disable is one value per slew, any load)."""
     from yovmin.characterize import sequential, tristate
     from yovmin.liberty.write import cell_lib_path
     from yovmin.report.heldout import midpoints
-    from yovmin.sta import opensta
     from yovmin.spice.cache import build_dir
     flop = cell in sequential.CELLS
+    g = sequential.grids(cell, corner)
     key = ("Q", "CLK", "rising_edge") if flop else ("Z", "A", "combinational")
-    s_all, l_all = sequential.grids(cell, corner)[key]
+    s_all, l_all = g[key]
     slews = [midpoints(s_all)[k] for k in slew_idx]
     loads = midpoints(l_all)
+    ts = kit.header(corner).time_scale_s
     if flop:
         jobs = [sequential.clkq_job(cell, corner, netlist, x, loads) for x in slews]
-        res = ngspice.run_many(jobs, workers, what=f"held-out {cell} {corner}")
+        cs = midpoints(g[("D", "CLK", "setup_rising")][0])
+        cjobs = [(ch, x, constraint.job(cell, corner, netlist, ch, x, x)) for ch in constraint.CHECKS[:4] for x in cs]
+        res = ngspice.run_many(jobs + [c[-1] for c in cjobs], workers, what=f"held-out {cell} {corner}")
         direct = pd.DataFrame(sequential.clkq_rows(cell, corner, netlist, slews, loads, res))
+        direct = direct[direct["related_pin"] == "CLK"]
+        crow = [dict(timing_type=ch.timing_type, related_pin="CLK", pin="D", table=ch.table, index_1=x,
+                     index_2=np.nan, value=res[jb.name]["x_pass"] / ts) for ch, x, jb in cjobs]
+        direct = pd.concat([direct, pd.DataFrame(crow)], ignore_index=True)
+        arcs = [("CLK", "Q"), ("CLK", "D")]
+        points = [(a, b) for a in slews for b in loads] + [(x, loads[0]) for x in cs]
     else:
         jobs = [tristate.sweep_job(cell, corner, netlist, x, loads) for x in slews]
         res = ngspice.run_many(jobs, workers, what=f"held-out {cell} {corner}")
         direct = tristate.sweep_frame(cell, corner, netlist, slews, loads, res)
-    direct = direct[(direct["related_pin"] == key[1]) & (direct["timing_type"] == key[2])]
+        arcs = [("A", "Z"), ("TE_B", "Z")]
+        points = [(a, b) for a in slews for b in loads]
     pins = [p for p in kit.kit_subckt_ports(cell) if not p.startswith("V")]
-    v = opensta.one_cell_verilog(kit.cell_name(cell), pins, [key[0]], build_dir() / "sta" / "heldout" / f"{cell}.v")
-    sta = opensta.dcalc(cell_lib_path(cell, corner, netlist), v, [(a, b) for a in slews for b in loads],
-                        [(key[1], key[0])])
+    out_pin = key[0]
+    from yovmin.sta import opensta
+    v = opensta.one_cell_verilog(kit.cell_name(cell), pins, [out_pin], build_dir() / "sta" / "heldout" / f"{cell}.v")
+    sta = sta_lookups(cell_lib_path(cell, corner, netlist), v, points, arcs)
     rows = []
     for r in sta.itertuples():
-        table = f"cell_{r.out_edge}" if r.kind == "delay" else f"{r.out_edge}_transition"
-        d = direct[(direct["table"] == table) & np.isclose(direct["index_1"], r.slew, rtol=1e-6)
-                   & np.isclose(direct["index_2"], r.load, rtol=1e-6)]
+        check = r.timing_type in ("setup_rising", "hold_rising")
+        if check and not any(np.isclose(r.slew, x, rtol=1e-6) for x, _ in points[len(points) - 2:]):
+            continue  # the check lookups at the CLK->Q points: clock and data slews are not both held out
+        sel = (direct["timing_type"] == r.timing_type) & (direct["table"] == r.table) \
+            & (direct["related_pin"] == r.related_pin) & np.isclose(direct["index_1"], r.slew, rtol=1e-6)
+        if not check:
+            sel &= np.isclose(direct["index_2"], r.load, rtol=1e-6)
+        d = direct[sel]
         if len(d) != 1:
-            raise ValueError(f"{cell}: no direct SPICE point for {table} at slew {r.slew} load {r.load}")
+            raise ValueError(f"{cell}: {len(d)} direct SPICE points for {r.timing_type} {r.table} "
+                             f"at slew {r.slew} load {r.load}")
         spice = float(d["value"].iloc[0])
-        rows.append(dict(corner=corner, netlist=netlist, cell=cell, arc_type=table, slew=r.slew, load=r.load,
-                         spice=spice, sta=r.value, rel_err=abs(r.value - spice) / abs(spice)))
+        rows.append(dict(corner=corner, netlist=netlist, cell=cell, arc_type=ARC_TYPE[r.timing_type],
+                         table=r.table, slew=r.slew, load=np.nan if check else r.load, spice=spice, sta=r.sta,
+                         rel_err=abs(r.sta - spice) / abs(spice), abs_err_ps=abs(r.sta - spice) * ts * 1e12))
     return pd.DataFrame(rows)
 
 
@@ -179,8 +239,9 @@ def main(argv=None) -> int:
         pts = pd.concat([heldout(c, a.corner, n, workers=a.jobs) for n in a.netlist
                          for c in ("dfrtp_1", "ebufn_2")], ignore_index=True)
         pts.to_csv(out / "heldout_seq_points.csv", index=False, float_format="%.5g")
-        summ = (pts.groupby(["corner", "netlist", "cell", "arc_type"])["rel_err"]
-                .agg(n_points="size", worst_rel_err="max").reset_index())
+        summ = (pts.groupby(["corner", "netlist", "cell", "arc_type"])
+                .agg(n_points=("rel_err", "size"), median_rel_err=("rel_err", "median"),
+                     worst_rel_err=("rel_err", "max"), worst_abs_err_ps=("abs_err_ps", "max")).reset_index())
         summ.to_csv(out / "heldout_seq.csv", index=False, float_format="%.4g")
         print(summ.to_string(index=False))
     if a.sensitivity:

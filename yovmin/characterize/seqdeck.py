@@ -15,12 +15,18 @@ from yovmin.spice.deck import num, render
 
 DECKS = Path(__file__).parent / "decks"
 
+
+def _ref(corner: str) -> str:
+    """Kit corner whose header conventions apply (tt_025C_1v80 below the shipped corners)."""
+    from yovmin.characterize import kit_ref
+    return kit_ref(corner)
+
 NET = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
 
 
 def ramp_s(slew_ns: float, corner: str) -> float:
     """Full 0-100 % ramp time (s) of a table slew index (ns) under the kit's thresholds."""
-    h = kit.header(corner)
+    h = kit.header(_ref(corner))
     frac = (h.slew_upper_threshold_pct_rise - h.slew_lower_threshold_pct_rise) / 100.0
     return slew_ns * h.time_scale_s * h.slew_derate_from_library / frac
 
@@ -66,7 +72,7 @@ def slew_scale(corner: str) -> float:
 def base_values(cell: str, corner: str, netlist_kind: str) -> dict:
     """Values every sequential/tristate template needs: models, netlist, supplies, thresholds."""
     c = Corner.parse(corner)
-    h = kit.header(corner)
+    h = kit.header(_ref(corner))
     vdd = c.vdd_V
     ports = kit.kit_subckt_ports(cell)
     inst = " ".join(NET.get(p, p.lower()) for p in ports)
@@ -94,9 +100,9 @@ def pwl(points: list[tuple[float, float]]) -> str:
 
 
 def cap_pf_to_F(corner: str) -> float:
-    return kit.header(corner).cap_scale_F
+    return kit.header(_ref(corner)).cap_scale_F
 
 
 def time_to_lib(corner: str) -> float:
     """Multiply seconds by this to get library time units."""
-    return 1.0 / kit.header(corner).time_scale_s
+    return 1.0 / kit.header(_ref(corner)).time_scale_s

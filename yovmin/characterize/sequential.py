@@ -204,6 +204,10 @@ def when_of(state) -> str:
 
 def static_frames(cell, corner, names, res) -> tuple[pd.DataFrame, pd.DataFrame]:
     vdd = Corner.parse(corner).vdd_V
+    for m, key in names.items():
+        if key[0] == "q" and (res[m] > 0.5 * vdd) != bool(STATES[key[1]][3]):
+            raise ngspice.SimulationError(f"{cell} {corner} static deck", "", m,
+                                          f"Q = {res[m]:.3g} V in leakage state {when_of(STATES[key[1]])}")
     c_F = seqdeck.cap_pf_to_F(corner)
     caps = {}
     for m, key in names.items():
@@ -218,10 +222,6 @@ def static_frames(cell, corner, names, res) -> tuple[pd.DataFrame, pd.DataFrame]
     pins.append(dict(cell=cell, corner=corner, pin="Q", direction="output", capacitance=np.nan,
                      rise_capacitance=np.nan, fall_capacitance=np.nan, function="IQ", three_state="",
                      clock=False))
-    for m, key in names.items():
-        if key[0] == "q" and (res[m] > 0.5 * vdd) != bool(STATES[key[1]][3]):
-            raise ngspice.SimulationError(f"{cell} {corner} static deck", "", m,
-                                          f"Q = {res[m]:.3g} V in leakage state {when_of(STATES[key[1]])}")
     leak = [dict(cell=cell, corner=corner, when=when_of(STATES[key[1]]), value=abs(res[m]) * vdd * 1e9)
             for m, key in names.items() if key[0] == "leak"]
     mean = float(np.mean([x["value"] for x in leak]))
