@@ -127,3 +127,19 @@ def test_rendered_decks_carry_gmin_1e_15(build, make):
 def test_mismatch_deck_carries_gmin_1e_15(build):
     from yovmin.vddmin import mismatch
     assert re.findall(r"^\.option gmin=(\S+)", mismatch.deck_text("combined", 2), re.M) == ["1e-15"]
+
+
+def test_tables_read_back_the_per_sample_csv_names(tmp_path, monkeypatch):
+    """tables.py pairs ring and chain files of one sample set by the names montecarlo writes."""
+    from yovmin.vddmin import tables
+    monkeypatch.setenv("YOVMIN_BUILD", str(tmp_path))
+    rows = [dict(sample=i, seed=i, vddmin_mV=v, vfail_mV=v - 1, steps=10, wall_s=2.0, analysis_s=1.0)
+            for i, v in enumerate((150, 170, 160))]
+    for m, shift in (("ring", 0), ("chain", 4)):
+        s = Setup("nand2_1", 31, -40, kind="extracted")
+        montecarlo._write_samples(montecarlo.per_sample_csv(m, s, 5, 3),
+                                  [r | {"vddmin_mV": r["vddmin_mV"] - shift} for r in rows])
+    sets = tables.per_sample_sets(tmp_path / "vddmin")
+    assert list(sets) == [("nand2_1", 31, -40.0, "combined", "extracted", 5, 3)]
+    assert "| nand2_1 x31 -40 C combined s5 n3 | 3 | +4.0 | 0.0 | +4 | +4 | 4 |" in tables.agreement_table(sets)
+    assert "| ring | 3 | 2.0 | 0.20 | 10.0 | 6 |" in tables.timing_table(sets)

@@ -40,6 +40,8 @@ def add_parser(subparsers) -> None:
     q.add_argument("--method", default="ring")
     q.add_argument("--temp", default="25")
     q.set_defaults(func=run_plot)
+    q = sub.add_parser("tables", help="ring-vs-chain agreement and run-time tables from build/vddmin/*.csv")
+    q.set_defaults(func=run_tables)
 
 
 def _report(method: str, s: Setup, rows: list[dict], summary: bool) -> np.ndarray:
@@ -92,4 +94,13 @@ def run_plot(args) -> int:
                           build_dir() / "vddmin" / f"vddmin_vs_stages_{args.method}_{args.temp}C.png",
                           args.method, args.temp)
     print(out, file=sys.stdout)
+    return 0
+
+
+def run_tables(args) -> int:
+    from yovmin.vddmin import tables
+    sets = tables.per_sample_sets()
+    print(tables.agreement_table(sets))
+    print()
+    print(tables.timing_table(sets))
     return 0
