@@ -36,6 +36,7 @@ COMB_CELLS = ("inv_1", "nand2_1", "inv_4", "nand3_1", "a21oi_2", "o2bb2ai_1", "m
 OPTIONS = "reltol=1e-4 noinit"
 PROBE_GROWTH, PROBE_TRIES = 10.0, 8  # 8: cold near-threshold corners need up to 1e7 x the first guess
 STEPS_PER_EDGE = 200   # max step = (ramp + expected delay) / 200: transitions at slow ramps need it
+STEPS_PER_TRANSITION = 50  # and <= the point's unfloored transition estimate / 50 (small points)
 WINDOW_FLOOR = 0.1     # expected delay of a point >= 10 % of the arc's slowest (delay + transition)
 SESSION_TIMEOUT_S = 6 * 3600  # fa_1 extracted: 882 points ran > 1 h on a loaded 8-core machine
 
@@ -111,13 +112,19 @@ class Setup:
 
 
 def tran_block(s: Setup, arc: arcmod.Arc, k: int, slew: float, load: float, settle_s: float,
-               est_s: float) -> tuple[str, dict]:
-    """One point: related pin up then down.  Returns (block, {measure: (table)})."""
+               est_s: float, tr_s: float | None = None) -> tuple[str, dict]:
+    """One point: related pin up then down.  Returns (block, {measure: (table)}).
+
+    ``est_s``: expected delay (sizes the window); ``tr_s``: unfloored estimate of the output
+    transition (caps the step so the 20-80 % crossings are resolved at the grid's small points).
+    """
     ramp = s.ramp_s(slew)
     t0 = 0.05 * ramp + 1e-12
     t1 = t0 + ramp + settle_s
     tend = t1 + ramp + settle_s
     tmax = (ramp + est_s) / STEPS_PER_EDGE
+    if tr_s is not None:
+        tmax = min(tmax, tr_s / STEPS_PER_TRANSITION)
     h = s.h
     pos = arc.timing_sense == "positive_unate"
     e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
@@ -148,6 +155,12 @@ def probe_guess_s(vdd: float) -> float:
 
 def probe(s: Setup) -> dict[int, float]:
     """Slowest delay + transition (s) of every arc, from a short session at the grid's far corner."""
+    return probe_both(s)[0]
+
+
+def probe_both(s: Setup) -> tuple[dict[int, float], dict[int, float]]:
+    """(2 x slowest delay or transition, faster of the two output transitions) per arc, in s,
+    at the kit grid's largest slew and load."""
     window = probe_guess_s(s.vdd)
     for _ in range(PROBE_TRIES):
         blocks, names = [], {}
@@ -165,26 +178,36 @@ def probe(s: Setup) -> dict[int, float]:
                 raise
             window *= PROBE_GROWTH
             continue
-        worst = {}
+        worst, tr = {}, {}
         for m, k in names.items():
             worst[k] = max(worst.get(k, 0.0), abs(res[m]))
+            if "transition" in m:
+                tr[k] = min(tr.get(k, math.inf), abs(res[m]))
         if max(worst.values()) < 0.5 * window:
-            return {k: 2 * v for k, v in worst.items()}
+            return {k: 2 * v for k, v in worst.items()}, tr
         window *= PROBE_GROWTH
     raise ngspice.SimulationError(Path(f"probe_{s.cell}"), Path("-"), None,
                                   f"probe of {s.cell} at {s.corner} did not settle in {window:.3g} s")
 
 
-def delay_points(s: Setup, slowest: dict[int, float], grids: dict | None = None):
-    """Point blocks for every arc and grid point; yields (block, {measure: row info})."""
+def delay_points(s: Setup, slowest: dict[int, float], grids: dict | None = None,
+                 fastest_tr: dict[int, float] | None = None):
+    """Point blocks for every arc and grid point; yields (block, {measure: row info}).
+
+    ``fastest_tr`` (from probe_both): the arc's faster output transition at the far corner;
+    scaled by the point's unfloored grid fraction it estimates the point's transition, which
+    caps the step.  The stop time still follows the expected delay.
+    """
     k = 0
     for a_idx, arc in enumerate(s.arcs):
         i1, i2 = grids[a_idx] if grids else s.grid(arc)
         d = slowest[a_idx]
         for i, slew in enumerate(i1):
             for j, load in enumerate(i2):
-                est = d * max(slew / max(i1), load / max(i2), WINDOW_FLOOR)
-                block, names = tran_block(s, arc, k, slew, load, s.ramp_s(slew) + 3 * est, est)
+                frac = max(slew / max(i1), load / max(i2))
+                est = d * max(frac, WINDOW_FLOOR)
+                tr = fastest_tr[a_idx] * frac if fastest_tr else None
+                block, names = tran_block(s, arc, k, slew, load, s.ramp_s(slew) + 3 * est, est, tr)
                 yield block, {m: (arc, t, i, j, slew, load) for m, t in names.items()}
                 k += 1
 
@@ -215,9 +238,9 @@ def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner:
     s = Setup(cell, corner, netlist, ref_corner or kit_ref(corner))
     if grids == "reduced":
         grids = reduced_grids(s)
-    slowest = probe(s)
+    slowest, fastest_tr = probe_both(s)
     blocks, rows = [], {}
-    for b, info in delay_points(s, slowest, grids):
+    for b, info in delay_points(s, slowest, grids, fastest_tr):
         blocks.append(b)
         rows.update(info)
     cap_blocks, cap_names = pincap.blocks(s, slowest)
