@@ -33,7 +33,7 @@ from yovmin.spice.deck import fill, num, render
 DECKS = Path(__file__).parent / "decks"
 COMB_CELLS = ("inv_1", "nand2_1", "inv_4", "nand3_1", "a21oi_2", "o2bb2ai_1", "mux2i_1",
               "xnor2_1", "fa_1", "buf_8")
-OPTIONS = "reltol=1e-4 noinit"
+OPTIONS = "reltol=1e-4 noinit gmin=1e-15"  # ngspice default 1e-12 moved inv_1 at 0.30 V by up to 20 % (1e-15 vs 1e-18: 0.02 %)
 PROBE_GROWTH, PROBE_TRIES = 10.0, 8  # 8: cold near-threshold corners need up to 1e7 x the first guess
 STEPS_PER_EDGE = 200   # max step = (ramp + expected delay) / 200: transitions at slow ramps need it
 STEPS_PER_TRANSITION = 50  # and <= the point's unfloored transition estimate / 50 (small points)

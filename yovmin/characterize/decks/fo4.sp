@@ -1,7 +1,7 @@
 * yovmin reference FO4: inv_1 driven by two inv_1 shaping stages, loaded by four inv_1
 * --- options
 .option temp=${temp_C}
-.option reltol=1e-4 noinit
+.option reltol=1e-4 noinit gmin=1e-15
 * --- models and netlist
 .lib "${model_lib}" ${section}
 .include "${netlist}"
