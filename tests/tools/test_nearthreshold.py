@@ -133,3 +133,24 @@ def test_pin_cap_near_threshold_same_order_as_nominal(pin_caps, cell, low):
             assert 0.0015 < nom.loc[p, col] < 0.0040, (p, col, nom.loc[p, col])   # pF
             r = lo.loc[p, col] / nom.loc[p, col]
             assert 0.3 < r < 1.5, (cell, p, col, low, r)
+
+
+def test_small_point_step_converged(tmp_path, monkeypatch):
+    # The step of a point follows its own transition, not the arc's slowest delay.  At 0.60 V
+    # the old step (expected delay / 200) gave inv_1 fall_transition 7.62 ns at the grid's first
+    # point against 7.105 ns with a 100x finer step (+7.3 %); the transition cap gives 7.109 ns.
+    from yovmin.characterize import combinational as comb
+    monkeypatch.setenv("YOVMIN_BUILD", str(tmp_path / "build"))
+    g = {0: ([18.0, 2700.0], [0.0005, 0.181284])}   # scaled grid's first and last points at 0.60 V
+
+    def first_point():
+        t, _, _, _ = comb.characterize("inv_1", "tt_025C_0v60", "extracted", grids=g)
+        t = t[(t["i"] == 0) & (t["j"] == 0)].set_index("table")["value"]
+        return t
+
+    ours = first_point()
+    monkeypatch.setattr(comb, "STEPS_PER_TRANSITION", 10 * comb.STEPS_PER_TRANSITION)
+    fine = first_point()
+    assert 5.0 < fine["fall_transition"] < 10.0            # ns: a few ns at 0.60 V, 18 ns input
+    for table in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
+        assert ours[table] == pytest.approx(fine[table], rel=0.01), table
