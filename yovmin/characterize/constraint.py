@@ -23,6 +23,11 @@ from yovmin.spice.ngspice import Job
 PUSHOUT = 0.10
 RESOLUTION_PS = 1.0
 TSTEP_S = 5e-12
+# A bisection session whose transient dies with "Timestep too small" is run again whole with the
+# next step factor (never given a value).  Measured: hold rise and removal at slews (1.5, 1.5)
+# died at the clock's falling-edge breakpoint (t = 25.77 ns) only after an earlier transient in
+# the same session (the same iteration alone passes); with tstep 4 or 4.5 ps the pair passes.
+TSTEP_RETRY = (1.0, 0.8, 0.9)
 
 
 @dataclass(frozen=True)
@@ -146,7 +151,8 @@ def pulse_timeline(check: Check, corner: str, slew: float) -> dict:
 
 
 def job(cell: str, corner: str, netlist: str, check: Check, clk_slew: float, pin_slew: float,
-        pushout: float = PUSHOUT, resolution_ps: float = RESOLUTION_PS, cload_F: float = 5e-15) -> Job:
+        pushout: float = PUSHOUT, resolution_ps: float = RESOLUTION_PS, cload_F: float = 5e-15,
+        tstep_factor: float = 1.0) -> Job:
     """The bisection deck of one constraint point (slews in library time units)."""
     v = seqdeck.base_values(cell, corner, netlist)
     if check.timing_type == "min_pulse_width":
@@ -154,7 +160,7 @@ def job(cell: str, corner: str, netlist: str, check: Check, clk_slew: float, pin
     else:
         v.update(timeline(check, corner, clk_slew, pin_slew))
     sf = seqdeck.step_factor(corner)
-    v.update(pushout=num(pushout), resolution=num(resolution_ps * 1e-12 * sf), tstep=num(TSTEP_S * sf),
+    v.update(pushout=num(pushout), resolution=num(resolution_ps * 1e-12 * sf), tstep=num(TSTEP_S * sf * tstep_factor),
              cload=num(cload_F))
     name = f"{cell}_{check.timing_type}_{check.table}_{clk_slew:g}_{pin_slew:g}_{pushout:g}"
     text = seqdeck.deck("seq_constraint.sp", v, f"{cell} {corner} {netlist} {name}")
@@ -181,3 +187,32 @@ def direct_job(cell: str, corner: str, netlist: str, check: Check, clk_slew: flo
 def passes(result: dict, x_s: float) -> bool:
     """Read a ``direct_job`` result: the point passed if the loop stopped on it."""
     return abs(result["x_pass"] - x_s) < 1e-15
+
+
+def run_points(makers: dict, workers: int, what: str) -> dict:
+    """Run bisection decks ``makers[name](tstep_factor) -> Job``; a deck that died with
+    "Timestep too small" is rerun with the next factor of TSTEP_RETRY; any other failure, or
+    the last factor failing, is raised naming the deck."""
+    from yovmin.spice import cache, ngspice
+    out, pending = {}, dict(makers)
+    for k, factor in enumerate(TSTEP_RETRY):
+        jobs = {n: mk(factor) for n, mk in pending.items()}
+        try:
+            res = ngspice.run_many(list(jobs.values()), workers, what=what if k == 0 else f"{what} (retry {k})")
+        except ngspice.SimulationError:
+            res = {}
+        pending = {}
+        for n, jb in jobs.items():
+            hit = res.get(jb.name) or cache.load(jb.deck)
+            if hit is not None:
+                out[n] = hit
+                continue
+            log = cache.entry(jb.deck) / f"{jb.name}.log"
+            if k + 1 < len(TSTEP_RETRY) and log.exists() and "timestep too small" in log.read_text().lower():
+                pending[n] = makers[n]
+            else:
+                ngspice.run(jb)  # raises the deck's own error (naming deck and log)
+                raise ngspice.SimulationError(cache.entry(jb.deck) / f"{jb.name}.sp", log, None, "no result")
+        if not pending:
+            return out
+    return out

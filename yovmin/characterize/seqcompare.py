@@ -213,6 +213,37 @@ def heldout(cell: str, corner: str, netlist: str, slew_idx=(0, 2, 4), workers: i
     return pd.DataFrame(rows)
 
 
+CAPTURE_ONLY = 5.0  # a pushout no capture reaches (measured: the recovery boundary is the same at 1, 2 and 5)
+
+
+def recovery_study(corner: str, netlist: str, workers: int = 2) -> pd.DataFrame:
+    """Recovery on the whole grid under two criteria, beside our removal and the kit's values (ps):
+    clock-to-q pushout PUSHOUT (the table) and capture only (Q reaches 1 and holds)."""
+    from yovmin.characterize.sequential import grids
+    ch = next(c for c in constraint.CHECKS if c.timing_type == "recovery_rising")
+    i1, i2 = grids("dfrtp_1", corner)[("RESET_B", "CLK", "recovery_rising")]
+    jobs, meta = [], []
+    for i, a in enumerate(i1):
+        for j, b in enumerate(i2):
+            jb = constraint.job("dfrtp_1", corner, netlist, ch, a, b, CAPTURE_ONLY)
+            jobs.append(jb)
+            meta.append((i, j, a, b, jb.name))
+    res = ngspice.run_many(jobs, workers, what=f"recovery capture-only {corner} {netlist}")
+    m = joined(corner, netlist, "dfrtp_1")
+    ps = kit.header(corner).time_scale_s * 1e12
+    rows = []
+    for i, j, a, b, n in meta:
+        def at(tt):
+            r = m[(m.timing_type == tt) & (m.i == i) & (m.j == j)]
+            return float(r["value"].iloc[0]) * ps, float(r["kit"].iloc[0]) * ps
+        rec, rec_kit = at("recovery_rising")
+        rem, rem_kit = at("removal_rising")
+        rows.append(dict(i=i, j=j, clk_slew=a, reset_slew=b, recovery_pushout_ps=rec,
+                         recovery_capture_ps=res[n]["x_pass"] * 1e12, kit_recovery_ps=rec_kit,
+                         removal_ps=rem, kit_removal_ps=rem_kit))
+    return pd.DataFrame(rows)
+
+
 def main(argv=None) -> int:
     import argparse
     p = argparse.ArgumentParser(prog="python -m yovmin.characterize.seqcompare")
@@ -222,6 +253,7 @@ def main(argv=None) -> int:
     p.add_argument("-j", "--jobs", type=int, default=2)
     p.add_argument("--out", default="reports")
     p.add_argument("--heldout", action="store_true", help="also run the held-out SPICE vs OpenSTA points")
+    p.add_argument("--recovery", action="store_true", help="also run recovery with the capture-only criterion")
     a = p.parse_args(argv)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -244,6 +276,11 @@ def main(argv=None) -> int:
                      worst_rel_err=("rel_err", "max"), worst_abs_err_ps=("abs_err_ps", "max")).reset_index())
         summ.to_csv(out / "heldout_seq.csv", index=False, float_format="%.4g")
         print(summ.to_string(index=False))
+    if a.recovery:
+        for n in a.netlist:
+            r = recovery_study(a.corner, n, workers=a.jobs)
+            r.to_csv(out / f"seq_recovery_{n}.csv", index=False, float_format="%.4g")
+            print(r.to_string(index=False))
     if a.sensitivity:
         for n in a.netlist:
             s = sensitivity(a.corner, n, workers=a.jobs)

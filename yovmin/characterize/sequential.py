@@ -243,7 +243,11 @@ def characterize_cell(cell: str, corner: str, netlist: str = "extracted", worker
     jobs = [clkq_job(cell, corner, netlist, s, loads) for s in slews]
     cjobs = constraint_jobs(cell, corner, netlist, g, diagonal=diagonal)
     sjob, names = static_job(cell, corner, netlist)
-    res = ngspice.run_many(jobs + [j[-1] for j in cjobs] + [sjob], workers, what=f"char {cell} {corner}")
+    res = ngspice.run_many(jobs + [sjob], workers, what=f"char {cell} {corner}")
+    makers = {jb.name: (lambda f, ch=ch, cs=cs, ps=ps: constraint.job(cell, corner, netlist, ch, cs, ps,
+                                                                       tstep_factor=f))
+              for ch, i, j, cs, ps, jb in cjobs}
+    res.update(constraint.run_points(makers, workers, f"char {cell} {corner} constraints"))
     rows = clkq_rows(cell, corner, netlist, slews, loads, res) + constraint_rows(cell, corner, netlist, cjobs, res)
     timing = pd.DataFrame(rows, columns=TIMING_COLUMNS)
     pins, leak = static_frames(cell, corner, names, res[sjob.name])
