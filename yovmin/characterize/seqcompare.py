@@ -122,14 +122,15 @@ _STA_TYPE = {"tristate enable": "three_state_enable", "tristate disable": "three
              "combinational": "combinational"}
 
 
-def sta_lookups(lib: Path, verilog: Path, points, arcs) -> pd.DataFrame:
+def sta_lookups(lib: Path, verilog: Path, points, arcs, min_arcs=()) -> pd.DataFrame:
     """OpenSTA's report_dcalc lookups, every arc type (delay and slew for delay arcs, the check
     value for setup/hold): one row per (point, arc type, table)."""
     from yovmin.sta import opensta
     env = {"YOVMIN_LIB": str(lib), "YOVMIN_VERILOG": str(verilog),
            "YOVMIN_POINTS": " ".join(f"{a:.9g} {b:.9g}" for a, b in points),
-           "YOVMIN_ARCS": " ".join(f"{a} {b}" for a, b in arcs)}
-    out = opensta.sta("dcalc_cell.tcl", env)
+           "YOVMIN_ARCS": " ".join(f"{a} {b}" for a, b in arcs),
+           "YOVMIN_MIN_ARCS": " ".join(f"{a} {b}" for a, b in min_arcs)}
+    out = opensta.sta(str(Path(__file__).parent / "dcalc_minmax.tcl"), env)
     rows, point, atype, head, k = [], None, None, None, 0
     for line in out.splitlines():
         t = line.strip()
@@ -192,12 +193,15 @@ def heldout(cell: str, corner: str, netlist: str, slew_idx=(0, 2, 4), workers: i
     out_pin = key[0]
     from yovmin.sta import opensta
     v = opensta.one_cell_verilog(kit.cell_name(cell), pins, [out_pin], build_dir() / "sta" / "heldout" / f"{cell}.v")
-    sta = sta_lookups(cell_lib_path(cell, corner, netlist), v, points, arcs)
+    sta = sta_lookups(cell_lib_path(cell, corner, netlist), v, points, arcs,
+                      [("CLK", "D")] if flop else [])
     rows = []
     for r in sta.itertuples():
         check = r.timing_type in ("setup_rising", "hold_rising")
-        if check and not any(np.isclose(r.slew, x, rtol=1e-6) for x, _ in points[len(points) - 2:]):
-            continue  # the check lookups at the CLK->Q points: clock and data slews are not both held out
+        at_check_point = flop and any(np.isclose(r.slew, x, rtol=1e-6) and np.isclose(r.load, c, rtol=1e-6)
+                                      for x, c in points[len(points) - len(cs):])
+        if check != at_check_point:
+            continue  # checks looked up at the CLK->Q points or CLK->Q at the check points: not held out
         sel = (direct["timing_type"] == r.timing_type) & (direct["table"] == r.table) \
             & (direct["related_pin"] == r.related_pin) & np.isclose(direct["index_1"], r.slew, rtol=1e-6)
         if not check:
