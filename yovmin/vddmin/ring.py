@@ -19,6 +19,8 @@ passing supply, growing by a factor ``g`` per -50 mV (``g`` starts at ``GROWTH``
 raised to 1.5x the ratio measured between successive coarse steps).  A failing supply
 is re-run once with a ``CONFIRM_FACTOR`` times longer window before it counts.
 VDDmin is the lowest supply on a 1 mV grid that passes, the next one below failing.
+Each transient starts with ``uic`` from 0 V on every node, stage 1's input held low until
+the chain has settled (see ``decks/ring.sp``).
 """
 from __future__ import annotations
 

@@ -16,9 +16,13 @@
 .include "${cell_netlist}"
 * --- DUT: ${stages}-stage ring of ${gate} (input A; unused inputs tied to VPWR)
 ${stage_lines}
-* --- loop closure: stage 1 input is held at 0 for the operating point (a defined
-* --- initial state, the chain with its input low), then follows y${stages} over a ramp of v(ttr)
-B1 y0 0 V = v(y${stages}) * min(1, time/v(ttr))
+* --- start: tran uic, every node at 0 V but vpwr.  Stage 1's input is held at 0 for the first
+* --- half of v(ttr) while the chain settles to its input-low state (a defined initial state),
+* --- then follows y${stages} over a ramp to v(ttr) = 1/8 of the window (one extrapolated period,
+* --- i.e. 2N stage delays, >= the chain's N-stage settling).  A cold operating point instead
+* --- failed dynamic gmin stepping near VDDmin at -40 C (inv_1 x11, seed 1, sample 33, 239 mV).
+* --- Same VDDmin as the operating-point start on the 10 CI samples (inv_1 x11, 25 C, seed 7).
+B1 y0 0 V = v(y${stages}) * max(0, min(1, 2 * time / v(ttr) - 1))
 * --- sources
 vdd vpwr 0 ${v_start}
 vtr ttr 0 1e-9
@@ -53,9 +57,10 @@ while done lt 0.5
     let tw = ${tw0_s} * 4 ^ tries
   end
   let ts = tw / 2000
+  let tr = tw / 8
   alter vdd dc = $$&v
-  alter vtr dc = $$&ts
-  tran $$&ts $$&tw
+  alter vtr dc = $$&tr
+  tran $$&ts $$&tw uic
   let yy = v(y1)
   let nm1 = length(yy) - 1
   let nm2 = length(yy) - 2
