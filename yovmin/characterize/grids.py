@@ -16,6 +16,15 @@ input edge is the cell's own; its window starts from a supply-scaled guess, grow
 tenfold until both output edges land, then is set to 40 FO4 slews with a ramp of one.
 The library's lu_table_templates carry the scaled base grid (kit 0.01-1.5 ns x s), so
 the rule is readable from every library written below the shipped supplies.
+
+At the shipped supplies the delay tables use a superset of the kit's grid (``superset``):
+every kit index_1 value is kept (so the kit comparison stays on the kit's own points) and a
+geometric midpoint is inserted wherever neighbouring index_1 values are more than
+SUPERSET_RATIO apart (the kit's slews step by 2.3x: 7 -> 13 values).  Measured reason: on the
+kit's 7 slews, OpenSTA's bilinear lookup missed direct SPICE at the held-out midpoints by up
+to 16.6 % (a21oi_2 cell_fall) in the 0.65 -> 1.5 ns interval, where delay bends towards zero
+as the slow input lets the output switch before the input's 50 % point (reports/heldout.md).
+Loads (index_2) keep the kit's values.
 """
 from __future__ import annotations
 
@@ -35,6 +44,7 @@ REFINE = 2
 FO4_WINDOW_SLEWS = 40
 BASE_SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
 CONSTRAINT_SLEWS_NS = (0.01, 0.5, 1.5)
+SUPERSET_RATIO = 1.6  # insert a geometric midpoint where neighbouring slews are further apart
 SLEW_VARS = ("input_net_transition", "related_pin_transition", "constrained_pin_transition")
 
 
@@ -138,18 +148,47 @@ def scaled(index_1, index_2, s: float, constraint: bool = False) -> tuple[list[f
     return i1, refine([x * s for x in index_2] if constraint else list(index_2), k)
 
 
+def superset(xs, ratio: float = SUPERSET_RATIO) -> list[float]:
+    """Every value of ``xs`` kept, plus the geometric midpoint of every neighbouring pair more
+    than ``ratio`` apart (7 significant digits, like ``refine``).
+
+    >>> superset([0.01, 0.0230506, 0.03])
+    [0.01, 0.01518242, 0.0230506, 0.03]
+    """
+    out = [float(xs[0])]
+    for a, b in zip(xs[:-1], xs[1:]):
+        if b / a > ratio:
+            out.append(float(f"{(a * b) ** 0.5:.7g}"))
+        out.append(float(b))
+    return out
+
+
+def char_grids(setup, corner: str) -> dict[int, tuple[list[float], list[float]]]:
+    """The grid ``yovmin char --grid full`` characterises, per arc of a combinational ``Setup``:
+    at the shipped supplies the kit's grid with ``superset`` slews, below them the scaled rule."""
+    s = scale(corner)
+    if s != 1.0:
+        return comb_grids(setup, s)
+    return {k: (superset(setup.grid(a)[0]), list(setup.grid(a)[1])) for k, a in enumerate(setup.arcs)}
+
+
 def comb_grids(setup, s: float) -> dict[int, tuple[list[float], list[float]]]:
     """Scaled (index_1, index_2) per arc of a combinational ``Setup`` (kit grid when s == 1)."""
     return {k: scaled(*setup.grid(a), s) for k, a in enumerate(setup.arcs)}
 
 
 def template_group(corner: str, name: str):
-    """lu_table_template ``name`` for a library at ``corner``: the kit's placeholder template at
-    shipped supplies, else one whose slew indices are the kit base grid x s (the rule, in the file)."""
+    """lu_table_template ``name`` for a library at ``corner``: below the shipped supplies one whose
+    slew indices are the kit base grid x s (the rule, in the file); at the shipped supplies the
+    kit's placeholder template, except a 13-slew delay template, which carries ``superset`` of
+    the kit base slews (the superset rule, in the file)."""
     from yovmin.liberty.write import _row, template_group as plain
     g = plain(name)
     s = scale(corner)
     if s == 1.0:
+        parts = name.split("_")
+        if name.startswith("del") and int(parts[2]) == len(superset(BASE_SLEWS_NS)):
+            g["index_1"] = [_row(superset(BASE_SLEWS_NS))]
         return g
     parts = name.split("_")
     sizes = (int(parts[2]), int(parts[3])) if name.startswith("del") else (int(parts[1]), int(parts[2]))

@@ -3,7 +3,9 @@
 Each of our timing groups is matched to the kit group with the same pin, related_pin,
 timing_type and timing_sense (the kit writes a non-unate arc as one positive_unate and
 one negative_unate group without ``when``; each of our per-state groups meets the kit
-group of its own sense).  Since our grids are the kit's, points match by (i, j).
+group of its own sense).  Our grids hold every kit grid value (the kit's own, or its superset
+with extra slews, ``grids.superset``), so points match by value; our points off the kit grid
+are left out, and every kit point of a compared table must be found (else an error).
 Relative error = |ours - kit| / |kit|, as a fraction.
 """
 from __future__ import annotations
@@ -38,9 +40,11 @@ def kit_tables(corner: str, cell: str) -> dict:
     return out
 
 
-def _at(index: np.ndarray, x: float, what: str) -> int:
+def _at(index: np.ndarray, x: float, what: str, missing_ok: bool = False) -> int | None:
     hit = np.flatnonzero(np.isclose(index, x, rtol=1e-6, atol=0))
     if len(hit) != 1:
+        if missing_ok and not len(hit):
+            return None
         raise KeyError(f"{what} {x} is not a kit grid point")
     return int(hit[0])
 
@@ -50,16 +54,22 @@ def point_errors(corner: str, netlist: str, cell: str, kit_corner: str | None = 
     kc = kit_corner or corner
     timing, pins, leak = load_frames(cell, corner, netlist)
     ref = kit_tables(kc, cell)
-    rows = []
+    rows, found = [], {}
     for _, r in timing.iterrows():
         key = (r["pin"], r["related_pin"], r["timing_type"], r["timing_sense"], r["table"])
         if key not in ref:
             raise KeyError(f"{cell}: kit has no {key} table to compare with")
         i1, i2, v = ref[key]
-        i = _at(i1, r["index_1"], f"{cell} {key} index_1")
+        i = _at(i1, r["index_1"], f"{cell} {key} index_1", missing_ok=True)
+        if i is None:  # a superset slew between two kit slews
+            continue
         k = v[i, _at(i2, r["index_2"], f"{cell} {key} index_2")] if int(r["j"]) >= 0 else v.ravel()[i]
+        found[key + (r["when"],)] = found.get(key + (r["when"],), 0) + 1
         rows.append({"arc_type": r["table"], "pin": r["pin"], "related_pin": r["related_pin"],
                      "when": r["when"], "i": r["i"], "j": r["j"], "ours": r["value"], "kit": k})
+    for key, n in found.items():
+        if n != ref[key[:5]][2].size:
+            raise KeyError(f"{cell} {key}: {n} of the kit's {ref[key[:5]][2].size} grid points characterised")
     kcell = kit.cell_group(kc, cell)
     for _, r in pins[pins["direction"] == "input"].iterrows():
         kp = kcell.get_group("pin", r["pin"])

@@ -1,8 +1,9 @@
 """Held-out points: direct SPICE at grid points the tables never saw vs OpenSTA's lookup.
 
 The points are the geometric midpoints between neighbouring index_1 values and
-between neighbouring index_2 values (all 6 x 6 of them on a 7 x 7 grid), inside the
-grid.  The same deck machinery that filled the tables runs them directly; OpenSTA
+between neighbouring index_2 values of the grid our tables were characterised on (read
+from the saved frames: 6 x 6 on the kit's 7 x 7 grid, 12 x 6 on the 13 x 7 superset grid
+of ``grids.superset``), inside the grid.  The same deck machinery that filled the tables runs them directly; OpenSTA
 interpolates our Liberty there (report_dcalc on a one-cell design with
 set_input_transition and set_load).  Where one related_pin -> pin pair has several
 groups (one per ``when`` state) the OpenSTA block is matched to our group by the 2 x 2
@@ -19,7 +20,13 @@ from yovmin.liberty.write import cell_lib_path
 from yovmin.spice.cache import build_dir
 from yovmin.sta import opensta
 
-COLUMNS = ["corner", "cell", "arc_type", "n_points", "worst_rel_err", "median_rel_err", "worst_abs_err_ps"]
+COLUMNS = ["corner", "cell", "arc_type", "n_points", "worst_rel_err", "median_rel_err", "worst_abs_err_ps",
+           "n_near_zero", "worst_rel_err_off_zero", "worst_abs_err_near_zero_ps"]
+# |direct delay| below this is "near zero": a slow input lets the output cross its 50 % point
+# about when the input does, so the delay passes through 0 and a relative error there measures
+# nothing (inv_4 cell_fall: 2.5 ps off a -0.1 ps delay = 104 %).  Those points are counted and
+# their absolute error reported beside the relative worst over all points (which is kept).
+NEAR_ZERO_NS = 0.005
 
 
 def midpoints(xs: list[float]) -> list[float]:
@@ -40,6 +47,15 @@ def _neighbourhood(tab: pd.DataFrame, slew: float, load: float) -> np.ndarray:
     return np.array([v[(i, j)], v[(i, j + 1)], v[(i + 1, j)], v[(i + 1, j + 1)]])
 
 
+def table_grid(tables: pd.DataFrame, arc) -> tuple[list[float], list[float]]:
+    """(index_1, index_2) our saved tables of ``arc`` were characterised on."""
+    g = tables[(tables["pin"] == arc.pin) & (tables["related_pin"] == arc.related_pin)
+               & (tables["timing_sense"] == arc.timing_sense) & (tables["when"] == arc.when)]
+    if g.empty:
+        raise ValueError(f"no saved table for arc {arc.related_pin}->{arc.pin} {arc.when!r}")
+    return sorted(g["index_1"].unique()), sorted(g["index_2"].unique())
+
+
 def heldout_points(cell: str, corner: str = "tt_025C_1v80", netlist: str = "extracted") -> pd.DataFrame:
     """One row per held-out value: our direct SPICE, OpenSTA's interpolation, relative error."""
     lib = cell_lib_path(cell, corner, netlist)
@@ -47,10 +63,9 @@ def heldout_points(cell: str, corner: str = "tt_025C_1v80", netlist: str = "extr
         raise FileNotFoundError(f"no Liberty {lib}: run yovmin char --cell {cell} --corner {corner} "
                                 f"--netlist {netlist} first")
     s = combinational.Setup(cell, corner, netlist, kit_ref(corner))
-    grids = {k: tuple(midpoints(list(g)) for g in grid)
-             for k, grid in gridmod.comb_grids(s, gridmod.scale(corner)).items()}
-    direct, _, _, _ = combinational.characterize(cell, corner, netlist, grids=grids)
     tables, _, _ = load_frames(cell, corner, netlist)
+    grids = {k: tuple(midpoints(g) for g in table_grid(tables, a)) for k, a in enumerate(s.arcs)}
+    direct, _, _, _ = combinational.characterize(cell, corner, netlist, grids=grids)
     points = sorted({(r.index_1, r.index_2) for r in direct.itertuples()})
     pairs = sorted({(a.related_pin, a.pin) for a in s.arcs})
     verilog = opensta.one_cell_verilog(kit.cell_name(cell), s.inputs + s.outputs, s.outputs,
@@ -87,8 +102,13 @@ def heldout_points(cell: str, corner: str = "tt_025C_1v80", netlist: str = "extr
 def summarise(points: pd.DataFrame) -> pd.DataFrame:
     out = []
     for (corner, cell, arc_type), g in points.groupby(["corner", "cell", "arc_type"], sort=True):
+        near = g["spice"].abs() < NEAR_ZERO_NS
         out.append({"corner": corner, "cell": cell, "arc_type": arc_type, "n_points": len(g),
                     "worst_rel_err": round(float(g["rel_err"].max()), 4),
                     "median_rel_err": round(float(g["rel_err"].median()), 4),
-                    "worst_abs_err_ps": round(float(g["abs_err_ps"].max()), 3)})
+                    "worst_abs_err_ps": round(float(g["abs_err_ps"].max()), 3),
+                    "n_near_zero": int(near.sum()),
+                    "worst_rel_err_off_zero": round(float(g.loc[~near, "rel_err"].max()), 4),
+                    "worst_abs_err_near_zero_ps": round(float(g.loc[near, "abs_err_ps"].max()), 3)
+                    if near.any() else float("nan")})
     return pd.DataFrame(out, columns=COLUMNS)
