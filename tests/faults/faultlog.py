@@ -12,6 +12,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "tools"))
 from char_sample import CORNER, NETLIST, sample_build  # noqa: E402
+from nt_sample import NT_CORNER, nt_sample_build  # noqa: E402,F401
 
 from yovmin.report import faults  # noqa: E402
 
@@ -58,3 +59,10 @@ def sample(tmp_path_factory):
     fresh in the session; $YOVMIN_FAULT_SAMPLE names an existing one instead (for reruns by hand)."""
     given = os.environ.get("YOVMIN_FAULT_SAMPLE")
     return Path(given) if given else sample_build(tmp_path_factory)
+
+
+@pytest.fixture(scope="session")
+def nt_sample(tmp_path_factory):
+    """The near-threshold CI sample (inv_1 and nand3_1 at tt_025C_0v45, extracted, merged),
+    shared with tests/tools/test_correlate.py; $YOVMIN_NT_SAMPLE names an existing one."""
+    return nt_sample_build(tmp_path_factory)

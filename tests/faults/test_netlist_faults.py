@@ -8,10 +8,10 @@
 - nand3_1 on the worst correlated path of tests/cases/sta_comb.v mapped onto the sample
   library: the nMOS whose gate is the pin the path enters by gets twice its length; the
   replay of that path must move by more than 10 % and its correlation against the unchanged
-  Liberty must fail the path bound (10 %).  The CI sample that Yosys can map onto is
-  characterised at tt_025C_1v80 only, so CI runs it there; the lowest-supply version is
-  @slow, on a merged Liberty with inv_1 and nand3_1 in ./build and the gate-level case
-  tests/cases/fault_nand3_chain.v.
+  Liberty must fail the path bound (10 %).  CI runs it at tt_025C_1v80 on sta_comb and at
+  tt_025C_0v45 on the near-threshold sample (inv_1, nand3_1) with the gate-level case
+  tests/cases/fault_nand3_chain.v; the version at the lowest characterised supply is @slow,
+  on the merged Liberties with inv_1 and nand3_1 in ./build.
 """
 import re
 import shutil
@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from faultlog import CORNER, NETLIST, faults_csv, record, sample, use_build  # noqa: F401
+from faultlog import CORNER, NETLIST, NT_CORNER, faults_csv, nt_sample, record, sample, use_build  # noqa: F401
 from yovmin import kit
 from yovmin.characterize import combinational, kit_ref, save_frames
 from yovmin.corners import Corner
@@ -94,6 +94,10 @@ def correlate(build, out, corner, design, monkeypatch):
 
 def test_nand3_1_length_doubled_on_worst_path(sample, tmp_path, faults_csv, monkeypatch):
     nand3_1_path_fault(sample, tmp_path, CORNER, CASES / "sta_comb.v", monkeypatch)
+
+
+def test_nand3_1_length_doubled_on_worst_path_near_threshold(nt_sample, tmp_path, faults_csv, monkeypatch):
+    nand3_1_path_fault(nt_sample, tmp_path, NT_CORNER, CASES / "fault_nand3_chain.v", monkeypatch)
 
 
 @pytest.mark.slow

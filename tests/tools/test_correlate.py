@@ -4,6 +4,10 @@ CI uses the characterised sample (char_sample: inv_1, nand2_1, nand3_1, buf_8 at
 extracted, from fresh ngspice runs) and tests/cases/sta_comb.v, which maps onto those cells
 only.  The default design (tests/cases/sta_datapath.v: fa_1, xnor2_1, a21oi_2, o2bb2ai_1,
 dfrtp_1, ebufn_2, ...) needs the whole library and is a slow test.
+
+The near-threshold corner in CI is tt_025C_0v45 on the near-threshold sample (nt_sample:
+inv_1 and nand3_1, fresh runs): the gate-level chain tests/cases/fault_nand3_chain.v goes
+through the same Yosys script, OpenSTA, write_path_spice, replay and SDF read-back.
 """
 import os
 import subprocess
@@ -12,6 +16,7 @@ from pathlib import Path
 import pytest
 
 from char_sample import CORNER, MAP_SAMPLE, NETLIST, sample_build
+from nt_sample import NT_CELLS, NT_CORNER, nt_merged, nt_sample_build
 from conftest import need
 
 from yovmin import kit
@@ -45,6 +50,54 @@ def comb(sample, tmp_path_factory):
             os.environ.pop("YOVMIN_BUILD")
         else:
             os.environ["YOVMIN_BUILD"] = old
+
+
+@pytest.fixture(scope="module")
+def nt_chain(tmp_path_factory):
+    """fault_nand3_chain mapped by Yosys onto the near-threshold sample and correlated at 0.45 V."""
+    from yovmin.sta.correlate import correlate
+    for tool in ("ngspice", "sta", "yosys"):
+        need(tool)
+    build = nt_sample_build(tmp_path_factory)
+    old = os.environ.get("YOVMIN_BUILD")
+    os.environ["YOVMIN_BUILD"] = str(build)
+    try:
+        return correlate(CASES / "fault_nand3_chain.v", "fault_nand3_chain", Corner.parse(NT_CORNER),
+                         nt_merged(build), n_paths=3, kinds=("extracted",), replay_paths=1, cells=NT_CELLS,
+                         out=tmp_path_factory.mktemp("correlate_nt"))
+    finally:
+        if old is None:
+            os.environ.pop("YOVMIN_BUILD")
+        else:
+            os.environ["YOVMIN_BUILD"] = old
+
+
+@pytest.mark.tools
+def test_near_threshold_worst_path_within_bound(nt_chain):
+    # measured (2026-12-16, extracted, 25 C, 0.45 V): STA 25.77 us, SPICE 26.95 us, -4.4 %;
+    # stages +7.6 % (nand3_1 C^->Yv, the port's linear ramp) to -6.8 %
+    worst = nt_chain["paths"][0]
+    assert int(worst["stages"]) == 6 and worst["note"].startswith("x -> y")
+    assert abs(float(worst["rel_err"])) <= BOUND, worst
+    assert [r["cell"] for r in nt_chain["stages"]] == ["nand3_1", "inv_1"] * 3
+    # microseconds at 0.45 V: four orders of magnitude above the 1.8 V delays, on both sides
+    assert 1e6 < float(worst["sta_ps"]) < 1e8 and 1e6 < float(worst["spice_ps"]) < 1e8
+    sta_sum = sum(float(r["sta_delay_ps"]) for r in nt_chain["stages"])
+    sp_sum = sum(float(r["spice_delay_ps"]) for r in nt_chain["stages"])
+    assert sta_sum == pytest.approx(float(worst["sta_ps"]), rel=0.01)
+    assert sp_sum == pytest.approx(float(worst["spice_ps"]), rel=0.01)
+    # each stage's slew, STA against the replay: the load (pin caps) and slew propagation hold
+    for r in nt_chain["stages"]:
+        assert float(r["sta_slew_ps"]) == pytest.approx(float(r["spice_slew_ps"]), rel=0.10), r
+
+
+@pytest.mark.tools
+def test_near_threshold_sdf_read_back_without_warning(nt_chain):
+    from yovmin.sta.sdf import write_and_read
+    ann = write_and_read(nt_chain["setup"], nt_chain["out"] / "sdf")
+    assert "Warning" not in ann["log"] and "Error" not in ann["log"]
+    assert ann["cell_arcs"] > 0 and ann["cell_arcs_annotated"] == ann["cell_arcs"]
+    assert "(VOLTAGE 0.450::0.450)" in ann["sdf"].read_text(), "the SDF carries the corner's supply"
 
 
 @pytest.mark.tools
