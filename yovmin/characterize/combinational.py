@@ -38,6 +38,7 @@ PROBE_GROWTH, PROBE_TRIES = 10.0, 8  # 8: cold near-threshold corners need up to
 STEPS_PER_EDGE = 200   # max step = (ramp + expected delay) / 200: transitions at slow ramps need it
 STEPS_PER_TRANSITION = 50  # and <= the point's unfloored transition estimate / 50 (small points)
 WINDOW_FLOOR = 0.1     # expected delay of a point >= 10 % of the arc's slowest (delay + transition)
+TIME_DIGITS = 15  # 9 merged t1 and t1 + ramp at 0.20 V (1.45 s + 2.5 ns): probe cell_rise never landed
 SESSION_TIMEOUT_S = 6 * 3600  # fa_1 extracted: 882 points ran > 1 h on a loaded 8-core machine
 
 
@@ -92,7 +93,8 @@ class Setup:
             else:
                 lo = hi = self.vdd * state.get(p, 0)
             pts = [0, lo, t0, lo, t0 + ramp, hi, t1, hi, t1 + ramp, lo, tend, lo]
-            out.append(snippet("alter_pwl.sp", {"pin": p.lower(), "pwl": " ".join(num(x, 9) for x in pts)}))
+            pwl = " ".join(num(x, TIME_DIGITS) for x in pts)
+            out.append(snippet("alter_pwl.sp", {"pin": p.lower(), "pwl": pwl}))
         return out
 
     def loads(self, out_pin: str, cap_F: float) -> list[str]:
@@ -144,7 +146,7 @@ def tran_block(s: Setup, arc: arcmod.Arc, k: int, slew: float, load: float, sett
         "vth_out1": num(edge[e1][2]), "vth_out2": num(edge[e2][2]),
         "vfrom1": num(edge[e1][0]), "vto1": num(edge[e1][1]),
         "vfrom2": num(edge[e2][0]), "vto2": num(edge[e2][1]),
-        "td1": num(t0, 9), "td2": num(t1, 9), "d1": d1, "s1": s1, "d2": d2, "s2": s2})
+        "td1": num(t0, TIME_DIGITS), "td2": num(t1, TIME_DIGITS), "d1": d1, "s1": s1, "d2": d2, "s2": s2})
     return block, names
 
 

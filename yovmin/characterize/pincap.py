@@ -13,6 +13,8 @@ import pandas as pd
 from yovmin.characterize import PIN_COLUMNS
 from yovmin.spice.deck import num
 
+TIME_DIGITS = 15  # as combinational.TIME_DIGITS: a ns ramp after seconds of settling
+
 
 def blocks(s, slowest: dict[int, float]) -> tuple[list[str], dict]:
     from yovmin.characterize.combinational import snippet
@@ -31,8 +33,8 @@ def blocks(s, slowest: dict[int, float]) -> tuple[list[str], dict]:
         out.append(snippet("point_cap.sp", {
             "tag": f"{p} slew={slew} load={load}",
             "alters": "\n".join(s.pwl(p, arc.side_state, t0, ramp, t1, tend) + s.loads(arc.pin, load * s.c_F)),
-            "tstep": num(tmax), "tstop": num(tend, 9), "tmax": num(tmax), "rel": p.lower(),
-            "td1": num(t0, 9), "td2": num(t1, 9), "qr": qr, "qf": qf}))
+            "tstep": num(tmax), "tstop": num(tend, TIME_DIGITS), "tmax": num(tmax), "rel": p.lower(),
+            "td1": num(t0, TIME_DIGITS), "td2": num(t1, TIME_DIGITS), "qr": qr, "qf": qf}))
         names[qr] = (p, "rise")
         names[qf] = (p, "fall")
     return out, names
