@@ -114,7 +114,8 @@ def test_near_threshold_windows_and_steps_follow_the_measured_delay(fake_nt):
     assert seqdeck.near_threshold(fake_nt) and not seqdeck.near_threshold("ss_n40C_1v28")
     f = seqdeck.slow_factor(fake_nt)
     assert f == pytest.approx(seqdeck.NT_MARGIN * 3.0e4)
-    assert seqdeck.step_factor(fake_nt) == f and seqdeck.step_factor("ss_n40C_1v28") == 1.0
+    sf = seqdeck.step_factor(fake_nt)
+    assert sf == pytest.approx(3.0e4) and seqdeck.step_factor("ss_n40C_1v28") == 1.0
     g = sequential.grids("dfrtp_1", "tt_025C_1v80", s=44000.0)
     i1, i2 = g[("D", "CLK", "setup_rising")]
     assert i1[0] == pytest.approx(0.01 * 44000) and len(i1) == 5 and len(i2) == 5
@@ -125,7 +126,7 @@ def test_near_threshold_windows_and_steps_follow_the_measured_delay(fake_nt):
         assert _times(t["clk_pwl"])[4] < c50 - span - rm / 2
         assert c50 + span + rm / 2 < float(t["t_check"]) < float(t["tstop"])
     j = constraint.job("dfrtp_1", fake_nt, "schematic", constraint.CHECKS[0], i1[0], i2[0])
-    assert f"let res = {constraint.RESOLUTION_PS * 1e-12 * f:g}" in j.deck
+    assert f"let res = {constraint.RESOLUTION_PS * 1e-12 * sf:g}" in j.deck
 
 
 def test_leakage_state_with_wrong_q_is_an_error():
@@ -134,3 +135,10 @@ def test_leakage_state_with_wrong_q_is_an_error():
     res = {"i_state_9": -3.6e-11, "i_state_9_q": 0.0}
     with pytest.raises(SimulationError, match="RESET_B&CLK&D&Q"):
         sequential.static_frames("dfrtp_1", "tt_025C_1v80", job_names, res)
+
+
+def test_pwl_keeps_a_fast_edge_in_a_long_window():
+    txt = seqdeck.pwl([(0, 0), (0.324888, 0), (0.324888 + 1.7e-10, 0.6), (1.0, 0.6)])
+    ts = [float(x) for x in txt.split()[0::2]]
+    assert all(b > a for a, b in zip(ts, ts[1:])) and ts[2] - ts[1] == pytest.approx(1.7e-10, rel=1e-3)
+    assert seqdeck.pwl([(0, 0), (1e-9, 1.8)]) == "0 0 1e-09 1.8"

@@ -59,7 +59,7 @@ def timeline(check: Check, corner: str, clk_slew: float, pin_slew: float) -> dic
     vdd = Corner.parse(corner).vdd_V
     ns = _ns(corner)
     rcl, rm = seqdeck.ramp_s(clk_slew, corner), seqdeck.ramp_s(pin_slew, corner)
-    rf = seqdeck.ramp_s(0.01, corner)
+    rf = seqdeck.ramp_s(0.01 * seqdeck.slew_scale(corner), corner)
     tq = 3 * ns + rcl
     span = rcl + rm + 1.5 * ns
     t_r, t_d0, t_p = 1.0 * ns, 0.5 * ns, 1.5 * ns
@@ -110,7 +110,7 @@ def pulse_timeline(check: Check, corner: str, slew: float) -> dict:
     pulse that still reaches both rails (width = full ramp) is the lower limit."""
     vdd = Corner.parse(corner).vdd_V
     ns = _ns(corner)
-    rp, rf = seqdeck.ramp_s(slew, corner), seqdeck.ramp_s(0.01, corner)
+    rp, rf = seqdeck.ramp_s(slew, corner), seqdeck.ramp_s(0.01 * seqdeck.slew_scale(corner), corner)
     tq = 3 * ns + rp
     x_hi = 2 * rp + 1.5 * ns
     t_r, t_d0, t_p = 1.0 * ns, 0.5 * ns, 1.5 * ns

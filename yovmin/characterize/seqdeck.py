@@ -59,8 +59,10 @@ def slow_factor(corner: str) -> float:
 
 def step_factor(corner: str) -> float:
     """Multiplier of the fixed time steps and the bisection resolution: 1 at the shipped supplies
-    (decks unchanged there), the window factor below them (same number of steps per window)."""
-    return slow_factor(corner) if near_threshold(corner) else 1.0
+    (decks unchanged there), the measured FO4 delay ratio below them (steps per switching event as
+    at 1.8 V; the window factor, NT_MARGIN x larger, left dfrtp_1 at 0.6 V with Q = 0.6 V in
+    a Q = 0 leakage state)."""
+    return delay_ratio(corner) if near_threshold(corner) else 1.0
 
 
 def slew_scale(corner: str) -> float:
@@ -96,7 +98,13 @@ def pwl(points: list[tuple[float, float]]) -> str:
     ts = [t for t, _ in points]
     if any(b <= a for a, b in zip(ts, ts[1:])):
         raise ValueError(f"pwl times not increasing: {ts}")
-    return " ".join(f"{num(t)} {num(v)}" for t, v in points)
+    # 6 digits unless that merges neighbours (near-threshold windows are 1e5 x longer than a
+    # fast edge: at 0.6 V a 0.17 ns ramp vanished at t = 0.32 s and a leakage state went wrong)
+    for digits in (6, 9, 12, 15):
+        txt = [num(t, digits) for t in ts]
+        if all(float(b) > float(a) for a, b in zip(txt, txt[1:])):
+            return " ".join(f"{t} {num(v)}" for t, (_, v) in zip(txt, points))
+    raise ValueError(f"pwl times too close to print: {ts}")
 
 
 def cap_pf_to_F(corner: str) -> float:

@@ -55,7 +55,7 @@ def clkq_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[f
     """Three clock edges (Q up, down, up) then a RESET_B fall at ``slew``, for every load."""
     v = seqdeck.base_values(cell, corner, netlist)
     vdd = Corner.parse(corner).vdd_V
-    r, rf = seqdeck.ramp_s(slew, corner), seqdeck.ramp_s(0.01, corner)
+    r, rf = seqdeck.ramp_s(slew, corner), seqdeck.ramp_s(0.01 * seqdeck.slew_scale(corner), corner)
     P = _phase(corner, slew)
     clk = [(0, 0)]
     for k in (2, 4, 6):
@@ -144,7 +144,7 @@ def static_job(cell, corner, netlist) -> tuple[ngspice.Job, dict]:
     v = seqdeck.base_values(cell, corner, netlist)
     vdd = Corner.parse(corner).vdd_V
     f, sf = seqdeck.slow_factor(corner), seqdeck.step_factor(corner)
-    r = seqdeck.ramp_s(0.1, corner)
+    r = seqdeck.ramp_s(0.1 * seqdeck.slew_scale(corner), corner)
     W = 10e-9 * f
     wave = {"clk": [], "d": [], "reset_b": []}
     meas, names, t = [], {}, 0.0

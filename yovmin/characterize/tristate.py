@@ -31,6 +31,14 @@ from yovmin.spice.deck import num
 
 CELLS = ("ebufn_2",)
 RPULL_OHM = 50e3
+LEVEL_FRAC = 0.25  # the driven level before the disable edge must be this close to its rail
+
+
+def rpull_ohm(corner: str) -> float:
+    """Test-load pull resistor: RPULL_OHM at the shipped supplies; below them x the measured FO4
+    delay ratio (the driver's on-current falls by about that much).  Measured at tt_025C_0v60
+    with 50 kohm: Z driven "high" sat at 0.6 mV, the pull swamped the driver."""
+    return RPULL_OHM * (seqdeck.delay_ratio(corner) if seqdeck.near_threshold(corner) else 1.0)
 C_TEST_PF = 0.0032537  # smallest index_2 of the kit's ebufn_2 tables
 DISABLE_FRAC = 0.10
 
@@ -53,11 +61,11 @@ def sweep_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[
     v.update(a_pwl=seqdeck.pwl(a), te_pwl=seqdeck.pwl(te), c0=num(loads_pf[0] * c_F),
              loads=" ".join(num(c * c_F) for c in loads_pf), tstep=num(2e-12 * sf), tstop=num(9 * P),
              tstep_dis=num(10e-12 * sf), t_dis_end=num(2 * P), te_dis_pwl=seqdeck.pwl(te[:3]), c_test=num(C_TEST_PF * c_F), t_dis=num(0.9 * P), t_en_r=num(2.9 * P), t_a_f=num(3.9 * P),
-             t_a_r=num(4.9 * P), t_en_f=num(7.9 * P), rpull=num(RPULL_OHM), dis_frac=num(DISABLE_FRAC),
+             t_a_r=num(4.9 * P), t_en_f=num(7.9 * P), rpull=num(rpull_ohm(corner)), dis_frac=num(DISABLE_FRAC),
              dis_pct=num(100 * DISABLE_FRAC))
     return ngspice.Job(f"{cell}_tri_{slew:g}",
                        seqdeck.deck("tristate.sp", v, f"{cell} {corner} {netlist} slew {slew:g}"),
-                       expect=("disable_cell_rise_0", "disable_cell_fall_0"),
+                       expect=("disable_cell_rise_0", "disable_cell_fall_0", "disable_level_high_0", "disable_level_low_0"),
                        label=f"{cell} {corner} data/enable/disable slew {slew:g}")
 
 
@@ -66,7 +74,7 @@ def static_job(cell: str, corner: str, netlist: str) -> ngspice.Job:
     current in the 4 (A, TE_B) states (a transient average never settles with Z floating)."""
     v = seqdeck.base_values(cell, corner, netlist)
     vdd = Corner.parse(corner).vdd_V
-    r = seqdeck.ramp_s(0.1, corner)
+    r = seqdeck.ramp_s(0.1 * seqdeck.slew_scale(corner), corner)
     W = 10e-9 * seqdeck.slow_factor(corner)
     sf = seqdeck.step_factor(corner)
     # cap: A up at W, down at 2W; TE_B up at 3W, down at 4W
@@ -91,9 +99,15 @@ def _row(cell, corner, netlist, rp, tt, sense, when, table, i, j, x1, x2, value)
 def sweep_frame(cell, corner, netlist, slews, loads, res) -> pd.DataFrame:
     """Timing rows of the sweep decks (one per slew)."""
     tl = seqdeck.time_to_lib(corner)
+    vdd = Corner.parse(corner).vdd_V
     rows = []
     for i, s in enumerate(slews):
         r = res[f"{cell}_tri_{s:g}"]
+        hi, lo = r["disable_level_high_0"], r["disable_level_low_0"]
+        if hi < (1 - LEVEL_FRAC) * vdd or lo > LEVEL_FRAC * vdd:
+            raise ngspice.SimulationError(f"{cell} {corner} tristate deck slew {s:g}", "", "disable_level_high_0",
+                                          f"driven levels {hi:.3g} V / {lo:.3g} V before the disable edge are "
+                                          f"not within {LEVEL_FRAC:.0%} of the rails: test load too strong")
         for j, c in enumerate(loads):
             for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 rows.append(_row(cell, corner, netlist, "A", "combinational", "positive_unate", "!TE_B",
