@@ -18,7 +18,7 @@ CHARACTERISED = $(patsubst $(BUILD)/lib/%/,%,$(sort $(dir $(wildcard $(BUILD)/li
 
 NT_CELLS ?= inv_1 nand2_1 inv_4 nand3_1 a21oi_2 o2bb2ai_1 mux2i_1 xnor2_1 fa_1 buf_8
 NT_TEMPS ?= -40 25 125
-NT_VDDS ?= 1.80 1.60 1.40 1.20 1.00 0.90 0.80 0.70 0.60 0.55 0.50 0.45 0.40 0.35 0.30 0.25 0.20
+NT_VDDS ?= 1.80 1.60 1.40 1.20 1.00 0.90 0.80 0.70 0.60 0.55 0.50 0.45 0.40 0.35 0.30 0.25 0.20 0.15 0.10
 MC_CORNERS ?= $(foreach t,n40C 025C 125C,tt_$(t)_1v80 tt_$(t)_0v60 tt_$(t)_0v45 tt_$(t)_0v35)
 
 .PHONY: lib lib-all char sweep-nt mc-nt
