@@ -42,10 +42,12 @@ def test_sigma_vth_combined_vs_ngspice_library(build):
 def test_full_ring_vs_chain_100_samples():
     """Full run behind the slow marker: inv_1 x11, 25 C, 100 samples, seed 1 (the CLI's defaults).
 
-    Bound: worst |ring - chain| of 25 mV measured on 74 samples (64 of these plus 10 of
-    seed 7, reports/vddmin_ring.md); mean +3.8 mV on the first 64: the ring reads higher.
+    Measured with gmin 1e-15 S (reports/vddmin_ring.md): ring 138.2 +- 23.8 mV, chain
+    139.3 +- 23.9 mV, ring - chain mean -1.1, range -23..+6 mV.  Bit-for-bit reproducible, so
+    the bounds are those figures rounded outward: the test catches a moved method.
     """
     r = montecarlo.vddmin_samples("inv_1", 11, 25, "ring", 100, 1, workers=3)
     c = montecarlo.vddmin_samples("inv_1", 11, 25, "chain", 100, 1, workers=3)
     a = montecarlo.agreement(r, c)
-    assert len(set(r)) > 10 and a["worst_abs_mV"] <= 25 and 0 <= a["mean_mV"] <= 8, a
+    assert len(set(r)) > 10 and a["worst_abs_mV"] <= 23 and -2 <= a["mean_mV"] <= 0, a
+    assert 130 <= np.mean(r) <= 146 and 130 <= np.mean(c) <= 146

@@ -14,13 +14,16 @@ from yovmin.vddmin.ring import Setup
 SEED = 7
 SAMPLES = 10
 SETUP = Setup("inv_1", 11, 25, "combined", "extracted")
-# Ring (swing criterion) minus chain, per sample, inv_1 x11, 25 C (reports/vddmin_ring.md):
-# seed 1, 64 samples: mean +3.8, sigma 5.0, range -5..+20 mV; seed 7 (this test's 10 samples):
-# mean +8.4, range +1..+25 mV.  A first bound of mean + 4 sigma (24 mV) from seed 1 was
-# exceeded by seed 7's sample 2 (+25 mV): the tail is heavier than Gaussian.  The bound is
-# now the measured worst over all 74 samples; results are bit-for-bit reproducible, so this
-# checks that the method has not moved.
-AGREE_BOUND_mV = 25
+# Ring (swing criterion) minus chain, per sample, inv_1 x11, 25 C, gmin 1e-15 S
+# (reports/vddmin_ring.md): seed 1, 100 samples: mean -1.1, sigma 4.1, range -23..+6 mV;
+# seed 7 (this test's 10 samples): mean -1.2, range -7..+6 mV.  The bound is the measured
+# worst over those 110 samples (seed 1 sample 81: ring 148, chain 171 mV).  With the
+# default gmin (1e-12 S) the ring read higher (mean +3.8, worst +25 mV); the bound was
+# re-measured after the change, not carried over.  Results are bit-for-bit reproducible,
+# so this checks that the method has not moved.
+AGREE_BOUND_mV = 23
+# All 110 samples above lie in 93..237 mV (ring) and 95..237 mV (chain): sigma 24 mV.
+VDDMIN_RANGE_mV = (80, 260)
 
 
 @pytest.fixture(scope="module")
@@ -65,8 +68,8 @@ def test_bisection_closes_at_1mV_and_vddmin_is_near_threshold(runs):
     for m in ("ring", "chain"):
         for r in runs[m]:
             assert r["vddmin_mV"] - r["vfail_mV"] == 1
-            # tt inv_1 11-stage ring stops near 0.2 V (TOOLCHAIN_NOTES section 4); mismatch spreads it.
-            assert 120 <= r["vddmin_mV"] <= 350, (m, r)
+            # Near threshold, far below the devices' Vth (0.77 / 0.86 V at 25 C): measured range above.
+            assert VDDMIN_RANGE_mV[0] <= r["vddmin_mV"] <= VDDMIN_RANGE_mV[1], (m, r)
 
 
 @pytest.mark.tools

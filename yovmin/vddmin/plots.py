@@ -38,9 +38,12 @@ def vs_stages(summary_csv: Path, out: Path, method: str = "ring", temp_C: str = 
     out.parent.mkdir(parents=True, exist_ok=True)
     fig, ax = plt.subplots(figsize=(4.5, 3.4), dpi=90)
     for gate in sorted({r["gate"] for r in rows}):
-        g = sorted((int(r["stages"]), float(r["mean_mV"]), float(r["sigma_mV"])) for r in rows if r["gate"] == gate)
-        n, m, s = map(np.array, zip(*g))
-        ax.errorbar(np.log10(n), m, yerr=s, marker="o", capsize=3, label=gate)
+        g = sorted((int(r["stages"]), float(r["mean_mV"]), float(r["sigma_mV"]), int(r["samples"]))
+                   for r in rows if r["gate"] == gate)
+        n, m, s, k = map(np.array, zip(*g))
+        s = np.nan_to_num(s)
+        ax.errorbar(np.log10(n), m, yerr=s, marker="o", capsize=3,
+                    label=f"{gate} (samples {'/'.join(str(x) for x in k)})")
     ax.set_xlabel("log10(stages)")
     ax.set_ylabel("mean VDDmin (mV), +-1 sigma")
     ax.set_title(f"{method} VDDmin, {temp_C} C, sky130 tt_mm", fontsize=9)
