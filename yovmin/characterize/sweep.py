@@ -224,6 +224,27 @@ def write_report(md: Path, status: pd.DataFrame, heldout: pd.DataFrame | None,
     return md
 
 
+def merge_and_read(netlist: str = "extracted") -> pd.DataFrame:
+    """Merge every near-threshold corner's per-cell Liberty (sequential/tristate included where
+    characterised) into build/lib/<netlist>/sky130_fd_sc_hd__yovmin__<corner>.lib, as ``make lib``
+    does, and read each in OpenSTA (any Warning or Error fails)."""
+    from yovmin.liberty.merge import merge
+    from yovmin.liberty.write import merged_lib_path
+    from yovmin.sta import opensta
+    rows = []
+    for d in sorted((build_dir() / "lib" / netlist).glob("tt_*")):
+        libs = sorted(d.glob("*.lib"))
+        if not d.is_dir() or not libs or d.name == "tt_025C_1v80":
+            continue
+        out = merge(libs, d.name, merged_lib_path(d.name, netlist))
+        cells = opensta.read_liberty([out])
+        rows.append({"corner": d.name, "cells": len(cells), "lib": str(out),
+                     "names": " ".join(sorted(c.replace("sky130_fd_sc_hd__", "") for c in cells))})
+        print(f"[yovmin] sweep: {d.name}: OpenSTA read {len(cells)} cells, no warning", file=sys.stderr,
+              flush=True)
+    return pd.DataFrame(rows)
+
+
 def main(argv=None) -> int:
     import argparse
     from yovmin.characterize.combinational import COMB_CELLS
@@ -238,7 +259,12 @@ def main(argv=None) -> int:
     p.add_argument("--heldout-csv", help="merge the held-out summary into this CSV (reports/heldout.csv)")
     p.add_argument("--report-only", action="store_true",
                    help="no simulation: write reports/sweep_status.csv and reports/nearthreshold.md")
+    p.add_argument("--merge", action="store_true",
+                   help="no simulation: merge every corner's Liberty and read it in OpenSTA")
     a = p.parse_args(argv)
+    if a.merge:
+        print(merge_and_read(a.netlist).to_string(index=False))
+        return 0
     if a.report_only:
         st = pd.read_csv(status_path(), keep_default_na=False, na_values=[""])
         st.to_csv("reports/sweep_status.csv", index=False)
