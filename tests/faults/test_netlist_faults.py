@@ -87,9 +87,11 @@ def correlate(build, out, corner, design, monkeypatch):
             o.mkdir(parents=True, exist_ok=True)
             return Path(shutil.copyfile(d, o / f"{t}.mapped.v"))
         monkeypatch.setattr(co, "map_design", given)
+    sdc = design.with_suffix(".sdc")   # fault_nand3_chain.sdc: the x-rising (nMOS) path
     with use_build(build):
         return co.correlate(design, top, Corner.parse(corner), merged_lib_path(corner, NETLIST), n_paths=3,
-                            kinds=(NETLIST,), replay_paths=1, cells=MAP_SAMPLE, out=out)
+                            kinds=(NETLIST,), replay_paths=1, cells=MAP_SAMPLE, out=out,
+                            sdc=sdc if sdc.exists() else None)
 
 
 def test_nand3_1_length_doubled_on_worst_path(sample, tmp_path, faults_csv, monkeypatch):
@@ -127,10 +129,12 @@ def nand3_1_path_fault(sample, tmp_path, corner, design, monkeypatch):
     stages = [r for r in base["stages"] if r["path"] == worst["path"]]
     nand3 = [r for r in stages if r["cell"] == "nand3_1"]
     assert nand3, f"the worst path {worst['note']} has no nand3_1: {[r['cell'] for r in stages]}"
-    pins = {re.match(r"(\w+?)[v^]->", r["arc"])[1] for r in nand3}   # arc as "C^->Yv"
+    # the nMOS of the pin most of the path's nand3_1 stages enter by (arc as "C^->Yv")
+    pins = [re.match(r"(\w+?)[v^]->", r["arc"])[1] for r in nand3]
+    pin = max(set(pins), key=pins.count)
     fb = faults.fault_build(sample, tmp_path / "build")
-    inst = plant_netlist(fb, "nand3_1", lambda ds: next(i for i, m, g, l in ds if "nfet" in m and g in pins))
-    f = f"nand3_1 nMOS {inst} (gate {'/'.join(sorted(pins))}) length doubled on the worst path"
+    inst = plant_netlist(fb, "nand3_1", lambda ds: next(i for i, m, g, l in ds if "nfet" in m and g == pin))
+    f = f"nand3_1 nMOS {inst} (gate {pin}) length doubled on the worst path"
     bad = {}
 
     def replay():

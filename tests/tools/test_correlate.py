@@ -74,8 +74,8 @@ def nt_chain(tmp_path_factory):
 
 @pytest.mark.tools
 def test_near_threshold_worst_path_within_bound(nt_chain):
-    # measured (2026-12-16, extracted, 25 C, 0.45 V): STA 25.77 us, SPICE 26.95 us, -4.4 %;
-    # stages +7.6 % (nand3_1 C^->Yv, the port's linear ramp) to -6.8 %
+    # measured (2026-12-16, extracted, 25 C, 0.45 V): STA 25.77 us, SPICE 27.45 us, -6.1 %;
+    # stages -10.0 % (nand3_1 C^->Yv after a real inv_1 edge) to +3.3 % (nand3_1 at the port ramp)
     worst = nt_chain["paths"][0]
     assert int(worst["stages"]) == 6 and worst["note"].startswith("x -> y")
     assert abs(float(worst["rel_err"])) <= BOUND, worst

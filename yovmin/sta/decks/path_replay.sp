@@ -1,6 +1,9 @@
 * yovmin path replay
 * --- options
 .option temp=${temp_C}
+* the characterisation decks' options: with ngspice's default gmin (1e-12 S) the replay of
+* fault_nand3_chain at 0.25 V ran 19 % fast (3.65 ms against 4.52 ms with 1e-15 S)
+.option reltol=1e-4 gmin=1e-15
 .lib "${model_lib}" ${model_section}
 * --- cell netlists (${netlist_kind})
 ${includes}
