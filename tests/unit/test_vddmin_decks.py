@@ -43,22 +43,28 @@ def test_decks_render_fully(build, make):
 def test_chain_margin_compares_last_node_with_first_stage(build):
     """The chain is the ring cut open: y_N is checked against stage 1's inversion voltage."""
     text = static_chain.chain_deck(Setup("inv_1", 5, 25, kind="schematic"), 1)
-    assert re.search(r"let yk\[1\] = v\(y5\)\[33\]\n  let mg = 1 \* pol \* \(yk - vms\[0\]\)", text)
-    assert re.search(r"let yk\[0\] = v\(y2\)\[16\]\n.*\n  let mg = -1 \* pol \* \(yk - vms\[2\]\)", text)
+    assert re.search(r"let yk\[1\] = yhi\[4\]\n  let mg = 1 \* pol \* \(yk - vms\[0\]\)", text)
+    assert re.search(r"let yk\[1\] = yhi\[1\]\n  let mg = -1 \* pol \* \(yk - vms\[2\]\)", text)
 
 
-def test_chain_levels_come_from_the_end_of_the_sel_continuation(build):
-    """Rows 16 and 33 of `dc vsel 1 0 -0.0625 vin 0 v v` are sel = 0 at input 0 and input VDD."""
+def test_chain_levels_are_the_ends_of_continuation_sweeps(build):
+    """Levels are the last row (v(sel) = 0) of `dc vsel 1 0 -0.0625` at input 0 (ylo) and VDD (yhi),
+    and every analysis of a supply step starts where the previous one ended."""
     text = static_chain.chain_deck(Setup("inv_1", 5, 25, kind="schematic"), 1)
-    assert "dc vsel 1 0 -0.0625 vin 0 $&v $&v" in text
     sel = np.arange(1, -1e-9, -static_chain.SEL_STEP)
     assert len(sel) == static_chain.SEL_POINTS and sel[-1] == 0
-    assert "if length(v(y1)) ne 34" in text
+    assert "let {$st}.ylo[4] = v(y5)[16]" in text and "let {$st}.yhi[0] = v(y1)[16]" in text
+    body = text[text.index("while done"):text.index("let pol")]
+    sweeps = [s.strip() for s in re.findall(r"^  (?:dc .*|alter v(?:in|sel|dd) .*)$", body, re.M)]
+    assert sweeps == ["alter vdd dc = $&v", "alter vsel dc = 1", "dc vin $&v 0 $&ndvs", "alter vin dc = 0",
+                      "dc vsel 1 0 -0.0625", "dc vsel 0 1 0.0625", "dc vin 0 $&v $&dvc",
+                      "alter vin dc = $&v", "dc vsel 1 0 -0.0625", "dc vsel 0 1 0.0625", "alter vin dc = 0"]
 
 
 def test_every_per_stage_template_has_only_declared_keys():
     keys = {"stage.sp": {"k", "ports", "subckt"}, "chain_link.sp": {"k", "km1"},
-            "chain_vtc.sp": {"k", "km1"}, "chain_margin.sp": {"k", "knext0", "sign", "i_lo", "i_hi"},
+            "chain_vtc.sp": {"k", "km1"}, "chain_margin.sp": {"k", "km1", "knext0", "sign"},
+            "chain_save.sp": {"k", "km1", "which", "last"},
             "vth_probe.sp": {"k", "dev", "model", "tag"}}
     for name, want in keys.items():
         assert deck.placeholders((DECKS / name).read_text()) == want, name
@@ -99,7 +105,7 @@ def test_agreement_and_summary(tmp_path):
 
 
 # Per-stage / per-device fragments, rendered into the full decks; every other template is a deck.
-FRAGMENTS = {"stage.sp", "chain_link.sp", "chain_vtc.sp", "chain_margin.sp", "vth_probe.sp",
+FRAGMENTS = {"stage.sp", "chain_link.sp", "chain_save.sp", "chain_vtc.sp", "chain_margin.sp", "vth_probe.sp",
              "mismatch_device.sp", "mismatch_probe.sp"}
 
 

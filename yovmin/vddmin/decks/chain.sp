@@ -38,6 +38,8 @@ let pass = 0
 let worst = 0
 let wstage = 0
 let vms = vector(${stages}) * 0
+let ylo = vector(${stages}) * 0
+let yhi = vector(${stages}) * 0
 op
 ${vth_first}
 destroy $$curplot
@@ -46,18 +48,43 @@ while done lt 0.5
   let dvs = v / ${sweep_points}
   alter vdd dc = $$&v
   alter vsel dc = 1
-  dc vin 0 $$&v $$&dvs
+  let ndvs = -dvs
+  dc vin $$&v 0 $$&ndvs
 ${vtc_lines}
   destroy $$curplot
   setplot $$st
-* the chain's levels by continuation in v(sel) from 1 (every stage on y0, solved just above)
-* to 0 (the chain), at input 0 and then at input VDD; a cold operating point of the chain
-* near VDDmin fails Newton, gmin and source stepping at -40 C, and ngspice's fallback (a
-* 10 us pseudo-transient) returns a state far from DC when node time constants are seconds
-  dc vsel 1 0 -${sel_step} vin 0 $$&v $$&v
-  if length(v(y1)) ne ${sel_rows}
+* --- the chain's levels by continuation: every analysis starts from the state the previous
+* --- one ended in.  A: v(sel) 1 -> 0 at input 0 (the chain, levels saved); B: back to 1;
+* --- C: input 0 -> VDD with every stage on y0; D: v(sel) 1 -> 0 at input VDD (levels saved);
+* --- E: back to 1, where the next supply's transfer-curve sweep (VDD -> 0) starts.  A cold
+* --- operating point of the chain failed Newton, gmin and source stepping at -40 C, and
+* --- ngspice's fallback (a 10 us pseudo-transient) returned a state far from DC (node time
+* --- constants are seconds); a jump of the input or of v(sel) between analyses failed
+* --- dynamic gmin stepping (inv_1 x11 -40 C seed 1 sample 32 at 400 mV).
+  let dvc = v / ${coarse_points}
+  alter vin dc = 0
+  dc vsel 1 0 -${sel_step}
+  if length(v(y1)) ne ${sel_points}
     echo "YOVMIN bad_sel_sweep $$&nstep"
   end
+${save_lo}
+  destroy $$curplot
+  setplot $$st
+  dc vsel 0 1 ${sel_step}
+  destroy $$curplot
+  setplot $$st
+  dc vin 0 $$&v $$&dvc
+  destroy $$curplot
+  setplot $$st
+  alter vin dc = $$&v
+  dc vsel 1 0 -${sel_step}
+${save_hi}
+  destroy $$curplot
+  setplot $$st
+  dc vsel 0 1 ${sel_step}
+  destroy $$curplot
+  setplot $$st
+  alter vin dc = 0
   let pol = 1 - 2 * vector(2)
   let vms = {$$st}.vms
   let wst = 1
@@ -65,8 +92,6 @@ ${vtc_lines}
 ${margin_lines}
   let {$$st}.worst = wst
   let {$$st}.wstage = wk
-  destroy $$curplot
-  setplot $$st
   let pass = worst gt 0
   let nstep = nstep + 1
   let vmv = v * 1000

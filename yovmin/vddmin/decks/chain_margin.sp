@@ -1,6 +1,6 @@
   let yk = vector(2)
-  let yk[0] = v(y${k})[${i_lo}]
-  let yk[1] = v(y${k})[${i_hi}]
+  let yk[0] = ylo[${km1}]
+  let yk[1] = yhi[${km1}]
   let mg = ${sign} * pol * (yk - vms[${knext0}])
   let wm = vecmin(mg)
   if wm lt wst

@@ -1,0 +1,1 @@
+  let {$$st}.${which}[${km1}] = v(y${k})[${last}]
