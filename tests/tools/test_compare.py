@@ -58,7 +58,11 @@ def test_unit_slip_would_be_caught(points):
 def test_heldout_inv_1(build):
     need("sta")
     p = heldout.heldout_points("inv_1", CORNER, NETLIST)
-    assert len(p) == 4 * 36
+    from yovmin.characterize import load_frames
+    tables, _, _ = load_frames("inv_1", CORNER, NETLIST)
+    n1, n2 = tables["index_1"].nunique(), tables["index_2"].nunique()
+    assert n1 >= 7 and n2 == 7                      # the kit's 7 x 7, or its slew superset (13 x 7)
+    assert len(p) == 4 * (n1 - 1) * (n2 - 1)        # every midpoint, every table
     # the user's 5 % bound is on the worst error; over the whole grid the median must meet it too.
     # (A 1 % median bound stood here unmeasured: inv_1's own held-out medians are 2.8/0.1/2.4/1.7 %
     # for cell_fall/cell_rise/fall_transition/rise_transition, reports/heldout.csv; 1.9 % pooled on a clean CI run.)

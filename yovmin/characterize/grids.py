@@ -19,8 +19,8 @@ the rule is readable from every library written below the shipped supplies.
 
 At the shipped supplies the delay tables use a superset of the kit's grid (``superset``):
 every kit index_1 value is kept (so the kit comparison stays on the kit's own points) and a
-geometric midpoint is inserted wherever neighbouring index_1 values are more than
-SUPERSET_RATIO apart (the kit's slews step by 2.3x: 7 -> 13 values).  Measured reason: on the
+wider step between neighbouring index_1 values is split geometrically into steps of at most
+SUPERSET_RATIO (the kit's slews step by 2.3x: 7 -> 13 values; buf_8's by 2.8x: 7 -> 19).  Measured reason: on the
 kit's 7 slews, OpenSTA's bilinear lookup missed direct SPICE at the held-out midpoints by up
 to 16.6 % (a21oi_2 cell_fall) in the 0.65 -> 1.5 ns interval, where delay bends towards zero
 as the slow input lets the output switch before the input's 50 % point (reports/heldout.md).
@@ -29,6 +29,7 @@ Loads (index_2) keep the kit's values.
 from __future__ import annotations
 
 import functools
+import math
 from pathlib import Path
 
 from yovmin import kit
@@ -149,16 +150,19 @@ def scaled(index_1, index_2, s: float, constraint: bool = False) -> tuple[list[f
 
 
 def superset(xs, ratio: float = SUPERSET_RATIO) -> list[float]:
-    """Every value of ``xs`` kept, plus the geometric midpoint of every neighbouring pair more
-    than ``ratio`` apart (7 significant digits, like ``refine``).
+    """Every value of ``xs`` kept; an interval wider than ``ratio`` is split into the fewest
+    geometric steps of at most ``ratio`` (7 significant digits, like ``refine``).  The kit's
+    2.3x slew steps get one midpoint, buf_8's 2.8x steps two points.
 
     >>> superset([0.01, 0.0230506, 0.03])
     [0.01, 0.01518242, 0.0230506, 0.03]
+    >>> superset([1.0, 2.8])
+    [1.0, 1.40946, 1.986577, 2.8]
     """
     out = [float(xs[0])]
     for a, b in zip(xs[:-1], xs[1:]):
-        if b / a > ratio:
-            out.append(float(f"{(a * b) ** 0.5:.7g}"))
+        k = max(1, math.ceil(math.log(b / a) / math.log(ratio) - 1e-9))
+        out += [float(f"{a * (b / a) ** (m / k):.7g}") for m in range(1, k)]
         out.append(float(b))
     return out
 
