@@ -9,22 +9,75 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 - Schematic column (kit transistor netlists, no parasitics): the same paths run 1.67-1.74x faster than with the extracted cells the Liberty was made from (path 1: 1270 ps against 2127 ps); the schematic column measures parasitics, not STA error.
 - Worst stage, nand2_1 B^->Yv +27 % (path 3 stage 9, STA 104.3 ps, SPICE 82.0 ps): STA's input slew at `_335_/B` is 193 ps, while the path's own driving arc (o2bb2ai_1 A1_N^->Y^) gives 99.5 ps in STA and 94.9 ps in SPICE. OpenSTA keeps at a pin the largest slew of every arc into its net (graph-based analysis), here from another arc of `_334_`. The cell alone in ngspice with a 193 ps linear ramp and 5.236 fF gives 107.2 ps, so the table is right (-2.7 %): the stage excess is graph-based slew pessimism, and the paths absorb it (+0.5 %). The same holds for nand3_1 C^->Yv +18 % (input slew 195 ps).
 - sta_comb on the CI sample library (inv_1, nand2_1, nand3_1, buf_8; the CI test), worst stage, nand2_1 Bv->Y^ -8.8 % (STA 103.4 ps, SPICE 113.4 ps, input slew 101 ps): a 101 ps linear ramp into the cell with the nand3_1 C pin capacitance (2.726 fF) gives 103.4 ps and into a real nand3_1 101.2 ps (the load and its Miller coupling are not the cause); driven by a real nand3_1 edge of 98.6 ps (20-80 %) the cell takes 113.0 ps. The cause is the shape of a real falling edge, of which NLDM keeps only the 20-80 % time.
+- Near-threshold libraries (0.60, 0.45 V at 25 and 125 C; 0.25 V, the lowest supply where inv_1, nand2_1 and nand3_1 all characterise at 25 C): inv_1, nand2_1, nand3_1 on the scaled 13 x 13 grid from the near-threshold sweep (extracted), merged per corner; buf_8 (sta_comb only, on no timed path) on the reduced 3 x 3 grid. Designs: sta_comb (Yosys onto those four cells), the gate-level chains sta_chain (inv_1, nand2_1) and fault_nand3_chain (nand3_1, inv_1; also the CI near-threshold case). -40 C: not reported, see the closing note of issue 6 (the 0.60 V characterisation sessions ran > 15 min per cell and did not finish in this session).
+- Replay options: the replay deck now sets the characterisation decks' `reltol=1e-4 gmin=1e-15`. With ngspice's default gmin (1e-12 S) fault_nand3_chain at 0.25 V replayed 19 % fast (3.650 ms against 4.524 ms; stage 1, nand3_1 Cv->Y^ with the port's linear 144 us ramp, 649 us against the table's 960 us, while the same cell alone with that ramp and 2.015 fF gives 959.8 us at gmin 1e-15). Whole-path error there: +27.1 % -> +2.5 %. At 0.45 V the change is 1.7 points (fault_nand3_chain -4.4 % -> -6.1 %), at 0.60 V 0.3 points.
+- sta_chain misses the bound at every near-threshold corner but 0.25 V (-11.2 % to -13.0 %), sta_comb and fault_nand3_chain do not (worst 6.2 %). Two causes, measured at 0.60 V, 25 C: (1) `u5` has both inputs on net n4. OpenSTA times its B->Y arc with A steady, an arc the circuit does not have, and write_path_spice instantiates u5 twice (as a load of n4 with A and B on n4, and as the stage with A held at VDD), so n4 carries three pin loads where the netlist has two. STA 195.7 ns against 276.0 ns replayed (-28 %); with the one physical u5 (A and B both switching) the stage takes 346.8 ns and the path 1.380 us (-19.9 %). The case needs u5's A on a side input (not an STA or table error; tests/cases/sta_chain.v is not this helper's file). Without u5's stage the path is -7.2 %. (2) Real edges against linear ramps: every stage whose input is a real rising edge from a subthreshold pull-up (X^->Yv) is slower in the replay by 7-16 %, falling-input stages do not (sta_comb stages at 0.60 V: A^/B^/C^ -7.3 to -15.8 %, Av/Bv/Cv -2.3 to +8.0 %; the two port-driven first stages +6.8 and +8.0 %). inv_1 `u3` of sta_chain: STA 117.8 ns; the cell alone with a linear ramp of STA's slew (158.8 ns) into a real nand2_1 B pin gives 117.2 ns (the table and load are right), in the path with the real nand2_1 edge 132.2 ns. NLDM keeps only the 20-80 % time of the input; the cure is in the characterisation (input edges shaped like a cell's output, e.g. through a driver cell), not in STA.
+
+## tt_025C_0v25 fault_nand3_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 14 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 2.5%, median 2.5%. Worst stage: nand3_1 Cv->Y^ in path 1, +4.8% (STA 1099903500.00 ps, SPICE 1049260000.00 ps, input slew 384220937.50 ps, load 2.015 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | x -> y | 6 | 4639292000.00 | 4524410000.00 | +2.5% |
+
+## tt_025C_0v25 sta_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 8 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 3.8%, median 3.8%. Worst stage: nand2_1 B^->Yv in path 1, -11.1% (STA 655018375.00 ps, SPICE 737142000.00 ps, input slew 1143055625.00 ps, load 1.922 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | a -> y | 8 | 5093316500.00 | 5294990000.00 | -3.8% |
+
+## tt_025C_0v45 fault_nand3_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 9 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 6.1%, median 6.1%. Worst stage: nand3_1 C^->Yv in path 1, -10.0% (STA 4554804.69 ps, SPICE 5060960.00 ps, input slew 3145502.69 ps, load 1.935 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | x -> y | 6 | 25769580.08 | 27440500.00 | -6.1% |
 
 ## tt_025C_0v45 sta_chain
 
-1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 5 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 4608.8%, median 4608.8%. Worst stage: nand2_1 Bv->Y^ in path 1, +9327.0% (STA 303527625.00 ps, SPICE 3219770.00 ps, input slew 417707.55 ps, load 556.004 fF). SDF written and read back with no warning, 25/25 delays annotated.
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 5 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 11.2%, median 11.2%. Worst stage: nand2_1 B^->Yv in path 1, -26.2% (STA 4792942.38 ps, SPICE 6491380.00 ps, input slew 5526325.68 ps, load 1.935 fF). SDF written and read back with no warning, 25/25 delays annotated.
 
 | path | from -> to | stages | STA ps | SPICE ps | rel err |
 |---|---|---|---|---|---|
-| 1 | a -> y | 8 | 1505544000.00 | 31973100.00 | +4608.8% |
+| 1 | a -> y | 8 | 27536207.03 | 31008100.00 | -11.2% |
+
+## tt_025C_0v45 sta_comb
+
+2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 11 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 5.2%, median 4.6%. Worst stage: nand2_1 A^->Yv in path 1, -9.8% (STA 4701194.34 ps, SPICE 5210450.00 ps, input slew 5102541.50 ps, load 5.000 fF). SDF written and read back with no warning, 290/290 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | b[2] -> par | 8 | 38794246.09 | 40405300.00 | -4.0% |
+| 2 | a[1] -> gt | 8 | 37424398.44 | 39474900.00 | -5.2% |
+
+## tt_025C_0v60 fault_nand3_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 8 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 4.9%, median 4.9%. Worst stage: inv_1 A^->Yv in path 1, -12.7% (STA 162175.48 ps, SPICE 185745.00 ps, input slew 210502.12 ps, load 5.000 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | x -> y | 6 | 1024169.56 | 1076890.00 | -4.9% |
 
 ## tt_025C_0v60 sta_chain
 
-1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 0 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 177.8%, median 177.8%. Worst stage: nand2_1 Av->Y^ in path 1, +492.4% (STA 793600.83 ps, SPICE 133962.00 ps, input slew 168892.03 ps, load 27.163 fF). SDF written and read back with no warning, 25/25 delays annotated.
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 6 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 12.0%, median 12.0%. Worst stage: nand2_1 B^->Yv in path 1, -29.1% (STA 195685.85 ps, SPICE 276003.00 ps, input slew 234641.63 ps, load 1.967 fF). SDF written and read back with no warning, 25/25 delays annotated.
 
 | path | from -> to | stages | STA ps | SPICE ps | rel err |
 |---|---|---|---|---|---|
-| 1 | a -> y | 8 | 3149670.90 | 1133980.00 | +177.8% |
+| 1 | a -> y | 8 | 1105890.50 | 1256980.00 | -12.0% |
+
+## tt_025C_0v60 sta_comb
+
+2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 23 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 6.2%, median 5.3%. Worst stage: nand2_1 B^->Yv in path 2, -17.1% (STA 125633.08 ps, SPICE 151606.00 ps, input slew 132843.66 ps, load 2.030 fF). SDF written and read back with no warning, 290/290 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | b[2] -> par | 8 | 1492442.02 | 1561010.00 | -4.4% |
+| 2 | a[1] -> gt | 8 | 1441600.10 | 1536200.00 | -6.2% |
 
 ## tt_025C_1v80 sta_comb
 
@@ -53,4 +106,53 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 | 10 | _390_/Q -> _409_/D | 10 | 1573.14 | 1560.71 | +0.8% |
 | 11 | _402_/Q -> y[0] | 2 | 513.80 | 513.20 | +0.1% |
 | 12 | _416_/Q -> y[0] |  | 236.39 |  | not replayed: OpenSTA write_path_spice segmentation fault |
-- Near-threshold (tt_025C_0v60, tt_025C_0v45; only inv_1 and nand2_1 characterised there, so the structural chain tests/cases/sta_chain.v): the path misses by +178 % and by 46x. Cause, measured: the library's inv_1 pin A `rise_capacitance` is 27.2 fF at 0.60 V and 556 fF at 0.45 V (2.6 fF at 1.80 V, fall_capacitance 1.8 fF at 0.60 V), so every stage driving an inv_1 input with a rising edge is timed into a load 10-300x too large (`load_fF` in build/sta/<corner>/sta_chain/stages.csv). The first stage, which drives a nand2_1 input (1.96 fF), agrees within 4.3 % at 0.45 V and 7.6 % at 0.60 V. The fix belongs in the pin-capacitance measurement below the shipped supplies (yovmin/characterize/pincap.py), not in the correlation; the bound is not met at these corners until it is fixed.
+
+## tt_125C_0v45 fault_nand3_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 7 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 0.5%, median 0.5%. Worst stage: inv_1 Av->Y^ in path 1, -6.0% (STA 125659.52 ps, SPICE 133724.00 ps, input slew 163195.65 ps, load 5.000 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | x -> y | 6 | 900642.70 | 895734.00 | +0.5% |
+
+## tt_125C_0v45 sta_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 5 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 11.4%, median 11.4%. Worst stage: nand2_1 Bv->Y^ in path 1, -23.2% (STA 93804.21 ps, SPICE 122132.00 ps, input slew 120212.76 ps, load 2.132 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | a -> y | 8 | 546208.86 | 616538.00 | -11.4% |
+
+## tt_125C_0v45 sta_comb
+
+2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 10 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 2.0%, median 1.4%. Worst stage: nand3_1 Cv->Y^ in path 2, -10.8% (STA 48268.73 ps, SPICE 54101.80 ps, input slew 32388.50 ps, load 2.235 fF). SDF written and read back with no warning, 290/290 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | a[4] -> gt | 8 | 1022030.52 | 1029600.00 | -0.7% |
+| 2 | b[3] -> par | 8 | 993350.83 | 974237.00 | +2.0% |
+
+## tt_125C_0v60 fault_nand3_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 6 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 2.9%, median 2.9%. Worst stage: inv_1 Av->Y^ in path 1, -9.2% (STA 13145.71 ps, SPICE 14485.40 ps, input slew 13911.44 ps, load 5.000 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | x -> y | 6 | 85984.18 | 88513.90 | -2.9% |
+
+## tt_125C_0v60 sta_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 8 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 13.0%, median 13.0%. Worst stage: nand2_1 Bv->Y^ in path 1, -25.1% (STA 9980.58 ps, SPICE 13328.20 ps, input slew 10394.33 ps, load 2.208 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | a -> y | 8 | 57592.80 | 66191.80 | -13.0% |
+
+## tt_125C_0v60 sta_comb
+
+2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 19 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 3.4%, median 2.8%. Worst stage: inv_1 A^->Yv in path 2, -13.0% (STA 6336.49 ps, SPICE 7280.53 ps, input slew 6243.37 ps, load 2.205 fF). SDF written and read back with no warning, 290/290 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | a[4] -> gt | 8 | 101717.59 | 105290.00 | -3.4% |
+| 2 | b[3] -> par | 8 | 99275.15 | 101500.00 | -2.2% |
