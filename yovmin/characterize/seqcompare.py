@@ -92,9 +92,10 @@ def sensitivity(corner: str, netlist: str, cell: str = "dfrtp_1", pushouts=(0.05
         for i, j in points:
             for p in pushouts:
                 jb = constraint.job(cell, corner, netlist, ch, i1[i], i2[j], p)
-                jobs.append(jb)
+                jobs.append((jb.name, lambda f, ch=ch, x=i1[i], y=i2[j], p=p:
+                             constraint.job(cell, corner, netlist, ch, x, y, p, tstep_factor=f)))
                 meta.append((ch, i, j, i1[i], i2[j], p, jb.name))
-    res = ngspice.run_many(jobs, workers, what=f"pushout sensitivity {cell} {corner}")
+    res = constraint.run_points(dict(jobs), workers, f"pushout sensitivity {cell} {corner}")
     rows = [dict(timing_type=ch.timing_type, table=ch.table, i=i, j=j, index_1=a, index_2=b, pushout=p,
                  x_pass_ps=res[n]["x_pass"] * 1e12, x_fail_ps=res[n]["x_fail"] * 1e12,
                  tref_ps=res[n]["tref"] * 1e12)
@@ -230,9 +231,10 @@ def recovery_study(corner: str, netlist: str, workers: int = 2) -> pd.DataFrame:
     for i, a in enumerate(i1):
         for j, b in enumerate(i2):
             jb = constraint.job("dfrtp_1", corner, netlist, ch, a, b, CAPTURE_ONLY)
-            jobs.append(jb)
+            jobs.append((jb.name, lambda f, a=a, b=b: constraint.job("dfrtp_1", corner, netlist, ch, a, b,
+                                                                      CAPTURE_ONLY, tstep_factor=f)))
             meta.append((i, j, a, b, jb.name))
-    res = ngspice.run_many(jobs, workers, what=f"recovery capture-only {corner} {netlist}")
+    res = constraint.run_points(dict(jobs), workers, f"recovery capture-only {corner} {netlist}")
     m = joined(corner, netlist, "dfrtp_1")
     ps = kit.header(corner).time_scale_s * 1e12
     rows = []

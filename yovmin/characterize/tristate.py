@@ -53,9 +53,15 @@ def sweep_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[
     te = [(0, 0)]
     for k, to in ((1, 1), (3, 0), (6, 1), (8, 0)):
         te += [(k * P, (1 - to) * vdd), (k * P + r, to * vdd)]
+    # A changes while Z floats (k = 2, 7).  Below the shipped supplies it changes only ``gap``
+    # before the enable edge: measured at tt_025C_0v45 (ebufn_2 extracted, 3.25 fF), the floating
+    # Z crept from 0.04 V to 0.19 V (41 % of VDD) in the 0.6 ms between A rising and TE_B falling,
+    # so the enable edge no longer started from the opposite rail (negative 20-80 % transition).
+    gap = r + 1e-9 * seqdeck.delay_ratio(corner) if seqdeck.near_threshold(corner) else None
     a = [(0, 0)]
     for k, to in ((2, 1), (4, 0), (5, 1), (7, 0)):
-        a += [(k * P, (1 - to) * vdd), (k * P + r, to * vdd)]
+        t = (k + 1) * P - gap if gap is not None and k in (2, 7) else k * P
+        a += [(t, (1 - to) * vdd), (t + r, to * vdd)]
     te.append((9 * P, 0))
     a.append((9 * P, 0))
     v.update(a_pwl=seqdeck.pwl(a), te_pwl=seqdeck.pwl(te), c0=num(loads_pf[0] * c_F),
