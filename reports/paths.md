@@ -8,7 +8,7 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 - Path 12 (`_416_/Q -> y[0]` through ebufn_2 TE_B, the three_state_enable arc) is not replayed: OpenSTA 3.1.0 write_path_spice stops with a segmentation fault on it (each path is written by its own sta process, so the other paths are unaffected). The ebufn_2 A->Z path (11) is replayed.
 - Schematic column (kit transistor netlists, no parasitics): the same paths run 1.67-1.74x faster than with the extracted cells the Liberty was made from (path 1: 1270 ps against 2127 ps); the schematic column measures parasitics, not STA error.
 - Worst stage, nand2_1 B^->Yv +27 % (path 3 stage 9, STA 104.3 ps, SPICE 82.0 ps): STA's input slew at `_335_/B` is 193 ps, while the path's own driving arc (o2bb2ai_1 A1_N^->Y^) gives 99.5 ps in STA and 94.9 ps in SPICE. OpenSTA keeps at a pin the largest slew of every arc into its net (graph-based analysis), here from another arc of `_334_`. The cell alone in ngspice with a 193 ps linear ramp and 5.236 fF gives 107.2 ps, so the table is right (-2.7 %): the stage excess is graph-based slew pessimism, and the paths absorb it (+0.5 %). The same holds for nand3_1 C^->Yv +18 % (input slew 195 ps).
-- sta_comb on the CI sample library (inv_1, nand2_1, nand3_1, buf_8; the CI test), worst stage, nand2_1 Bv->Y^ -8.8 % (STA 103.4 ps, SPICE 113.4 ps, input slew 101 ps): a 101 ps linear ramp into the cell with the nand3_1 C pin capacitance (2.726 fF) gives 103.4 ps and into a real nand3_1 101.2 ps (the load and its Miller coupling are not the cause); driven by a real nand3_1 edge of 98.6 ps (20-80 %) the cell takes 113.0 ps. The cause is the shape of a real falling edge, of which NLDM keeps only the 20-80 % time.
+- sta_comb on the CI sample library (inv_1, nand2_1, nand3_1, buf_8; the CI test), worst stage, nand2_1 Bv->Y^ -8.8 % (STA 103.4 ps, SPICE 113.4 ps, input slew 101 ps): a 101 ps linear ramp into the cell with the nand3_1 C pin capacitance (2.726 fF) gives 103.4 ps and into a real nand3_1 101.2 ps (the load and its Miller coupling are not the cause); driven by a real nand3_1 edge of 98.6 ps (20-80 %) the cell takes 113.0 ps. The cause is the shape of a real falling edge, of which NLDM keeps only the 20-80 % time. (Measured on the 7-slew sample library before the replay set gmin 1e-15; the current run on the 13-slew sample, with the replay options, has the same worst arc at -11.0 %: STA 109.5 ps, SPICE 123.0 ps, input slew 74.6 ps, 5 fF port load; not re-analysed.)
 - Near-threshold libraries (0.60, 0.45 V at 25 and 125 C; 0.25 V, the lowest supply where inv_1, nand2_1 and nand3_1 all characterise at 25 C): inv_1, nand2_1, nand3_1 on the scaled 13 x 13 grid from the near-threshold sweep (extracted), merged per corner; buf_8 (sta_comb only, on no timed path) on the reduced 3 x 3 grid. Designs: sta_comb (Yosys onto those four cells), the gate-level chains sta_chain (inv_1, nand2_1) and fault_nand3_chain (nand3_1, inv_1; also the CI near-threshold case). -40 C: not reported, see the closing note of issue 6 (the 0.60 V characterisation sessions ran > 15 min per cell and did not finish in this session).
 - Replay options: the replay deck now sets the characterisation decks' `reltol=1e-4 gmin=1e-15`. With ngspice's default gmin (1e-12 S) fault_nand3_chain at 0.25 V replayed 19 % fast (3.650 ms against 4.524 ms; stage 1, nand3_1 Cv->Y^ with the port's linear 144 us ramp, 649 us against the table's 960 us, while the same cell alone with that ramp and 2.015 fF gives 959.8 us at gmin 1e-15). Whole-path error there: +27.1 % -> +2.5 %. At 0.45 V the change is 1.7 points (fault_nand3_chain -4.4 % -> -6.1 %), at 0.60 V 0.3 points.
 - sta_chain misses the bound at every near-threshold corner but 0.25 V (-11.2 % to -13.0 %), sta_comb and fault_nand3_chain do not (worst 6.2 %). Two causes, measured at 0.60 V, 25 C: (1) `u5` has both inputs on net n4. OpenSTA times its B->Y arc with A steady, an arc the circuit does not have, and write_path_spice instantiates u5 twice (as a load of n4 with A and B on n4, and as the stage with A held at VDD), so n4 carries three pin loads where the netlist has two. STA 195.7 ns against 276.0 ns replayed (-28 %); with the one physical u5 (A and B both switching) the stage takes 346.8 ns and the path 1.380 us (-19.9 %). The case needs u5's A on a side input (not an STA or table error; tests/cases/sta_chain.v is not this helper's file). Without u5's stage the path is -7.2 %. (2) Real edges against linear ramps: every stage whose input is a real rising edge from a subthreshold pull-up (X^->Yv) is slower in the replay by 7-16 %, falling-input stages do not (sta_comb stages at 0.60 V: A^/B^/C^ -7.3 to -15.8 %, Av/Bv/Cv -2.3 to +8.0 %; the two port-driven first stages +6.8 and +8.0 %). inv_1 `u3` of sta_chain: STA 117.8 ns; the cell alone with a linear ramp of STA's slew (158.8 ns) into a real nand2_1 B pin gives 117.2 ns (the table and load are right), in the path with the real nand2_1 edge 132.2 ns. NLDM keeps only the 20-80 % time of the input; the cure is in the characterisation (input edges shaped like a cell's output, e.g. through a driver cell), not in STA.
@@ -81,12 +81,12 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 
 ## tt_025C_1v80 sta_comb
 
-2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 21 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 2.2%, median 1.2%. Worst stage: inv_1 A^->Yv in path 1, +14.6% (STA 37.08 ps, SPICE 32.34 ps, input slew 23.05 ps, load 5.102 fF). SDF written and read back with no warning, 230/230 delays annotated.
+2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 15 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 2.8%, median 2.3%. Worst stage: nand2_1 Bv->Y^ in path 2, -11.0% (STA 109.47 ps, SPICE 123.02 ps, input slew 74.62 ps, load 5.000 fF). SDF written and read back with no warning, 290/290 delays annotated.
 
 | path | from -> to | stages | STA ps | SPICE ps | rel err |
 |---|---|---|---|---|---|
-| 1 | a[3] -> gt | 6 | 653.96 | 654.99 | -0.2% |
-| 2 | b[5] -> par | 5 | 624.80 | 611.45 | +2.2% |
+| 1 | b[2] -> par | 8 | 711.79 | 723.97 | -1.7% |
+| 2 | a[1] -> gt | 8 | 683.11 | 703.04 | -2.8% |
 
 ## tt_025C_1v80 sta_datapath
 
