@@ -1,35 +1,149 @@
-# dfrtp_1 and ebufn_2 against the kit at tt_025C_1v80
+# dfrtp_1 and ebufn_2 against the kit at tt_025C_1v80, both netlists
 
-Made by `python -m yovmin.characterize.seqcompare --netlist schematic extracted --sensitivity`
-from `python -m yovmin.characterize.sequential --cell ebufn_2 dfrtp_1 --netlist schematic --diagonal`.
+Made by
 
-- Netlist: the kit schematic only; the extracted-netlist run did not fit the time this
-  session had (the machine ran at load ~30; dfrtp_1's RC netlist is ~4x slower per transient).
-- Delay tables (clock_to_q, clear, ebufn_2 combinational, enable, disable): full 7x7 kit grids.
-- Constraint tables: the grid diagonal (i == j) only.  Of those, hold (1.5, 1.5) rise and fall
-  and removal (1.5, 1.5) are missing: one bisection iteration each (data edge 0.81 ns before
-  the clock's 50 % point, the flop near-metastable) hit ngspice "Timestep too small" at the
-  clock's falling edge (t = 25.77 ns) and the runner rejected the deck.  Re-running that
-  iteration alone: it fails the same way with method=trap, with 1 Gohm shunts on the
-  series sources and with rshunt=1e12; with trtol=1 (default 7) it completes and fails the
-  criterion, as its neighbours say.  seq_constraint.sp now sets trtol=1; the numbers in
-  this report are from the decks before that change (trtol=7).
-- min_pulse_width: 6 of 9 points (slews 0.5 and 1.5 ns) are ramp-limited in both the kit
-  and ours (width = full ramp = slew / 0.6), hence the zero median; the 0.01 ns points are
-  the real comparison (ours 80 / 117 / 117 ps vs kit 154 / 210 / 181 ps).
-- three_state_disable: ours is measured into a fixed test load (3.25 fF + 50 kohm to the
-  opposite rail, 10 % of VDD from the pre-edge level), which adds the test load's RC
-  (~20-30 ps) to the driver turn-off; the kit's values are flat in load as ours are.
-  7 points whose kit value is within 20 ps of zero are counted by absolute error only.
+    python -m yovmin.characterize.sequential --cell ebufn_2 dfrtp_1 --netlist extracted   # and schematic
+    python -m yovmin.characterize.seqcompare --netlist extracted schematic --heldout --sensitivity --recovery
 
-Pushout criterion (setup/hold at slews 0.01/0.01 ns, `seq_pushout_schematic.csv`):
+Full kit grids for every table (7x7 delays, 3x3 constraints, 3 pulse widths); no diagonal-only
+tables any more.  `kit_compare_seq.csv` has the numbers; relative error = (ours - kit) / |kit|;
+constraint and disable points whose kit value is within 20 ps of zero count by absolute error only.
 
-| check | 5 % | 10 % | 20 % | bound (ps) |
-|---|---|---|---|---|
-| setup rise | 52.4 | 38.9 | 32.9 | 10.5 |
-| setup fall | 89.1 | 83.9 | 79.4 | 5.6 |
-| hold rise | -20.2 | -21.7 | -23.2 | 2.2 |
-| hold fall | -27.0 | -38.9 | -49.4 | 12.0 |
+## Per arc type, median / worst
 
-Bound = bisection interval (0.75 ps, the last bracket of a 1 ps resolution) plus half the
-spread between the 5 % and 20 % results (`seq_bounds_schematic.csv`).
+| cell | arc type | extracted rel. | extracted abs. (ps) | schematic rel. | schematic abs. (ps) |
+|---|---|---|---|---|---|
+| dfrtp_1 | clock_to_q (196) | 8.8 % / 37 % | 18 / 537 | 25 % / 49 % | 109 / 349 |
+| dfrtp_1 | clear (98) | 3.2 % / 20 % | 4.7 / 47 | 18 % / 34 % | 53 / 165 |
+| dfrtp_1 | setup (18) | 21 % / 107 % | 35 / 87 | 24 % / 192 % | 39 / 97 |
+| dfrtp_1 | hold (18) | 17 % / 125 % | 18 / 57 | 32 % / 257 % | 42 / 114 |
+| dfrtp_1 | recovery (9) | 28 % / 230 % | 63 / 109 | 76 % / 1075 % | 240 / 353 |
+| dfrtp_1 | removal (9) | 18 % / 27 % | 114 / 169 | 41 % / 60 % | 231 / 378 |
+| dfrtp_1 | min_pulse_width (9) | 0 % / 6.4 % | 0 / 13 | 0 % / 54 % | 0 / 115 |
+| ebufn_2 | combinational (196) | 20 % / 115 % | 38 / 209 | 6.0 % / 40 % | 11 / 168 |
+| ebufn_2 | three_state_enable (196) | 21 % / 121 % | 45 / 206 | 6.8 % / 36 % | 11 / 111 |
+| ebufn_2 | three_state_disable (98, 7 near zero) | 101 % / 385 % | 51 / 234 | 54 % / 423 % | 28 / 258 |
+
+- The flop follows the kit far better from the extracted netlist (clock_to_q 8.8 % vs 25 %,
+  clear 3.2 % vs 18 %, recovery 63 ps vs 240 ps): the kit's flop was evidently characterised with
+  parasitics.  ebufn_2 goes the other way (schematic 6 %, extracted 20 %; extracted transitions
+  are 2x the kit's at the smallest load, e.g. rise 83 ps vs 39 ps).
+- clock_to_q worst (537 ps, 36 %) is rise_transition at the largest load (0.175 pF): ours 2.03 ns,
+  kit 1.49 ns, the same at every clock slew.  Not explained yet.
+- min_pulse_width: 6 of 9 points are ramp-limited in both (width = full ramp = slew / 0.6);
+  at 0.01 ns the extracted flop gives CLK high 155 / CLK low 197 / RESET_B low 169 ps vs the kit's
+  154 / 210 / 181 ps (schematic: 80 / 117 / 117 ps).
+- three_state_disable: measured into a fixed test load (3.25 fF + 50 kohm to the opposite rail,
+  departure 10 % of VDD from the pre-edge level), which adds the load's RC; the kit's values are
+  flat in load as ours are.
+
+## Recovery and removal: why they were far from the kit
+
+Kit: `violation_delay_degrade_pct : 10` on the recovery/removal groups too, so the kit's criterion
+is a 10 % clock-to-q degradation like ours.  Measured (`seq_recovery_extracted.csv`,
+`seq_recovery_schematic.csv`, ps):
+
+1. **Netlist, the main cause.**  The capture boundary (RESET_B release after the clock edge at
+   which the flop still captures D = 1) moves from +119 ps (schematic) to +219 ps (extracted) at
+   slews 0.01/0.01: the extracted clock buffers and master latch are slower.  Same criterion,
+   recovery median error 240 ps (schematic) -> 63 ps (extracted); removal 231 -> 114 ps.
+2. **Criterion.**  Recovery with the 10 % pushout vs capture only (Q reaches 1 and holds,
+   pushout 5, the same boundary as pushout 1 and 2) on the extracted netlist, against the kit:
+
+   | clk / reset slew (ns) | 10 % pushout | capture only | kit |
+   |---|---|---|---|
+   | 0.01 / 0.01 | -165 | -219 | -229 |
+   | 0.01 / 0.5 | -62 | -357 | -101 |
+   | 0.01 / 1.5 | +230 | -588 | +169 |
+   | 0.5 / 0.01 | -304 | -343 | -378 |
+   | 1.5 / 0.01 | -394 | -428 | -503 |
+   | 1.5 / 1.5 | -89 | -767 | -176 |
+
+   Capture-only matches the kit at one point and misses the slow-reset points by 250-750 ps; the
+   10 % pushout follows the kit's trend with RESET_B slew (the release ramp delays the captured Q),
+   so the kit's own criterion is the 10 % one and we keep it.  The pushout remaining error
+   (ours 35-110 ps later than the kit) grows with clock slew.
+3. **Removal** is the no-capture side of the same boundary (Q must stay below 10 % of VDD; the
+   result is the same from 5 % to 80 % of VDD: the flop either captures or not, within 1 ps).
+   Ours is 78-169 ps earlier than the kit at every point; the offset grows with both slews.
+   The kit's value cannot be a no-capture boundary of the same flop (its recovery and removal
+   differ by 72-870 ps while ours differ by 1 ps at capture only); the kit's removal stimulus
+   is not known to us.  Left open.
+4. Reset pulse timing was checked: every deck releases RESET_B > 1 ns before the first clock and
+   verifies Q before the measured edge (clock_to_q decks check Q high before the clear edge; the
+   constraint decks' relaxed run must pass first).
+
+## Setup/hold absolute bounds
+
+Near zero a relative error says nothing, so setup/hold carry an absolute bound (ps):
+bound = bisection interval (the last bracket of the 1 ps resolution) + half the spread between
+the 5 % and 20 % pushout results (`seq_bounds_<netlist>.csv`, from `seq_pushout_<netlist>.csv`,
+slews 0.01/0.01):
+
+| netlist | check | 5 % | 10 % (table) | 20 % | bisection interval | bound |
+|---|---|---|---|---|---|---|
+| extracted | hold fall | -24.0 | -40.4 | -55.4 | 0.75 | 16.5 |
+| extracted | hold rise | -38.2 | -39.7 | -41.9 | 0.75 | 2.6 |
+| extracted | setup fall | 135.5 | 127.3 | 119.8 | 0.75 | 8.6 |
+| extracted | setup rise | 107.1 | 83.8 | 62.9 | 0.75 | 22.8 |
+| schematic | hold fall | -26.9 | -38.9 | -49.4 | 0.75 | 12.0 |
+| schematic | hold rise | -20.2 | -21.7 | -23.2 | 0.75 | 2.2 |
+| schematic | setup fall | 89.1 | 83.8 | 78.6 | 0.75 | 6.0 |
+| schematic | setup rise | 52.4 | 38.9 | 32.2 | 0.75 | 10.9 |
+
+The bisection interval is measured (x_pass - x_fail of the run); the pushout spread is how far
+the value moves when the criterion changes from 5 % to 20 %, i.e. how much of the number is the
+choice of criterion rather than the circuit.  A table value is trusted to +-bound.  The bounds
+are measured at slews 0.01/0.01 only (the sensitivity decks for the rest of the grid were not run).
+The CI test checks one setup and one hold value by direct pass/fail runs 1 ps either side of the
+bisection bracket (`tests/tools/test_sequential.py`).
+
+## Held-out (direct SPICE at off-grid slews vs OpenSTA's interpolation of our tables)
+
+`heldout_seq.csv` (summary) and `heldout_seq_points.csv`.  clock_to_q, ebufn_2 combinational,
+enable and disable: slew midpoints 0/2/4 x every load midpoint (72 points each).  Setup/hold:
+the two diagonal midpoints of the 3x3 constraint grid (0.0707 and 0.866 ns; OpenSTA gives clock
+and data the same transition), rise and fall; hold looked up with `report_dcalc -min`.
+
+| netlist | cell | arc type | points | median rel. | worst rel. | worst abs. (ps) |
+|---|---|---|---|---|---|---|
+| extracted | dfrtp_1 | clock_to_q | 72 | 0.27 % | 1.2 % | 6.4 |
+| extracted | dfrtp_1 | setup | 4 | 4.5 % | 8.9 % | 9.5 |
+| extracted | dfrtp_1 | hold | 4 | 2.1 % | 15 % | 7.0 |
+| extracted | ebufn_2 | combinational | 72 | 0.12 % | 4.5 % | 18.0 |
+| extracted | ebufn_2 | three_state_enable | 72 | 0.16 % | 5.3 % | 19.2 |
+| extracted | ebufn_2 | three_state_disable | 72 | 0.19 % | 2.1 % | 3.3 |
+| schematic | dfrtp_1 | clock_to_q | 72 | 0.47 % | 1.5 % | 4.5 |
+| schematic | dfrtp_1 | setup | 4 | 2.6 % | 11 % | 10.3 |
+| schematic | dfrtp_1 | hold | 4 | 6.9 % | 13 % | 6.0 |
+| schematic | ebufn_2 | combinational | 72 | 0.17 % | 2.0 % | 6.5 |
+| schematic | ebufn_2 | three_state_enable | 72 | 0.16 % | 2.4 % | 6.8 |
+| schematic | ebufn_2 | three_state_disable | 72 | 0.33 % | 2.3 % | 2.5 |
+
+Setup/hold relative errors reach 9-15 % because the values are small (tens of ps) and the kit's
+3-point constraint grid (0.01, 0.5, 1.5 ns) is coarse; absolute errors stay at or under 10.3 ps.
+The ebufn_2 extracted worst cases (4.5-5.3 %, 18-19 ps) are the largest-load, slowest-slew
+midpoints.
+
+## Leakage (checked against the operating point)
+
+The old leakage was a transient average 150-200 ns after each state change.  Against a DC
+operating point of the same state it was 2x too high for dfrtp_1 (state !RESET_B&!CLK&!D&!Q:
+67.7 pA, still decaying, vs .op 33.4 pA) and up to 95x for ebufn_2's disabled states (1.35 nW vs
+0.014 nW; Z floats on the load, tau ~ ms).  Now: dfrtp_1 holds each state 20 us (33.7 pA, within
+1 % of .op; max step 10 ns, Q checked in every state), ebufn_2 uses .op per state (unique).
+Ours are still ~4.4x (dfrtp_1) and ~5.3x (ebufn_2) the kit's values: the kit's leakage comes from
+other models; the .op agrees with our transient, so this is not a measurement artefact.
+Extracted dfrtp_1 states RESET_B&CLK&D&Q and RESET_B&!CLK&!D&Q read 1.09 and 2.51 nW (schematic
+0.066 nW): not yet explained (settling of an extracted node is the suspect).
+
+## Run times (this machine, shared, load ~10)
+
+| cell, netlist | grid | decks | wall |
+|---|---|---|---|
+| ebufn_2 extracted | full | 8 | 56 s (-j 2) |
+| ebufn_2 schematic | full | 8 | 43 s (-j 2) |
+| dfrtp_1 schematic | full | 71 | ~7 min (-j 2) |
+| dfrtp_1 extracted | full | 71 | ~26 min (-j 1) |
+| ebufn_2 extracted tt_025C_0v60 / 0v45 | reduced | 3 | 17 s / 51 s (-j 1) |
+| dfrtp_1 extracted tt_025C_0v60 / 0v45 | reduced | 12 | 856 s / NT45_TIME (-j 1) |
