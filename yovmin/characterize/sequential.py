@@ -137,6 +137,9 @@ STATES = [  # (RESET_B, CLK, D, Q) in the order the static deck walks them; each
 # LEAK_TMAX_NS keeps every state right (100 ns lost Q in RESET_B&CLK&!D&Q; Q is now checked).
 LEAK_HOLD_NS = 20000.0
 LEAK_TMAX_NS = 10.0
+# The average ends hold/40 before the next state's edge: ending on the edge put its first
+# current sample (0.25 uA, extracted) into the last 10 ns step and read 1.09 / 2.51 nW for
+# RESET_B&CLK&D&Q / RESET_B&!CLK&!D&Q instead of ~0.07 nW.
 
 
 def static_job(cell, corner, netlist) -> tuple[ngspice.Job, dict]:
@@ -181,7 +184,7 @@ def static_job(cell, corner, netlist) -> tuple[ngspice.Job, dict]:
             continue
         name = f"i_state_{k}"
         meas.append(fill((seqdeck.DECKS / "seq_meas_current.sp").read_text(),
-                         {"name": name, "t0": num(t - hold / 4), "t1": num(t)}))
+                         {"name": name, "t0": num(t - hold / 4, 9), "t1": num(t - hold / 40, 9)}))
         names[name] = ("leak", k)
         names[f"{name}_q"] = ("q", k)
     tstop = t + W
