@@ -134,8 +134,46 @@ operating point of the same state it was 2x too high for dfrtp_1 (state !RESET_B
 1 % of .op; max step 10 ns, Q checked in every state), ebufn_2 uses .op per state (unique).
 Ours are still ~4.4x (dfrtp_1) and ~5.3x (ebufn_2) the kit's values: the kit's leakage comes from
 other models; the .op agrees with our transient, so this is not a measurement artefact.
-Extracted dfrtp_1 states RESET_B&CLK&D&Q and RESET_B&!CLK&!D&Q read 1.09 and 2.51 nW (schematic
-0.066 nW): not yet explained (settling of an extracted node is the suspect).
+The first 20 us run read 1.09 and 2.51 nW in the extracted states RESET_B&CLK&D&Q and
+RESET_B&!CLK&!D&Q: the average ended on the next state's edge, whose first current sample
+(0.25 uA) fell into the last 10 ns step.  The window now ends hold/40 before the edge; all 12
+states read 0.056-0.074 nW on both netlists (the extracted current is still creeping down,
+46 -> 37 pA over the last 15 us of a state, so these are upper bounds by ~5 %).
+
+## Below the shipped supplies: tt_025C_0v60 and tt_025C_0v45 (extracted, reduced grid)
+
+`python -m yovmin.characterize.sequential --cell ebufn_2 dfrtp_1 --corner tt_025C_0v60 tt_025C_0v45 --netlist extracted --reduced`
+
+Before: every window used (1.8/V)^3 (64x at 0.45 V) while the delay grows ~5e4x, so the decks
+ran out of time.  Now, below 1.28 V (`seqdeck`): windows = 4 x the measured FO4 delay ratio of
+the extracted inv_1 (the `grids.fo4` decks); fixed steps, fast edges and the bisection
+resolution scale with that ratio (or the slew scale for edges); slew indices follow the grid rule
+of `characterize/grids.py` (kit grid x s, every interval split in two; the reduced grid keeps the
+first and middle index).  Four things broke on the way and are fixed, each with its measurement
+beside the code: pwl times printed with 6 digits merged 0.17 ns edges in long windows (now more
+digits when needed); the 50 kohm disable test load swamped the driver at 0.6 V (Z "high" 0.6 mV;
+now 50 kohm x delay ratio, driven levels checked); a floating Z crept to 41 % of VDD before the
+enable edge at 0.45 V (A now changes just before it); the leakage states were checked for Q.
+
+| | tt_025C_0v60 | tt_025C_0v45 |
+|---|---|---|
+| FO4 delay ratio / slew scale s / window factor | 2026 / 1800 / 8103 | 49 544 / 44 000 / 198 174 |
+| dfrtp_1 clock_to_q rise / fall (slew 0.01 s, 0.5 fF) | 623 / 649 ns | 15.9 / 13.4 us |
+| dfrtp_1 clear | 362 ns | 6.33 us |
+| dfrtp_1 setup rise / fall | 168 / 523 ns | 4.34 / 7.84 us |
+| dfrtp_1 hold rise / fall | -30 / -33 ns | -1.13 / -0.29 us |
+| dfrtp_1 recovery / removal | -109 / 398 ns | -3.46 / 9.15 us |
+| dfrtp_1 min_pulse_width CLK high / low | 424 / 418 ns | 10.3 / 8.2 us |
+| ebufn_2 A->Z rise / fall | 230 / 242 ns | 6.22 / 4.52 us |
+| ebufn_2 enable rise / fall | 191 / 193 ns | 3.19 / 3.37 us |
+| ebufn_2 disable rise / fall | 144 / 118 ns | 3.36 / 2.76 us |
+| leakage dfrtp_1 / ebufn_2 | 0.0047-0.0053 / 0.0013-0.0015 nW | 0.0026-0.0027 / 0.0008 nW |
+| time dfrtp_1 / ebufn_2 (-j 1, shared machine) | 856 s / 17 s | 714 s / 51 s |
+
+OpenSTA reads both libraries at both corners with no warning (`opensta.read_liberty`, which
+fails on any Warning/Error line).  Doubtful: ebufn_2 enable transitions at 0.45 V (43 / 50 us,
+10x the A->Z transitions of 1.1-5.1 us) look like Z still creeping from the float before the
+edge; enable delays (50 %) are in line with A->Z.  Only the reduced grid was run below 1.28 V.
 
 ## Run times (this machine, shared, load ~10)
 
@@ -146,4 +184,4 @@ Extracted dfrtp_1 states RESET_B&CLK&D&Q and RESET_B&!CLK&!D&Q read 1.09 and 2.5
 | dfrtp_1 schematic | full | 71 | ~7 min (-j 2) |
 | dfrtp_1 extracted | full | 71 | ~26 min (-j 1) |
 | ebufn_2 extracted tt_025C_0v60 / 0v45 | reduced | 3 | 17 s / 51 s (-j 1) |
-| dfrtp_1 extracted tt_025C_0v60 / 0v45 | reduced | 12 | 856 s / NT45_TIME (-j 1) |
+| dfrtp_1 extracted tt_025C_0v60 / 0v45 | reduced | 12 | 856 s / 714 s (-j 1) |
