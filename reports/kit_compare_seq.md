@@ -158,7 +158,7 @@ enable edge at 0.45 V (A now changes just before it); the leakage states were ch
 | | tt_025C_0v60 | tt_025C_0v45 |
 |---|---|---|
 | FO4 delay ratio / slew scale s / window factor | 2026 / 1800 / 8103 | 49 544 / 44 000 / 198 174 |
-| dfrtp_1 clock_to_q rise / fall (slew 0.01 s, 0.5 fF) | 623 / 649 ns | 15.9 / 13.4 us |
+| dfrtp_1 clock_to_q rise / fall (smallest slew, 0.5 fF) | 623 / 649 ns | 15.9 / 13.4 us |
 | dfrtp_1 clear | 362 ns | 6.33 us |
 | dfrtp_1 setup rise / fall | 168 / 523 ns | 4.34 / 7.84 us |
 | dfrtp_1 hold rise / fall | -30 / -33 ns | -1.13 / -0.29 us |
