@@ -1,0 +1,65 @@
+# Near-threshold sweep: measured findings (issue #5)
+
+Numbers below are from `build/sweep/status.csv`, the held-out point files under
+`build/report/heldout/` and `reports/delay_mc.csv` (tt, extracted netlists, combined model library);
+the generated summary is `reports/nearthreshold.md`.
+
+## Held-out error below 0.35 V: cell_fall where the delay crosses zero
+
+At 25 C the worst held-out error is at most 2.8 % (inv_1/nand2_1/nand3_1) from 0.60 V down to 0.35 V, for all
+four tables. At 0.30 V and below, only `cell_fall` fails the 5 % bound; the three other tables stay at 0.4 to
+2.8 % down to 0.15 V:
+
+| corner | cell_fall worst (inv_1 / nand2_1 / nand3_1) | other tables worst | points with a negative cell_fall |
+|---|---|---|---|
+| tt_025C_0v30 | 11.4 / 4.6 / 2.3 % | 2.8 % | 0 |
+| tt_025C_0v25 | 46 / 125 / 32 % | 2.9 % | 7 / 8 / 2 |
+| tt_025C_0v20 | 198 / 277 / 65 % | 2.7 % | 23 / 35 / 35 |
+| tt_025C_0v15 | 121 / 201 / 495 % | 2.0 % | 51 / 86 / 107 |
+
+Cause (measured in the tables): below 0.35 V the falling-output delay is no longer monotonic in input slew.
+inv_1 at 0.30 V, 0.5 fF: 25 us at 25 us slew, a maximum of 195 us near 1.07 ms, then 35 us at 3.04 ms and
+-61 us at 3.75 ms. The output starts falling while the rising input is still far below 50 % of VDD: the nfet's
+subthreshold current overtakes the pfet's well before mid-rail at this temperature. The worst points all sit
+where the delay passes through zero, so the relative error divides a few-microsecond interpolation error by
+a value near zero. The absolute error stays small against the input slew: at most 1.2 to 4.6 % of the
+point's slew at every supply from 0.35 to 0.15 V.
+
+A finer slew axis is not the fix. With index_1 split into 4 geometric steps per kit interval instead of 2
+(25 x 13 points, otherwise the same rule; run in a separate build, `/tmp` script, not committed),
+inv_1 at tt_025C_0v30 gave a cell_fall worst of 13.3 % (11.4 % with the 13 x 13 rule), at the same
+point (slew midpoint near the zero crossing, load 0.64 fF). The remaining error lies along the load axis
+at the first load interval, where the delay rises from 35 to 87 us across 0.50 to 0.82 fF. That is the
+next grid change to measure: refine index_2's first intervals below 0.35 V. For delays that cross zero, any
+grid leaves some points with an unbounded relative error. Those points need an absolute-error criterion
+scaled to the corner (held-out already counts |delay| < 5 ps with absolute error at 1.8 V). That is a
+decision about the bound, so it is left to the owner of `report/heldout.py` and not made here.
+
+## Where cells stop switching (25 C)
+
+inv_1, nand2_1 and nand3_1 characterise at 0.20 and 0.15 V (all four tables, held-out transitions within
+2.7 %). An earlier run reported "stops switching" at 0.20 V. That report was an artefact: PWL breakpoints at
+t1 and t1 + ramp were merged by 9-digit printing (fixed in 2f8ec60), not a cell that failed to switch
+(probe log: cell_rise 81 ms measured at 0.29 s window). `sweep.stops_switching` still treats any missing
+measure as "stops switching". A stop below 0.15 V should be checked against the deck before it is
+believed (slow test: the reference FO4 chain stops at 0.15 V, DC gain 0.71).
+
+## Cost
+
+With the transition-capped step (commit 6a7344e), the cost depends strongly on the corner. At 25 C, 0.60/0.45 V:
+inv_1 1-2.5 min of characterisation plus 1-2 min of held-out per corner, and a21oi_2 (845 points) 32 min plus 23 min.
+o2bb2ai_1 (2028 points) 23 plus 21 min. At -40 C, 0.60 V, nand2_1 took more than 10 min for characterisation alone.
+Its deck steps at 1.09 ns over a 542 us window (500 000 steps per point) because the window follows 10 % of the
+arc's slowest delay while the step follows the point's own transition. At 125 C, inv_1 takes 35 s + 40 s per
+corner. A full 10-cell, 3-temperature, 17-supply sweep does not fit a session at this cost. The step/window
+rule in `combinational.py` (window per point from the probe's far-corner delay) is what to change.
+
+## Delay distributions
+
+`reports/delay_mc.csv`: tt_mm, seed 20261216, 100 samples, all arcs of a cell in one session per sample.
+Spread grows as the supply falls. inv_1 cell_rise sigma/mean at 25 C is 0.155 at 0.60 V, 0.227 at 0.45 V and
+0.252 at 0.35 V (0.016 at 1.8 V, earlier run). The falling edge spreads most (nfet_01v8 sigma Vth 52 mV vs the
+pfet), worst through the three-nfet stack: nand3_1 fall_transition sigma/mean is 1.02 at 25 C, 0.45 V. The
+histograms are right-skewed with single samples at 5-10x the median (`reports/delay_mc_nand3_1_tt_025C_0v45.png`).
+inv_4's fall_transition spread at 25 C, 0.45 V is only 0.031. Its mid-grid load is small for a x4 driver, so the
+output follows the 5.4 us input ramp.
