@@ -40,8 +40,26 @@ def corners(temps=TEMPS_C, supplies=SUPPLIES_V) -> list[str]:
 
 
 def stops_switching(e: SimulationError) -> bool:
-    """A measure never found inside the largest window: the output did not cross its threshold."""
-    return e.measure is not None or "did not settle" in e.why or "does not switch" in e.why
+    """A measure that found no crossing in a deck that ran to its end, or a probe / FO4 run whose
+    window grew to its limit: the output did not cross its threshold.  A killed or crashed ngspice
+    (non-zero exit, timeout) or a convergence failure is not a cell that stops switching: at
+    tt_n40C_0v60 a session ended by SIGTERM ('ngspice exited -15') was reported as inv_1 and
+    nand3_1 stopping there.
+
+    >>> from pathlib import Path
+    >>> err = lambda m, why: SimulationError(Path("d.sp"), Path("d.log"), m, why)
+    >>> stops_switching(err("cell_fall__3", "measurement failed (no value)"))
+    True
+    >>> stops_switching(err("cell_fall__16", "ngspice exited -15"))
+    False
+    >>> stops_switching(err(None, "probe of inv_1 at tt_025C_0v20 did not settle in 1.45e+04 s"))
+    True
+    >>> stops_switching(err("cell_fall__0", "doAnalyses: TRAN:  Timestep too small"))
+    False
+    """
+    if e.why == "measurement failed (no value)":
+        return True
+    return any(k in e.why for k in ("did not settle", "does not switch", "stops switching"))
 
 
 def chain(cell: str, temp_C: float, supplies: list[float], netlist: str, heldout: bool) -> list[dict]:
