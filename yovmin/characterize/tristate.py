@@ -50,14 +50,18 @@ def sweep_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[
     P = 2 * r + 3e-9 * seqdeck.slow_factor(corner)
     sf = seqdeck.step_factor(corner)
     c_F = seqdeck.cap_pf_to_F(corner)
-    te = [(0, 0)]
-    for k, to in ((1, 1), (3, 0), (6, 1), (8, 0)):
-        te += [(k * P, (1 - to) * vdd), (k * P + r, to * vdd)]
     # A changes while Z floats (k = 2, 7).  Below the shipped supplies it changes only ``gap``
     # before the enable edge: measured at tt_025C_0v45 (ebufn_2 extracted, 3.25 fF), the floating
     # Z crept from 0.04 V to 0.19 V (41 % of VDD) in the 0.6 ms between A rising and TE_B falling,
     # so the enable edge no longer started from the opposite rail (negative 20-80 % transition).
     gap = r + 1e-9 * seqdeck.delay_ratio(corner) if seqdeck.near_threshold(corner) else None
+    # ... and TE_B releases Z only 2 gaps before its enable edge: still at 0.45 V, Z crept from
+    # 0 to 0.06 V in the 1.1 ms float before A changed and sat at 25 % of VDD at the edge, so the
+    # 20 % crossing came before the edge (enable rise transition 43 us vs A->Z 5 us).
+    te = [(0, 0)]
+    for k, to in ((1, 1), (3, 0), (6, 1), (8, 0)):
+        t = (k + 2) * P - 2 * gap if gap is not None and k in (1, 6) else k * P
+        te += [(t, (1 - to) * vdd), (t + r, to * vdd)]
     a = [(0, 0)]
     for k, to in ((2, 1), (4, 0), (5, 1), (7, 0)):
         t = (k + 1) * P - gap if gap is not None and k in (2, 7) else k * P
@@ -66,7 +70,7 @@ def sweep_job(cell: str, corner: str, netlist: str, slew: float, loads_pf: list[
     a.append((9 * P, 0))
     v.update(a_pwl=seqdeck.pwl(a), te_pwl=seqdeck.pwl(te), c0=num(loads_pf[0] * c_F),
              loads=" ".join(num(c * c_F) for c in loads_pf), tstep=num(2e-12 * sf), tstop=num(9 * P),
-             tstep_dis=num(10e-12 * sf), t_dis_end=num(2 * P), te_dis_pwl=seqdeck.pwl(te[:3]), c_test=num(C_TEST_PF * c_F), t_dis=num(0.9 * P), t_en_r=num(2.9 * P), t_a_f=num(3.9 * P),
+             tstep_dis=num(10e-12 * sf), t_dis_end=num(2 * P), te_dis_pwl=seqdeck.pwl([(0, 0), (P, 0), (P + r, vdd)]), c_test=num(C_TEST_PF * c_F), t_dis=num(0.9 * P), t_en_r=num(2.9 * P), t_a_f=num(3.9 * P),
              t_a_r=num(4.9 * P), t_en_f=num(7.9 * P), rpull=num(rpull_ohm(corner)), dis_frac=num(DISABLE_FRAC),
              dis_pct=num(100 * DISABLE_FRAC))
     return ngspice.Job(f"{cell}_tri_{slew:g}",

@@ -153,7 +153,10 @@ first and middle index).  Four things broke on the way and are fixed, each with 
 beside the code: pwl times printed with 6 digits merged 0.17 ns edges in long windows (now more
 digits when needed); the 50 kohm disable test load swamped the driver at 0.6 V (Z "high" 0.6 mV;
 now 50 kohm x delay ratio, driven levels checked); a floating Z crept to 41 % of VDD before the
-enable edge at 0.45 V (A now changes just before it); the leakage states were checked for Q.
+enable edge at 0.45 V, making the 20 % crossing come before the edge (enable rise transition
+43 us vs A->Z 5 us): below 1.28 V TE_B now releases Z and A changes only a few FO4 delays before
+the enable edge, and the enable transitions equal A->Z's (5.13 / 1.10 us); the leakage states
+are checked for Q.
 
 | | tt_025C_0v60 | tt_025C_0v45 |
 |---|---|---|
@@ -165,15 +168,14 @@ enable edge at 0.45 V (A now changes just before it); the leakage states were ch
 | dfrtp_1 recovery / removal | -109 / 398 ns | -3.46 / 9.15 us |
 | dfrtp_1 min_pulse_width CLK high / low | 424 / 418 ns | 10.3 / 8.2 us |
 | ebufn_2 A->Z rise / fall | 230 / 242 ns | 6.22 / 4.52 us |
-| ebufn_2 enable rise / fall | 191 / 193 ns | 3.19 / 3.37 us |
+| ebufn_2 enable rise / fall (transition) | 194 / 193 ns (209 / 37 ns) | 4.28 / 3.65 us (5.13 / 1.10 us) |
 | ebufn_2 disable rise / fall | 144 / 118 ns | 3.36 / 2.76 us |
 | leakage dfrtp_1 / ebufn_2 | 0.0047-0.0053 / 0.0013-0.0015 nW | 0.0026-0.0027 / 0.0008 nW |
-| time dfrtp_1 / ebufn_2 (-j 1, shared machine) | 856 s / 17 s | 714 s / 51 s |
+| time dfrtp_1 (-j 1) / ebufn_2 (-j 2), shared machine | 856 s / 15 s | 714 s / 21 s |
 
 OpenSTA reads both libraries at both corners with no warning (`opensta.read_liberty`, which
-fails on any Warning/Error line).  Doubtful: ebufn_2 enable transitions at 0.45 V (43 / 50 us,
-10x the A->Z transitions of 1.1-5.1 us) look like Z still creeping from the float before the
-edge; enable delays (50 %) are in line with A->Z.  Only the reduced grid was run below 1.28 V.
+fails on any Warning/Error line).  Only the reduced grid was run below 1.28 V, extracted only,
+25 C only; no kit reference exists there.
 
 ## Run times (this machine, shared, load ~10)
 
