@@ -79,12 +79,19 @@ extraction takes 0.3–0.4 s per cell plus about 0.4 s of LVS.
 probe session that sizes the simulation windows, then one ngspice session per cell and corner for every table point
 (cell_rise, cell_fall, rise_transition, fall_transition on the kit's grids, delays at the kit header's input/output
 thresholds, slews between its slew thresholds divided by slew_derate_from_library), input capacitance (charge over
-each edge) and leakage per input state. Arcs come from each cell's Liberty `function`; arcs with several sensitising
+each edge, the difference of ngspice's `integ()` of the pin source current across the edge window: `.meas INTEG`
+read 556 fF for inv_1 A at 0.45 V from the trapezoidal current ringing over long steps, `integ()` reads 2.02 fF) and leakage per input state. Arcs come from each cell's Liberty `function`; arcs with several sensitising
 side-input states get one timing group per state with `when`; the arc set is checked against the kit's.
 dfrtp_1 (clock-to-q, clear, setup/hold/recovery/removal by bisection inside one ngspice `.control` loop per point at
 1 ps resolution, min_pulse_width; the deck pulses RESET_B first) and ebufn_2 (data, three_state_enable,
 three_state_disable into a fixed test load of the grid's smallest C plus 50 kΩ to the opposite rail, 10 % of VDD
-departure) go through the same command. Frames land in `build/char/<corner>/<netlist>/`, Liberty in
+departure) go through the same command. Below 1.28 V their windows, steps and bisection resolution scale by four
+times the measured FO4 delay ratio, and the tristate test load's resistor by the same ratio (50 kΩ swamped the
+driver at 0.6 V). Leakage: dfrtp_1 averages the supply current over 20 µs holds ending before the next edge, with Q
+checked per state (33.7 pA against `.op` 33.4 pA); ebufn_2 and the combinational cells use `.op` per state. A
+constraint bisection that ngspice stops with 'Timestep too small' is rerun whole with a smaller step, never given a
+value. Every characterisation deck sets gmin = 1e-15 S (ngspice's 1e-12 S moved inv_1 delays at 0.30 V by up to
+8 %), and the transient step of each point is at most its expected output transition / 50. Frames land in `build/char/<corner>/<netlist>/`, Liberty in
 `build/lib/<netlist>/<corner>/<cell>.lib`; `make lib CORNER=… NETLIST=…` merges them into
 `build/lib/<netlist>/sky130_fd_sc_hd__yovmin__<corner>.lib`.
 
