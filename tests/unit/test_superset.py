@@ -23,3 +23,14 @@ def test_13_slew_template_carries_the_superset_at_shipped_supplies():
     g = grids.template_group("tt_025C_1v80", "del_1_13_7")
     i1 = [float(x) for x in str(g["index_1"][0]).strip('"').split(",")]
     assert np.allclose(i1, grids.superset(grids.BASE_SLEWS_NS), rtol=1e-7)
+
+
+def test_char_grids_split_only_wide_load_steps():
+    from yovmin.characterize import combinational
+    shape = {}
+    for cell in ("inv_1", "inv_4"):                      # kit load steps 2.67x and 3.23x
+        s = combinational.Setup(cell, "tt_025C_1v80", "extracted", "tt_025C_1v80")
+        i1, i2 = grids.char_grids(s, "tt_025C_1v80")[0]
+        assert set(s.grid(s.arcs[0])[1]) <= set(i2)      # every kit load kept
+        shape[cell] = (len(i1), len(i2))
+    assert shape == {"inv_1": (13, 7), "inv_4": (13, 19)}

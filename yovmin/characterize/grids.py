@@ -24,7 +24,12 @@ SUPERSET_RATIO (the kit's slews step by 2.3x: 7 -> 13 values; buf_8's by 2.8x: 7
 kit's 7 slews, OpenSTA's bilinear lookup missed direct SPICE at the held-out midpoints by up
 to 16.6 % (a21oi_2 cell_fall) in the 0.65 -> 1.5 ns interval, where delay bends towards zero
 as the slow input lets the output switch before the input's 50 % point (reports/heldout.md).
-Loads (index_2) keep the kit's values.
+Loads (index_2) keep the kit's values except where a step is wider than LOAD_SPLIT_RATIO:
+those are split the same way (inv_4's 3.2x steps: 7 -> 19 loads; buf_8's 4.6x: 7 -> 25).
+Measured: on the 13-slew grid inv_4 still missed 5 % up to 8 % (38 ps) at large delays,
+since at slow inputs its delay is concave in load (slew 1.5 ns: 2.5 ns/pF below 0.17 pF,
+1.4 ns/pF above); with its loads split too every miss left is a delay under 7.4 ps
+(worst 0.85 ps).  The other cells' load steps (2.3-2.7x) showed no load-driven miss.
 """
 from __future__ import annotations
 
@@ -46,6 +51,7 @@ FO4_WINDOW_SLEWS = 40
 BASE_SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
 CONSTRAINT_SLEWS_NS = (0.01, 0.5, 1.5)
 SUPERSET_RATIO = 1.6  # insert a geometric midpoint where neighbouring slews are further apart
+LOAD_SPLIT_RATIO = 3.0  # index_2 steps wider than this are split (see above)
 SLEW_VARS = ("input_net_transition", "related_pin_transition", "constrained_pin_transition")
 
 
@@ -173,7 +179,12 @@ def char_grids(setup, corner: str) -> dict[int, tuple[list[float], list[float]]]
     s = scale(corner)
     if s != 1.0:
         return comb_grids(setup, s)
-    return {k: (superset(setup.grid(a)[0]), list(setup.grid(a)[1])) for k, a in enumerate(setup.arcs)}
+    out = {}
+    for k, a in enumerate(setup.arcs):
+        i1, i2 = setup.grid(a)
+        wide = any(b / x > LOAD_SPLIT_RATIO for x, b in zip(i2[:-1], i2[1:]))
+        out[k] = (superset(i1), superset(i2) if wide else list(i2))
+    return out
 
 
 def comb_grids(setup, s: float) -> dict[int, tuple[list[float], list[float]]]:
