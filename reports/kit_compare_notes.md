@@ -3,16 +3,27 @@
 All numbers below come from the same runs (tt_025C_1v80, combined sky130 model library,
 ngspice 45) and from `yovmin compare`'s drive-slope diagnosis; the bounds were not widened.
 
-1. **Extraction adds ~11 % series resistance (extracted misses 10 %).** The drive-slope
-   ratio extracted/schematic (same cell, same model, large loads where the cell's own
-   capacitance no longer matters) has a median of 1.11 over the nine cells without fa_1 and four tables,
-   from 1.05 (o2bb2ai_1 rise, nand2_1) to 1.26 (buf_8 fall_transition). Magic's `extresist`
-   puts contact/diffusion resistance in series with every device (inv_1: 167 ohm on VGND,
-   153 ohm on Y for the nfet, 265 ohm on VPWR for the pfet) while the BSIM4 devices already
-   carry their own source/drain resistance, so the extracted netlist is slower at large
-   load by ~11 %; the kit's tables sit close to our *schematic* drive (ratio 0.95-1.06 for
-   inv_4, a21oi_2, mux2i_1, o2bb2ai_1, xnor2_1). That ~11 % is most of the extracted
-   medians of 10-25 %.
+1. **The extracted miss is Magic's series resistance; with it shorted the extracted netlists
+   meet 10 % (measured, `python benchmarks/conly_compare.py`).** Same six cells (inv_1, nand2_1,
+   inv_4, nand3_1, a21oi_2, xnor2_1), same model and decks, tt_025C_1v80, median relative error
+   cell_fall / cell_rise / fall_transition / rise_transition:
+
+   | netlist | cell_fall | cell_rise | fall_transition | rise_transition | ours/kit small loads | ours/kit large loads |
+   |---|---|---|---|---|---|---|
+   | extracted R+C (as shipped by `yovmin extract`) | 12.3 % | 13.2 % | 14.9 % | 17.9 % | 1.10-1.20 | 1.11-1.17 |
+   | extracted, every R set to 1 mOhm, C kept | 6.0 % | 6.9 % | 7.1 % | 8.2 % | 1.05-1.11 | 1.02-1.03 |
+   | kit schematic (no parasitics) | 9.1 % | 11.7 % | 7.9 % | 11.6 % | 0.77-0.82 | 0.99-1.02 |
+
+   The schematic netlist has the kit's drive at large loads (ratio 0.99-1.02) but is 18-23 %
+   fast at small loads, where the cell's own wiring capacitance matters; the R+C netlist is
+   11-17 % slow at large loads; the C-only netlist sits within 2-3 % of the kit at large loads
+   and 5-11 % at small ones. So the kit's tables behave like a netlist with the layout's
+   capacitance and without `extresist`'s contact/diffusion resistance (inv_4: up to 292 ohm
+   between VGND and a device source), which BSIM4 already models inside the device. Over all
+   ten cells the extracted/schematic ratio of the same table point has a median of 1.25-1.29 per
+   arc type (from the runs behind `reports/kit_compare.csv`). The 10 % bound is not met by
+   the R+C netlists; it is not widened. Changing what `yovmin extract` keeps is outside this
+   report's code (suggested to the extraction owner: extract with C, and R only on wires).
 2. **inv_1, nand2_1 (and to a lesser degree nand3_1) rise arcs: the kit's own tables
    disagree with each other.** inv_1 and inv_4 use the identical pfet_01v8_hvt
    (W = 1 um, L = 0.15 um, kit spice), inv_4 with four of them. Our schematic rise drive
