@@ -11,7 +11,7 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 - sta_comb on the CI sample library (inv_1, nand2_1, nand3_1, buf_8; the CI test), worst stage, nand2_1 Bv->Y^ -8.8 % (STA 103.4 ps, SPICE 113.4 ps, input slew 101 ps): a 101 ps linear ramp into the cell with the nand3_1 C pin capacitance (2.726 fF) gives 103.4 ps and into a real nand3_1 101.2 ps (the load and its Miller coupling are not the cause); driven by a real nand3_1 edge of 98.6 ps (20-80 %) the cell takes 113.0 ps. The cause is the shape of a real falling edge, of which NLDM keeps only the 20-80 % time. (Measured on the 7-slew sample library before the replay set gmin 1e-15; the current run on the 13-slew sample, with the replay options, has the same worst arc at -11.0 %: STA 109.5 ps, SPICE 123.0 ps, input slew 74.6 ps, 5 fF port load; not re-analysed.)
 - Near-threshold libraries (0.60, 0.45 V at 25 and 125 C; 0.25 V, the lowest supply where inv_1, nand2_1 and nand3_1 all characterise at 25 C): inv_1, nand2_1, nand3_1 on the scaled 13 x 13 grid from the near-threshold sweep (extracted), merged per corner; buf_8 (sta_comb only, on no timed path) on the reduced 3 x 3 grid. Designs: sta_comb (Yosys onto those four cells), the gate-level chains sta_chain (inv_1, nand2_1) and fault_nand3_chain (nand3_1, inv_1; also the CI near-threshold case). -40 C: not reported, see the closing note of issue 6 (the 0.60 V characterisation sessions ran > 15 min per cell and did not finish in this session).
 - Replay options: the replay deck now sets the characterisation decks' `reltol=1e-4 gmin=1e-15`. With ngspice's default gmin (1e-12 S) fault_nand3_chain at 0.25 V replayed 19 % fast (3.650 ms against 4.524 ms; stage 1, nand3_1 Cv->Y^ with the port's linear 144 us ramp, 649 us against the table's 960 us, while the same cell alone with that ramp and 2.015 fF gives 959.8 us at gmin 1e-15). Whole-path error there: +27.1 % -> +2.5 %. At 0.45 V the change is 1.7 points (fault_nand3_chain -4.4 % -> -6.1 %), at 0.60 V 0.3 points.
-- sta_chain misses the bound at every near-threshold corner but 0.25 V (-11.2 % to -13.0 %), sta_comb and fault_nand3_chain do not (worst 6.2 %). Two causes, measured at 0.60 V, 25 C: (1) `u5` has both inputs on net n4. OpenSTA times its B->Y arc with A steady, an arc the circuit does not have, and write_path_spice instantiates u5 twice (as a load of n4 with A and B on n4, and as the stage with A held at VDD), so n4 carries three pin loads where the netlist has two. STA 195.7 ns against 276.0 ns replayed (-28 %); with the one physical u5 (A and B both switching) the stage takes 346.8 ns and the path 1.380 us (-19.9 %). The case needs u5's A on a side input (not an STA or table error; tests/cases/sta_chain.v is not this helper's file). Without u5's stage the path is -7.2 %. (2) Real edges against linear ramps: every stage whose input is a real rising edge from a subthreshold pull-up (X^->Yv) is slower in the replay by 7-16 %, falling-input stages do not (sta_comb stages at 0.60 V: A^/B^/C^ -7.3 to -15.8 %, Av/Bv/Cv -2.3 to +8.0 %; the two port-driven first stages +6.8 and +8.0 %). inv_1 `u3` of sta_chain: STA 117.8 ns; the cell alone with a linear ramp of STA's slew (158.8 ns) into a real nand2_1 B pin gives 117.2 ns (the table and load are right), in the path with the real nand2_1 edge 132.2 ns. NLDM keeps only the 20-80 % time of the input; the cure is in the characterisation (input edges shaped like a cell's output, e.g. through a driver cell), not in STA.
+- sta_chain (rerun after the fix below: 25 C 0.60 V -7.1 %, 0.45 V -6.6 %, 0.25 V -0.2 %; 125 C 0.60 V -7.2 %, 0.45 V -5.0 %) first missed the bound at every near-threshold corner but 0.25 V (-11.2 % to -13.0 %), sta_comb and fault_nand3_chain did not (worst 6.2 %). Two causes, measured at 0.60 V, 25 C: (1) `u5` has both inputs on net n4. OpenSTA times its B->Y arc with A steady, an arc the circuit does not have, and write_path_spice instantiates u5 twice (as a load of n4 with A and B on n4, and as the stage with A held at VDD), so n4 carries three pin loads where the netlist has two. STA 195.7 ns against 276.0 ns replayed (-28 %); with the one physical u5 (A and B both switching) the stage takes 346.8 ns and the path 1.380 us (-19.9 %). Fixed in the case: u5's A is now on the side input b (not an STA or table error). Without u5's stage the path is -7.2 %. (2) Real edges against linear ramps: every stage whose input is a real rising edge from a subthreshold pull-up (X^->Yv) is slower in the replay by 7-16 %, falling-input stages do not (sta_comb stages at 0.60 V: A^/B^/C^ -7.3 to -15.8 %, Av/Bv/Cv -2.3 to +8.0 %; the two port-driven first stages +6.8 and +8.0 %). inv_1 `u3` of sta_chain: STA 117.8 ns; the cell alone with a linear ramp of STA's slew (158.8 ns) into a real nand2_1 B pin gives 117.2 ns (the table and load are right), in the path with the real nand2_1 edge 132.2 ns. NLDM keeps only the 20-80 % time of the input; the cure is in the characterisation (input edges shaped like a cell's output, e.g. through a driver cell), not in STA.
 
 ## tt_025C_0v25 fault_nand3_chain
 
@@ -23,11 +23,11 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 
 ## tt_025C_0v25 sta_chain
 
-1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 8 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 3.8%, median 3.8%. Worst stage: nand2_1 B^->Yv in path 1, -11.1% (STA 655018375.00 ps, SPICE 737142000.00 ps, input slew 1143055625.00 ps, load 1.922 fF). SDF written and read back with no warning, 25/25 delays annotated.
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 8 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 0.2%, median 0.2%. Worst stage: nand2_1 Bv->Y^ in path 1, +3.9% (STA 684914687.50 ps, SPICE 659039000.00 ps, input slew 68414398.44 ps, load 2.015 fF). SDF written and read back with no warning, 25/25 delays annotated.
 
 | path | from -> to | stages | STA ps | SPICE ps | rel err |
 |---|---|---|---|---|---|
-| 1 | a -> y | 8 | 5093316500.00 | 5294990000.00 | -3.8% |
+| 1 | a -> y | 8 | 4624713000.00 | 4615010000.00 | +0.2% |
 
 ## tt_025C_0v45 fault_nand3_chain
 
@@ -39,11 +39,11 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 
 ## tt_025C_0v45 sta_chain
 
-1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 5 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 11.2%, median 11.2%. Worst stage: nand2_1 B^->Yv in path 1, -26.2% (STA 4792942.38 ps, SPICE 6491380.00 ps, input slew 5526325.68 ps, load 1.935 fF). SDF written and read back with no warning, 25/25 delays annotated.
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 0 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 6.6%, median 6.6%. Worst stage: nand2_1 B^->Yv in path 1, -15.2% (STA 3205969.73 ps, SPICE 3782680.00 ps, input slew 3116354.74 ps, load 1.980 fF). SDF written and read back with no warning, 25/25 delays annotated.
 
 | path | from -> to | stages | STA ps | SPICE ps | rel err |
 |---|---|---|---|---|---|
-| 1 | a -> y | 8 | 27536207.03 | 31008100.00 | -11.2% |
+| 1 | a -> y | 8 | 25411896.48 | 27195900.00 | -6.6% |
 
 ## tt_025C_0v45 sta_comb
 
@@ -64,11 +64,11 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 
 ## tt_025C_0v60 sta_chain
 
-1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 6 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 12.0%, median 12.0%. Worst stage: nand2_1 B^->Yv in path 1, -29.1% (STA 195685.85 ps, SPICE 276003.00 ps, input slew 234641.63 ps, load 1.967 fF). SDF written and read back with no warning, 25/25 delays annotated.
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 0 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 7.1%, median 7.1%. Worst stage: nand2_1 B^->Yv in path 1, -17.8% (STA 125450.71 ps, SPICE 152656.00 ps, input slew 132836.87 ps, load 2.000 fF). SDF written and read back with no warning, 25/25 delays annotated.
 
 | path | from -> to | stages | STA ps | SPICE ps | rel err |
 |---|---|---|---|---|---|
-| 1 | a -> y | 8 | 1105890.50 | 1256980.00 | -12.0% |
+| 1 | a -> y | 8 | 1015294.68 | 1092520.00 | -7.1% |
 
 ## tt_025C_0v60 sta_comb
 
@@ -117,11 +117,11 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 
 ## tt_125C_0v45 sta_chain
 
-1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 5 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 11.4%, median 11.4%. Worst stage: nand2_1 Bv->Y^ in path 1, -23.2% (STA 93804.21 ps, SPICE 122132.00 ps, input slew 120212.76 ps, load 2.132 fF). SDF written and read back with no warning, 25/25 delays annotated.
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 6 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 5.0%, median 5.0%. Worst stage: nand2_1 Av->Y^ in path 1, -12.2% (STA 39918.10 ps, SPICE 45456.20 ps, input slew 32493.43 ps, load 2.132 fF). SDF written and read back with no warning, 25/25 delays annotated.
 
 | path | from -> to | stages | STA ps | SPICE ps | rel err |
 |---|---|---|---|---|---|
-| 1 | a -> y | 8 | 546208.86 | 616538.00 | -11.4% |
+| 1 | a -> y | 8 | 489346.47 | 515217.00 | -5.0% |
 
 ## tt_125C_0v45 sta_comb
 
@@ -142,11 +142,11 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 
 ## tt_125C_0v60 sta_chain
 
-1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 8 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 13.0%, median 13.0%. Worst stage: nand2_1 Bv->Y^ in path 1, -25.1% (STA 9980.58 ps, SPICE 13328.20 ps, input slew 10394.33 ps, load 2.208 fF). SDF written and read back with no warning, 25/25 delays annotated.
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 7 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 7.2%, median 7.2%. Worst stage: inv_1 A^->Yv in path 1, -12.2% (STA 4944.77 ps, SPICE 5631.24 ps, input slew 4119.64 ps, load 2.237 fF). SDF written and read back with no warning, 25/25 delays annotated.
 
 | path | from -> to | stages | STA ps | SPICE ps | rel err |
 |---|---|---|---|---|---|
-| 1 | a -> y | 8 | 57592.80 | 66191.80 | -13.0% |
+| 1 | a -> y | 8 | 52790.03 | 56862.70 | -7.2% |
 
 ## tt_125C_0v60 sta_comb
 
