@@ -33,12 +33,12 @@ superset of the kit's base slews; OpenSTA reads the per-cell and merged librarie
 | mux2i_1 | 864, 6.4 %, 8 | 13 x 7, 1728, 3.1 %, 0 | - |
 | nand2_1 | 288, 5.9 %, 9 | 13 x 7, 576, 3.9 %, 0 | - |
 | nand3_1 | 432, 5.0 %, 0 | 13 x 7, 864, 3.3 %, 0 | - |
-| o2bb2ai_1 | 1728, 5.6 %, 9 | not run (time) | kit grid: <= 8.7 ps, cell_fall 96-169 ps at slew 0.99 ns |
+| o2bb2ai_1 | 1728, 5.6 %, 9 | 13 x 7, 3456, 2.8 %, 0 | - |
 | xnor2_1 | 576, 5.7 %, 3 | 13 x 7, 1152, 2.8 %, 0 | - |
 | fa_1 | not run | not run | - |
 
-Pooled over the eight superset cells plus o2bb2ai_1 on the kit grid: 9072 values, median 0.18 %,
-24 above 5 % (before: 5040 values, median 0.25 %, 97 above 5 %).
+Pooled over the nine cells on the superset grid: 10800 values, median 0.15 %, 15 above 5 %
+(before, kit grid: 5040 values, median 0.25 %, 97 above 5 %).
 
 **What still misses 5 %:** all but one of the 15 superset misses are cell_fall at slews of 0.8-1.2 ns
 on delays of -12.5 to +60 ps, with absolute errors of 0.6-3.0 ps; there a relative error divides by a
@@ -51,8 +51,7 @@ user's bound and stay listed as such.
 
 ## Not done
 
-- fa_1 (882 kit points, 19 min per extracted run on this machine) and o2bb2ai_1 on the superset grid;
-  buf_8 on its full 19 x 25 grid (the 19 x 7 run above had no load-driven miss).
+- fa_1 (882 kit points, 19 min per extracted run on this machine); buf_8 on its full 19 x 25 grid (the 19 x 7 run above had no load-driven miss).
 - `yovmin char --grid full` still passes the kit grid at the shipped supplies
   (`yovmin/characterize/cmd.py`: `comb_grids(...) if s != 1.0 else None`); the superset runs above were
   made with `grids.char_grids` through the same `combinational.characterize`. Switching `cmd.py` to
