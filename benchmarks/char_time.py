@@ -7,6 +7,9 @@ per-session times the CLI reports, and the speed-up.  The extraction of inv_1 (M
 < 1 s) is done once beforehand and not timed.
 
     python benchmarks/char_time.py [--corner tt_025C_1v80] [--cell inv_1]
+
+Measured (tt_025C_1v80, load average ~10 from other jobs): -j 1 10.0 s extracted + 11.3 s
+schematic, wall 22.9 s; -j 2 14.2 s / 10.9 s, wall 16.0 s; speed-up 1.44.
 """
 from __future__ import annotations
 
