@@ -2,54 +2,75 @@
 
 Method: reference paper 000 (sections 2 and 3.1).  Every number below is from this
 project's ngspice 45 runs (`yovmin vddmin ...`); summary rows are in `reports/vddmin.csv`,
-per-sample values in `build/vddmin/*.csv` (not committed).
+per-sample values in `build/vddmin/*.csv` (not committed); the agreement and run-time tables
+are printed by `yovmin vddmin tables`.
+
+**All results here are at gmin 1e-15 S.**  Earlier rows (made with ngspice's default gmin
+of 1e-12 S) are gone from the CSV: that shunt on every junction rivals the subthreshold
+currents near VDDmin and raised VDDmin (11-stage chain, same seeds: 190 -> 136 mV at 25 C,
+438 -> 269 mV at -40 C; here inv_1 x11 ring at -40 C: 454 mV at 1e-12 S, 229 mV at 1e-15 S).
 
 ## Set-up
 
 - Cells: Magic R+C extracted netlists (`yovmin.extract.netlist(cell, "extracted")`), kit
   port order; signal on input A, unused NAND inputs tied to VPWR (as in the paper).
-- Models: `.lib <combined>/sky130.lib.spice tt_mm` (choice below), `.option temp` explicit.
+- Models: `.lib <combined>/sky130.lib.spice tt_mm` (choice below), `.option temp` explicit,
+  `.option gmin=1e-15` and `.option vntol=1e-4` in every ring/chain deck (test:
+  `tests/unit/test_vddmin_decks.py::test_every_deck_template_sets_gmin`).
+- vntol 1e-4 V (default 1e-6 V), measured reason: at -40 C near VDDmin node conductances are
+  about 1e-15 S and Newton's updates there stay above 1 uV; the chain's operating point then
+  failed Newton, gmin and source stepping, and ngspice's fallback (a 10 us pseudo-transient,
+  while node time constants are seconds) returned a non-DC state: nand2_1 x11, -40 C, seed 1
+  sample 0 read 282 mV with the default and 205 mV with 1e-4 V (203-205 mV at gmin 1e-17 and
+  1e-18 S).  0.1 mV is a tenth of the bisection step; inv_1 x11 25 C is unchanged (same
+  per-sample VDDmin).
 - One ngspice session per sample, `.option seed = 1000003*S + i` for sample i of base seed S
   (`montecarlo.sample_seed`): every sample is reproducible alone, independent of worker
-  count and order; the samples run in a process pool.
+  count and order; the samples run in a process pool (`-j`, 3 here).
 - The whole bisection of a sample is inside its session (`.control` while-loop, `alter vdd`).
   The deck prints BSIM `vth` of every device of stage 1 and stage N at the same operating
   point before and after the bisection; the parser refuses a sample where any differs.
-  They were identical in every sample run (the draws are made once, at parse; `alter`,
-  `tran`, `dc` and `op` do not redraw).
 - Supply search (ring and chain alike): start at 0.6 V (must pass, else an error naming
   the deck), coarse descent by 50 mV to the first failure, then bisection on a **1 mV grid**
-  until pass and fail are 1 mV apart.  VDDmin = lowest passing supply.  11-stage inv_1:
-  18.7 ring steps, 15.3 chain steps per sample on average.
+  until pass and fail are 1 mV apart.  VDDmin = lowest passing supply.
 
 ### Ring: oscillation criterion
-- Initial state: stage 1's input is a B source `v(yN) * min(1, time/tr)`, so the operating
-  point is the chain with input 0 (all levels defined) and the loop closes over `tr`.
+- Start: `tran ... uic` from 0 V on every node but VPWR; stage 1's input is a B source
+  `v(yN) * max(0, min(1, 2 t/ttr - 1))`: held at 0 for ttr/2 while the chain settles to its
+  input-low state (a defined initial state), then the loop closes over the second half;
+  ttr = 1/8 of the window (one extrapolated period = 2N stage delays, more than the chain's
+  N-stage settling).  The previous start (an operating point of the chain at t = 0) failed
+  dynamic gmin stepping at -40 C (inv_1 x11 seed 1 sample 33, 239 mV); on the 10 CI samples
+  and all 100 samples at 25 C and 125 C both starts give the same VDDmin statistics.
 - Window: `2 (K+1)` periods extrapolated from the period measured at the lowest passing
   supply, times `g^((Vpass - V)/50 mV)`, `g` = 6 to start and raised to 1.5x the ratio measured
-  between coarse steps (measured: 3.4x per 50 mV at 25 C, 4.7-5.3x at -40 C; the -40 C runs
-  ended with g = 7.95).  A failing supply is re-run once with a 4x longer window before it
-  counts (a settled ring is cheap to simulate, so this costs little).
+  between coarse steps.  A failing supply is re-run once with a 4x longer window before it
+  counts.
 - "Oscillates" (node y1, last half of the window): K = 3 rising crossings of mid + 10 % VDD
   and 3 falling crossings of mid - 10 % VDD, mid being the middle of the node's range in
   that half, i.e. a sustained peak-to-peak swing of at least 20 % VDD (`--criterion swing`,
-  default).  This matches the paper's definition (the ring's low swing is amplified by a
-  level-shifting buffer tuned to its optimum input level).  `--criterion full` (10 % and
-  90 % VDD) is available; on one 11-stage sample it read 233 mV against 192 mV: the weak
-  pfet_01v8_hvt keeps a slow ring's high level below 90 % VDD long before it stops.
-  Fixed bands on that sample: 10/90 %: 233, 20/80 %: 217, 30/70 %: 209, 35/45 %: 196 mV.
+  default; the paper's level-shifting buffer).  `--criterion full` (10 % / 90 % VDD) exists;
+  the weak pfet_01v8_hvt keeps a slow ring's high level below 90 % VDD long before it stops.
 
 ### Static chain
 The chain deck has the ring's instances in the ring's order (same seed, same draws:
 checked per sample, `vth` of the probed devices equal in both decks).  Each stage input is a
-B source `v(sel)*v(y0) + (1-v(sel))*v(y(k-1))` (draws nothing):
-1. `sel=1`: every stage input is y0; one DC sweep of y0 (400 steps) is every stage's own
-   transfer curve with its own devices; `vm_k` = where `v(y_k) = v(y0)`.
-2. `sel=0`: the chain, DC at input 0 and at input VDD.  y_k drives stage k+1, and y_N is
-   compared with `vm_1` (the ring cut open).  Pass when every level of both inputs is on its
-   own side of the next stage's inversion voltage (margin > 0).
+B source `v(sel)*v(y0) + (1-v(sel))*v(y(k-1))` (draws nothing).  Per supply:
+1. `sel=1`: every stage input is y0; one DC sweep of y0 (VDD -> 0, 400 steps) is every
+   stage's own transfer curve with its own devices; `vm_k` = where `v(y_k) = v(y0)`.
+2. The chain levels by continuation, each analysis starting where the previous ended:
+   `sel` 1 -> 0 at input 0 (levels saved), back to 1, input 0 -> VDD, `sel` 1 -> 0 at input
+   VDD (levels saved), back to 1.  A jump between analyses (input or `sel`) failed dynamic
+   gmin stepping at -40 C (inv_1 x11 seed 1 sample 32 at 400 mV); with continuation that
+   sample converges throughout and reads the same 222 mV; 25 C and 125 C: the same mean, sigma,
+   min and max (100 samples each) as the one-jump version.
+3. y_k drives stage k+1 and y_N is compared with `vm_1` (the ring cut open).  Pass when every
+   level of both inputs is on its own side of the next stage's inversion voltage (margin > 0).
 
 ## Mismatch model choice (sigma Vth, 100 instances, |Vds| = 50 mV, 25 C)
+
+(Measured last session; the deck now also sets gmin 1e-15 S, which does not enter BSIM's `vth`
+at |Vgs| = 0.4 V; not re-run this session.)
 
 `yovmin vddmin sigma-vth --samples 100 --seed 1` (95 % interval of a 100-sample sigma: x0.86-1.16):
 
@@ -66,72 +87,137 @@ factor (x4.15 at 0.42/0.15, matching the Pelgrom expectation 55.4 mV), which the
 set lacks, so it is the conservative choice for VDDmin; and it loads 3.5x faster, which
 pays for 100 sessions.  The ngspice set is run as a sensitivity below.
 
-## Results
+## Results (gmin 1e-15 S; combined library unless `-ngspicelib`)
+
+`samples` is the count actually run (seed 1, samples 0..n-1); 100 was the target everywhere,
+reduced where the time did not allow it (see *Not done*).
 
 | gate | stages | temp C | method | samples | mean mV | sigma mV | min mV | max mV |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | 11 | -40 | chain | 10 | 443.1 | 6.0 | 434 | 456 |
-| inv_1 | 11 | -40 | ring | 10 | 454.2 | 4.8 | 448 | 463 |
-| inv_1 | 11 | 25 | chain | 64 | 199.6 | 12.3 | 180 | 239 |
-| inv_1 | 11 | 25 | chain-ngspicelib | 6 | 170.5 | 23.2 | 140 | 210 |
-| inv_1 | 11 | 25 | ring | 64 | 203.4 | 10.4 | 188 | 239 |
-| inv_1 | 11 | 25 | ring-ngspicelib | 6 | 177.8 | 17.2 | 159 | 210 |
-| inv_1 | 31 | 25 | chain | 20 | 208.6 | 7.6 | 198 | 228 |
+| inv_1 | 11 | -40 | ring | 100 | 229.3 | 18.0 | 188 | 314 |
+| inv_1 | 11 | 25 | chain | 100 | 139.3 | 23.9 | 95 | 237 |
+| inv_1 | 11 | 25 | chain-ngspicelib | 10 | 99.7 | 10.5 | 78 | 117 |
+| inv_1 | 11 | 25 | ring | 100 | 138.2 | 23.8 | 93 | 237 |
+| inv_1 | 11 | 25 | ring-ngspicelib | 10 | 94.7 | 12.9 | 74 | 116 |
+| inv_1 | 11 | 125 | chain | 100 | 124.1 | 15.9 | 99 | 169 |
+| inv_1 | 11 | 125 | ring | 100 | 124.6 | 15.2 | 104 | 170 |
+| inv_1 | 31 | -40 | ring | 10 | 226.9 | 11.4 | 214 | 247 |
+| inv_1 | 31 | 25 | chain | 20 | 146.8 | 11.4 | 127 | 165 |
+| inv_1 | 31 | 25 | ring | 20 | 144.6 | 14.7 | 107 | 163 |
+| inv_1 | 31 | 125 | chain | 10 | 134.8 | 13.4 | 116 | 157 |
+| inv_1 | 31 | 125 | ring | 10 | 131.3 | 15.3 | 115 | 156 |
+| nand2_1 | 11 | 25 | chain | 20 | 132.3 | 18.0 | 109 | 165 |
+| nand2_1 | 11 | 25 | ring | 20 | 132.9 | 18.4 | 108 | 163 |
+| nand3_1 | 11 | 25 | chain | 20 | 131.5 | 16.7 | 104 | 161 |
+| nand3_1 | 11 | 25 | ring | 20 | 130.3 | 16.2 | 102 | 161 |
 
-Methods: `ring` / `chain` = combined library, swing criterion; `-ngspicelib` = the same seeds with the ngspice library (sensitivity; its agauss draws feed a different model set, so these are other devices).  Histograms: `build/vddmin/hist_*.png`; the committed one is `reports/vddmin_hist_inv_1_11_25C.png`.
+Plots: `reports/vddmin_vs_stages_ring_25C.png` (mean VDDmin vs log10(stages), +-1 sigma bars,
+one line per gate, sample counts in the legend), `..._ring_125C.png`, `..._ring_-40C.png`,
+`..._chain_25C.png`; histograms `reports/vddmin_hist_<gate>_<stages>_<T>C.png` (ring and chain
+of the same samples) and `vddmin_hist_inv_1_11_25C_ngspicelib.png`.
 
-Stage count (chain, inv_1, 25 C): the mean rises from 199.6 mV (11 stages, 64 samples) to
-208.6 mV (31 stages, 20 samples) while sigma falls from 12.3 to 7.6 mV, the largest-of-n
-behaviour of the paper's figures 5-6 (a ring is set by its worst stage).  Plot:
-`reports/vddmin_vs_stages_chain_25C.png` (`yovmin vddmin plot --method chain --temp 25`).
+Observations:
+- Stage count (inv_1, 25 C, the same first 20 samples): 11 stages 128.4 (ring) / 129.2 (chain)
+  mV, 31 stages 144.6 / 146.8 mV: +16-18 mV, and the ring sigma falls from 19.0 to 14.7 mV: the ring/chain is set by its worst stage, the largest-of-n behaviour of the
+  paper's figures 5-6.  At 125 C (10 samples): 124.6 -> 131.3 mV.
+- Temperature (inv_1 x11, 100 samples): 229 mV at -40 C, 138 mV at 25 C, 125 mV at 125 C.
+  Cold, the pfet_01v8_hvt (vth about 0.99 V at -40 C, 0.86 V at 25 C) is so weak that the n/p
+  imbalance rather than the mismatch sets VDDmin (smaller sigma/mean: 7.9 % vs 17 %).
+- Gates (11 stages, 25 C, 20 samples): nand2_1 132.9, nand3_1 130.3 mV (ring), against inv_1's
+  128.4 mV on the same 20 seeds: about one standard error (4 mV) apart; with B (and C) tied to
+  VPWR the series nfets are on and the stage behaves as an inverter with a weaker pull-down,
+  which the pfet_01v8_hvt-limited balance at 25 C barely feels.
 
-Temperature: at -40 C VDDmin is 443 (chain) / 454 mV (ring), more than twice the 25 C value
-with a smaller spread: the pfet_01v8_hvt vth rises to about 0.99 V cold (0.86 V at 25 C) and
-the n/p imbalance, not mismatch, dominates (the paper's "offset").
+## Mismatch-model sensitivity (inv_1 x11, 25 C, same 10 seeds)
 
-Library sensitivity (inv_1 x11, 25 C, 6 samples, same seeds): the ngspice library gives
-177.8 mV (ring) / 170.5 mV (chain), i.e. 26-29 mV below the combined library's 203.4 / 199.6 mV.
+| library | ring mean mV | ring sigma | chain mean mV | chain sigma |
+|---|---|---|---|---|
+| combined (samples 0-9 of the 100) | 123.1 | 23.4 | 123.2 | 22.1 |
+| ngspice | 94.7 | 12.9 | 99.7 | 10.5 |
+
+The ngspice library reads 24-28 mV lower with half the spread: its nfet_01v8 sigma(Vth) is
+about 2.2x smaller at the inv_1 size (14.6 vs 32.0 mV, table above).  The same agauss seeds
+feed different model sets, so these are other devices, not the same devices re-modelled.
+The combined library is the conservative one, as chosen.
 
 ## Ring vs chain on the same samples
 
-| set | n | mean ring-chain mV | sigma mV | min mV | max mV | corr |
-|---|---|---|---|---|---|---|
-| inv_1_11_-40C_combined_s1_n10 | 10 | +11.1 | 3.5 | +6 | +16 | 0.82 |
-| inv_1_11_25C_combined_s1_n64 | 64 | +3.8 | 5.0 | -5 | +20 | 0.92 |
-| inv_1_11_25C_ngspice_s1_n6 | 6 | +7.3 | 7.8 | -2 | +19 | 0.97 |
+| set | n | mean ring-chain mV | sigma mV | min mV | max mV | worst abs mV | corr |
+|---|---|---|---|---|---|---|---|
+| inv_1 x11 25 C combined s1 n100 | 100 | -1.1 | 4.1 | -23 | +6 | 23 | 0.99 |
+| inv_1 x11 25 C combined s7 n10 | 10 | -1.2 | 4.0 | -7 | +6 | 7 | 0.97 |
+| inv_1 x11 25 C ngspice s1 n10 | 10 | -5.0 | 10.2 | -30 | +6 | 30 | 0.64 |
+| inv_1 x11 125 C combined s1 n100 | 100 | +0.5 | 4.1 | -12 | +15 | 15 | 0.97 |
+| inv_1 x31 25 C combined s1 n20 | 20 | -2.2 | 6.9 | -27 | +9 | 27 | 0.89 |
+| inv_1 x31 125 C combined s1 n10 | 10 | -3.5 | 3.8 | -10 | +0 | 10 | 0.97 |
+| nand2_1 x11 25 C combined s1 n20 | 20 | +0.6 | 4.2 | -8 | +8 | 8 | 0.97 |
+| nand3_1 x11 25 C combined s1 n20 | 20 | -1.2 | 3.6 | -8 | +6 | 8 | 0.98 |
 
-CI set (seed 7, 10 fresh samples, inv_1 x11, 25 C): ring - chain = +12 +8 +25 +14 +4 +9 +1 +5
-+3 +3 mV (mean +8.4).  Over all 74 samples at 25 C: -5 to +25 mV, mean +4.4.  Stated bound:
-|ring - chain| <= 25 mV per sample (measured worst; a Gaussian mean + 4 sigma bound of 24 mV
-from the first 64 was exceeded once, so the tail is heavier than Gaussian).
+Bound used by the CI test (`tests/tools/test_ring.py`, inv_1 x11, 25 C, seed 7, 10 samples):
+|ring - chain| <= 23 mV, the measured worst over the 110 samples at 25 C (seed 1 sample 81:
+ring 148, chain 171 mV).  At gmin 1e-12 S the ring read higher (mean +3.8, worst +25 mV);
+at 1e-15 S the mean difference is within +-1.2 mV at 11 stages for every gate and both
+temperatures run, correlation 0.97-0.99.  31 stages spread more (worst 27 mV at 25 C, 20
+samples); the ngspice library more again (worst 30 mV, 10 samples, correlation 0.64).
 
-Residual: the ring reads higher on average and by up to 25 mV on single samples.  The chain
-fails at the supply where a static level crosses the next inversion voltage (zero margin).
-A ring needs more: a self-sustained oscillation, i.e. small-signal loop gain above 1 around
-its metastable point *and* enough regeneration to keep a 20 % VDD swing; near the chain's
-failure point the worst stage has a level only just on the right side and its gain is low,
-so the ring's swing collapses a few mV (occasionally 10-20 mV) earlier.  The correlation of
-the per-sample values is 0.92 at 25 C (64 samples): both methods find the same worst stages.
-At -40 C the offset is larger (+11 mV): the pfet_01v8_hvt (vth about 0.99 V cold) is so weak
-that the high level degrades gradually, and the dynamic criterion feels it first.
+Physical reason for the residual (an interpretation consistent with the signs and their
+growth with N, not separately measured): the two methods ask different questions of the same
+devices.  The chain fails when one static level crosses the next stage's inversion voltage
+(large-signal DC criterion, decided by the single worst link).  The ring stops when its
+metastable point becomes stable: the product of all N small-signal gains at the common
+operating point drops below the Barkhausen limit, and a swing of 20 % VDD can no longer be
+sustained.  One bad link with good neighbours breaks the chain but not the loop, whose other
+stages restore the swing: the ring then runs below the chain (the negative tail, down to
+-23 mV at 11 stages and -27 mV at 31, growing with N because there are more good stages to
+compensate).  When every stage is mediocre, the loop gain falls below 1 while every static
+level is still on its right side: the ring stops first (positive differences, up to +15 mV).
+The near-zero mean says the two effects balance for the typical sample.
 
 ## Run time
 
-Shared 8-core machine; load average 20-35 during these runs (other helpers), so the loaded
-figures are 4-5x the unloaded ones.
+Wall time per sample is one ngspice session (one sample's whole bisection); a bisection is
+16-22 supply steps.  Shared 8-core machine, load average 17-28 during these runs (other
+helpers), -j 3.  At load < 4 (start of the session) inv_1 x11 25 C took 6.8 s/sample,
+0.36 s/step (ring) and 3.1 s/sample, 0.17 s/step (chain): 1.8x and 4x less than below.
 
-| run | s/sample | s/bisection step | total |
-|---|---|---|---|
-| ring inv_1 x11 25 C, first 10 samples (load ~5), -j 2 | 23.1 | 1.27 | 119 s |
-| chain inv_1 x11 25 C, first 10 samples, -j 2 | 5.6 | 0.37 | 29 s |
-| ring inv_1 x11 25 C, 64 samples, -j 3 (loaded) | 115 | 6.2 | ~40 min |
-| chain inv_1 x11 25 C, 64 samples, -j 3 (loaded) | 21.6 | 1.42 | 445 s |
-| ring inv_1 x11 -40 C, 10 samples, -j 3 (loaded) | 299 | 18.1 | 1058 s |
+| set | method | n | s/sample | s/bisection step | steps/sample | summed s |
+|---|---|---|---|---|---|---|
+| inv_1 x11 -40 C combined s1 n100 | ring | 100 | 19.9 | 0.93 | 21.4 | 1995 |
+| inv_1 x11 25 C combined s1 n100 | ring | 100 | 12.5 | 0.62 | 20.1 | 1254 |
+| inv_1 x11 25 C combined s1 n100 | chain | 100 | 12.3 | 0.75 | 16.5 | 1230 |
+| inv_1 x11 25 C combined s7 n10 | ring | 10 | 8.0 | 0.38 | 21.0 | 80 |
+| inv_1 x11 25 C combined s7 n10 | chain | 10 | 10.6 | 0.64 | 16.6 | 106 |
+| inv_1 x11 25 C ngspice s1 n10 | ring | 10 | 15.1 | 0.73 | 20.8 | 151 |
+| inv_1 x11 25 C ngspice s1 n10 | chain | 10 | 11.8 | 0.67 | 17.5 | 118 |
+| inv_1 x11 125 C combined s1 n100 | ring | 100 | 30.0 | 1.48 | 20.2 | 2999 |
+| inv_1 x11 125 C combined s1 n100 | chain | 100 | 16.7 | 1.01 | 16.6 | 1674 |
+| inv_1 x31 -40 C combined s1 n10 | ring | 10 | 28.1 | 1.26 | 22.3 | 281 |
+| inv_1 x31 25 C combined s1 n20 | ring | 20 | 29.4 | 1.49 | 19.8 | 587 |
+| inv_1 x31 25 C combined s1 n20 | chain | 20 | 11.2 | 0.69 | 16.4 | 224 |
+| inv_1 x31 125 C combined s1 n10 | ring | 10 | 32.1 | 1.61 | 20.0 | 321 |
+| inv_1 x31 125 C combined s1 n10 | chain | 10 | 7.1 | 0.43 | 16.3 | 71 |
+| nand2_1 x11 25 C combined s1 n20 | ring | 20 | 18.4 | 0.91 | 20.2 | 368 |
+| nand2_1 x11 25 C combined s1 n20 | chain | 20 | 6.5 | 0.39 | 16.7 | 130 |
+| nand3_1 x11 25 C combined s1 n20 | ring | 20 | 19.1 | 0.93 | 20.6 | 381 |
+| nand3_1 x11 25 C combined s1 n20 | chain | 20 | 6.5 | 0.39 | 16.6 | 130 |
 
-Model load is about 3.3 s of each combined-library session (TOOLCHAIN_NOTES section 2).
+
+Total for the table above: 3.4 h of ngspice sessions (summed per-sample wall), about 1 h 50 min
+elapsed on 3 workers including reruns after the method fixes.  Ring time grows with stages
+(about 3x from 11 to 31 stages, 0.6 -> 1.5 s/step); 101 stages extrapolates to roughly
+10x the 11-stage figure per sample.
 
 ## Not done (time)
 
-The issue asks for 100 samples, 11/31/101 stages, three gates and three temperatures.
-Under the machine's load only the rows in the table were run; the remaining ones are one
-CLI line each (`yovmin vddmin compare --gate G --stages N --temp T --samples 100 -j 3`).
+- 101 stages: no complete set (3 samples of inv_1 at 25 C were started at the end; see the
+  CSV for whether they landed).  100 samples at 101 stages extrapolates to 1-2 h per
+  temperature on 3 workers.
+- 31 stages with 20 (25 C) and 10 (-40 / 125 C) samples instead of 100; nand2_1 and nand3_1
+  only at 11 stages, 25 C, 20 samples.
+- inv_1 static chain at -40 C: samples fail the runner's check "Dynamic gmin stepping failed"
+  (seed 1 sample 32, `chain_inv_1_11_-40C_combined_1000035.sp`) although ngspice's true gmin
+  stepping then converges ("True gmin stepping completed").  The runner
+  (`yovmin/spice/ngspice.py`, not this helper's file) treats the first line as fatal; the
+  -40 C ring is complete (100 samples), the chain and the -40 C agreement are not.  Same for
+  inv_1 x31 at -40 C (ring 10 samples done, chain failed).
+- sigma(Vth) table not re-run this session (see its note).
