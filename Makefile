@@ -39,3 +39,13 @@ sweep-nt:
 
 mc-nt:
 	$(PY) -m yovmin.report.distributions --cell $(NT_CELLS) --corner $(MC_CORNERS) -j $(J) --csv reports/delay_mc.csv
+
+# make vddmin [VM_GATES=...] [VM_STAGES=...] [VM_TEMPS=...] [VM_SAMPLES=100] [J=3]
+#   ring + static chain on the same tt_mm samples -> reports/vddmin.csv (issue 7); cached per sample deck
+VM_GATES ?= inv_1 nand2_1 nand3_1
+VM_STAGES ?= 11 31 101
+VM_TEMPS ?= 25 -40 125
+VM_SAMPLES ?= 100
+.PHONY: vddmin
+vddmin:
+	$(foreach g,$(VM_GATES),$(foreach n,$(VM_STAGES),$(foreach t,$(VM_TEMPS),$(PY) -m yovmin vddmin compare --gate $(g) --stages $(n) --temp $(t) --samples $(VM_SAMPLES) -j $(J) &&))) $(PY) -m yovmin vddmin plot --method ring --temp 25
