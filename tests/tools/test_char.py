@@ -9,6 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from char_sample import CORNER, KIT_SAMPLE, MAP_SAMPLE, NETLIST, sample_env
+from yovmin import kit
 from yovmin.characterize import arcs, load_frames
 
 pytestmark = pytest.mark.tools
@@ -33,12 +34,20 @@ def test_liberty_round_trip_and_arcs(build, cell):
     assert groups == arcs.kit_arc_set(CORNER, cell)
 
 
+def kit_slews(cell):
+    """index_1 of the kit's first delay table of ``cell`` at the sample corner."""
+    return kit.timing_groups(CORNER, cell)[0]["tables"]["cell_rise"]["index_1"]
+
+
 @pytest.mark.parametrize("cell", MAP_SAMPLE)
 def test_tables_are_physical(build, cell):
     timing, pins, leak = load_frames(cell, CORNER, NETLIST)
     for key, g in timing.groupby(["pin", "related_pin", "when", "table"]):
         v = g.pivot(index="i", columns="j", values="value").to_numpy()
-        assert v.shape == ((7, 7) if cell in KIT_SAMPLE else (3, 3)), key
+        # full grid: the kit's 7 loads and its 7 slews with each 2.3x step split in two (13)
+        assert v.shape == ((13, 7) if cell in KIT_SAMPLE else (3, 3)), key
+        if cell in KIT_SAMPLE:
+            assert set(np.round(kit_slews(cell), 6)) <= set(np.round(g["index_1"], 6)), key
         # more load, later and slower output edge, at every input slew
         assert np.all(np.diff(v, axis=1) > 0), key
         if key[3].endswith("transition"):

@@ -15,19 +15,20 @@ def char_one(cell: str, corner: str, netlist: str, grid: str = "full",
              ref_corner: str | None = None) -> tuple[str, dict]:
     """Characterise one cell at one corner, save its frames and write its Liberty.
 
-    ``grid``: "full" (the kit's grids; scaled below the shipped supplies) or "reduced"
-    (their 3 x 3 subset, for short CI runs)."""
+    ``grid``: "full" (the kit's grids with wide slew steps split, ``grids.char_grids``; scaled
+    below the shipped supplies) or "reduced" (the kit's 3 x 3 subset, for short CI runs)."""
     Corner.parse(corner)
     t0 = time.perf_counter()
     if cell in SEQ_CELLS:
         path, info = sequential.char_and_write(cell, corner, netlist, reduced=(grid == "reduced"))
         info["total_s"] = time.perf_counter() - t0
         return path, info
+    setup = combinational.Setup(cell, corner, netlist, ref_corner or kit_ref(corner))
     s = grids.scale(corner)
-    g = grids.comb_grids(combinational.Setup(cell, corner, netlist, ref_corner or kit_ref(corner)), s) \
-        if s != 1.0 else None
     if grid == "reduced":
-        g = combinational.reduced_grids_of(g) if g else "reduced"
+        g = combinational.reduced_grids_of(grids.comb_grids(setup, s)) if s != 1.0 else "reduced"
+    else:
+        g = grids.char_grids(setup, corner)
     timing, pins, leak, info = combinational.characterize(cell, corner, netlist, ref_corner, grids=g)
     save_frames(cell, corner, netlist, timing, pins, leak)
     path = write_cell(cell, corner, netlist, timing, pins, leak)
@@ -81,6 +82,6 @@ def add_parser(sub) -> None:
     p.add_argument("--corner", nargs="+", help="kit corners (default: every shipped corner)")
     p.add_argument("--netlist", nargs="+", default=["extracted"], choices=["extracted", "schematic"])
     p.add_argument("--grid", default="full", choices=["full", "reduced"],
-                   help="the kit's 7x7 grids, or their 3x3 subset (first, middle, last index)")
+                   help="the kit grids with slew steps > 1.6x split (scaled below 1.28 V), or the kit 3x3 subset")
     p.add_argument("-j", "--jobs", type=int, default=1, help="cells run in parallel (ngspice processes)")
     p.set_defaults(func=run)
