@@ -95,8 +95,10 @@ value. Every characterisation deck sets gmin = 1e-15 S (ngspice's 1e-12 S moved 
 `build/lib/<netlist>/<corner>/<cell>.lib`; `make lib CORNER=… NETLIST=…` merges them into
 `build/lib/<netlist>/sky130_fd_sc_hd__yovmin__<corner>.lib`.
 
-**Grids below the shipped supplies.** At and above 1.28 V (the kit's lowest shipped supply) every table uses the
-kit's own index_1/index_2. Below it the slew axis is stretched by s = FO4 output slew (20–80 %, mean of rise and fall)
+**Grids below the shipped supplies.** At and above 1.28 V (the kit's lowest shipped supply) every table keeps all of the
+kit's own index_1/index_2 values and splits each slew step wider than 1.6x (and load step wider than 3x) into the
+fewest geometric steps (`grids.char_grids`; inv_1 7 -> 13 slews, buf_8 19 x 25): bilinear interpolation across the
+kit's 0.65 -> 1.5 ns step missed our held-out points by up to 17 %, and the kit comparison stays on the kit's points. Below it the slew axis is stretched by s = FO4 output slew (20–80 %, mean of rise and fall)
 of the extracted inv_1 driving four inv_1 at the corner ÷ the same at tt_025C_1v80, rounded to two significant digits
 (`yovmin/characterize/grids.py`, deck `fo4.sp`; e.g. s = 44 000 at tt_025C_0v45). total_output_net_capacitance is
 kept. Every interval of both axes is split into two geometric steps (7×7 → 13×13): at 0.45 V the kit's 7-point
