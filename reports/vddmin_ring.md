@@ -101,6 +101,7 @@ reduced where the time did not allow it (see *Not done*).
 | inv_1 | 11 | 25 | ring-ngspicelib | 10 | 94.7 | 12.9 | 74 | 116 |
 | inv_1 | 11 | 125 | chain | 100 | 124.1 | 15.9 | 99 | 169 |
 | inv_1 | 11 | 125 | ring | 100 | 124.6 | 15.2 | 104 | 170 |
+| inv_1 | 101 | 25 | ring | 3 | 160.7 | 10.3 | 152 | 172 |
 | inv_1 | 31 | -40 | ring | 10 | 226.9 | 11.4 | 214 | 247 |
 | inv_1 | 31 | 25 | chain | 20 | 146.8 | 11.4 | 127 | 165 |
 | inv_1 | 31 | 25 | ring | 20 | 144.6 | 14.7 | 107 | 163 |
@@ -117,7 +118,7 @@ one line per gate, sample counts in the legend), `..._ring_125C.png`, `..._ring_
 of the same samples) and `vddmin_hist_inv_1_11_25C_ngspicelib.png`.
 
 Observations:
-- Stage count (inv_1, 25 C, the same first 20 samples): 11 stages 128.4 (ring) / 129.2 (chain)
+- Stage count (inv_1, 25 C, the same first 20 samples; 101 stages: 3 samples, 160.7 mV): 11 stages 128.4 (ring) / 129.2 (chain)
   mV, 31 stages 144.6 / 146.8 mV: +16-18 mV, and the ring sigma falls from 19.0 to 14.7 mV: the ring/chain is set by its worst stage, the largest-of-n behaviour of the
   paper's figures 5-6.  At 125 C (10 samples): 124.6 -> 131.3 mV.
 - Temperature (inv_1 x11, 100 samples): 229 mV at -40 C, 138 mV at 25 C, 125 mV at 125 C.
@@ -204,14 +205,14 @@ helpers), -j 3.  At load < 4 (start of the session) inv_1 x11 25 C took 6.8 s/sa
 
 Total for the table above: 3.4 h of ngspice sessions (summed per-sample wall), about 1 h 50 min
 elapsed on 3 workers including reruns after the method fixes.  Ring time grows with stages
-(about 3x from 11 to 31 stages, 0.6 -> 1.5 s/step); 101 stages extrapolates to roughly
-10x the 11-stage figure per sample.
+(0.6 -> 1.5 -> 13.2 s/step for 11 -> 31 -> 101 stages at 25 C, loaded).
 
 ## Not done (time)
 
-- 101 stages: no complete set (3 samples of inv_1 at 25 C were started at the end; see the
-  CSV for whether they landed).  100 samples at 101 stages extrapolates to 1-2 h per
-  temperature on 3 workers.
+- 101 stages: only the inv_1 ring at 25 C with 3 samples (160.7 mV, 152-172 mV; 251 s/sample,
+  13.2 s/step loaded).  100 samples at 101 stages is about 2.3 h per temperature on 3 loaded
+  workers.  The 101-stage chain failed on sample 1 (`chain_inv_1_101_25C_combined_1000004.sp`)
+  with the same "Dynamic gmin stepping failed" refusal as below.
 - 31 stages with 20 (25 C) and 10 (-40 / 125 C) samples instead of 100; nand2_1 and nand3_1
   only at 11 stages, 25 C, 20 samples.
 - inv_1 static chain at -40 C: samples fail the runner's check "Dynamic gmin stepping failed"
