@@ -35,9 +35,30 @@ _FATAL = (
     re.compile(r"failed!", re.I),
     re.compile(r"could not find a valid modelname", re.I),
     re.compile(r"unknown subckt", re.I),
-    re.compile(r"gmin stepping failed", re.I),
-    re.compile(r"source stepping failed", re.I),
 )
+_STEP_FAILED = re.compile(r"(?:gmin|source) stepping failed", re.I)
+_STEP_DONE = re.compile(r"(?:gmin|source) stepping completed", re.I)
+_PSEUDO_TRAN = re.compile(r"transient op started", re.I)
+
+
+def op_failure(text: str) -> str | None:
+    """The log line of an operating point that did not converge, else None.
+
+    ngspice tries dynamic gmin, true gmin and source stepping in turn: a failed method followed by
+    one that completes is a converged point.  If all fail it falls back to a pseudo-transient
+    ("Transient op"), whose end state is not a DC solution when node time constants are long
+    (measured: a -40 C nand2_1 chain sample read 282 mV that way against 205 mV converged), so
+    that counts as a failure, as does a failed method with nothing after it.
+    """
+    pending = None
+    for line in text.splitlines():
+        if _STEP_FAILED.search(line):
+            pending = pending or line.strip()
+        elif _STEP_DONE.search(line):
+            pending = None
+        elif _PSEUDO_TRAN.search(line) and pending:
+            return f"{pending}; fell back to a transient op"
+    return pending
 
 
 class SimulationError(RuntimeError):
@@ -113,6 +134,9 @@ def run(job: Job, timeout_s: float = 3600) -> dict:
         if m:
             line = next(l for l in text.splitlines() if pat.search(l))
             raise SimulationError(deck, log, missing[0] if missing else None, line.strip())
+    why = op_failure(text)
+    if why:
+        raise SimulationError(deck, log, missing[0] if missing else None, why)
     if missing:
         raise SimulationError(deck, log, missing[0], f"{len(missing)} expected result(s) missing")
     if not results and not job.expect:

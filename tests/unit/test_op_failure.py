@@ -1,0 +1,31 @@
+"""Operating-point convergence read from ngspice's own log lines (ngspice 45 wording)."""
+from yovmin.spice.ngspice import op_failure
+
+RESCUED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+PSEUDO = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_failed_method_rescued_by_the_next_is_converged():
+    assert op_failure(RESCUED) is None
+    assert op_failure("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") is None
+
+
+def test_pseudo_transient_fallback_is_a_failure_even_after_a_good_point():
+    why = op_failure("Note: Dynamic gmin stepping completed\n" + PSEUDO + RESCUED)
+    assert why is not None and "transient op" in why and "Dynamic gmin stepping failed" in why
+
+
+def test_failed_stepping_with_nothing_after_is_a_failure():
+    assert op_failure("Warning: source stepping failed\n") == "Warning: source stepping failed"
