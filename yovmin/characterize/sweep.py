@@ -249,11 +249,12 @@ def merge_and_read(netlist: str = "extracted") -> pd.DataFrame:
     from yovmin.liberty.merge import merge
     from yovmin.liberty.write import merged_lib_path
     from yovmin.sta import opensta
+    from yovmin.characterize.grids import lowest_shipped_V
     rows = []
     for d in sorted((build_dir() / "lib" / netlist).glob("tt_*")):
         libs = sorted(d.glob("*.lib"))
-        if not d.is_dir() or not libs or d.name == "tt_025C_1v80":
-            continue
+        if not d.is_dir() or not libs or Corner.parse(d.name).vdd_V >= lowest_shipped_V():
+            continue   # shipped supplies are merged by make lib / their own owners
         out = merge(libs, d.name, merged_lib_path(d.name, netlist))
         cells = opensta.read_liberty([out])
         rows.append({"corner": d.name, "cells": len(cells), "lib": str(out),
