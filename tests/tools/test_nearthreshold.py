@@ -11,20 +11,23 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
+from nt_sample import NT_CELLS, NT_CORNER, nt_sample_build
 from yovmin.characterize import grids, load_frames, sweep
 from yovmin.liberty.merge import merge
 from yovmin.liberty.write import cell_lib_path, merged_lib_path
 from yovmin.sta import opensta
 
 pytestmark = pytest.mark.tools
-CORNER = "tt_025C_0v45"
-CELLS = ("inv_1", "nand3_1")
+CORNER = NT_CORNER
+CELLS = NT_CELLS
 HELDOUT_BOUND = 0.05   # the issue's bound on the worst held-out error per corner
 
 
 @pytest.fixture(scope="module")
 def nt_build(tmp_path_factory):
-    b = tmp_path_factory.mktemp("nt") / "build"
+    """The session's near-threshold sample (nt_sample), swept again in place: every deck is a
+    cache hit, so this returns the per-cell status rows without characterising twice."""
+    b = nt_sample_build(tmp_path_factory)
     old = os.environ.get("YOVMIN_BUILD")
     os.environ["YOVMIN_BUILD"] = str(b)
     rows = sweep.run_sweep(list(CELLS), [25], [0.45], "extracted", jobs=2, heldout=True)
@@ -79,12 +82,14 @@ def test_heldout_within_bound(nt_build):
 
 
 @pytest.mark.slow
-def test_reference_inverter_stops_switching_at_0v15(build):
-    # inv_1 DC gain at 0.15 V is 0.71 (TOOLCHAIN_NOTES section 4): three stages cannot restore a
-    # 20-80 % swing, so the FO4 run must end in an error naming its deck, never in a value
+def test_reference_inverter_stops_switching_at_0v10(build):
+    # With gmin 1e-15 S and 15-digit PWL times the inv_1 FO4 reference switches at 0.15 V
+    # (the sweep characterises inv_1, nand2_1, nand3_1 there at 25 C); at 0.10 V it does not
+    # reach a 20-80 % swing, so the run must end in an error naming its deck, never in a value
     from yovmin.spice.ngspice import SimulationError
-    with pytest.raises(SimulationError, match=r"fo4_tt_025C_0v15\.sp.*stops switching"):
-        grids.fo4("tt_025C_0v15")
+    with pytest.raises(SimulationError, match=r"fo4_tt_025C_0v10\.sp.*stops switching"):
+        grids.fo4("tt_025C_0v10")
+    assert grids.fo4("tt_025C_0v15")["slew_s"] > grids.fo4("tt_025C_0v20")["slew_s"] > 0
 
 
 @pytest.mark.slow
