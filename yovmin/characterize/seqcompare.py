@@ -131,7 +131,7 @@ def sta_lookups(lib: Path, verilog: Path, points, arcs, min_arcs=()) -> pd.DataF
            "YOVMIN_POINTS": " ".join(f"{a:.9g} {b:.9g}" for a, b in points),
            "YOVMIN_ARCS": " ".join(f"{a} {b}" for a, b in arcs),
            "YOVMIN_MIN_ARCS": " ".join(f"{a} {b}" for a, b in min_arcs)}
-    out = opensta.sta(str(Path(__file__).parent / "dcalc_minmax.tcl"), env)
+    out = opensta.sta("dcalc_cell.tcl", env)
     rows, point, atype, head, k = [], None, None, None, 0
     for line in out.splitlines():
         t = line.strip()
