@@ -108,8 +108,9 @@ def vs_kit(path: Path, cell: str, kit_corner: str) -> pd.DataFrame:
     """Liberty values against the kit's tables and pin capacitances (both in SI).
 
     Our groups match kit groups by pin, related_pin and timing_sense (the kit has no
-    per-state ``when`` groups); table entries match by their index numbers as written (our
-    grids are the kit's or a subset of it, to 0.1 %), and the values are compared in SI,
+    per-state ``when`` groups); table entries match by their index numbers as written (to
+    0.1 %; points of our superset grid between the kit's are left out, a file with no point on
+    the kit's grid is an error), and the values are compared in SI,
     each file's numbers scaled by its own header units."""
     h = kit.header(kit_corner)
     lib = liberty_values(path, cell)
@@ -121,7 +122,7 @@ def vs_kit(path: Path, cell: str, kit_corner: str) -> pd.DataFrame:
                 g.get_array("index_1").ravel(), g.get_array("index_2").ravel(),
                 g.get_array("values") * h.time_scale_s)
     kcell = kit.cell_group(kit_corner, cell)
-    rows = []
+    rows, skipped = [], []
     for r in lib.itertuples():
         if r.table == "pin_capacitance":
             ref = float(kcell.get_group("pin", r.pin)[r.when]) * h.cap_scale_F
@@ -130,10 +131,14 @@ def vs_kit(path: Path, cell: str, kit_corner: str) -> pd.DataFrame:
             i = np.flatnonzero(np.isclose(i1, r.index_1_num, rtol=1e-3, atol=0))
             j = np.flatnonzero(np.isclose(i2, r.index_2_num, rtol=1e-3, atol=0))
             if not (len(i) and len(j)):
-                raise KeyError(f"{path}: {r.related_pin}->{r.pin} {r.table} point ({r.index_1_num:g}, "
-                               f"{r.index_2_num:g}) is not on the kit's grid")
+                skipped.append(r)
+                continue
             ref = float(v[i[0], j[0]])
         rows.append({**r._asdict(), "ref_si": ref})
+    if not rows:
+        r = skipped[0]
+        raise KeyError(f"{path}: no table point is on the kit's grid (first: {r.related_pin}->{r.pin} "
+                       f"{r.table} ({r.index_1_num:g}, {r.index_2_num:g}))")
     out = pd.DataFrame(rows).drop(columns="Index")
     out["rel_err"] = (out["value_si"] - out["ref_si"]).abs() / out["ref_si"].abs()
     out.insert(0, "cell", cell)
