@@ -47,24 +47,30 @@ def test_chain_margin_compares_last_node_with_first_stage(build):
     assert re.search(r"let yk\[1\] = yhi\[1\]\n  let mg = -1 \* pol \* \(yk - vms\[2\]\)", text)
 
 
-def test_chain_levels_are_the_ends_of_continuation_sweeps(build):
-    """Levels are the last row (v(sel) = 0) of `dc vsel 1 0 -0.0625` at input 0 (ylo) and VDD (yhi),
-    and every analysis of a supply step starts where the previous one ended."""
+def test_chain_levels_are_the_ends_of_supply_continuation_sweeps(build):
+    """Levels are the last row of `dc vdd V_TOP v-dv/2 -dv` (v(sel)=0) at input 0 (ylo) and at
+    input VDD (yhi); the sweep steps no wider than VDD_STEP_MV and lands on the step's supply."""
     text = static_chain.chain_deck(Setup("inv_1", 5, 25, kind="schematic"), 1)
-    sel = np.arange(1, -1e-9, -static_chain.SEL_STEP)
-    assert len(sel) == static_chain.SEL_POINTS and sel[-1] == 0
-    assert "let {$st}.ylo[4] = v(y5)[16]" in text and "let {$st}.yhi[0] = v(y1)[16]" in text
+    assert "let {$st}.ylo[4] = v(y5)[last]" in text and "let {$st}.yhi[0] = v(y1)[last]" in text
     body = text[text.index("while done"):text.index("let pol")]
-    sweeps = [s.strip() for s in re.findall(r"^  (?:dc .*|alter v(?:in|sel|dd) .*)$", body, re.M)]
-    assert sweeps == ["alter vdd dc = $&v", "alter vsel dc = 1", "dc vin $&v 0 $&ndvs", "alter vin dc = 0",
-                      "dc vsel 1 0 -0.0625", "dc vsel 0 1 0.0625", "dc vin 0 $&v $&dvc",
-                      "alter vin dc = $&v", "dc vsel 1 0 -0.0625", "dc vsel 0 1 0.0625", "alter vin dc = 0"]
+    sweeps = [s.strip() for s in re.findall(r"^  (?:dc .*|alter v(?:insrc|sel|dd|h) .*)$", body, re.M)]
+    top = deck.num(static_chain.V_TOP)
+    assert sweeps == ["alter vdd dc = $&v", "alter vsel dc = 1", "dc vinsrc $&v 0 $&ndvs",
+                      "alter vsel dc = 0", "alter vinsrc dc = 0", "alter vh dc = 0",
+                      f"dc vdd {top} $&vend -$&dvv", "alter vh dc = 1", f"dc vdd {top} $&vend -$&dvv",
+                      "alter vh dc = 0", "alter vsel dc = 1"]
+    for v_mV in range(30, 601):
+        v = v_mV / 1000
+        n = np.ceil((static_chain.V_TOP - v) * 1000 / static_chain.VDD_STEP_MV - 1e-9)
+        dv = (static_chain.V_TOP - v) / n
+        pts = [static_chain.V_TOP - k * dv for k in range(int(n) + 1)]
+        assert dv <= static_chain.VDD_STEP_MV / 1000 + 1e-12 and abs(pts[-1] - v) < 1e-9
 
 
 def test_every_per_stage_template_has_only_declared_keys():
     keys = {"stage.sp": {"k", "ports", "subckt"}, "chain_link.sp": {"k", "km1"},
             "chain_vtc.sp": {"k", "km1"}, "chain_margin.sp": {"k", "km1", "knext0", "sign"},
-            "chain_save.sp": {"k", "km1", "which", "last"},
+            "chain_save.sp": {"k", "km1", "which"},
             "vth_probe.sp": {"k", "dev", "model", "tag"}}
     for name, want in keys.items():
         assert deck.placeholders((DECKS / name).read_text()) == want, name

@@ -8,11 +8,12 @@ only the stage inputs differ: each is a B source ``v(sel)*v(y0) + (1-v(sel))*v(y
    transfer curve with its own devices; the inversion voltage ``vm_k`` is where
    ``v(y_k) = v(y0)``.
 2. ``sel=0``: the chain, DC at input 0 and at input VDD, each reached by continuation in
-   ``v(sel)`` from 1; every analysis starts where the previous one ended (a cold
-   operating point, or a jump between analyses, failed gmin stepping at -40 C).  Node y_k drives stage k+1
-   (y_N drives stage 1: the ring cut open).  The margin is ``v(y_k) - vm_(k+1)`` signed
-   so that positive means the level is on the right side.  The supply passes when
-   every margin of both input levels is positive.
+   the supply from ``V_TOP`` down (a DC sweep of vdd in steps of at most ``VDD_STEP_MV``),
+   so only the sweep's first point, far above VDDmin, is a cold operating point.  Continuation
+   in ``v(sel)`` at a fixed supply failed mid-sweep at -40 C (see ``decks/chain.sp``).  Node y_k
+   drives stage k+1 (y_N drives stage 1: the ring cut open).  The margin is
+   ``v(y_k) - vm_(k+1)`` signed so that positive means the level is on the right side.  The
+   supply passes when every margin of both input levels is positive.
 
 VDDmin is the lowest passing supply on a 1 mV grid (coarse descent, then bisection),
 the same grid and start as the ring.
@@ -25,9 +26,8 @@ from yovmin.vddmin import ring
 from yovmin.vddmin.ring import DECKS, Setup
 
 SWEEP_POINTS = 400
-SEL_STEP = 0.0625  # continuation step of v(sel) from 1 to 0 (exact in binary: 17 points per input level)
-SEL_POINTS = 17
-COARSE_POINTS = 40  # input 0 -> VDD at v(sel) = 1, continuation only (nothing measured)
+V_TOP = ring.V_START + 0.01  # first point of every supply continuation: one step above the start
+VDD_STEP_MV = 10
 
 
 def _per_stage(name: str, stages: int, values) -> str:
@@ -44,12 +44,9 @@ def chain_deck(s: Setup, seed: int) -> str:
         vtc_lines=_per_stage("chain_vtc.sp", n, lambda k: {"k": k, "km1": k - 1}),
         margin_lines=_per_stage("chain_margin.sp", n, lambda k: {
             "k": k, "km1": k - 1, "knext0": k % n, "sign": "1" if k % 2 else "-1"}),
-        save_lo=_per_stage("chain_save.sp", n, lambda k: {"k": k, "km1": k - 1, "which": "ylo",
-                                                           "last": SEL_POINTS - 1}),
-        save_hi=_per_stage("chain_save.sp", n, lambda k: {"k": k, "km1": k - 1, "which": "yhi",
-                                                           "last": SEL_POINTS - 1}),
-        sweep_points=SWEEP_POINTS, coarse_points=COARSE_POINTS, sel_step=deck.num(SEL_STEP),
-        sel_points=SEL_POINTS)
+        save_lo=_per_stage("chain_save.sp", n, lambda k: {"k": k, "km1": k - 1, "which": "ylo"}),
+        save_hi=_per_stage("chain_save.sp", n, lambda k: {"k": k, "km1": k - 1, "which": "yhi"}),
+        sweep_points=SWEEP_POINTS, v_top=deck.num(V_TOP), vdd_step_mV=VDD_STEP_MV)
     return deck.render(DECKS / "chain.sp", values, f"chain {s.gate} x{n} {s.temp_C} C seed {seed}")
 
 

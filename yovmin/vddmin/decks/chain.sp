@@ -22,7 +22,10 @@ ${stage_lines}
 ${link_lines}
 * --- sources
 vdd vpwr 0 ${v_start}
-vin y0 0 0
+* y0: the swept input v(vinsrc), plus VDD when v(hsel)=1
+vinsrc vs 0 0
+vh hsel 0 0
+Bin y0 0 V = v(vs) + v(hsel) * v(vpwr)
 vsel sel 0 0
 * --- control: coarse descent by ${coarse_mV} mV from ${v_start} V, then bisection to ${res_mV} mV
 .control
@@ -49,42 +52,41 @@ while done lt 0.5
   alter vdd dc = $$&v
   alter vsel dc = 1
   let ndvs = -dvs
-  dc vin $$&v 0 $$&ndvs
+  dc vinsrc $$&v 0 $$&ndvs
 ${vtc_lines}
   destroy $$curplot
   setplot $$st
-* --- the chain's levels by continuation: every analysis starts from the state the previous
-* --- one ended in.  A: v(sel) 1 -> 0 at input 0 (the chain, levels saved); B: back to 1;
-* --- C: input 0 -> VDD with every stage on y0; D: v(sel) 1 -> 0 at input VDD (levels saved);
-* --- E: back to 1, where the next supply's transfer-curve sweep (VDD -> 0) starts.  A cold
-* --- operating point of the chain failed Newton, gmin and source stepping at -40 C, and
-* --- ngspice's fallback (a 10 us pseudo-transient) returned a state far from DC (node time
-* --- constants are seconds); a jump of the input or of v(sel) between analyses failed
-* --- dynamic gmin stepping (inv_1 x11 -40 C seed 1 sample 32 at 400 mV).
-  let dvc = v / ${coarse_points}
-  alter vin dc = 0
-  dc vsel 1 0 -${sel_step}
-  if length(v(y1)) ne ${sel_points}
-    echo "YOVMIN bad_sel_sweep $$&nstep"
+* --- the chain's levels (v(sel)=0) by continuation in the supply: a DC sweep of vdd from
+* --- ${v_top} V down to this step's supply in equal steps of at most ${vdd_step_mV} mV, once at
+* --- input 0 (v(hsel)=0) and once at input VDD (v(hsel)=1, y0 follows the supply).  Only
+* --- the first point (${v_top} V, far above VDDmin) is a cold operating point.  Continuation in
+* --- v(sel) at a fixed supply (this deck's earlier method) failed Newton and every stepping
+* --- method mid-sweep at -40 C (inv_1 x31 seed 1000008 at 550 mV: a 31-stage gain makes the
+* --- levels jump within one v(sel) step, 1/16 or 1/128 alike) and fell back to ngspice's
+* --- 10 us pseudo-transient; in the supply the levels move smoothly (same sample, 300 mV:
+* --- y31 290.23 mV either way).
+  alter vsel dc = 0
+  alter vinsrc dc = 0
+  let nvv = ceil((${v_top} - v) * 1000 / ${vdd_step_mV} - 1e-9)
+  let dvv = (${v_top} - v) / nvv
+  let vend = v - dvv / 2
+  alter vh dc = 0
+  dc vdd ${v_top} $$&vend -$$&dvv
+  let last = length(v(y1)) - 1
+  if abs(v(vpwr)[last] - v) gt 1e-9
+    echo "YOVMIN bad_vdd_sweep $$&nstep"
   end
 ${save_lo}
   destroy $$curplot
   setplot $$st
-  dc vsel 0 1 ${sel_step}
-  destroy $$curplot
-  setplot $$st
-  dc vin 0 $$&v $$&dvc
-  destroy $$curplot
-  setplot $$st
-  alter vin dc = $$&v
-  dc vsel 1 0 -${sel_step}
+  alter vh dc = 1
+  dc vdd ${v_top} $$&vend -$$&dvv
+  let last = length(v(y1)) - 1
 ${save_hi}
   destroy $$curplot
   setplot $$st
-  dc vsel 0 1 ${sel_step}
-  destroy $$curplot
-  setplot $$st
-  alter vin dc = 0
+  alter vh dc = 0
+  alter vsel dc = 1
   let pol = 1 - 2 * vector(2)
   let vms = {$$st}.vms
   let wst = 1
@@ -132,7 +134,7 @@ echo "YOVMIN vfail_mV $$&vfail_mV"
 echo "YOVMIN steps $$&nstep"
 alter vdd dc = ${v_start}
 alter vsel dc = 0
-alter vin dc = 0
+alter vinsrc dc = 0
 op
 ${vth_last}
 .endc

@@ -1,1 +1,1 @@
-  let {$$st}.${which}[${km1}] = v(y${k})[${last}]
+  let {$$st}.${which}[${km1}] = v(y${k})[last]
