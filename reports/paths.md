@@ -156,3 +156,19 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 |---|---|---|---|---|---|
 | 1 | a[4] -> gt | 8 | 101717.59 | 105290.00 | -3.4% |
 | 2 | b[3] -> par | 8 | 99275.15 | 101500.00 | -2.2% |
+
+## tt_n40C_0v60 fault_nand3_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 33 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 5.8%, median 5.8%. Worst stage: nand3_1 C^->Yv in path 1, -17.7% (STA 7250653.32 ps, SPICE 8810680.00 ps, input slew 10170695.31 ps, load 1.929 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | x -> y | 6 | 44288507.81 | 46996400.00 | -5.8% |
+
+## tt_n40C_0v60 sta_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 36 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 4.6%, median 4.6%. Worst stage: nand2_1 B^->Yv in path 1, -16.9% (STA 6732167.97 ps, SPICE 8097710.00 ps, input slew 10094286.13 ps, load 1.954 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | a -> y | 8 | 62580992.19 | 65577000.00 | -4.6% |
