@@ -20,9 +20,9 @@ def test_ring_and_chain_have_the_same_instances_in_the_same_order(build, gate):
     r, c = x_lines(ring.ring_deck(s, 7)), x_lines(static_chain.chain_deck(s, 7))
     assert [l[0] for l in r] == [f"X{k}" for k in range(1, 12)]
     assert [(l[0], l[-1]) for l in r] == [(l[0], l[-1]) for l in c]
-    # Only the signal input differs: ring stage k reads y(k-1), chain stage k reads i(k).
+    # Only the signal input differs: ring stage k reads y(k-1), every chain stage reads y0.
     assert [l[1] for l in r] == [f"y{k - 1}" for k in range(1, 12)]
-    assert [l[1] for l in c] == [f"i{k}" for k in range(1, 12)]
+    assert [l[1] for l in c] == ["y0"] * 11
     assert [l[2:] for l in r] == [l[2:] for l in c]
 
 
@@ -47,30 +47,37 @@ def test_chain_margin_compares_last_node_with_first_stage(build):
     assert re.search(r"let yk\[1\] = yhi\[1\]\n  let mg = -1 \* pol \* \(yk - vms\[2\]\)", text)
 
 
-def test_chain_levels_are_the_ends_of_supply_continuation_sweeps(build):
-    """Levels are the last row of `dc vdd V_TOP v-dv/2 -dv` (v(sel)=0) at input 0 (ylo) and at
-    input VDD (yhi); the sweep steps no wider than VDD_STEP_MV and lands on the step's supply."""
-    text = static_chain.chain_deck(Setup("inv_1", 5, 25, kind="schematic"), 1)
-    assert "let {$st}.ylo[4] = v(y5)[last]" in text and "let {$st}.yhi[0] = v(y1)[last]" in text
-    body = text[text.index("while done"):text.index("let pol")]
-    sweeps = [s.strip() for s in re.findall(r"^  (?:dc .*|alter v(?:insrc|sel|dd|h) .*)$", body, re.M)]
-    top = deck.num(static_chain.V_TOP)
-    assert sweeps == ["alter vdd dc = $&v", "alter vsel dc = 1", "dc vinsrc $&v 0 $&ndvs",
-                      "alter vsel dc = 0", "alter vinsrc dc = 0", "alter vh dc = 0",
-                      f"dc vdd {top} $&vend -$&dvv", "alter vh dc = 1", f"dc vdd {top} $&vend -$&dvv",
-                      "alter vh dc = 0", "alter vsel dc = 1"]
-    for v_mV in range(30, 601):
-        v = v_mV / 1000
-        n = np.ceil((static_chain.V_TOP - v) * 1000 / static_chain.VDD_STEP_MV - 1e-9)
-        dv = (static_chain.V_TOP - v) / n
-        pts = [static_chain.V_TOP - k * dv for k in range(int(n) + 1)]
-        assert dv <= static_chain.VDD_STEP_MV / 1000 + 1e-12 and abs(pts[-1] - v) < 1e-9
+def test_chain_levels_are_transfer_curves_cascaded(build):
+    """Every stage input is on y0 (one sweep gives every stage's own curve); level k is curve k
+    read at level k-1, from input 0 (ylo) and from input VDD (yhi), in stage order."""
+    n = 5
+    text = static_chain.chain_deck(Setup("inv_1", n, 25, kind="schematic"), 1)
+    stages = re.findall(r"^X(\d+) (\S+) ", text, re.M)
+    assert stages == [(str(k), "y0") for k in range(1, n + 1)]
+    lo = text[text.index("let yin = 0\n"):text.index("let yin = vtop")]
+    hi = text[text.index("let yin = vtop"):text.index("destroy $curplot", text.index("let yin = vtop"))]
+    for part, which in ((lo, "ylo"), (hi, "yhi")):
+        reads = re.findall(r"let yin = v\(y(\d+)\)\[j\] \* \(1 - f\) \+ v\(y\1\)\[j1\] \* f", part)
+        assert reads == [str(k) for k in range(1, n + 1)]
+        assert re.findall(rf"let {{\$st}}\.{which}\[(\d+)\] = yin", part) == [str(k) for k in range(n)]
+
+
+def test_cascade_index_rule_reads_the_sweep_grid():
+    """The deck's index rule (sweep VDD -> 0 in SWEEP_POINTS steps, j = floor((VDD - y)/step),
+    clamped) interpolates a curve exactly where it is linear, at both ends and inside."""
+    v, n = 0.25, static_chain.SWEEP_POINTS
+    vin = v - np.arange(n + 1) * (v / n)
+    curve = 0.3 - 0.7 * vin
+    for y in (0.0, v, 0.1234, v / n * 17):
+        jr = (vin[0] - y) / (vin[0] - vin[1])
+        j = min(max(int(np.floor(jr)), 0), n - 1)
+        f = jr - j
+        assert abs(curve[j] * (1 - f) + curve[j + 1] * f - (0.3 - 0.7 * y)) < 1e-12
 
 
 def test_every_per_stage_template_has_only_declared_keys():
-    keys = {"stage.sp": {"k", "ports", "subckt"}, "chain_link.sp": {"k", "km1"},
-            "chain_vtc.sp": {"k", "km1"}, "chain_margin.sp": {"k", "km1", "knext0", "sign"},
-            "chain_save.sp": {"k", "km1", "which"},
+    keys = {"stage.sp": {"k", "ports", "subckt"}, "chain_vtc.sp": {"k", "km1"}, "chain_margin.sp": {"k", "km1", "knext0", "sign"},
+            "chain_cascade.sp": {"k", "km1", "which"},
             "vth_probe.sp": {"k", "dev", "model", "tag"}}
     for name, want in keys.items():
         assert deck.placeholders((DECKS / name).read_text()) == want, name
@@ -111,7 +118,7 @@ def test_agreement_and_summary(tmp_path):
 
 
 # Per-stage / per-device fragments, rendered into the full decks; every other template is a deck.
-FRAGMENTS = {"stage.sp", "chain_link.sp", "chain_save.sp", "chain_vtc.sp", "chain_margin.sp", "vth_probe.sp",
+FRAGMENTS = {"stage.sp", "chain_cascade.sp", "chain_vtc.sp", "chain_margin.sp", "vth_probe.sp",
              "mismatch_device.sp", "mismatch_probe.sp"}
 
 

@@ -144,7 +144,7 @@ def parse(name: str, res: dict) -> dict:
     flags = {"no_oscillation_at_start": f"no oscillation at the start supply {V_START} V",
              "fails_at_start": f"chain levels wrong already at the start supply {V_START} V",
              "below_floor": f"still passing below the floor {V_FLOOR} V",
-             "bad_vdd_sweep": "the supply continuation sweep did not end at the step's supply"}
+             "bad_vtc_sweep": "the transfer-curve sweep returned the wrong number of rows"}
     for flag, why in flags.items():
         if flag in res:
             raise SimulationError(Path(name), Path(name), "vddmin_mV", why)

@@ -1,19 +1,16 @@
 """Static-chain VDDmin of one mismatch sample (reference paper, section 3.1), in one session.
 
-The chain has the ring's instances in the ring's order (same seed, same agauss draws);
-only the stage inputs differ: each is a B source ``v(sel)*v(y0) + (1-v(sel))*v(y(k-1))``
-(``decks/chain_link.sp``), which draws nothing.  At each supply:
-
-1. ``sel=1``: every stage input is y0, so one DC sweep of y0 gives every stage's own
-   transfer curve with its own devices; the inversion voltage ``vm_k`` is where
-   ``v(y_k) = v(y0)``.
-2. ``sel=0``: the chain, DC at input 0 and at input VDD, each reached by continuation in
-   the supply from ``V_TOP`` down (a DC sweep of vdd in steps of at most ``VDD_STEP_MV``),
-   so only the sweep's first point, far above VDDmin, is a cold operating point.  Continuation
-   in ``v(sel)`` at a fixed supply failed mid-sweep at -40 C (see ``decks/chain.sp``).  Node y_k
-   drives stage k+1 (y_N drives stage 1: the ring cut open).  The margin is
-   ``v(y_k) - vm_(k+1)`` signed so that positive means the level is on the right side.  The
-   supply passes when every margin of both input levels is positive.
+The deck has the ring's instances in the ring's order (same seed, same agauss draws), every
+input on one source y0.  At each supply one DC sweep of y0 gives every stage's own transfer
+curve with its own devices; the inversion voltage ``vm_k`` is where ``v(y_k) = v(y0)``.  The
+chain's levels at input 0 and at input VDD are those curves cascaded (stage k's output at
+stage k-1's output, by linear interpolation on the sweep grid): the paper's figure 13 method,
+and the chain's DC solution, since a stage's only load in the chain is the next gate and each
+curve is taken with no load at all.  (A DC operating point of the 31-stage chain at -40 C gave
+levels that depended on the solver tolerances near VDDmin; see ``decks/chain.sp``.)  Node y_k
+drives stage k+1 (y_N drives stage 1: the ring cut open).  The margin is ``v(y_k) - vm_(k+1)``
+signed so that positive means the level is on the right side.  The supply passes when every
+margin of both input levels is positive.
 
 VDDmin is the lowest passing supply on a 1 mV grid (coarse descent, then bisection),
 the same grid and start as the ring.
@@ -26,8 +23,6 @@ from yovmin.vddmin import ring
 from yovmin.vddmin.ring import DECKS, Setup
 
 SWEEP_POINTS = 400
-V_TOP = ring.V_START + 0.01  # first point of every supply continuation: one step above the start
-VDD_STEP_MV = 10
 
 
 def _per_stage(name: str, stages: int, values) -> str:
@@ -39,14 +34,13 @@ def chain_deck(s: Setup, seed: int) -> str:
     n = s.stages
     values = ring.common_values(s, seed)
     values.update(
-        stage_lines=ring.stage_lines(s.gate, n, [f"i{k}" for k in range(1, n + 1)]),
-        link_lines=_per_stage("chain_link.sp", n, lambda k: {"k": k, "km1": k - 1}),
+        stage_lines=ring.stage_lines(s.gate, n, ["y0"] * n),
         vtc_lines=_per_stage("chain_vtc.sp", n, lambda k: {"k": k, "km1": k - 1}),
         margin_lines=_per_stage("chain_margin.sp", n, lambda k: {
             "k": k, "km1": k - 1, "knext0": k % n, "sign": "1" if k % 2 else "-1"}),
-        save_lo=_per_stage("chain_save.sp", n, lambda k: {"k": k, "km1": k - 1, "which": "ylo"}),
-        save_hi=_per_stage("chain_save.sp", n, lambda k: {"k": k, "km1": k - 1, "which": "yhi"}),
-        sweep_points=SWEEP_POINTS, v_top=deck.num(V_TOP), vdd_step_mV=VDD_STEP_MV)
+        cascade_lo=_per_stage("chain_cascade.sp", n, lambda k: {"k": k, "km1": k - 1, "which": "ylo"}),
+        cascade_hi=_per_stage("chain_cascade.sp", n, lambda k: {"k": k, "km1": k - 1, "which": "yhi"}),
+        sweep_points=SWEEP_POINTS)
     return deck.render(DECKS / "chain.sp", values, f"chain {s.gate} x{n} {s.temp_C} C seed {seed}")
 
 

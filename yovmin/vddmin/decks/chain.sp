@@ -14,20 +14,24 @@
 * --- models and cells
 .lib "${model_lib}" tt_mm
 .include "${cell_netlist}"
-* --- DUT: ${stages}-stage chain of ${gate} (input A; unused inputs tied to VPWR); same
-* --- instances in the same order as the ring deck, so the same agauss draws
+* --- DUT: ${stages} stages of ${gate} (input A; unused inputs tied to VPWR), every input on y0,
+* --- each output unloaded; same instances in the same order as the ring deck, so the same
+* --- agauss draws
 ${stage_lines}
-* --- stage inputs: v(sel)=1 ties every stage input to y0 (each stage's own transfer
-* --- curve in one DC sweep); v(sel)=0 connects stage k to y(k-1) (the chain)
-${link_lines}
 * --- sources
 vdd vpwr 0 ${v_start}
-* y0: the swept input v(vinsrc), plus VDD when v(hsel)=1
-vinsrc vs 0 0
-vh hsel 0 0
-Bin y0 0 V = v(vs) + v(hsel) * v(vpwr)
-vsel sel 0 0
-* --- control: coarse descent by ${coarse_mV} mV from ${v_start} V, then bisection to ${res_mV} mV
+vin y0 0 0
+* --- control: coarse descent by ${coarse_mV} mV from ${v_start} V, then bisection to ${res_mV} mV.
+* --- At each supply one DC sweep of y0 (VDD -> 0, ${sweep_points} steps) gives every stage's own
+* --- transfer curve; the chain's levels are those curves cascaded (the reference paper's
+* --- method, its figure 13), from input 0 (ylo) and from input VDD (yhi), by linear
+* --- interpolation on the sweep's grid.  A stage of the chain sees an ideal input and drives
+* --- nothing but the next stage's gate, here an ideal source, so the cascade is the chain's DC
+* --- solution.  A DC operating point of the whole chain was the earlier method: near VDDmin at
+* --- -40 C its last stages move by tens of mV per mV of supply and their converged levels
+* --- depended on the solver tolerances (inv_1 x31 seed 1000048, stage 28 at 259 mV: 16.6 mV at
+* --- vntol 1e-4 V, 236 mV at vntol 1e-6 V and abstol 1e-18 A), and 1 of 100 samples fell back
+* --- to ngspice's pseudo-transient op.
 .control
 setplot new
 set st = $$curplot
@@ -50,43 +54,21 @@ setplot $$st
 while done lt 0.5
   let dvs = v / ${sweep_points}
   alter vdd dc = $$&v
-  alter vsel dc = 1
   let ndvs = -dvs
-  dc vinsrc $$&v 0 $$&ndvs
-${vtc_lines}
-  destroy $$curplot
-  setplot $$st
-* --- the chain's levels (v(sel)=0) by continuation in the supply: a DC sweep of vdd from
-* --- ${v_top} V down to this step's supply in equal steps of at most ${vdd_step_mV} mV, once at
-* --- input 0 (v(hsel)=0) and once at input VDD (v(hsel)=1, y0 follows the supply).  Only
-* --- the first point (${v_top} V, far above VDDmin) is a cold operating point.  Continuation in
-* --- v(sel) at a fixed supply (this deck's earlier method) failed Newton and every stepping
-* --- method mid-sweep at -40 C (inv_1 x31 seed 1000008 at 550 mV: a 31-stage gain makes the
-* --- levels jump within one v(sel) step, 1/16 or 1/128 alike) and fell back to ngspice's
-* --- 10 us pseudo-transient; in the supply the levels move smoothly (same sample, 300 mV:
-* --- y31 290.23 mV either way).
-  alter vsel dc = 0
-  alter vinsrc dc = 0
-  let nvv = ceil((${v_top} - v) * 1000 / ${vdd_step_mV} - 1e-9)
-  let dvv = (${v_top} - v) / nvv
-  let vend = v - dvv / 2
-  alter vh dc = 0
-  dc vdd ${v_top} $$&vend -$$&dvv
-  let last = length(v(y1)) - 1
-  if abs(v(vpwr)[last] - v) gt 1e-9
-    echo "YOVMIN bad_vdd_sweep $$&nstep"
+  dc vin $$&v 0 $$&ndvs
+  if length(v(y0)) ne ${sweep_points} + 1
+    echo "YOVMIN bad_vtc_sweep $$&nstep"
   end
-${save_lo}
+${vtc_lines}
+  let vtop = v(y0)[0]
+  let dstep = v(y0)[0] - v(y0)[1]
+  let jmax = ${sweep_points} - 1
+  let yin = 0
+${cascade_lo}
+  let yin = vtop
+${cascade_hi}
   destroy $$curplot
   setplot $$st
-  alter vh dc = 1
-  dc vdd ${v_top} $$&vend -$$&dvv
-  let last = length(v(y1)) - 1
-${save_hi}
-  destroy $$curplot
-  setplot $$st
-  alter vh dc = 0
-  alter vsel dc = 1
   let pol = 1 - 2 * vector(2)
   let vms = {$$st}.vms
   let wst = 1
@@ -133,8 +115,7 @@ echo "YOVMIN vddmin_mV $$&vddmin_mV"
 echo "YOVMIN vfail_mV $$&vfail_mV"
 echo "YOVMIN steps $$&nstep"
 alter vdd dc = ${v_start}
-alter vsel dc = 0
-alter vinsrc dc = 0
+alter vin dc = 0
 op
 ${vth_last}
 .endc

@@ -1,1 +1,0 @@
-  let {$$st}.${which}[${km1}] = v(y${k})[last]
