@@ -54,18 +54,28 @@ currents near VDDmin and raised VDDmin (11-stage chain, same seeds: 190 -> 136 m
 
 ### Static chain
 The chain deck has the ring's instances in the ring's order (same seed, same draws:
-checked per sample, `vth` of the probed devices equal in both decks).  Each stage input is a
-B source `v(sel)*v(y0) + (1-v(sel))*v(y(k-1))` (draws nothing).  Per supply:
-1. `sel=1`: every stage input is y0; one DC sweep of y0 (VDD -> 0, 400 steps) is every
-   stage's own transfer curve with its own devices; `vm_k` = where `v(y_k) = v(y0)`.
-2. The chain levels by continuation, each analysis starting where the previous ended:
-   `sel` 1 -> 0 at input 0 (levels saved), back to 1, input 0 -> VDD, `sel` 1 -> 0 at input
-   VDD (levels saved), back to 1.  A jump between analyses (input or `sel`) failed dynamic
-   gmin stepping at -40 C (inv_1 x11 seed 1 sample 32 at 400 mV); with continuation that
-   sample converges throughout and reads the same 222 mV; 25 C and 125 C: the same mean, sigma,
-   min and max (100 samples each) as the one-jump version.
+checked per sample, `vth` of the probed devices equal in both decks), every stage input on
+one source y0.  Per supply:
+1. One DC sweep of y0 (VDD -> 0, 400 steps) is every stage's own transfer curve with its own
+   devices; `vm_k` = where `v(y_k) = v(y0)`.
+2. The chain's levels are those curves cascaded, from input 0 and from input VDD: level k is
+   curve k read at level k-1, by linear interpolation on the sweep grid (the reference
+   paper's figure 13: "cascading the (n-1)-stage inverters").  In the chain a stage drives
+   only the next gate and each curve is taken unloaded, so this is the chain's DC solution.
 3. y_k drives stage k+1 and y_N is compared with `vm_1` (the ring cut open).  Pass when every
    level of both inputs is on its own side of the next stage's inversion voltage (margin > 0).
+
+Why cascaded curves and not a DC operating point of the whole chain (the method up to stop
+12, levels reached by continuation in a `sel` source that switched the stage inputs from y0
+to y(k-1)): at -40 C near VDDmin the last stages of the 31-stage chain move by tens of mV per
+mV of supply (inv_1 x31 seed 1000048, stage 28: 0.47, 1.4, 17 and 100 mV at 261, 260, 259 and
+258 mV), and the converged levels there depended on the solver tolerances (stage 28 at 259 mV:
+16.6 mV at vntol 1e-4 V, 236 mV at vntol 1e-6 V with abstol 1e-18 A); 1 of 100 samples fell
+back to ngspice's pseudo-transient op, with `sel` steps of 1/16 and 1/128 alike and also with
+continuation in the supply.  Same two samples, ring / old chain / cascade: seed 1000048
+254 / 259 (after the fallback) / 255 mV, seed 1000008 226 / 232 / 226 mV.  At 25 C the cascade
+gives the same VDDmin as the old chain on every sample checked (inv_1 x11, samples 0-9:
+98 ... 158 mV, all equal), in 16 s per sample against 27 s.
 
 ## Mismatch model choice (sigma Vth, 100 instances, |Vds| = 50 mV, 25 C)
 
@@ -150,6 +160,27 @@ Observations:
 - Wall time, -j 4 on cores 2-7 shared with CI and characterisation: inv_1 x31 ring 55 / 84 / 77 s per sample at
   25 / 125 / -40 C (2.8 / 4.1 / 3.5 s per bisection step), chain 25 / 20 s; nand2_1 x11 25 C ring 46 s, chain
   15 s; nand3_1 x11 125 C (-j 2) ring 67 s, chain 20 s per sample.
+
+### Added at stop 13 (chain = cascaded transfer curves, see *Static chain*)
+
+- Every chain set was re-run with the cascade on the same 100 samples: inv_1 x11 at 25 and 125 C,
+  inv_1 x31 at 25 and 125 C, nand2_1 x11 and nand3_1 x11 at 25 C give the same mean, sigma, min
+  and max as the DC-chain rows above, to the 0.1 mV printed (e.g. inv_1 x31 25 C 153.6 +- 18.3,
+  121-237 mV; nand3_1 x11 25 C 128.3 +- 20.8, 84-193 mV).
+- **-40 C chains now exist** (no sample refused): inv_1 x31 239.4 +- 16.3 mV (211-315), against the
+  ring's 237.8 +- 16.4 on the same samples: ring - chain mean -1.6, sigma 6.1, worst 30 mV, r 0.93.
+  inv_1 x11 224.8 +- 21.8 mV (177-316); its ring row (229.3 +- 18.0) was made with an earlier ring
+  deck whose cache is gone, so there is no per-sample comparison at 11 stages, -40 C.
+- **101 stages, inv_1, 25 C, 44 samples** (the ring takes 588 s per sample on the shared cores; the
+  run was stopped at 44 to leave time for the chains): ring 165.5 +- 12.2 mV (148-191), chain
+  166.5 +- 12.2 (148-192); ring - chain mean -1.1, sigma 2.0, worst 9 mV, r 0.99.  Mean VDDmin vs
+  stages at 25 C: 138.2 / 152.2 / 165.5 mV at 11 / 31 / 101 stages (+14 mV per decade of stages
+  from 11 to 31, +13 from 31 to 101), sigma 23.8 / 19.5 / 12.2 mV: the largest-of-n growth of the
+  paper's figure 6, with the spread narrowing as n grows (`vddmin_vs_stages_ring_25C.png`,
+  `vddmin_hist_inv_1_101_25C.png`).
+- Run time (-j 4 on 4 shared cores): chain 10-18 s per 100-sample-set sample at 11-31 stages (0.6-1.1 s
+  per bisection step; the DC chain took 15-25 s), 84 s at 101 stages; ring 588 s per sample at 101
+  stages (30.5 s per step, 19.3 steps).
 
 ## Mismatch-model sensitivity (inv_1 x11, 25 C, same 10 seeds)
 
