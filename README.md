@@ -133,8 +133,9 @@ and corner).
   oscillator and by static chain on the same `tt_mm` mismatch samples (combined library, extracted cells). Each sample
   is one ngspice session seeded from the base seed and the sample index; the whole 1 mV bisection runs inside it, and
   the deck proves the devices stayed the same. The ring counts as oscillating when it sustains 3 cycles of at least
-  20 % VDD peak-to-peak; the chain fails when a node level crosses the next stage's inversion voltage, taken from that
-  stage's own transfer curve in the same sample. Results: `reports/vddmin.csv`, `reports/vddmin_ring.md`.
+  20 % VDD peak-to-peak; the chain's levels are the stages' own transfer curves (one DC sweep per supply, same
+  sample) cascaded from input 0 and from input VDD, and it fails when a level crosses the next stage's inversion
+  voltage. Results: `reports/vddmin.csv`, `reports/vddmin_ring.md`.
 - `yovmin subvt fit|vtc|cascade|extreme` fits I = C1 e^{C2(Vgs−Vth)}(1−e^{−C3 Vds}) to ngspice sweeps of nfet_01v8,
   pfet_01v8_hvt and pfet_01v8 at -40/25/125 C, compares the model's inverter transfer curve with ngspice, computes the
   cascaded-PDF VDDmin for 11 stages to 1M stages (Markov chain on a 400-cell voltage grid, VDDmin at CDF = 25 %)
