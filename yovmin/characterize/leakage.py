@@ -23,6 +23,8 @@ GMIN, GMIN10 = "1e-18", "1e-17"
 SUPPLY_FLOOR_A = 1e-13
 """Supply-side currents above this are far above their measured float floor (<= 1.3e-15 A)."""
 KCL_RTOL = 0.02
+VNTOL = "1e-5"
+"""Newton's voltage tolerance of the leakage ops (V); why 1e-5 and not the default: ``decks/point_leak.sp``."""
 
 
 def states(inputs: list[str]) -> list[dict]:
@@ -36,7 +38,7 @@ def blocks(s) -> tuple[list[str], dict]:
         name = f"leakage__{k}"
         out.append(snippet("point_leak.sp", {
             "tag": when_text(st), "alters": "\n".join(s.pwl(None, st, 1e-9, 1e-9, 3e-9, 5e-9)),
-            "vdd": num(s.vdd), "name": name, "gmin": GMIN, "gmin10": GMIN10}))
+            "vdd": num(s.vdd), "name": name, "gmin": GMIN, "gmin10": GMIN10, "vntol": VNTOL}))
         names[name] = when_text(st)
         names[f"{name}_supply"] = None
     return out, names
