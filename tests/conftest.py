@@ -36,6 +36,7 @@ STAGES = {
     "test_extract": "extract",
     "test_char": "characterize",
     "test_nearthreshold": "characterize (near-threshold)",
+    "test_leakage_cold": "characterize (near-threshold)",
     "test_sequential": "characterize (sequential)",
     "test_compare": "kit tables and held-out",
     "test_liberty_sta": "liberty / OpenSTA",

@@ -1,0 +1,35 @@
+"""Leakage operating points at -40 C near threshold (nand3_1 tt_n40C_0v45, extracted).
+
+The leakage blocks alone, in one session as the characterisation runs them (each op starts
+from the previous state's), must converge in every state without ngspice's transient-op
+fallback, and each state must read the same as in a session of its own: at the default vntol
+the state !A&!B&C fell back to a transient op and four later states read 1.7-6.5 % low.
+"""
+import pytest
+
+from yovmin.characterize import kit_ref, leakage
+from yovmin.characterize.combinational import Setup
+from yovmin.spice import ngspice
+
+pytestmark = [pytest.mark.tools, pytest.mark.slow]
+CELL, CORNER = "nand3_1", "tt_n40C_0v45"
+FRESH_RTOL = 1e-3   # fresh-session default-vntol vs sequential 1e-5 V: measured <= 0.08 %
+
+
+def _run(s, blocks, names, tag):
+    job = ngspice.Job(f"leak_{CELL}_{tag}", s.deck(blocks), tuple(names), label=f"{CELL} {CORNER} leakage {tag}")
+    return ngspice.run(job)
+
+
+def test_cold_stack_states_converge_and_do_not_depend_on_order(build):
+    s = Setup(CELL, CORNER, "extracted", kit_ref(CORNER))
+    blocks, names = leakage.blocks(s)
+    seq = _run(s, blocks, names, "all")     # a transient-op fallback raises SimulationError
+    frame = leakage.frame(s, seq, names)     # KCL and positivity per state
+    v = dict(zip(frame["when"], frame["value"]))
+    # output high: the fewer nfets off in the stack, the more it leaks (stack effect);
+    # measured 2.42e-9 < 4.42e-9 < 1.92e-8 nW
+    assert v["!A&!B&!C"] < v["!A&!B&C"] < v["!A&B&C"]
+    for k, (b, (m, w)) in enumerate(zip(blocks, [(m, w) for m, w in names.items() if w is not None])):
+        one = _run(s, [b], {m: w, f"{m}_supply": None}, f"state{k}")
+        assert one[m] == pytest.approx(seq[m], rel=FRESH_RTOL), (w, one[m], seq[m])
