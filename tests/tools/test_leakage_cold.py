@@ -17,7 +17,7 @@ FRESH_RTOL = 1e-3   # fresh-session default-vntol vs sequential 1e-5 V: measured
 
 
 def _run(s, blocks, names, tag):
-    job = ngspice.Job(f"leak_{CELL}_{tag}", s.deck(blocks), tuple(names), label=f"{CELL} {CORNER} leakage {tag}")
+    job = ngspice.Job(f"leak_{CELL}_{tag}", s.deck(blocks, dc=True), tuple(names), label=f"{CELL} {CORNER} leakage {tag}")
     return ngspice.run(job)
 
 

@@ -34,7 +34,7 @@ import pandas as pd
 from yovmin import kit
 from yovmin.characterize import TIMING_COLUMNS, arcs as arcmod, kit_ref, leakage, pincap
 from yovmin.corners import Corner
-from yovmin.extract import netlist as cell_netlist
+from yovmin.extract import dc_netlist, netlist as cell_netlist
 from yovmin.spice import cache, ngspice
 from yovmin.spice.deck import fill, num, render
 
@@ -82,9 +82,10 @@ class Setup:
     def v(self, pct: float) -> float:
         return self.vdd * pct / 100
 
-    def deck(self, blocks: list[str]) -> str:
+    def deck(self, blocks: list[str], dc: bool = False) -> str:
+        """The session deck; ``dc``: on the R-shorted, C-free netlist (operating points only)."""
         ports = kit.kit_subckt_ports(self.cell)
-        nl = cell_netlist(self.cell, self.netlist)
+        nl = (dc_netlist if dc else cell_netlist)(self.cell, self.netlist)
         loads = "\n".join(snippet("load.sp", {"pin": p.lower(), "cap": "1e-15"}) for p in self.outputs)
         sources = "\n".join(snippet("source.sp", {"pin": p.lower()}) for p in self.inputs)
         return render(DECKS / "comb.sp", {
@@ -401,9 +402,16 @@ def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner:
         windows.update({m: win for m in info})
     cap_blocks, cap_names = pincap.blocks(s, slowest)
     leak_blocks, leak_names = leakage.blocks(s)
-    expect = tuple(rows) + tuple(cap_names) + tuple(leak_names)
-    job = ngspice.Job(f"comb_{cell}", s.deck(blocks + cap_blocks + leak_blocks), expect,
+    expect = tuple(rows) + tuple(cap_names)
+    job = ngspice.Job(f"comb_{cell}", s.deck(blocks + cap_blocks), expect,
                       label=f"{cell} {corner} {netlist} ({len(blocks)} points)")
+    leak_job = ngspice.Job(f"leak_{cell}", s.deck(leak_blocks, dc=True), tuple(leak_names),
+                           label=f"{cell} {corner} {netlist} leakage ({len(leak_blocks)} states)")
+    try:   # the short leakage session first: a failed operating point stops the cell before its transients
+        leak = leakage.frame(s, ngspice.run(leak_job, timeout_s=SESSION_TIMEOUT_S), leak_names)
+    except ValueError as e:
+        d = cache.entry(leak_job.deck)
+        raise ngspice.SimulationError(d / f"{leak_job.name}.sp", d / f"{leak_job.name}.log", None, str(e)) from None
     try:
         res = ngspice.run(job, timeout_s=SESSION_TIMEOUT_S)
     except ngspice.SimulationError as e:
@@ -431,11 +439,6 @@ def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner:
     timing = pd.DataFrame(trows, columns=TIMING_COLUMNS).sort_values(
         ["pin", "related_pin", "when", "timing_sense", "table", "i", "j"]).reset_index(drop=True)
     pins = pincap.frame(s, res, cap_names)
-    try:
-        leak = leakage.frame(s, res, leak_names)
-    except ValueError as e:
-        d = cache.entry(job.deck)
-        raise ngspice.SimulationError(d / f"{job.name}.sp", d / f"{job.name}.log", None, str(e)) from None
     info = {"wall_s": res.get("_wall_s", float("nan")), "analysis_s": res.get("_analysis_s", float("nan")),
             "points": len(blocks)}
     return timing, pins, leak, info

@@ -23,8 +23,8 @@ GMIN, GMIN10 = "1e-18", "1e-17"
 SUPPLY_FLOOR_A = 1e-13
 """Supply-side currents above this are far above their measured float floor (<= 1.3e-15 A)."""
 KCL_RTOL = 0.02
-VNTOL = "1e-5"
-"""Newton's voltage tolerance of the leakage ops (V); why 1e-5 and not the default: ``decks/point_leak.sp``."""
+VNTOL = "1e-3"
+"""Newton's voltage tolerance of the leakage ops (V); why 1e-3 and not the default: ``decks/point_leak.sp``."""
 
 
 def states(inputs: list[str]) -> list[dict]:

@@ -83,15 +83,17 @@ def chain(cell: str, temp_C: float, supplies: list[float], netlist: str, heldout
                 pts.to_csv(d / f"{cell}.points.csv", index=False)
                 row["heldout_s"] = time.perf_counter() - t1
         except SimulationError as e:
-            if not stops_switching(e):
-                raise
-            row.update(status="stops_switching", char_s=time.perf_counter() - t0,
-                       message=f"{cell} stops switching at {corner}: {e}")
+            # Either the cell stops switching here, or a deck failed (no value either way): the
+            # row says which and names the deck, the chain stops, and the other chains go on.
+            stops = stops_switching(e)
+            row.update(status="stops_switching" if stops else "error", char_s=time.perf_counter() - t0,
+                       message=f"{cell} {'stops switching' if stops else 'fails'} at {corner}: {e}")
             print(f"[yovmin] sweep: {row['message']}", file=sys.stderr, flush=True)
             rows.append(row)
+            why = "stops switching" if stops else "failed"
             for w in [w for w in supplies if w < v]:
                 rows.append(dict(row, corner=Corner("tt", temp_C, w).name, vdd_V=w, status="skipped",
-                                 char_s=float("nan"), message=f"below {corner}, where {cell} stops switching"))
+                                 char_s=float("nan"), message=f"below {corner}, where {cell} {why}"))
             break
         rows.append(row)
         print(f"[yovmin] sweep: {cell} {corner} {netlist} ok ({row['char_s']:.1f} s char, "
@@ -219,6 +221,10 @@ def write_report(md: Path, status: pd.DataFrame, heldout: pd.DataFrame | None,
     if len(stops):
         lines += ["Where a cell stops switching (the chain stops there, lower supplies skipped):", ""]
         lines += [f"- {r.message}" for r in stops.itertuples()] + [""]
+    errs = st[st["status"] == "error"]
+    if len(errs):
+        lines += ["Where a deck failed (an error naming the deck, no value; the chain stops there):", ""]
+        lines += [f"- {r.message}" for r in errs.itertuples()] + [""]
     lines += ["## Lowest supply at which every cell that was run characterises", "",
               _pre(lowest_supply(st).to_string(index=False)), ""]
     if heldout is not None and len(heldout):
@@ -299,7 +305,7 @@ def main(argv=None) -> int:
         print(bands(write_heldout(Path(a.heldout_csv), a.netlist)).to_string(index=False), file=sys.stderr)
     print(f"[yovmin] sweep: total {time.perf_counter() - t0:.0f} s", file=sys.stderr)
     print(status_path())
-    return 0
+    return 1 if (st["status"] == "error").any() else 0
 
 
 if __name__ == "__main__":

@@ -36,3 +36,20 @@ def netlist(cell: str, kind: str = "extracted") -> Path:
     netlist_dir(kind)
     from yovmin.extract.magic import extracted_netlist
     return extracted_netlist(cell)
+
+
+def dc_netlist(cell: str, kind: str = "extracted") -> Path:
+    """The netlist with every parasitic R shorted and every C dropped, for DC operating points
+    (leakage): written beside it as ``<cell>.dc.spice``.  At DC the extracted resistors
+    (0.023 Ohm to 3.0 kOhm over seven cells) carry only leakage currents (pA at 1.8 V, 25 C),
+    so they drop nV; what they do add are conductances of up to 44 S beside the 1e-18 S of a
+    node between two off devices, and with them the operating point's noise (see
+    ``characterize/decks/point_leak.sp``)."""
+    from yovmin.extract.lvs import shorted
+    src = netlist(cell, kind)
+    out = src.with_name(f"{src.stem}.dc.spice")
+    text = shorted(src.read_text())
+    if not out.exists() or out.read_text() != text:
+        out.write_text(text)
+    return out
+

@@ -8,14 +8,20 @@ ${alters}
 * reads 1.12e-19 A, the same as from the 1e-19/1e-18 pair (1.125e-19 A), where the plain 1e-20 S
 * reading was set by gmin.  itl1=1000 (default 100): nand3_1 at ss_n40C_1v60 with all inputs low
 * fell back to a transient op (-279 nW) without it.
-* vntol ${vntol} V (default 1e-6 V): at -40 C nand3_1 in state !A&!B&C (its stack node
-* a_193_47 between two off nfets) did not meet the default: at tt_n40C_0v45 it failed gmin and
-* source stepping and fell back to a transient op (-0.20 nW); so did 0.35 V (same state and
-* !A&!B&!C) and 0.30 V (A&!B&!C).  With 1e-5 V every state of 0.45/0.40/0.35/0.30 V
-* converges; where both converge in a fresh session the default and 1e-5 V agree within
-* 0.1 % (nand3_1 0.45 V, eight states) and 1e-4 V within 0.2 %.  The ops run in sequence,
-* each starting from the last: at the default, four states after the fallback read 1.7-6.5 %
-* low (!A&B&!C 4.13 vs 4.42e-9 nW), at 1e-5 V they agree with fresh sessions within 0.1 %.
+* Runs on the R-shorted, C-free netlist (extract.dc_netlist) at vntol ${vntol} V (default 1e-6).
+* At -40 C a node between two off devices (nand3_1 a_193_47 with A, B low; o2bb2ai_1
+* a_478_297, the pfet pair of B1 and B2 with both high) has a conductance near gmin, and the
+* extracted resistors put up to 44 S (0.023 Ohm) into the same matrix: Newton's updates there stay
+* above the default tolerance and the op falls back to a transient op, a non-DC state
+* (nand3_1 tt_n40C_0v45 !A&!B&C -0.20 nW; o2bb2ai_1 tt_n40C_0v60 B1=B2=0 states -12.4 nW).
+* On the R+C netlist even converged states depend on the state before (ops start from it):
+* o2bb2ai_1 !A1_N&!A2_N&B1&!B2 read 6.77-7.01e-9 nW over vntol 1e-6..1e-3 (shorted: 6.54e-9),
+* and at 1e-3 V three of its four B1&B2 states read 3-20 % above the shorted netlist's.  Shorted, at vntol 1e-3 V all sixteen
+* o2bb2ai_1 states and all eight nand3_1 states converge, a session per state gives the same
+* values to all six digits as one session for all, and they agree within 0.10 % (o2bb2ai_1,
+* 13 states) and 0.14 % (nand3_1, 8 states) with the default vntol where that converges; at
+* 1e-4 V o2bb2ai_1 !A1_N&!A2_N&B1&B2 still fell back.  Newton converges quadratically, so its
+* last update, not vntol, sets the error.
 * Read on the return side, VDD * (I(VGND) + I(VNB)): the supply-side currents carry a
 * floating-point floor set by node voltages near VDD (resolution eps * VDD through the extracted
 * metal resistors): nand2_1 tt_n40C_0v60 read I(VPWR) = -2.22045e-16 A (2^-52) and I(VPB) =
