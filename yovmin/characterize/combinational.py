@@ -394,6 +394,14 @@ def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner:
         grids = reduced_grids(s)
     if not isinstance(grids, dict):
         grids = {a: s.grid(arc) for a, arc in enumerate(s.arcs)}
+    leak_blocks, leak_names = leakage.blocks(s)
+    leak_job = ngspice.Job(f"leak_{cell}", s.deck(leak_blocks, dc=True), tuple(leak_names),
+                           label=f"{cell} {corner} {netlist} leakage ({len(leak_blocks)} states)")
+    try:   # the short leakage session first: a failed operating point stops the cell before its probes
+        leak = leakage.frame(s, ngspice.run(leak_job, timeout_s=SESSION_TIMEOUT_S), leak_names)
+    except ValueError as e:
+        d = cache.entry(leak_job.deck)
+        raise ngspice.SimulationError(d / f"{leak_job.name}.sp", d / f"{leak_job.name}.log", None, str(e)) from None
     slowest, expects = probe_both(s, grids)
     blocks, rows, windows = [], {}, {}
     for b, info, win in delay_points(s, expects, grids):
@@ -401,17 +409,9 @@ def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner:
         rows.update(info)
         windows.update({m: win for m in info})
     cap_blocks, cap_names = pincap.blocks(s, slowest)
-    leak_blocks, leak_names = leakage.blocks(s)
     expect = tuple(rows) + tuple(cap_names)
     job = ngspice.Job(f"comb_{cell}", s.deck(blocks + cap_blocks), expect,
                       label=f"{cell} {corner} {netlist} ({len(blocks)} points)")
-    leak_job = ngspice.Job(f"leak_{cell}", s.deck(leak_blocks, dc=True), tuple(leak_names),
-                           label=f"{cell} {corner} {netlist} leakage ({len(leak_blocks)} states)")
-    try:   # the short leakage session first: a failed operating point stops the cell before its transients
-        leak = leakage.frame(s, ngspice.run(leak_job, timeout_s=SESSION_TIMEOUT_S), leak_names)
-    except ValueError as e:
-        d = cache.entry(leak_job.deck)
-        raise ngspice.SimulationError(d / f"{leak_job.name}.sp", d / f"{leak_job.name}.log", None, str(e)) from None
     try:
         res = ngspice.run(job, timeout_s=SESSION_TIMEOUT_S)
     except ngspice.SimulationError as e:
