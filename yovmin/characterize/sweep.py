@@ -166,16 +166,17 @@ def band(vdd_V: float) -> str:
 
 
 def write_heldout(csv: Path, netlist: str = "extracted") -> pd.DataFrame:
-    """Summarise every held-out point file of the sweep into ``csv`` (rows of other corners kept)."""
+    """Summarise every held-out point file of the sweep into ``csv`` (rows of other corners and cells kept)."""
     from yovmin.report import heldout as ho
     files = sorted((build_dir() / "report" / "heldout").glob(f"*/{netlist}/*.points.csv"))
     if not files:
         raise FileNotFoundError(f"no held-out points under {build_dir() / 'report' / 'heldout'}")
     summ = ho.summarise(pd.concat([pd.read_csv(f, keep_default_na=False) for f in files], ignore_index=True))
     csv = Path(csv)
-    if csv.exists():
-        old = pd.read_csv(csv)
-        summ = pd.concat([old[~old["corner"].isin(summ["corner"])], summ], ignore_index=True)
+    if csv.exists():   # replace only the (corner, cell) pairs summarised here: a build holding some
+        old = pd.read_csv(csv)   # cells of a corner must not drop the other cells' rows of that corner
+        key = lambda d: d["corner"] + "/" + d["cell"]
+        summ = pd.concat([old[~key(old).isin(key(summ))], summ], ignore_index=True)
     summ = summ.sort_values(["corner", "cell", "arc_type"]).reset_index(drop=True)
     csv.parent.mkdir(parents=True, exist_ok=True)
     summ.to_csv(csv, index=False)
