@@ -82,7 +82,7 @@ and step (at most its expected transition / 50), then one ngspice session per ce
 (cell_rise, cell_fall, rise_transition, fall_transition on the kit's grids, delays at the kit header's input/output
 thresholds, slews between its slew thresholds divided by slew_derate_from_library), input capacitance (charge over
 each edge, the difference of ngspice's `integ()` of the pin source current across the edge window: `.meas INTEG`
-read 556 fF for inv_1 A at 0.45 V from the trapezoidal current ringing over long steps, `integ()` reads 2.02 fF) and leakage per input state. Arcs come from each cell's Liberty `function`; arcs with several sensitising
+read 556 fF for inv_1 A at 0.45 V from the trapezoidal current ringing over long steps, `integ()` reads 2.02 fF) and leakage per input state (operating points in a session of their own, run first, on the netlist with its parasitic R shorted and C dropped, at gmin 1e-18 and 1e-17 S extrapolated to 0 and vntol 1e-3 V: on the R+C netlist -40 C stack nodes fell back to pseudo-transient ops; why and what is still unresolved: `decks/point_leak.sp`, reports/nearthreshold_notes.md). Arcs come from each cell's Liberty `function`; arcs with several sensitising
 side-input states get one timing group per state with `when`; the arc set is checked against the kit's.
 dfrtp_1 (clock-to-q, clear, setup/hold/recovery/removal by bisection inside one ngspice `.control` loop per point at
 1 ps resolution, min_pulse_width; the deck pulses RESET_B first) and ebufn_2 (data, three_state_enable,

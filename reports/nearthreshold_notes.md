@@ -138,3 +138,38 @@ pfet), worst through the three-nfet stack: nand3_1 fall_transition sigma/mean is
 histograms are right-skewed with single samples at 5-10x the median (`reports/delay_mc_nand3_1_tt_025C_0v45.png`).
 inv_4's fall_transition spread at 25 C, 0.45 V is only 0.031. Its mid-grid load is small for a x4 driver, so the
 output follows the 5.4 us input ramp.
+
+## Leakage at -40 C: its own session on the R-shorted netlist (session 13)
+
+Measured with ngspice 45 on the extracted netlists, in hand-made decks of the leakage blocks alone and then
+in the sweep (`yovmin/characterize/decks/point_leak.sp`, `extract.dc_netlist`):
+- nand3_1 tt_n40C_0v45 (the open blocker): state !A&!B&C failed gmin and source stepping at gmin 1e-18 S and
+  fell back to a transient op (-0.20 nW). The same happened at 0.35 V (!A&!B&C, -0.055 nW) and 0.30 V
+  (A&!B&!C). Its stack node a_193_47 sits between two off nfets. vntol 1e-5 V alone made all eight states
+  converge at 0.45/0.40/0.35/0.30 V (commit 08155e9), but the sweep then showed the same failure in other
+  cells on the R+C netlist: o2bb2ai_1 tt_n40C_0v60 (states with B1=B2=0, -12.4 nW), mux2i_1 tt_n40C_0v60
+  (!A0&A1&!S, 1.75 nW), xnor2_1 tt_n40C_0v45 (!A&!B, -6.9 nW).
+- On the R+C netlist even ops that converge depend on the state before (each op starts from the last):
+  nand3_1 0.45 V at the default vntol read four states 1.7-6.5 % low after the fallback state;
+  o2bb2ai_1 !A1_N&!A2_N&B1&!B2 read 6.77-7.01e-9 nW over vntol 1e-6 to 1e-3.
+- At DC the extracted resistors (0.023 Ohm to 3.0 kOhm) carry only leakage, so they can be shorted; they
+  only add conductances up to 44 S to a matrix whose stack nodes have about 1e-18 S. On the shorted netlist
+  (C dropped too) at vntol 1e-3 V: all 16 o2bb2ai_1 and all 8 nand3_1 states converge; one session per
+  state gives the same six digits as one session for all (history gone); against the default vntol where
+  that converges the values agree within 0.10 % (o2bb2ai_1, 13 states) and 0.14 % (nand3_1). At vntol
+  1e-4 V o2bb2ai_1 !A1_N&!A2_N&B1&B2 (node a_478_297 between the two off B pfets) still fell back.
+  tt_025C_1v80 is unchanged: inv_1 2.04869e-4 / 2.70776e-3 nW, nand2_1 four states equal to 6 digits.
+- Leakage is now a separate ngspice session (`leak_<cell>.sp`, cached by content) run before the probes, so
+  a failed operating point stops the cell in seconds. The timing deck no longer holds leakage blocks.
+- Still failing, as errors naming `leak_<cell>.sp` (no value): fa_1 at 0.60 V (A&B&CIN falls back) and
+  0.45 V, mux2i_1 at 0.45 V (!A0&A1&!S falls back, A0&A1&S reads -7.2e-11 nW), a21oi_2 at 0.45 V
+  (A1&A2&B1 reads -1.04e-11 nW at vntol 1e-3 and -1.35e-10 at 1e-4, falls back at 1e-5 and 1e-6).
+  Each is a state whose only path to ground or supply is a stack of off devices, pfet_01v8_hvt on the
+  supply side: about 1e-19 A, near the gmin currents (1e-18 S x 0.45 V) the extrapolation removes.
+- Doubtful, not resolved: the same class of state in cells that pass. a21oi_2 tt_n40C_0v60
+  A1&A2&!B1 / A1&A2&B1 read 1.70e-9 / 2.54e-9 nW on R+C at vntol 1e-5 and 6.88e-10 / 2.67e-10 nW shorted at
+  1e-3. The positivity and KCL checks do not catch that (supply side below its float floor). Those states
+  are under 1 % of cell_leakage_power (a21oi_2 mean 4.298e-8 -> 4.257e-8 nW, -0.95 %); the per-state
+  values in the Liberty are not a measurement to better than a factor of ten there. A method for
+  currents below about 1e-18 A at -40 C (a state-by-state stack solution, or higher-precision solves) is
+  the next thing to try; it is not made here.
