@@ -183,7 +183,7 @@ machine at load 9-15), held-out included; rows in reports/sweep_status.csv and r
   inv_4). inv_1 ok at 0.30 V (94 s + 99 s). o2bb2ai_1 at 0.45 V was still in its held-out run at the deadline.
 - Errors naming the leakage deck (see the section above): fa_1 at 0.60 V (so 0.45 V skipped), a21oi_2 and
   mux2i_1 at 0.45 V. a21oi_2 0.45 V had been characterised and held-out-checked before the leakage change
-  (550 s + 542 s, worst 2.x % on its timing); its Liberty and held-out rows were set aside because the
+  (550 s + 542 s, held-out worst 2.9 % cell_fall, 2.4 % fall_transition); its Liberty and held-out rows were set aside because the
   committed leakage code refuses it.
 - So at -40 C no supply has every cell: fa_1 fails at 0.60 V. Without fa_1, every cell run characterises at
   0.60 V; at 0.45 V all but a21oi_2 and mux2i_1 (o2bb2ai_1 open).
