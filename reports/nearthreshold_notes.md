@@ -180,16 +180,16 @@ Run with `python -m yovmin.characterize.sweep --temp -40 ... -j 1` (two chains a
 machine at load 9-15), held-out included; rows in reports/sweep_status.csv and reports/heldout.csv.
 - ok at 0.60 V: a21oi_2, buf_8, mux2i_1, nand2_1, nand3_1, o2bb2ai_1, xnor2_1 (plus inv_1, inv_4 from
   session 12). ok at 0.45 V: buf_8, nand2_1, nand3_1 (the blocker, now 172 s + 201 s), xnor2_1 (plus inv_1,
-  inv_4). inv_1 ok at 0.30 V (94 s + 99 s). o2bb2ai_1 at 0.45 V was still in its held-out run at the deadline.
+  inv_4). o2bb2ai_1 (2633 s + 1851 s). inv_1 ok at 0.30 V (94 s + 99 s).
 - Errors naming the leakage deck (see the section above): fa_1 at 0.60 V (so 0.45 V skipped), a21oi_2 and
   mux2i_1 at 0.45 V. a21oi_2 0.45 V had been characterised and held-out-checked before the leakage change
   (550 s + 542 s, held-out worst 2.9 % cell_fall, 2.4 % fall_transition); its Liberty and held-out rows were set aside because the
   committed leakage code refuses it.
 - So at -40 C no supply has every cell: fa_1 fails at 0.60 V. Without fa_1, every cell run characterises at
-  0.60 V; at 0.45 V all but a21oi_2 and mux2i_1 (o2bb2ai_1 open).
+  0.60 V; at 0.45 V all but a21oi_2 and mux2i_1.
 - Held-out worst per cell, tt_n40C_0v60: a21oi_2 2.2, buf_8 7.6, inv_1 2.6, inv_4 3.1, mux2i_1 5.1, nand2_1 2.5,
   nand3_1 2.0, o2bb2ai_1 6.1, xnor2_1 5.5 %; tt_n40C_0v45: buf_8 8.4, inv_1 2.8, inv_4 4.3, nand2_1 2.5,
-  nand3_1 2.1, xnor2_1 6.3 %. Every value over 5 % is fall_transition at the midpoint of the largest slew
+  nand3_1 2.1, o2bb2ai_1 6.4, xnor2_1 6.3 %. Every value over 5 % is fall_transition at the midpoint of the largest slew
   interval (buf_8 0.45 V: slew 18.8 ms between 15.0 and 22.7 ms, STA 8.4 % above SPICE at the smallest
   loads; xnor2_1/mux2i_1 0.60 V the same at slew 120 us). The axis is geometric with a 1.52 ratio there, so it
   is not a wider last step: the output transition bends with input slew at the top of the axis. Not fixed
@@ -200,4 +200,4 @@ machine at load 9-15), held-out included; rows in reports/sweep_status.csv and r
   crossing again, as at 0.40/0.35 V.
 - Run times (wall, per corner, char + held-out): a21oi_2 584 + 527 s, buf_8 962 + 606 s (0.60) and
   550 + 391 s (0.45), mux2i_1 518 + 841 s, nand2_1 227 + 223 s / 282 + 299 s, nand3_1 257 + 201 s /
-  172 + 201 s, o2bb2ai_1 1296 + 1763 s (0.60), xnor2_1 683 + 816 s / 483 + 578 s.
+  172 + 201 s, o2bb2ai_1 1296 + 1763 s / 2633 + 1851 s, xnor2_1 683 + 816 s / 483 + 578 s.
