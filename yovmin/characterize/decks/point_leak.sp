@@ -7,20 +7,24 @@ ${alters}
 * op reading -0.8 nW); extrapolated from the 1e-18/1e-17 pair the output-low state A&B at 0.60 V
 * reads 1.12e-19 A, the same as from the 1e-19/1e-18 pair (1.125e-19 A), where the plain 1e-20 S
 * reading was set by gmin.  itl1=1000 (default 100): nand3_1 at ss_n40C_1v60 with all inputs low
-* fell back to a transient op (-279 nW) without it.
+* fell back to a transient op (-279 nW) without it.  itl1=10000: a21oi_2 extracted at
+* ss_n40C_1v28, !A1&!A2&!B1, still failed dynamic gmin, true gmin and source stepping at
+* 1e-18 S with itl1=1000 (transient op, -94.7 nW); with 10000 plain Newton converges at both
+* gmins (I(VGND) 7.599e-17 / 7.580e-17 A), and the 1e-17 S op agrees with the one true gmin
+* stepping reaches at itl1=1000 (7.581e-17 A).
 * Read on the return side, VDD * (I(VGND) + I(VNB)): the supply-side currents carry a
 * floating-point floor set by node voltages near VDD (resolution eps * VDD through the extracted
 * metal resistors): nand2_1 tt_n40C_0v60 read I(VPWR) = -2.22045e-16 A (2^-52) and I(VPB) =
 * -1.51788e-17 A in every input state, while I(VGND) resolved 1.06e-17 A (inputs low) and
 * 4.38e-17 A (A high, B low).  Both sides are echoed so the reader checks KCL where the supply
 * side is above its floor.
-option gmin=${gmin} itl1=1000
+option gmin=${gmin} itl1=10000
 op
 let ${name}_g1 = ${vdd} * (i(vvgnd) + i(vvnb)) * 1e9
 let ${name}_s1 = -${vdd} * (i(vvpwr) + i(vvpb)) * 1e9
 set ${name}_g1 = "$$&${name}_g1"
 set ${name}_s1 = "$$&${name}_s1"
-option gmin=${gmin10} itl1=1000
+option gmin=${gmin10} itl1=10000
 op
 let ${name} = (10 * $$${name}_g1 - ${vdd} * (i(vvgnd) + i(vvnb)) * 1e9) / 9
 let ${name}_supply = (10 * $$${name}_s1 + ${vdd} * (i(vvpwr) + i(vvpb)) * 1e9) / 9
