@@ -35,3 +35,13 @@ def test_every_state_echoes_both_sides():
     for block in out:
         assert "i(vvgnd) + i(vvnb)" in block and "i(vvpwr) + i(vvpb)" in block and "${" not in block
     assert sorted(n for n, w in names.items() if w is None) == [f"leakage__{k}_supply" for k in range(4)]
+
+
+def test_state_without_a_converging_pair_is_an_error_and_the_first_good_pair_wins():
+    names = {f"p{i}": (0, g) for i, g in enumerate(["2e-19", "5e-19", "1e-18", "2e-18", "3e-18", "5e-18", "1e-17", "3e-17"])}
+    failed = {"1e-18", "2e-18"}  # measured on xnor2_1 ss_n40C_1v28, inputs low
+    res = {f"{n}__op_failed": float(g in failed) for n, (_, g) in names.items()}
+    assert leakage.choose_pairs("x", res, names, 1) == [("5e-19", "5e-18")]
+    res = {f"{n}__op_failed": 1.0 for n in names}
+    with pytest.raises(ValueError, match="no gmin pair"):
+        leakage.choose_pairs("x", res, names, 1)

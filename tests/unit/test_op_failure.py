@@ -29,3 +29,10 @@ def test_pseudo_transient_fallback_is_a_failure_even_after_a_good_point():
 
 def test_failed_stepping_with_nothing_after_is_a_failure():
     assert op_failure("Warning: source stepping failed\n") == "Warning: source stepping failed"
+
+
+def test_failure_is_charged_to_the_result_after_it_only():
+    from yovmin.spice.ngspice import op_failures_per_result
+    # ordered -o log of the xnor2_1 ss_n40C_1v28 leakage probe shape: good op, failed op, good op
+    text = ("YOVMIN p0 1\n" + PSEUDO + "YOVMIN p1 1\n" + RESCUED + "YOVMIN p2 1\n")
+    assert op_failures_per_result(text) == {"p0": False, "p1": True, "p2": False}

@@ -334,6 +334,17 @@ def probe_both(s: Setup, grids: dict | None = None) -> tuple[dict[int, float], d
     return slowest, exp
 
 
+def leak_pairs(s: Setup) -> list[tuple[str, str]]:
+    """The gmin pair of every leakage state, from a probe session of single operating points
+    (``leakage.GMIN_PAIRS``: whether an op converges is erratic in gmin)."""
+    pblocks, pnames = leakage.probe_blocks(s)
+    job = ngspice.Job(f"leakprobe_{s.cell}", s.deck(pblocks), tuple(pnames),
+                      label=f"{s.cell} {s.corner} {s.netlist} leakage gmin probe", ops_per_result=True)
+    res = ngspice.run(job, timeout_s=SESSION_TIMEOUT_S)
+    return leakage.choose_pairs(f"{s.cell} {s.corner} {s.netlist} (deck {job.name}.sp)", res, pnames,
+                                len(leakage.states(s.inputs)))
+
+
 def probe(s: Setup) -> dict[int, float]:
     """Slowest delay + transition (s) of every arc, from the probe sessions on the kit grid."""
     return probe_both(s)[0]
@@ -400,7 +411,7 @@ def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner:
         rows.update(info)
         windows.update({m: win for m in info})
     cap_blocks, cap_names = pincap.blocks(s, slowest)
-    leak_blocks, leak_names = leakage.blocks(s)
+    leak_blocks, leak_names = leakage.blocks(s, leak_pairs(s))
     expect = tuple(rows) + tuple(cap_names) + tuple(leak_names)
     job = ngspice.Job(f"comb_{cell}", s.deck(blocks + cap_blocks + leak_blocks), expect,
                       label=f"{cell} {corner} {netlist} ({len(blocks)} points)")

@@ -61,6 +61,25 @@ def op_failure(text: str) -> str | None:
     return pending
 
 
+def op_failures_per_result(text: str) -> dict[str, bool]:
+    """For every ``YOVMIN <name>`` line of an ordered log: did an operating point fail (``op_failure``)
+    in the lines since the previous result line?
+
+    >>> op_failures_per_result("Warning: source stepping failed\\nNote: Transient op started\\nYOVMIN a 1\\n"
+    ...                        "Note: True gmin stepping completed\\nYOVMIN b 1\\n")
+    {'a': True, 'b': False}
+    """
+    out, seg = {}, []
+    for line in text.splitlines():
+        m = _RESULT.match(line.strip())
+        if m:
+            out[m.group(1)] = op_failure("\n".join(seg)) is not None
+            seg = []
+        else:
+            seg.append(line)
+    return out
+
+
 class SimulationError(RuntimeError):
     """A deck that failed: names the deck file, the measure (if any) and the log."""
 
@@ -80,6 +99,11 @@ class Job:
     deck: str
     expect: tuple[str, ...] = ()
     label: str = ""
+    ops_per_result: bool = False
+    """Probe decks only: instead of refusing the deck on a failed operating point, return
+    ``<name>__op_failed`` (1.0 or 0.0) for every result, from the log lines between that result and
+    the one before it.  The log is then ngspice's own ``-o`` file, in which the stepping warnings
+    (stderr) and the echoed results (stdout) keep their order; in ``stdout + stderr`` they do not."""
 
 
 def _parse(log_text: str) -> tuple[dict, list[str]]:
@@ -114,12 +138,15 @@ def run(job: Job, timeout_s: float = 3600) -> dict:
     env = dict(os.environ, **NGSPICE_ENV)
     RUNS += 1
     t0 = time.perf_counter()
+    cmd = ["ngspice", "-b", "-o", log.name, deck.name] if job.ops_per_result else ["ngspice", "-b", deck.name]
     try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=d, env=env, capture_output=True,
-                              text=True, timeout=timeout_s)
+        proc = subprocess.run(cmd, cwd=d, env=env, capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise SimulationError(deck, log, None, f"did not finish in {timeout_s:.0f} s") from None
-    text = proc.stdout + proc.stderr
+    if job.ops_per_result:
+        text = log.read_text() + proc.stdout + proc.stderr
+    else:
+        text = proc.stdout + proc.stderr
     log.write_text(text)
     wall = time.perf_counter() - t0
     results, empty = _parse(text)
@@ -134,9 +161,12 @@ def run(job: Job, timeout_s: float = 3600) -> dict:
         if m:
             line = next(l for l in text.splitlines() if pat.search(l))
             raise SimulationError(deck, log, missing[0] if missing else None, line.strip())
-    why = op_failure(text)
-    if why:
-        raise SimulationError(deck, log, missing[0] if missing else None, why)
+    if job.ops_per_result:
+        results.update({f"{k}__op_failed": float(v) for k, v in op_failures_per_result(text).items()})
+    else:
+        why = op_failure(text)
+        if why:
+            raise SimulationError(deck, log, missing[0] if missing else None, why)
     if missing:
         raise SimulationError(deck, log, missing[0], f"{len(missing)} expected result(s) missing")
     if not results and not job.expect:
