@@ -45,3 +45,12 @@ def test_state_without_a_converging_pair_is_an_error_and_the_first_good_pair_win
     res = {f"{n}__op_failed": 1.0 for n in names}
     with pytest.raises(ValueError, match="no gmin pair"):
         leakage.choose_pairs("x", res, names, 1)
+
+
+def test_constant_supply_offset_is_allowed_but_a_real_gap_is_not():
+    # xnor2_1 extracted ss_n40C_1v44 !A&B: supply 1.65702e-4 nW, return 1.75871e-4 nW (the same
+    # -1.02e-5 nW supply-side offset as the deck's other three states): accepted
+    leakage.check_kcl("xnor2_1 !A&B", 1.44, 1.75871e-4, 1.65702e-4)
+    # a 10 % gap on a state 10x larger is still refused
+    with pytest.raises(ValueError, match="disagree"):
+        leakage.check_kcl("bad", 1.44, 1.1 * 1.65702e-3, 1.65702e-3)

@@ -32,6 +32,12 @@ at 5e-18 S), so every pair extrapolates to the same gmin = 0 current."""
 SUPPLY_FLOOR_A = 1e-13
 """Supply-side currents above this are far above their measured float floor (<= 1.3e-15 A)."""
 KCL_RTOL = 0.02
+SUPPLY_OFFSET_A = 1e-14
+"""Absolute allowance of the KCL check: the extrapolated supply side carries an offset of its own,
+the same in every state of a deck: xnor2_1 extracted ss_n40C_1v44 read supply minus return
+-1.0119e-5, -1.0169e-5, -1.0186e-5, -1.0176e-5 nW in its four states (-7.1e-15 A at 1.44 V; the
+inputs-low state's supply side read -1.0119e-5 nW against +8.9e-8 nW returned), so a state at
+1.2e-13 A missed 2 % by 6 % on that offset alone."""
 
 
 def states(inputs: list[str]) -> list[dict]:
@@ -104,6 +110,7 @@ def check_kcl(what: str, vdd: float, ground_nW: float, supply_nW: float) -> None
     if not ground_nW > 0:
         raise ValueError(f"{what}: return-side leakage {ground_nW:.4g} nW is not positive")
     supply_A = supply_nW * 1e-9 / vdd
-    if supply_A > SUPPLY_FLOOR_A and abs(supply_nW - ground_nW) > KCL_RTOL * supply_nW:
+    allowed = KCL_RTOL * supply_nW + SUPPLY_OFFSET_A * vdd * 1e9
+    if supply_A > SUPPLY_FLOOR_A and abs(supply_nW - ground_nW) > allowed:
         raise ValueError(f"{what}: supply side {supply_nW:.6g} nW and return side {ground_nW:.6g} nW "
-                         f"disagree by more than {KCL_RTOL:.0%}")
+                         f"disagree by more than {KCL_RTOL:.0%} + {SUPPLY_OFFSET_A:.0e} A")
