@@ -1,4 +1,6 @@
 """Operating-point convergence read from ngspice's own log lines (ngspice 45 wording)."""
+import pytest
+
 from yovmin.spice.ngspice import op_failure
 
 RESCUED = """Note: Starting dynamic gmin stepping
@@ -36,3 +38,22 @@ def test_failure_is_charged_to_the_result_after_it_only():
     # ordered -o log of the xnor2_1 ss_n40C_1v28 leakage probe shape: good op, failed op, good op
     text = ("YOVMIN p0 1\n" + PSEUDO + "YOVMIN p1 1\n" + RESCUED + "YOVMIN p2 1\n")
     assert op_failures_per_result(text) == {"p0": False, "p1": True, "p2": False}
+
+
+def test_session_with_pseudo_transient_op_is_rerun_once_with_the_retry_gmin(monkeypatch, tmp_path):
+    from yovmin.characterize import combinational as comb
+    from yovmin.spice.ngspice import SimulationError
+    seen = []
+
+    def fake(s, grids):
+        seen.append(s.options)
+        if len(seen) < 4:  # calls 1-2: both attempts fail; call 3 fails, call 4 (retry) succeeds
+            raise SimulationError(tmp_path / "d.sp", tmp_path / "d.log", None,
+                                  "Warning: Dynamic gmin stepping failed; fell back to a transient op")
+        return None, None, None, {}
+
+    monkeypatch.setattr(comb, "_characterize", fake)
+    with pytest.raises(SimulationError, match="transient op"):  # second failure: an error, no value
+        comb.characterize("inv_1", "tt_025C_1v80")
+    assert seen == [comb.OPTIONS, comb.OPTIONS_RETRY]
+    assert comb.characterize("inv_1", "tt_025C_1v80")[3]["options"] == comb.OPTIONS_RETRY

@@ -25,6 +25,7 @@ misses is an error naming the deck and the point's window, never a default.
 from __future__ import annotations
 
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,6 +43,12 @@ DECKS = Path(__file__).parent / "decks"
 COMB_CELLS = ("inv_1", "nand2_1", "inv_4", "nand3_1", "a21oi_2", "o2bb2ai_1", "mux2i_1",
               "xnor2_1", "fa_1", "buf_8")
 OPTIONS = "reltol=1e-4 noinit gmin=1e-15"  # ngspice default 1e-12 moved inv_1 at 0.30 V by up to 20 % (1e-15 vs 1e-18: 0.02 %)
+OPTIONS_RETRY = "reltol=1e-4 noinit gmin=2e-15"
+"""A session whose operating point fell back to a transient op is run once more, whole, with this
+gmin.  Whether an op converges is erratic in gmin: xnor2_1 extracted at ff_n40C_1v65 and
+ff_n40C_1v76, A&B high, the transient's initial op failed every method at 1e-15 and 8e-16 S and
+converged at 5e-16 and 2e-15 S; that point's cell_fall read 99.779 / 99.749 ps at 5e-16 / 2e-15 S
+(0.03 %).  A second failure is an error naming the deck."""
 OWN_PASSES = 4  # own-window probe passes until each probe point's step fits its transition
 OWN_TOL = 1.2   # ... within 20 %: estimates converge from above (a coarse step widens a crossing)
 PROBE_GROWTH, PROBE_TRIES = 10.0, 8  # 8: cold near-threshold corners need up to 1e7 x the first guess
@@ -64,8 +71,10 @@ class Setup:
     corner: str
     netlist: str
     ref_corner: str  # kit corner whose header conventions and grids we follow
+    options: str = ""  # ngspice .option line; OPTIONS unless the retry of ``characterize`` set it
 
     def __post_init__(self):
+        self.options = self.options or OPTIONS
         c = Corner.parse(self.corner)
         self.vdd, self.temp_C, self.section = c.vdd_V, c.temp_C, c.model_section
         self.h = kit.header(self.ref_corner)
@@ -88,7 +97,7 @@ class Setup:
         loads = "\n".join(snippet("load.sp", {"pin": p.lower(), "cap": "1e-15"}) for p in self.outputs)
         sources = "\n".join(snippet("source.sp", {"pin": p.lower()}) for p in self.inputs)
         return render(DECKS / "comb.sp", {
-            "temp_C": num(self.temp_C), "options": OPTIONS, "model_lib": kit.model_lib("combined"),
+            "temp_C": num(self.temp_C), "options": self.options, "model_lib": kit.model_lib("combined"),
             "section": self.section, "netlist": nl, "ports": " ".join(p.lower() for p in ports),
             "subckt": kit.cell_name(self.cell), "loads": loads, "sources": sources, "vdd": num(self.vdd),
             "points": "\n".join(blocks)}, title=f"comb {self.cell} {self.corner} {self.netlist}")
@@ -399,7 +408,21 @@ def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner:
     if cell not in COMB_CELLS:
         raise ValueError(f"{cell} is not a combinational cell yovmin characterises "
                          f"({', '.join(COMB_CELLS)})")
-    s = Setup(cell, corner, netlist, ref_corner or kit_ref(corner))
+    try:
+        return _characterize(Setup(cell, corner, netlist, ref_corner or kit_ref(corner)), grids)
+    except ngspice.SimulationError as e:
+        if "transient op" not in e.why:
+            raise
+        print(f"[yovmin] char: {cell} {corner} {netlist}: {e.why} in {e.deck}; rerun whole with "
+              f"{OPTIONS_RETRY}", file=sys.stderr, flush=True)
+    info_s = Setup(cell, corner, netlist, ref_corner or kit_ref(corner), OPTIONS_RETRY)
+    timing, pins, leak, info = _characterize(info_s, grids)
+    info["options"] = OPTIONS_RETRY
+    return timing, pins, leak, info
+
+
+def _characterize(s: Setup, grids):
+    cell, corner, netlist = s.cell, s.corner, s.netlist
     if grids == "reduced":
         grids = reduced_grids(s)
     if not isinstance(grids, dict):
