@@ -72,7 +72,13 @@ def heldout_points(cell: str, corner: str = "tt_025C_1v80", netlist: str = "extr
                                        build_dir() / "sta" / "heldout" / f"{cell}.v")
     sta = opensta.dcalc(lib, verilog, points, pairs)
     rows = []
+    # OpenSTA looks every pair up at every point; a pair is checked only at its own grid's points
+    # (fa_1: COUT and SUM have different load axes, so COUT was looked up at SUM's loads too)
+    own = {k: g[["index_1", "index_2"]].to_numpy() for k, g in direct.groupby(["related_pin", "pin"])}
     for r in sta.itertuples():
+        pts = own.get((r.related_pin, r.pin))
+        if pts is None or not np.any(np.isclose(pts[:, 0], r.slew, rtol=1e-6) & np.isclose(pts[:, 1], r.load, rtol=1e-6)):
+            continue
         table = f"cell_{r.out_edge}" if r.kind == "delay" else f"{r.out_edge}_transition"
         groups = tables[(tables["related_pin"] == r.related_pin) & (tables["pin"] == r.pin)
                         & (tables["timing_sense"] == r.timing_sense) & (tables["table"] == table)]
