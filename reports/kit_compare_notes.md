@@ -161,5 +161,91 @@ ngspice 45) and from `yovmin compare`'s drive-slope diagnosis; the bounds were n
    Not characterised this round (time): o2bb2ai_1, mux2i_1, xnor2_1, buf_8 at ss_n40C_1v60;
    a21oi_2, o2bb2ai_1, mux2i_1, buf_8 at ff_100C_1v95; fa_1 everywhere but tt_025C_1v80; the other ten
    shipped corners (ff_100C_1v65, ff_n40C_1v56/1v65/1v76, ss_100C_1v40, ss_n40C_1v28/1v35/1v40/
-   1v44/1v76). At this machine load one whole corner (nine cells, -j 2) takes about 45-60 min
+   1v44/1v76; five cells each since, item 9). At this machine load one whole corner (nine cells, -j 2) takes about 45-60 min
    at -40 C and 15-20 min at 100 C.
+9. **The ten corners never run before (extracted; inv_1, nand2_1, nand3_1, a21oi_2, xnor2_1; superset
+   grid; `yovmin char --cell C --corner K -j 1`, two cells at a time pinned to two cores of a shared
+   8-core machine at a load average of 9-15).** Pooled medians cell_fall / cell_rise /
+   fall_transition / rise_transition (the full table is above):
+
+   | corner | cell_fall | cell_rise | fall_tr | rise_tr | pin cap | leakage |
+   |---|---|---|---|---|---|---|
+   | ss_n40C_1v28 | 15.2 % | 11.4 % | 12.1 % | 12.3 % | 20.4 % | 99.2 % |
+   | ss_n40C_1v35 | 14.4 % | 9.4 % | 9.8 % | 10.8 % | 17.6 % | 99.2 % |
+   | ss_n40C_1v40 | 13.3 % | 9.2 % | 8.5 % | 9.7 % | 17.7 % | 98.9 % |
+   | ss_n40C_1v44 | 13.1 % | 10.0 % | 9.3 % | 8.1 % | 18.1 % | 98.5 % |
+   | ss_n40C_1v60 (item 8) | 9.2 % | 8.4 % | 7.2 % | 7.3 % | 16.2 % | 88.0 % |
+   | ss_n40C_1v76 | 4.8 % | 7.1 % | 5.0 % | 8.8 % | 15.1 % | 94.5 % |
+   | ss_100C_1v40 | 18.4 % | 8.6 % | 13.7 % | 7.4 % | 14.0 % | 99.4 % |
+   | ff_n40C_1v56 | 32.8 % | 28.4 % | 29.2 % | 35.3 % | 20.1 % | 64.7 % |
+   | ff_n40C_1v65 | 32.4 % | 28.6 % | 27.9 % | 36.1 % | 19.1 % | 61.2 % |
+   | ff_n40C_1v76 | 31.3 % | 28.8 % | 26.5 % | 37.5 % | 18.2 % | 53.4 % |
+   | ff_100C_1v65 | 32.5 % | 32.8 % | 28.6 % | 39.5 % | 19.8 % | 89.2 % |
+
+   - **ss: the fall (nfet) gap grows as the supply drops, at -40 C and at 100 C.** Drive-slope
+     ratio ours/kit of cell_fall (table above), per cell at ss_n40C 1.76 / 1.28 V: inv_1 0.99 / 0.70,
+     nand2_1 0.93 / 0.70, nand3_1 0.94 / 0.73, xnor2_1 0.99 / 0.72, a21oi_2 1.05 / 0.86; at
+     ss_100C_1v40 0.73-0.86. Our ss nfets lose less drive towards low supply than the kit's do,
+     so our fall is up to 30 % fast at 1.28 V while it matches at 1.76 V. The rise (pfet) ratios
+     barely move with supply (inv_1 1.30 / 1.64, the others 0.94-1.32), so it is the ss nfet of the
+     combined library, whose drive near 1.3 V sits above the kit's; a higher kit nfet threshold at
+     ss would do this (drive ~ (VDD - Vth)^a hurts more at low VDD), which I infer and did not
+     measure. At 1.76 V the ss medians meet 10 % on all four delay types.
+   - **ff (1.56-1.95 V, -40 and 100 C): 26-40 %, the same cause as item 6.** Rise ratios 1.25-1.75
+     and fall ratios 1.09-1.41 at every ff supply and both temperatures (ff_n40C_1v65 inv_1 rise
+     1.64, nand3_1 fall 1.41): the combined library's ff corner is milder than the kit's, for the
+     pfet and for stacked nfets.
+   - **ff_n40C_1v95, a21oi_2 and mux2i_1 rerun** (item 5's failure was the leakage op before the
+     ground-rail leakage and itl1 fixes): both characterise now. Medians cell_fall / cell_rise /
+     fall_tr / rise_tr a21oi_2 30.7 / 26.1 / 17.1 / 37.0 %, mux2i_1 30.1 / 31.3 / 25.0 / 32.6 %;
+     leakage 59 / 57 %. Their per-cell rows were added to `kit_compare.csv` by hand from
+     `yovmin compare --corner ff_n40C_1v95 --cell a21oi_2 mux2i_1`; the pooled ff_n40C_1v95 row is
+     still the seven cells of the earlier round (their frames are not in this build).
+   - **Leakage**: at ss (both temperatures) 94-99 % below the kit; at ff -40 C 53-65 %. Same
+     split as item 7 was not re-measured per state at these corners.
+   - **Pin capacitance**: 14-20 %, as at every other corner (item 4).
+   - **Failures met on the way, and what was done (no value defaulted, no bound widened):**
+     a21oi_2 at ss_n40C_1v28 failed its leakage op in state !A1&!A2&!B1 (every op method failed at
+     gmin 1e-18 S, transient op read -94.7 nW): itl1 1000 -> 10000 (commit fb2a574). xnor2_1 at
+     ss_n40C_1v28 (!A&!B) still failed: whether an op converges is erratic in gmin (1e-18, 1.2e-18,
+     2e-18 S fail; 5e-19, 8e-19, 3e-18, 5e-18, 1e-17 S converge, I(VGND) 5.005-5.046e-17 A), so a
+     probe session now picks the gmin pair per state (f0cfc4b). xnor2_1 at ss_n40C_1v44 failed the
+     KCL check on a constant -1.02e-5 nW supply-side offset present in all four states: an absolute
+     allowance of 1e-14 A beside the 2 % (66fcfb8). xnor2_1 at ff_n40C_1v65 and ff_n40C_1v76: the
+     initial op of one probe transient (A&B high) failed at gmin 1e-15 and 8e-16 S and converged at
+     5e-16 and 2e-15 S (cell_fall 99.779 / 99.749 ps); such a session is now rerun once whole at
+     2e-15 S (93bf65b); both then characterised.
+   - **Time per cell and corner** (points, s of wall time, one ngspice process per cell, two cells
+     at a time on two shared cores):
+
+   | cell | ss_n40C_1v28 | ss_n40C_1v35 | ss_n40C_1v40 | ss_n40C_1v44 | ss_n40C_1v76 | ff_n40C_1v56 | ff_n40C_1v65 | ff_n40C_1v76 | ff_n40C_1v95 | ss_100C_1v40 | ff_100C_1v65 | tt_025C_1v80 |
+   |---|---|---|---|---|---|---|---|---|---|---|---|---|
+   | inv_1 | 133, 38 | 133, 90 | 361, 157 | 133, 56 | 91, 53 | 91, 51 | 91, 104 | 91, 49 | - | 361, 160 | 91, 63 | - |
+   | nand2_1 | 266, 75 | 266, 199 | 266, 248 | 266, 84 | 182, 96 | 182, 74 | 182, 79 | 182, 110 | - | 722, 214 | 182, 93 | - |
+   | nand3_1 | 399, 109 | 399, 328 | 399, 327 | 399, 128 | 273, 151 | 273, 119 | 273, 106 | 273, 134 | - | 399, 184 | 273, 140 | - |
+   | a21oi_2 | 665, 390 | 665, 379 | 665, 498 | 665, 367 | 455, 240 | 455, 276 | 455, 327 | 455, 420 | 455, 319 | 1805, 1208 | 455, 315 | - |
+   | xnor2_1 | 532, 318 | 532, 562 | 532, 523 | 532, 12 | 364, 250 | 364, 234 | 364, 288 | 364, 267 | - | 532, 435 | 364, 319 | - |
+   | mux2i_1 | - | - | - | - | - | - | - | - | 546, 319 | - | - | - |
+   | fa_1 | - | - | - | - | - | - | - | - | - | - | - | 1638, 4949 |
+
+   xnor2_1 at ss_n40C_1v44: 12 s is the rerun after the KCL change (its session was cached; the
+   first run took 475 s); at ff_n40C_1v65/1v76 the time includes the failed first probe and the
+   whole rerun at gmin 2e-15 S. fa_1 at tt_025C_1v80 (full superset grid, for the held-out check)
+   took 4949 s on one process at a load of 10-15 (1142 s in the earlier round).
+   Held-out fa_1 at tt_025C_1v80 is still not in `reports/heldout.csv`: its direct SPICE at the
+   grid midpoints ran 3661 s, then `yovmin heldout` stopped on a lookup at another output's load
+   (fixed, e3162f8); the rerun lost its cache when a copy of the tree re-extracted fa_1 (same
+   deck text, but the new netlist's content hash differed, so the cache key changed), and an hour of direct SPICE did not fit before the deadline.
+10. **Models or parasitics at ss? The schematic netlist at ss_100C_1v60 says models.** Same five
+    cells, kit schematic netlist (no parasitics), `yovmin char --netlist schematic` (inv_1 92 s,
+    nand2_1 104 s, nand3_1 124 s, xnor2_1 259 s, a21oi_2 274 s). Pooled medians cell_fall /
+    cell_rise / fall_tr / rise_tr: schematic 26.5 / 15.6 / 23.2 / 15.9 % against extracted (same
+    five cells of the nine-cell round) 11.7-19.0 % cell_fall per cell; the schematic is *further*
+    from the kit. Drive-slope ratio ours/kit of cell_fall at the largest loads, where the cell's own
+    parasitics do not matter: schematic 0.77-0.87 (inv_1 0.79, nand2_1 0.77, nand3_1 0.78, xnor2_1
+    0.78, a21oi_2 0.87), extracted 0.80-0.92; the same ratio at tt_025C_1v80 on the schematic is
+    0.97-1.09. So without any parasitics our ss nfet drives 13-23 % harder than the kit's tables
+    imply: the ss fall gap is the model corner (item 9), and the extraction's series resistance
+    only hides part of it (+4-7 % on the fall ratio). The rise ratios at ss (schematic 0.86-1.20,
+    tt 1.12-1.31) show no ss-specific pfet gap beyond item 2's. The ff corners were not run on the
+    schematic netlist (time); item 6 measured ff on the schematic netlist by hand for inv_1.
