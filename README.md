@@ -92,7 +92,7 @@ times the measured FO4 delay ratio, and the tristate test load's resistor by the
 driver at 0.6 V). Leakage: dfrtp_1 averages the supply current over 20 µs holds ending before the next edge, with Q
 checked per state (33.7 pA against `.op` 33.4 pA); ebufn_2 and the combinational cells use `.op` per state. A
 constraint bisection that ngspice stops with 'Timestep too small' is rerun whole with a smaller step, never given a
-value. Every characterisation deck sets gmin = 1e-15 S (ngspice's 1e-12 S moved inv_1 delays at 0.30 V by up to
+value. Whether an operating point converges is erratic in gmin at the ss/ff corners near -40 C, so a short probe session picks each leakage state's gmin pair (`leakage.GMIN_PAIRS`, 1e-18/1e-17 S first), and a session whose op fell back to a transient op is rerun once whole at gmin 2e-15 S, then is an error. Every characterisation deck sets gmin = 1e-15 S (ngspice's 1e-12 S moved inv_1 delays at 0.30 V by up to
 8 %), and the transient step of each point is at most its expected output transition / 50. Frames land in `build/char/<corner>/<netlist>/`, Liberty in
 `build/lib/<netlist>/<corner>/<cell>.lib`; `make lib CORNER=… NETLIST=…` merges them into
 `build/lib/<netlist>/sky130_fd_sc_hd__yovmin__<corner>.lib`.
