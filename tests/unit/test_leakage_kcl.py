@@ -35,3 +35,12 @@ def test_every_state_echoes_both_sides():
     for block in out:
         assert "i(vvgnd) + i(vvnb)" in block and "i(vvpwr) + i(vvpb)" in block and "${" not in block
     assert sorted(n for n, w in names.items() if w is None) == [f"leakage__{k}_supply" for k in range(4)]
+
+
+def test_constant_supply_offset_is_allowed_but_a_real_gap_is_not():
+    # xnor2_1 extracted ss_n40C_1v44 !A&B: supply 1.65702e-4 nW, return 1.75871e-4 nW (the same
+    # -1.02e-5 nW supply-side offset as the deck's other three states): accepted
+    leakage.check_kcl("xnor2_1 !A&B", 1.44, 1.75871e-4, 1.65702e-4)
+    # a 10 % gap on a state 10x larger is still refused
+    with pytest.raises(ValueError, match="disagree"):
+        leakage.check_kcl("bad", 1.44, 1.1 * 1.65702e-3, 1.65702e-3)
