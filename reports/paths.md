@@ -157,6 +157,31 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 | 1 | a[4] -> gt | 8 | 101717.59 | 105290.00 | -3.4% |
 | 2 | b[3] -> par | 8 | 99275.15 | 101500.00 | -2.2% |
 
+## tt_n40C_0v45 fault_nand3_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 11 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 2.1%, median 2.1%. Worst stage: nand3_1 C^->Yv in path 1, -11.6% (STA 968511562.50 ps, SPICE 1096110000.00 ps, input slew 1592851250.00 ps, load 1.921 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | x -> y | 6 | 6746694500.00 | 6889740000.00 | -2.1% |
+
+## tt_n40C_0v45 sta_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 10 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 0.7%, median 0.7%. Worst stage: nand2_1 A^->Yv in path 1, -8.0% (STA 760006562.50 ps, SPICE 825638000.00 ps, input slew 1605142750.00 ps, load 1.921 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | a -> y | 8 | 9466487000.00 | 9528840000.00 | -0.7% |
+
+## tt_n40C_0v45 sta_comb
+
+2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 25 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 3.5%, median 1.9%. Worst stage: nand2_1 B^->Yv in path 2, -10.9% (STA 879229062.50 ps, SPICE 986404000.00 ps, input slew 1578015625.00 ps, load 1.995 fF). SDF written and read back with no warning, 290/290 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | b[5] -> par | 8 | 13198272000.00 | 12752400000.00 | +3.5% |
+| 2 | a[1] -> gt | 8 | 12635077000.00 | 12668800000.00 | -0.3% |
+
 ## tt_n40C_0v60 fault_nand3_chain
 
 1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 33 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 5.8%, median 5.8%. Worst stage: nand3_1 C^->Yv in path 1, -17.7% (STA 7250653.32 ps, SPICE 8810680.00 ps, input slew 10170695.31 ps, load 1.929 fF). SDF written and read back with no warning, 25/25 delays annotated.
@@ -172,3 +197,12 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 | path | from -> to | stages | STA ps | SPICE ps | rel err |
 |---|---|---|---|---|---|
 | 1 | a -> y | 8 | 62580992.19 | 65577000.00 | -4.6% |
+
+## tt_n40C_0v60 sta_comb
+
+2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 26 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 4.8%, median 2.9%. Worst stage: nand2_1 B^->Yv in path 2, -16.8% (STA 6738117.68 ps, SPICE 8095360.00 ps, input slew 10094130.86 ps, load 1.987 fF). SDF written and read back with no warning, 290/290 delays annotated.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err |
+|---|---|---|---|---|---|
+| 1 | b[5] -> par | 8 | 88866093.75 | 89817800.00 | -1.1% |
+| 2 | a[1] -> gt | 8 | 83944007.81 | 88142100.00 | -4.8% |
