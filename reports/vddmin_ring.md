@@ -178,6 +178,17 @@ Observations:
   from 11 to 31, +13 from 31 to 101), sigma 23.8 / 19.5 / 12.2 mV: the largest-of-n growth of the
   paper's figure 6, with the spread narrowing as n grows (`vddmin_vs_stages_ring_25C.png`,
   `vddmin_hist_inv_1_101_25C.png`).
+- nand2_1 x11, 125 C: ring 132.2 +- 11.1 mV (110-169), chain 130.9 +- 12.2 (102-171); ring - chain +1.4 / 4.8 /
+  worst 18 mV.  -40 C: ring 213.1 +- 20.4 (177-274), chain 212.0 +- 20.3 (170-275); ring - chain +1.1 / 8.4 / worst
+  31 mV.  The ngspice-library chain (10 samples) is also unchanged by the cascade (99.7 +- 10.5 mV).
+- Agreement bound, measured over every per-sample ring/chain set now on file (inv_1 x31 at three temperatures,
+  x101 at 25 C, nand2_1 x11 at 25/125/-40 C, nand3_1 x11 at 25/125 C): mean ring - chain within +-1.6 mV
+  everywhere; worst single sample 31 mV (nand2_1 x11 -40 C), 30 mV (inv_1 x31 -40 C), at most 27 mV at 25 and
+  125 C.  Cold, the ring's 20 %-swing criterion and the chain's inversion-voltage criterion part more on single
+  samples (sigma of the difference 6-8 mV at -40 C against 4-5 mV warm): near VDDmin at -40 C a ring stage's
+  gain is close to one, so a ring keeps a small sustained swing a few mV below the supply where one node of the
+  open chain already sits on the wrong side of the next stage's inversion voltage, and the reverse where the
+  swing falls under 20 % VDD first.
 - Run time (-j 4 on 4 shared cores): chain 10-18 s per 100-sample-set sample at 11-31 stages (0.6-1.1 s
   per bisection step; the DC chain took 15-25 s), 84 s at 101 stages; ring 588 s per sample at 101
   stages (30.5 s per step, 19.3 steps).
