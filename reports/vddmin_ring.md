@@ -185,7 +185,8 @@ Observations:
   x101 at 25 C, nand2_1 x11 at 25/125/-40 C, nand3_1 x11 at 25/125 C): mean ring - chain within +-1.6 mV
   everywhere; worst single sample 31 mV (nand2_1 x11 -40 C), 30 mV (inv_1 x31 -40 C), at most 27 mV at 25 and
   125 C.  Cold, the ring's 20 %-swing criterion and the chain's inversion-voltage criterion part more on single
-  samples (sigma of the difference 6-8 mV at -40 C against 4-5 mV warm): near VDDmin at -40 C a ring stage's
+  samples (sigma of the difference 6-8 mV at -40 C against 4-5 mV warm).  An interpretation, not measured
+  separately: near VDDmin at -40 C a ring stage's
   gain is close to one, so a ring keeps a small sustained swing a few mV below the supply where one node of the
   open chain already sits on the wrong side of the next stage's inversion voltage, and the reverse where the
   swing falls under 20 % VDD first.
