@@ -180,12 +180,13 @@ Observations:
   `vddmin_hist_inv_1_101_25C.png`).
 - nand2_1 x11, 125 C: ring 132.2 +- 11.1 mV (110-169), chain 130.9 +- 12.2 (102-171); ring - chain +1.4 / 4.8 /
   worst 18 mV.  -40 C: ring 213.1 +- 20.4 (177-274), chain 212.0 +- 20.3 (170-275); ring - chain +1.1 / 8.4 / worst
-  31 mV.  The ngspice-library chain (10 samples) is also unchanged by the cascade (99.7 +- 10.5 mV).
+  31 mV.  nand3_1 x11 -40 C: ring 209.2 +- 19.7 (176-265), chain 208.5 +- 21.1 (158-266); ring - chain +0.8 /
+  9.8 / worst 41 mV.  The ngspice-library chain (10 samples) is also unchanged by the cascade (99.7 +- 10.5 mV).
 - Agreement bound, measured over every per-sample ring/chain set now on file (inv_1 x31 at three temperatures,
-  x101 at 25 C, nand2_1 x11 at 25/125/-40 C, nand3_1 x11 at 25/125 C): mean ring - chain within +-1.6 mV
-  everywhere; worst single sample 31 mV (nand2_1 x11 -40 C), 30 mV (inv_1 x31 -40 C), at most 27 mV at 25 and
-  125 C.  Cold, the ring's 20 %-swing criterion and the chain's inversion-voltage criterion part more on single
-  samples (sigma of the difference 6-8 mV at -40 C against 4-5 mV warm).  An interpretation, not measured
+  x101 at 25 C, nand2_1 x11 and nand3_1 x11 at 25/125/-40 C): mean ring - chain within +-1.6 mV
+  everywhere; worst single sample 41 mV (nand3_1 x11 -40 C), 31 mV (nand2_1 x11 -40 C), 30 mV (inv_1 x31
+  -40 C), at most 27 mV at 25 and 125 C.  Cold, the ring's 20 %-swing criterion and the chain's inversion-voltage criterion part more on single
+  samples (sigma of the difference 6-10 mV at -40 C against 4-5 mV warm).  An interpretation, not measured
   separately: near VDDmin at -40 C a ring stage's
   gain is close to one, so a ring keeps a small sustained swing a few mV below the supply where one node of the
   open chain already sits on the wrong side of the next stage's inversion voltage, and the reverse where the
