@@ -58,9 +58,22 @@ def test_different_samples_have_different_devices_and_vddmin(runs):
 
 @pytest.mark.tools
 def test_ring_and_chain_of_a_sample_have_the_same_devices(runs):
-    """Same seed, same instance order: vth of stage 1 and stage 11 devices at the same bias agree."""
+    """Same seed, same instance order: vth of stage 1 and stage 11 devices agree.
+
+    Stage 1 sees the same bias in both decks (input 0 V) and must agree to every printed digit.
+    Stage 11's input is y10 in the ring (a low level some uV above 0 V) and y0 = 0 V in the chain
+    (every stage input on y0), so its pfet's vth may move in the 6th digit (measured: 0.842081 vs
+    0.842082 V on one CI sample); 1e-5 V is still far below the sample-to-sample spread (the
+    probed vth differ by tens of mV between samples)."""
     for r, c in zip(runs["ring"], runs["chain"]):
-        assert r["vth"] == c["vth"] and len(r["vth"]) == 4
+        assert len(r["vth"]) == 4 and r["vth"].keys() == c["vth"].keys()
+        for dev, v in r["vth"].items():
+            if dev.startswith("x1_"):
+                assert v == c["vth"][dev], dev
+            else:
+                assert abs(v - c["vth"][dev]) < 1e-5, dev
+    lasts = {r["vth"]["x11_x1"] for r in runs["ring"]}
+    assert max(lasts) - min(lasts) > 1e-3
 
 
 @pytest.mark.tools
