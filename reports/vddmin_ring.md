@@ -277,18 +277,13 @@ Total for the table above: 3.4 h of ngspice sessions (summed per-sample wall), a
 elapsed on 3 workers including reruns after the method fixes.  Ring time grows with stages
 (0.6 -> 1.5 -> 13.2 s/step for 11 -> 31 -> 101 stages at 25 C, loaded).
 
-## Not done (time)
+## Not done (time; as of stop 13)
 
-- 101 stages: only the inv_1 ring at 25 C with 3 samples (160.7 mV, 152-172 mV; 251 s/sample,
-  13.2 s/step loaded).  100 samples at 101 stages is about 2.3 h per temperature on 3 loaded
-  workers.  The 101-stage chain failed on sample 1 (`chain_inv_1_101_25C_combined_1000004.sp`)
-  with the same "Dynamic gmin stepping failed" refusal as below.
-- 31 stages with 20 (25 C) and 10 (-40 / 125 C) samples instead of 100; nand2_1 and nand3_1
-  only at 11 stages, 25 C, 20 samples.
-- inv_1 static chain at -40 C: samples fail the runner's check "Dynamic gmin stepping failed"
-  (seed 1 sample 32, `chain_inv_1_11_-40C_combined_1000035.sp`) although ngspice's true gmin
-  stepping then converges ("True gmin stepping completed").  The runner
-  (`yovmin/spice/ngspice.py`, not this helper's file) treats the first line as fatal; the
-  -40 C ring is complete (100 samples), the chain and the -40 C agreement are not.  Same for
-  inv_1 x31 at -40 C (ring 10 samples done, chain failed).
-- sigma(Vth) table not re-run this session (see its note).
+- 101 stages: inv_1 at 25 C only, 44 samples (ring 588 s per sample on shared cores); not at -40 or
+  125 C, and not for nand2_1 / nand3_1.
+- nand2_1 and nand3_1 at 31 stages (a nand2_1 x31 25 C run was stopped at 24 of 100 samples).
+- inv_1 x11 at -40 C: the ring rows come from an earlier ring deck whose cached samples are gone, so
+  there is no per-sample ring/chain comparison for that set (the chain is new).
+- sigma(Vth) table not re-run (see its note).
+- Earlier entries here (the 101-stage chain and the -40 C chains refused for a fallback op) are
+  resolved by the cascaded-curve chain (*Static chain*).
