@@ -398,15 +398,15 @@ def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner:
     if cell not in COMB_CELLS:
         raise ValueError(f"{cell} is not a combinational cell yovmin characterises "
                          f"({', '.join(COMB_CELLS)})")
+    ref = ref_corner or kit_ref(corner)
     try:
-        return _characterize(Setup(cell, corner, netlist, ref_corner or kit_ref(corner)), grids)
+        return _characterize(Setup(cell, corner, netlist, ref), grids)
     except ngspice.SimulationError as e:
         if "transient op" not in e.why:
             raise
         print(f"[yovmin] char: {cell} {corner} {netlist}: {e.why} in {e.deck}; rerun whole with "
               f"{OPTIONS_RETRY}", file=sys.stderr, flush=True)
-    info_s = Setup(cell, corner, netlist, ref_corner or kit_ref(corner), OPTIONS_RETRY)
-    timing, pins, leak, info = _characterize(info_s, grids)
+    timing, pins, leak, info = _characterize(Setup(cell, corner, netlist, ref, OPTIONS_RETRY), grids)
     info["options"] = OPTIONS_RETRY
     return timing, pins, leak, info
 
