@@ -89,3 +89,36 @@ def test_magic_script_failure_is_detected(build):
     need("magic")
     with pytest.raises(magic.ExtractionError, match=r"nosuch_1.*step load"):
         magic.run_magic("nosuch_1", build / "extract" / "nosuch_1")
+
+
+# Series R from each inv_1 source/drain to its port computed from the layout itself: the kit
+# .mag rasterised (5 nm) into diffusion/li1/met1 sheets joined by licon/mcon cuts, with the
+# sky130A.tech ngspice() values (ndiff 120, pdiff 197, li 12.8 ohm/sq; ndc 185, pdc 585,
+# mcon 9.3 ohm per cut), current injected along the channel edge, 2-D finite-difference solve
+# (benchmarks/rx_geometry.py, 2026-12-16).  Magic 8.3 rev 629 gives 167.0 / 152.9 / 264.9 /
+# 236.5 ohm for the same paths (+15 / +13 / +3 / +4 %: it lumps the terminal at the middle of
+# the channel edge), hence 20 %.
+LAYOUT_SD_OHM = {("sky130_fd_pr__nfet_01v8", "s"): 145.8, ("sky130_fd_pr__nfet_01v8", "d"): 135.6,
+                 ("sky130_fd_pr__pfet_01v8_hvt", "s"): 258.1, ("sky130_fd_pr__pfet_01v8_hvt", "d"): 226.7}
+
+
+def _model_rsh(model, w_um):
+    """The BSIM rsh of the combined library's cards (models_fet.spice: swx_nrds)."""
+    return {"sky130_fd_pr__nfet_01v8": 89.1 / w_um + 443.5,
+            "sky130_fd_pr__pfet_01v8_hvt": 361.0 / w_um + 1489.0}[model]
+
+
+def test_inv_1_source_drain_resistance_is_the_layouts_counted_once(build):
+    """Extracted R to the port plus the model's own rsh*nrs (nrs default 0.14/w) must equal the
+    layout's resistance, not twice it (before the fix: 292 ohm on the nfet source for 146)."""
+    need("magic"), need("netgen")
+    from yovmin.extract.rnet import parse_netlist, terminal_resistance
+    net = parse_netlist(magic.extracted_netlist("inv_1").read_text())
+    assert len(net.devices) == 2
+    for dev in net.devices:
+        w = float(dev.params["w"])
+        for term in "sd":
+            node = getattr(dev, term)
+            n_sq = float(dev.params.get(f"nr{term}", 0.14 / w))
+            total = terminal_resistance(net, node, node.split(".")[0]) + _model_rsh(dev.model, w) * n_sq
+            assert total == pytest.approx(LAYOUT_SD_OHM[dev.model, term], rel=0.20), (dev.name, term, total)

@@ -23,6 +23,8 @@ from yovmin.spice.cache import build_dir
 
 TCL = Path(__file__).with_name("extract.tcl")
 
+_FET = re.compile(r"^(X\S+ (\S+) \S+ (\S+) \S+ sky130_fd_pr__\w*[np]fet_\w+)(?=\s|$)", re.M)
+
 
 class ExtractionError(RuntimeError):
     """Magic did not produce a usable netlist for a cell."""
@@ -76,6 +78,34 @@ def run_magic(cell: str, work: Path) -> Path:
     return raw
 
 
+def layout_sd_resistance_only(text: str) -> str:
+    """Magic's netlist with ``nrd=0``/``nrs=0`` on every FET drain/source that extresist joined
+    to its net through R elements, so that the source/drain series resistance is counted once.
+
+    The kit's BSIM cards add their own external S/D resistance, rsh * nrs with nrs = nrd =
+    0.14/w by default (combined models_fet.spice; nfet_01v8 rsh = 89.1/w + 443.5, so 125 ohm
+    each side at w = 0.65 um; pfet_01v8_hvt 1489 + 361/w, 259 ohm at w = 1 um): the licon cuts at
+    the standard 0.34 um pitch plus the diffusion up to them (443.5 * 0.14 = 62 ohm um against
+    the kit's rcn = 182 ohm per cut * 0.34 um; 1489 * 0.14 = 208 against rcp 600 * 0.34).
+    extresist already puts that same diffusion and licon resistance of the real layout
+    between the channel edge and the net (inv_1 nfet source 167 ohm, 2-D sheet solve of the
+    layout 146 ohm: benchmarks/rx_geometry.py), so with the defaults the extracted devices saw
+    both.  The layout's value is kept because it knows the actual cut count (inv_4's nfets have
+    one licon per diffusion: 239-294 ohm, not the generic 125).  A terminal without extracted
+    R keeps the model's default.
+    """
+    fets = [line for line in text.splitlines() if _FET.match(line)]
+    if any(re.search(r"\bnr[ds]=", line) for line in fets):
+        raise ValueError("Magic already wrote nrd/nrs on a device; the double count needs another look")
+    rnodes = {t for line in text.splitlines() if line[:1] in "Rr" for t in line.split()[1:3]}
+
+    def one(m: re.Match) -> str:
+        extra = [f"{p}=0" for p, node in (("nrd", m.group(2)), ("nrs", m.group(3))) if node in rnodes]
+        return " ".join([m.group(1), *extra])
+
+    return _FET.sub(one, text)
+
+
 def _check_ports(cell: str, netlist: Path) -> None:
     name, ports = lvs.subckt_ports(netlist)
     want = kit.kit_subckt_ports(cell)
@@ -88,7 +118,7 @@ def _fresh(out: Path, cell: str) -> bool:
     if not out.exists() or not out.with_suffix(".json").exists():
         return False
     t = out.stat().st_mtime
-    return t > kit.mag_view(cell).stat().st_mtime and t > TCL.stat().st_mtime
+    return all(t > p.stat().st_mtime for p in (kit.mag_view(cell), TCL, Path(__file__)))
 
 
 def extract(cell: str, force: bool = False) -> Extraction:
@@ -111,11 +141,13 @@ def extract(cell: str, force: bool = False) -> Extraction:
     raw = run_magic(cell, work)
     wall = time.perf_counter() - t0
     _check_ports(cell, raw)
-    result = lvs.check(cell, raw)
-    counts = lvs.count_elements(raw)
+    sim = work / f"{raw.stem}.sim.spice"
+    sim.write_text(layout_sd_resistance_only(raw.read_text()))
+    result = lvs.check(cell, sim)
+    counts = lvs.count_elements(sim)
     out.parent.mkdir(parents=True, exist_ok=True)
     tag = f".{os.getpid()}.tmp"
-    shutil.copyfile(raw, out.with_suffix(tag))
+    shutil.copyfile(sim, out.with_suffix(tag))
     meta.with_suffix(tag + "json").write_text(
         json.dumps({"wall_s": wall, "counts": counts.__dict__, "lvs": str(result)}))
     meta.with_suffix(tag + "json").replace(meta)

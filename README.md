@@ -73,6 +73,16 @@ kit's transistor netlist (kit netgen setup): parasitic resistors split nets, so 
 every R shorted and every C dropped; device W/L property errors fail LVS like topology errors. All twelve cells match;
 extraction takes 0.3–0.4 s per cell plus about 0.4 s of LVS.
 
+The source/drain series resistance is counted once. The kit's BSIM cards carry their own external S/D resistor,
+rsh × nrs with nrs = nrd = 0.14/w by default (125 Ω per side for a 0.65 µm nfet_01v8, 259 Ω for a 1 µm
+pfet_01v8_hvt): the licon cuts at the standard 0.34 µm pitch and the diffusion up to them. `extresist` already puts
+the layout's own diffusion and licon resistance between the channel edge and the net (inv_1: 146–258 Ω by a 2-D sheet
+solve of the layout, 153–265 Ω from Magic), so every extracted FET terminal that Magic joined to its net through R
+is written with `nrd=0`/`nrs=0` (`layout_sd_resistance_only` in `yovmin/extract/magic.py`; all terminals of the
+twelve cells are). The layout value is the one kept because it knows the real cut count (inv_4's nfets have one
+licon per diffusion). Evidence, per terminal: `python benchmarks/rx_geometry.py --model` and
+`reports/kit_compare_notes.md` item 11.
+
 ## Characterisation and Liberty
 
 `yovmin char --cell CELL --corner CORNER [--netlist extracted|schematic] [--grid full|reduced] [-j N]` runs short
