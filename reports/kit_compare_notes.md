@@ -4,7 +4,8 @@ All numbers below come from the same runs (tt_025C_1v80, combined sky130 model l
 ngspice 45) and from `yovmin compare`'s drive-slope diagnosis; the bounds were not widened.
 
 1. **The extracted miss is Magic's series resistance; with it shorted the extracted netlists
-   meet 10 % (measured, `python benchmarks/conly_compare.py`).** Same six cells (inv_1, nand2_1,
+   meet 10 % (measured, `python benchmarks/conly_compare.py`).** *Superseded by item 11: the
+   resistance was counted twice (layout + model card); fixed in `yovmin extract`.* Same six cells (inv_1, nand2_1,
    inv_4, nand3_1, a21oi_2, xnor2_1), same model and decks, tt_025C_1v80, median relative error
    cell_fall / cell_rise / fall_transition / rise_transition:
 
@@ -249,3 +250,59 @@ ngspice 45) and from `yovmin compare`'s drive-slope diagnosis; the bounds were n
     only hides part of it (+4-7 % on the fall ratio). The rise ratios at ss (schematic 0.86-1.20,
     tt 1.12-1.31) show no ss-specific pfet gap beyond item 2's. The ff corners were not run on the
     schematic netlist (time); item 6 measured ff on the schematic netlist by hand for inv_1.
+11. **Magic's extracted R is right; the source/drain resistance was counted twice (fixed).**
+    Checked by hand per device terminal (`python benchmarks/rx_geometry.py --model --cells inv_1
+    inv_4 buf_8 nand3_1`): *magic* = the extracted netlist's R from the terminal node to its port
+    (nodal solve of the R elements, `yovmin/extract/rnet.py`); *layout* = a 2-D finite-difference
+    solve of the kit .mag itself (5 nm pixels; diffusion, poly, li1, met1 sheets joined per drawn
+    licon/mcon cut; current injected along the channel edge, or over the channel for the gate;
+    the tech file's ngspice() values ndiff 120, pdiff 197, poly 48.2, li1 12.8 ohm/sq, licon
+    185 (n) / 585 (p) / 152 (poly), mcon 9.3 ohm per cut, which match the combined library's own
+    rcn 182, rcp 600, rcp1 145.3, rcl1 9.3 within 4 %); *model* = what the BSIM card adds by itself.
+    inv_1, ohm:
+
+    | terminal | magic | layout | of which li1/mcon/met1 | model card rsh*nrs |
+    |---|---|---|---|---|
+    | nfet source (VGND) | 167.0 | 145.8 | 24.4 | 125.0 |
+    | nfet drain (Y) | 152.9 | 135.6 | 16.4 | 125.0 |
+    | pfet_hvt source (VPWR) | 264.9 | 258.1 | 24.8 | 259.0 |
+    | pfet_hvt drain (Y) | 236.5 | 226.7 | 0.0 | 259.0 |
+    | nfet gate (A) | 316.9 | 303.8 | - | 0 (rgatemod 0) |
+    | pfet_hvt gate (A) | 389.2 | 357.4 | - | 0 |
+
+    magic/layout over all source/drain terminals: inv_1 1.03-1.15, inv_4 0.86-1.15 (16), buf_8
+    0.91-1.16 (38, output X up to 520 ohm of which 178 ohm li1 wiring), nand3_1 0.94-1.18; gates
+    1.01-1.19 (Magic runs the poly to the middle of the channel, W/2, where the distributed
+    gate's equivalent is W/3; ~0.7 ps of RC, left as is). Contact arrays are parallel cuts:
+    inv_1's 3-licon pfet source is 265 ohm, not 585+; inv_4's single-licon diffusions are
+    239-294 (nfet) and 885 ohm (pfet drain at x 1.855 um) and the layout solve agrees (264-322,
+    772). `extresist tolerance 10` dropped no terminal: every FET terminal of the twelve cells
+    gets R. **The double count:** the combined library's nfet_01v8 / pfet_01v8_hvt cards carry
+    an external S/D resistor rsh*nrs with nrs = nrd = 0.14/w when the instance passes none
+    (models_fet.spice: rsh = 89.1/w + 443.5 and 361/w + 1489; 443.5 * 0.14 = 62 ohm um =
+    rcn 182 ohm * the 0.34 um licon pitch, 1489 * 0.14 = 208 = rcp 600 * 0.34: the same licon and
+    diffusion). It is exactly a series resistor: Id at Vgs = Vds = 1.8 V is 296.138 uA (nfet w
+    0.65) and 133.734 uA (pfet_hvt w 1) with the default card and with nrs = nrd = 0 plus 125.0 /
+    259.0 ohm outside, 312.893 / 143.065 uA without either (`benchmarks/decks/model_sd_r.sp`).
+    Magic's netlist passes no nrs/nrd, so each extracted device had both: inv_1's nfet source saw
+    167 + 125 = 292 ohm for a layout value of 146. Fix (42af9ed): every terminal that extresist
+    joined to its net by R is written with nrd=0/nrs=0, keeping the layout's value (it knows the
+    cut count); test `test_inv_1_source_drain_resistance_is_the_layouts_counted_once` (was 292 vs
+    145.8 ohm). LVS still matches on all twelve cells. tt_025C_1v80, same five cells, same code,
+    pooled medians before -> after (the same table points; leakage and pin capacitance unchanged):
+
+    | cells | cell_fall | cell_rise | fall_transition | rise_transition | pin cap |
+    |---|---|---|---|---|---|
+    | inv_1 nand2_1 nand3_1 a21oi_2 xnor2_1 | 12.4 -> 7.0 % | 13.3 -> 8.5 % | 15.0 -> 7.8 % | 17.8 -> 11.8 % | 16.1 -> 16.1 % |
+
+    Per cell after: inv_1 2.0 / 29.8 / 2.4 / 30.1 %, nand2_1 5.1 / 20.9 / 7.2 / 20.7 %, nand3_1 12.4
+    / 16.4 / 12.2 / 16.8 %, a21oi_2 9.8 / 6.1 / 9.4 / 7.8 %, xnor2_1 3.1 / 1.7 / 4.9 / 10.1 %. The
+    remaining rise misses are item 2's (inv_1 / nand2_1 / nand3_1 rise drive 1.31 / 1.20 / 1.14).
+    The remaining nand3_1 fall miss is not drive (large-load slope 1.065) but self-load: ours/kit
+    at the two smallest loads is 1.235; with the extracted C removed and R kept it is 0.91
+    (medians 4.8 / 5.2 % on cell_fall / fall_transition), with no parasitics (kit schematic) 0.75,
+    so the kit's own parasitic load lies between none and Magic's C, which has not been checked
+    the way R is here (next suspect; pin capacitance, item 4, points the same way).
+    Not rerun with the fix: the other five cells, the other corners and the near-threshold
+    sweeps; every extracted result in other builds is stale (the netlists change, so their cache
+    keys do; `yovmin extract` re-extracts by itself because magic.py is newer).
