@@ -50,11 +50,12 @@ needed.
 We use `libs.tech/combined/sky130.lib.spice`, chosen by measurement (`python scripts/bench_models.py`). On inv_1 at
 tt, 1.8 V, 25 C, 5 fF and 20 ps input slew, ngspice takes 3.9 s to load the combined library and 13.9 s to load
 `libs.tech/ngspice/sky130.lib.spice` (3.5x); each analysis takes only 0.05–0.2 s, so model loading dominates every
-run. The delays differ by 8–9 %:
+run. The delays differ by 2–9 % (extracted row measured after the S/D resistance fix, see Extraction; the
+ngspice library's cards carry no S/D resistor of their own, rsh = 1 and nrs = nrd = 0, so its row did not move):
 
 | netlist | combined tphl / tplh | ngspice lib tphl / tplh |
 |---|---|---|
-| extracted R+C | 35.7 / 70.4 ps | 32.6 / 65.2 ps |
+| extracted R+C | 34.2 / 66.6 ps | 32.6 / 65.2 ps |
 | kit schematic | 29.2 / 56.7 ps | 26.7 / 52.0 ps |
 
 The combined library's mismatch follows the kit's Pelgrom coefficients with the foundry geometry factor

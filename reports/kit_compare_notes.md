@@ -284,7 +284,11 @@ ngspice 45) and from `yovmin compare`'s drive-slope diagnosis; the bounds were n
     diffusion). It is exactly a series resistor: Id at Vgs = Vds = 1.8 V is 296.138 uA (nfet w
     0.65) and 133.734 uA (pfet_hvt w 1) with the default card and with nrs = nrd = 0 plus 125.0 /
     259.0 ohm outside, 312.893 / 143.065 uA without either (`benchmarks/decks/model_sd_r.sp`).
-    Magic's netlist passes no nrs/nrd, so each extracted device had both: inv_1's nfet source saw
+    The kit's other model set (libs.tech/ngspice, discrete bins) has rsh = 1 and nrs = nrd = 0 on
+    the same cards (same rdsw): no S/D resistor at all, so the fix makes the combined cards follow
+    that convention (inv_1 extracted tphl/tplh with it: 32.6/65.2 ps before and after; combined
+    35.7/70.4 -> 34.2/66.6 ps, `scripts/bench_models.py`). Magic's netlist passes no nrs/nrd, so
+    each extracted device had both: inv_1's nfet source saw
     167 + 125 = 292 ohm for a layout value of 146. Fix (42af9ed): every terminal that extresist
     joined to its net by R is written with nrd=0/nrs=0, keeping the layout's value (it knows the
     cut count); test `test_inv_1_source_drain_resistance_is_the_layouts_counted_once` (was 292 vs
