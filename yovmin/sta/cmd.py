@@ -23,7 +23,9 @@ def merge_summary(rows: list[dict], path: Path) -> None:
         with open(path) as f:
             old = list(csv.DictReader(f))
     keys = {(r["corner"], r["design"]) for r in rows}
-    keep = [r for r in old if (r["corner"], r["design"]) not in keys]
+    # rows written before the deck column: every replayed netlist then came from write_path_spice
+    keep = [{**r, "deck": r.get("deck") or "write_path_spice"} for r in old
+            if (r["corner"], r["design"]) not in keys]
     allrows = sorted(keep + [{k: r[k] for k in SUMMARY_FIELDS} for r in rows],
                      key=lambda r: (r["corner"], r["design"], int(r["path"])))
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -46,12 +48,25 @@ def section(corner: str, top: str, res: dict, ann: dict, kinds: tuple) -> str:
              f"(STA {ws['sta_delay_ps']} ps, SPICE {ws['spice_delay_ps']} ps, input slew {ws['input_slew_ps']} ps, "
              f"load {ws['load_fF']} fF). SDF written and read back with no warning, "
              f"{ann['annotated']}/{ann['total']} delays annotated.", "",
-             "| path | from -> to | stages | STA ps | SPICE ps | rel err |", "|---|---|---|---|---|---|"]
+             f"Replayed netlists: {_deck_count(res['paths'])}.", "",
+             "| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |", "|---|---|---|---|---|---|---|"]
     for r in res["paths"]:
         err = f"{float(r['rel_err']):+.1%}" if r["rel_err"] != "" else r.get("note", "").split(" (", 1)[-1].rstrip(")")
         lines.append(f"| {r['path']} | {r.get('note', '').split(' (')[0]} | {r['stages']} | {r['sta_ps']} | "
-                     f"{r['spice_ps']} | {err} |")
+                     f"{r['spice_ps']} | {err} | {r.get('deck', '')} |")
     return "\n".join(lines) + "\n"
+
+
+def _deck_count(paths: list[dict]) -> str:
+    """Which replayed netlists OpenSTA wrote and which yovmin's template wrote.
+
+    >>> _deck_count([{"deck": "write_path_spice"}, {"deck": "yovmin template"}, {"deck": ""}])
+    '1 from OpenSTA write_path_spice, 1 from the yovmin template (yovmin/sta/decks/path_netlist.sp)'
+    """
+    n_sta = sum(r.get("deck") == "write_path_spice" for r in paths)
+    n_own = sum(r.get("deck") == "yovmin template" for r in paths)
+    return (f"{n_sta} from OpenSTA write_path_spice, {n_own} from the yovmin template "
+            "(yovmin/sta/decks/path_netlist.sp)")
 
 
 def merge_md(text: str, path: Path) -> None:

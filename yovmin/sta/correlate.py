@@ -20,11 +20,14 @@ from yovmin import kit
 from yovmin.corners import Corner
 from yovmin.extract import netlist as cell_netlist
 from yovmin.spice.cache import build_dir
+from yovmin.sta import pathdeck
 from yovmin.sta import pathspice as ps
 from yovmin.sta import replay
 
 TCL = Path(__file__).parent / "tcl"
-SUMMARY_FIELDS = ("corner", "design", "path", "stages", "sta_ps", "spice_ps", "rel_err")
+SUMMARY_FIELDS = ("corner", "design", "path", "stages", "sta_ps", "spice_ps", "rel_err", "deck")
+DECK_OPENSTA = "write_path_spice"     # the replayed netlist's origin, per path
+DECK_YOVMIN = "yovmin template
 STAGE_FIELDS = ("path", "stage", "instance", "cell", "arc", "input_slew_ps", "load_fF", "sta_delay_ps",
                 "sta_slew_ps", "spice_delay_ps", "spice_slew_ps", "rel_err", "spice_delay_schematic_ps",
                 "rel_err_schematic")
@@ -120,6 +123,18 @@ def write_path_spice(setup: Setup, path: ps.Path, out: Path, stubs: Path) -> Pat
     return Path(f"{base}_1.sp")
 
 
+def own_deck(setup: Setup, path: ps.Path, stages: list[ps.Stage], info, ports: dict, corner: Corner,
+             out: Path) -> str:
+    """A path's netlist from yovmin's template (decks/path_netlist.sp), saved beside OpenSTA's."""
+    text = pathdeck.write(path, stages, ports, {c: v["inputs"] for c, v in info.cells.items()},
+                          corner.vdd_V, info.thresholds, info.time_s, setup.clock_port,
+                          setup.period * info.time_s,
+                          f"Path {path.index} from {path.start} to {path.end} (yovmin template)")
+    deck = out / f"path_{path.index}_yovmin.sp"
+    deck.write_text(text)
+    return text
+
+
 def default_input_slew(lib: Path) -> float:
     """A typical slew for this library: the second input_net_transition point of inv_1's
     first cell_rise table (the library's own grid follows its supply)."""
@@ -166,16 +181,29 @@ def correlate(design: Path, top: str, corner: Corner, lib: Path, n_paths: int = 
     replays, skipped = [], {}
     for path in todo:
         dcalc = ps.parse_dcalc((out / f"dcalc_{path.index}.txt").read_text())
+        source = DECK_OPENSTA
         try:
             deck = write_path_spice(setup, path, out, stubs).read_text()
         except ToolError as e:
-            why = "segmentation fault" if "exit code -11" in str(e) else str(e)
-            skipped[path.index] = f"{path.start} -> {path.end} (not replayed: OpenSTA write_path_spice {why})"
+            if "exit code -11" not in str(e):
+                skipped[path.index] = f"{path.start} -> {path.end} (not replayed: OpenSTA write_path_spice {e})"
+                _progress(f"path {path.index}: {skipped[path.index]}")
+                continue
+            # write_path_spice segfaults on an arc whose input is not in the output's function
+            # (ebufn_2 TE_B->Z): write the same netlist from our template (yovmin.sta.pathdeck)
+            source = DECK_YOVMIN
+            deck = own_deck(setup, path, ps.stages(path, dcalc), info, ports, corner, out)
+            _progress(f"path {path.index}: write_path_spice segmentation fault; netlist from {DECK_YOVMIN}")
+        try:
+            for k in kinds:
+                replays.append(replay.build(path, dcalc, deck, corner, info, netlists[k], k,
+                                            setup.output_load * info.cap_F, ports, source=source))
+        except ps.PathDeckError as e:
+            if source != DECK_YOVMIN:
+                raise
+            replays = [r for r in replays if r.path.index != path.index]
+            skipped[path.index] = f"{path.start} -> {path.end} (not replayed: {e})"
             _progress(f"path {path.index}: {skipped[path.index]}")
-            continue
-        for k in kinds:
-            replays.append(replay.build(path, dcalc, deck, corner, info, netlists[k], k,
-                                        setup.output_load * info.cap_F, ports))
     _progress(f"replaying {len(replays)} decks on {workers} workers")
     results = replay.run(replays, workers)
     rows, summary = tabulate(replays, results, info, corner, top)
@@ -183,7 +211,7 @@ def correlate(design: Path, top: str, corner: Corner, lib: Path, n_paths: int = 
         path = next(p for p in paths if p.index == idx)
         summary.append({"corner": corner.name, "design": top, "path": idx, "stages": "",
                         "sta_ps": _ps(replay.sta_path_delay(path, []) * info.time_s), "spice_ps": "",
-                        "rel_err": "", "note": why})
+                        "rel_err": "", "deck": "", "note": why})
     write_csv(out / "stages.csv", STAGE_FIELDS, rows)
     write_csv(out / "paths.csv", SUMMARY_FIELDS + ("note",), summary)
     wall = time.perf_counter() - t0
@@ -224,7 +252,7 @@ def tabulate(replays, results, info, corner, top):
         sp = m["path_delay"]
         summary.append({"corner": corner.name, "design": top, "path": idx, "stages": len(main.stages),
                         "sta_ps": _ps(sta_s), "spice_ps": _ps(sp), "rel_err": f"{(sta_s - sp) / sp:.4f}",
-                        "note": f"{main.path.start} -> {main.path.end} ({main.kind})"})
+                        "deck": main.source, "note": f"{main.path.start} -> {main.path.end} ({main.kind})"})
     return rows, summary
 
 

@@ -55,6 +55,7 @@ class Path:
     slack: float
     args: str = ""
     points: list[Point] = field(default_factory=list)
+    loads: dict[str, list[tuple[str, str]]] = field(default_factory=dict)  # driver pin -> [(load pin, cell)]
 
 
 @dataclass
@@ -80,7 +81,7 @@ class Stage:
 
 
 def parse_paths(text: str) -> list[Path]:
-    """PATH / ARGS / POINT lines written by tcl/paths.tcl."""
+    """PATH / ARGS / POINT / LOAD lines written by tcl/paths.tcl."""
     paths: dict[int, Path] = {}
     for line in text.splitlines():
         tok = line.split()
@@ -94,6 +95,8 @@ def parse_paths(text: str) -> list[Path]:
         elif tok[0] == "POINT":
             paths[int(tok[1])].points.append(
                 Point(tok[3], tok[4], float(tok[5]), float(tok[6]), tok[7]))
+        elif tok[0] == "LOAD":
+            paths[int(tok[1])].loads.setdefault(tok[2], []).append((tok[3], tok[4]))
     return [paths[k] for k in sorted(paths)]
 
 

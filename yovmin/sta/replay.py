@@ -15,6 +15,7 @@ from yovmin import kit
 from yovmin.corners import Corner
 from yovmin.spice import ngspice
 from yovmin.spice.deck import fill, num, render
+from yovmin.characterize.arcs import parse_function
 from yovmin.sta import pathspice as ps
 
 DECKS = Path(__file__).parent / "decks"
@@ -108,6 +109,7 @@ class Replay:
     deck: str
     kind: str
     expect: tuple[str, ...]
+    source: str = "write_path_spice"   # who wrote the path netlist: OpenSTA, or yovmin.sta.pathdeck
 
 
 def _launch(deck: str, path: ps.Path, stages: list[ps.Stage], vdd: float) -> tuple[float, float, float]:
@@ -139,7 +141,7 @@ def _clock_node(deck: str, path: ps.Path) -> str:
 
 
 def build(path: ps.Path, dcalc: dict, sta_deck: str, corner: Corner, lib: LibInfo, netlists: dict,
-          kind: str, end_cap_F: float, ports: dict) -> Replay:
+          kind: str, end_cap_F: float, ports: dict, source: str = "write_path_spice") -> Replay:
     """The replay deck of one path: OpenSTA's netlist, fixed, in our template, with our measures."""
     vdd = corner.vdd_V
     stages = ps.stages(path, dcalc)
@@ -156,7 +158,7 @@ def build(path: ps.Path, dcalc: dict, sta_deck: str, corner: Corner, lib: LibInf
             deck = _sensitise_register(deck, st, lib.cells[st.cell], vdd, launch - 0.4 * period,
                                        launch - 1.05 * period)
         else:
-            deck = _sensitise(deck, st, lib, vdd)
+            deck = _sensitise(deck, st, lib, vdd, launch - 0.4 * period if registered else None)
     loads = []
     end = path.points[-1]
     if "/" in end.pin:
@@ -191,9 +193,9 @@ def build(path: ps.Path, dcalc: dict, sta_deck: str, corner: Corner, lib: LibInf
         "includes": "\n".join(f'.include "{netlists[c]}"' for c in sorted(set(cells))),
         "path": deck, "loads": "\n".join(loads),
         "tstep": num(arrival_s / 2000), "tstop": num(tstop), "tmax": num(arrival_s / 500),
-        "measures": "\n".join(meas)}, title=f"path {path.index} {path.start} -> {path.end} ({kind})")
+        "measures": "\n".join(meas)}, title=f"path {path.index} {path.start} -> {path.end} ({kind}; netlist: {source})")
     expect = tuple(f"s{i}_{q}" for i in range(len(stages)) for q in ("delay", "slew")) + ("path_delay",)
-    return Replay(path, stages, text, kind, expect)
+    return Replay(path, stages, text, kind, expect, source)
 
 
 def launched_by_register(path: ps.Path, stages: list[ps.Stage]) -> bool:
@@ -208,8 +210,15 @@ def sta_path_delay(path: ps.Path, stages: list[ps.Stage]) -> float:
     return path.points[-1].arrival - (0.0 if registered else path.points[0].arrival)
 
 
-def _sensitise(deck: str, st: ps.Stage, lib: LibInfo, vdd: float) -> str:
-    """Set the stage cell's side inputs so that its arc switches as STA timed it."""
+def _sensitise(deck: str, st: ps.Stage, lib: LibInfo, vdd: float, t_switch: float | None = None) -> str:
+    """Set the stage cell's side inputs so that its arc switches as STA timed it.
+
+    A three_state_enable arc (ebufn_2 TE_B falling) drives an output that floated: its data
+    inputs hold the opposite value until ``t_switch`` (between the launching register's two
+    clock edges, while the output is released) and the final value after, so the output
+    leaves the opposite rail at the enable edge, as the characterisation deck drives it.
+    A three_state_disable arc only releases the output: with the path's capacitive loads
+    it never moves (Liberty's disable delay is a departure into a test load), so it raises."""
     c = lib.cells[st.cell]
     inst = st.instance
     pin = st.from_pin.rsplit("/", 1)[1]
@@ -223,12 +232,44 @@ def _sensitise(deck: str, st: ps.Stage, lib: LibInfo, vdd: float) -> str:
               if kind == "combinational" and (sense == "non_unate" or (sense == "positive_unate") == same)]
     when = groups[st.arc_index] if st.arc_index < len(groups) else None
     ts = c["three_state"].get(out)
+    data = func
     if ts:
         func = f"({func}) & !({ts})"
     state = ps.side_inputs(func, c["inputs"], pin, st.from_rf, st.to_rf, when)
+    before = {}
+    if ts and pin in _pins_of(ts, c["inputs"]):
+        if parse_function(ts)({**state, pin: int(st.from_rf == "rise")}):
+            raise ps.PathDeckError(f"{st.instance} {st.arc} is a three_state_disable arc: the output is only "
+                                   "released, and a capacitive path load never moves it")
+        if t_switch is None:
+            raise ps.PathDeckError(f"{st.instance} {st.arc} is a three_state_enable arc on a path launched by "
+                                   "a port: the released output has no defined level before the edge")
+        flip = [p for p in _pins_of(data, c["inputs"]) if p in state and p not in _pins_of(ts, c["inputs"])]
+        before = {**state, **{p: 1 - state[p] for p in flip}}
+        if parse_function(data)(before) == parse_function(data)(state):
+            raise ps.PathDeckError(f"{st.instance} {st.arc}: no data input state gives the opposite output "
+                                   "before the enable edge")
+    ramp = 10e-12
     for p, v in state.items():
-        deck = ps.set_source(deck, ps.node(f"{inst}/{p}"), num(vdd if v else 0.0, 4))
+        final = num(vdd if v else 0.0, 4)
+        if p in before and before[p] != v:
+            first = num(vdd if before[p] else 0.0, 4)
+            value = f"pwl(0 {first} {num(t_switch)} {first} {num(t_switch + ramp)} {final})"
+        else:
+            value = final
+        deck = ps.set_source(deck, ps.node(f"{inst}/{p}"), value)
     return deck
+
+
+def _pins_of(function: str, inputs: list[str]) -> list[str]:
+    """The input pins a Liberty function names.
+
+    >>> _pins_of("(A) & !(TE_B)", ["A", "TE_B"])
+    ['A', 'TE_B']
+    >>> _pins_of("TE_B", ["A", "TE_B"])
+    ['TE_B']
+    """
+    return [p for p in inputs if re.search(rf"(?<![\w]){re.escape(p)}(?![\w])", function)]
 
 
 def _sensitise_register(deck: str, st: ps.Stage, c: dict, vdd: float, t_mid: float,

@@ -1,7 +1,8 @@
 # Worst paths of a mapped design: their points and report_dcalc on every arc.
 # sta -no_init -no_splash -exit paths.tcl; inputs: those of design.tcl, plus
 #   YOVMIN_PATHS  number of worst paths     YOVMIN_OUT  folder for the results
-# Writes $out/paths.txt (PATH, ARGS and POINT lines, times in the library time unit)
+# Writes $out/paths.txt (PATH, ARGS and POINT lines, times in the library time unit; LOAD lines:
+# the load pins on each driver point's net, for paths whose deck yovmin writes itself)
 # and $out/dcalc_<k>.txt (report_dcalc of every stage arc, each after a DCALC line).
 
 source [file join [file dirname [info script]] design.tcl]
@@ -19,8 +20,26 @@ proc edge_name { pt } {
   return fall
 }
 
+# Load pins on the net a driver pin (instance output or input port) drives: {{pin cell} ...},
+# cell "port" for an output port.  Empty for a pin that drives nothing.
+proc net_loads { pin } {
+  set loads {}
+  if { ![$pin is_driver] } { return $loads }
+  set it [$pin connected_pin_iterator]
+  while { [$it has_next] } {
+    set p [$it next]
+    if { $p != $pin && [$p is_load] && ![$p is_hierarchical] } {
+      set cell port
+      if { ![$p is_top_level_port] } { set cell [get_property [$p instance] ref_name] }
+      lappend loads [list [get_full_name $p] $cell]
+    }
+  }
+  $it finish
+  return [lsort -index 0 $loads]
+}
+
 # A path as plain data (path end objects die at the next search):
-# {slack {{pin rf arrival slew cell} ...} unconstrained}
+# {slack {{pin rf arrival slew cell loads} ...} unconstrained}
 proc path_data { pe unconstrained } {
   set points {}
   foreach pt [get_property $pe points] {
@@ -31,7 +50,7 @@ proc path_data { pe unconstrained } {
       set cell [get_property [get_cells -of_objects $pin] ref_name]
     }
     lappend points [list [get_full_name $pin] $rf [get_property $pt arrival] \
-                      [get_property $pin slew_max_$rf] $cell]
+                      [get_property $pin slew_max_$rf] $cell [net_loads $pin]]
   }
   return [list [get_property $pe slack] $points $unconstrained]
 }
@@ -113,8 +132,9 @@ proc write_path { f k data out } {
   if { [lindex $data 2] } { lappend path_args -unconstrained }
   set i 0
   foreach pt $pts {
-    lassign $pt pin rf arrival slew cell
+    lassign $pt pin rf arrival slew cell loads
     puts $f "POINT $k $i $pin $rf $arrival $slew $cell"
+    foreach load $loads { puts $f "LOAD $k $pin [lindex $load 0] [lindex $load 1]" }
     flush $f
     if { $i == 0 } {
       lappend path_args -from $pin
