@@ -121,7 +121,15 @@ and corner).
   real netlists, our own `.meas` per stage, the output port load, the stop time, the launching register's reset,
   sensitising side inputs, the clock ramp, 1 Ω wires) and each path is replayed in ngspice with the extracted cells
   (`reports/paths.md`). OpenSTA writes and reads back an SDF per corner; any Error or Warning fails. OpenSTA 3.1.0's
-  write_path_spice segfaults on a path through ebufn_2 TE_B; such paths are listed as not replayed.
+  write_path_spice segfaults on a path through ebufn_2 TE_B: WriteSpice::gatePortValues asks the BDD of the
+  output's `function` ("A") for the input pin's variable, TE_B has none, and Cudd_NodeReadIndex(nullptr) faults
+  (reproduced on a dfrtp_1 -> ebufn_2 case). Such a path's netlist is written by `yovmin/sta/pathdeck.py` from
+  our templates (`decks/path_netlist.sp`, `path_netlist_stage.sp`) in write_path_spice's shape (clock or port
+  source, one subckt per stage with the gate, its side-input sources and the net's other cells as loads, from
+  `LOAD` lines of `paths.tcl`) and replayed by the same code and `.meas`; the enable stage's data input changes
+  while the output is released, so the output leaves the opposite rail as in characterisation. A disable arc
+  is not replayed (its Liberty delay is a departure into a test load; a capacitor never moves). The `deck`
+  column of `reports/paths.csv` names each path's netlist origin.
 - `tests/faults/` plants faults into copies of our Liberty and netlists (time unit off by 1000, capacitance unit off by
   1000, rise/fall swapped on an a21oi_2 arc, a wrong timing_sense, a doubled transistor length, the nand3_1 nMOS length
   on the worst path, ln for log10) and requires each to fail on a value outside its tolerance
