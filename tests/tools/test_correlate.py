@@ -143,3 +143,36 @@ def test_default_design_worst_paths_within_bound(tmp_path):
                     out=tmp_path)
     errs = [abs(float(r["rel_err"])) for r in res["paths"] if r["rel_err"] != ""]
     assert errs and max(errs) <= BOUND
+
+
+@pytest.mark.tools
+def test_own_netlist_replays_as_write_path_spice(sample, comb):
+    """The netlist yovmin writes where write_path_spice cannot (ebufn_2 TE_B) is the same circuit
+    OpenSTA writes: on the worst sta_comb path, which write_path_spice does write, every stage of
+    its replay lands on the write_path_spice replay (1.8 V, extracted)."""
+    from yovmin.extract import netlist as cell_netlist
+    from yovmin.sta import correlate as co
+    from yovmin.sta import pathspice as ps
+    from yovmin.sta import replay
+    build, lib = sample
+    out = comb["out"]
+    path = ps.parse_paths((out / "paths.txt").read_text())[0]
+    assert path.loads, "paths.tcl writes the load pins of each driver's net"
+    dcalc = ps.parse_dcalc((out / f"dcalc_{path.index}.txt").read_text())
+    stages = ps.stages(path, dcalc)
+    used = sorted({s.cell for s in stages} | {c for loads in path.loads.values() for _, c in loads if c != "port"})
+    info = replay.lib_info(str(lib.resolve()), tuple(used))
+    ports = {c: kit.kit_subckt_ports(c) for c in used}
+    with use_build(build):
+        text = co.own_deck(comb["setup"], path, stages, info, ports, Corner.parse(CORNER), out)
+        netlists = {c: cell_netlist(kit.short_name(c), "extracted") for c in used}
+        r = replay.build(path, dcalc, text, Corner.parse(CORNER), info, netlists, "extracted",
+                         comb["setup"].output_load * info.cap_F, ports, source=co.DECK_YOVMIN)
+        res = replay.run([r], 1)[f"path{path.index}_extracted"]
+    ref = [row for row in comb["stages"] if int(row["path"]) == path.index]
+    assert len(ref) == len(stages) >= 5
+    for i, row in enumerate(ref):
+        assert res[f"s{i}_delay"] * 1e12 == pytest.approx(float(row["spice_delay_ps"]), rel=0.005), row
+    worst = comb["paths"][0]
+    assert worst["deck"] == co.DECK_OPENSTA
+    assert res["path_delay"] * 1e12 == pytest.approx(float(worst["spice_ps"]), rel=0.005)

@@ -49,12 +49,38 @@ def section(corner: str, top: str, res: dict, ann: dict, kinds: tuple) -> str:
              f"load {ws['load_fF']} fF). SDF written and read back with no warning, "
              f"{ann['annotated']}/{ann['total']} delays annotated.", "",
              f"Replayed netlists: {_deck_count(res['paths'])}.", "",
+             *_setup_checks(res["paths"], res["setup"].period * _time_ps(res)),
              "| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |", "|---|---|---|---|---|---|---|"]
     for r in res["paths"]:
         err = f"{float(r['rel_err']):+.1%}" if r["rel_err"] != "" else r.get("note", "").split(" (", 1)[-1].rstrip(")")
         lines.append(f"| {r['path']} | {r.get('note', '').split(' (')[0]} | {r['stages']} | {r['sta_ps']} | "
                      f"{r['spice_ps']} | {err} | {r.get('deck', '')} |")
     return "\n".join(lines) + "\n"
+
+
+def _time_ps(res: dict) -> float:
+    """The time unit of the Liberty the paths were timed with, in ps."""
+    from yovmin.sta import replay
+    return replay.lib_info(str(Path(res["setup"].lib).resolve()), ()).time_s * 1e12
+
+
+def _setup_checks(paths: list[dict], period_ps: float) -> list[str]:
+    """A sentence for the paths that end at a register data pin: OpenSTA's slack and the setup
+    time it implies (ideal clock: required = period - setup).
+
+    >>> _setup_checks([{"path": 1, "note": "_390_/Q -> _413_/D (extracted)", "sta_ps": "2125.64",
+    ...                 "slack_ps": "2674.36"}], 5000.0)
+    ['Setup checks (ideal clock, period 5000 ps): path 1 _413_/D slack 2674.36 ps, setup 200.00 ps.', '']
+    """
+    out = []
+    for r in paths:
+        end = r.get("note", "").split(" (")[0].split(" -> ")[-1]
+        if end.endswith("/D") and r.get("slack_ps", "") != "":
+            setup = period_ps - float(r["slack_ps"]) - float(r["sta_ps"])
+            out.append(f"path {r['path']} {end} slack {r['slack_ps']} ps, setup {setup:.2f} ps")
+    if not out:
+        return []
+    return [f"Setup checks (ideal clock, period {period_ps:g} ps): " + "; ".join(out) + ".", ""]
 
 
 def _deck_count(paths: list[dict]) -> str:

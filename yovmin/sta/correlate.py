@@ -211,7 +211,7 @@ def correlate(design: Path, top: str, corner: Corner, lib: Path, n_paths: int = 
         path = next(p for p in paths if p.index == idx)
         summary.append({"corner": corner.name, "design": top, "path": idx, "stages": "",
                         "sta_ps": _ps(replay.sta_path_delay(path, []) * info.time_s), "spice_ps": "",
-                        "rel_err": "", "deck": "", "note": why})
+                        "rel_err": "", "deck": "", "slack_ps": _slack_ps(path, info.time_s), "note": why})
     write_csv(out / "stages.csv", STAGE_FIELDS, rows)
     write_csv(out / "paths.csv", SUMMARY_FIELDS + ("note",), summary)
     wall = time.perf_counter() - t0
@@ -221,6 +221,11 @@ def correlate(design: Path, top: str, corner: Corner, lib: Path, n_paths: int = 
 
 def _ps(x_s: float) -> str:
     return f"{x_s * 1e12:.2f}"
+
+
+def _slack_ps(path: ps.Path, time_s: float) -> str:
+    """OpenSTA's slack of a constrained path; empty for an unconstrained one (OpenSTA: 1e30)."""
+    return _ps(path.slack * time_s) if abs(path.slack) < 1e20 else ""
 
 
 def tabulate(replays, results, info, corner, top):
@@ -252,7 +257,8 @@ def tabulate(replays, results, info, corner, top):
         sp = m["path_delay"]
         summary.append({"corner": corner.name, "design": top, "path": idx, "stages": len(main.stages),
                         "sta_ps": _ps(sta_s), "spice_ps": _ps(sp), "rel_err": f"{(sta_s - sp) / sp:.4f}",
-                        "deck": main.source, "note": f"{main.path.start} -> {main.path.end} ({main.kind})"})
+                        "deck": main.source, "slack_ps": _slack_ps(main.path, ts),
+                        "note": f"{main.path.start} -> {main.path.end} ({main.kind})"})
     return rows, summary
 
 
