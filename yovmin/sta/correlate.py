@@ -27,7 +27,7 @@ from yovmin.sta import replay
 TCL = Path(__file__).parent / "tcl"
 SUMMARY_FIELDS = ("corner", "design", "path", "stages", "sta_ps", "spice_ps", "rel_err", "deck")
 DECK_OPENSTA = "write_path_spice"     # the replayed netlist's origin, per path
-DECK_YOVMIN = "yovmin template
+DECK_YOVMIN = "yovmin template"
 STAGE_FIELDS = ("path", "stage", "instance", "cell", "arc", "input_slew_ps", "load_fF", "sta_delay_ps",
                 "sta_slew_ps", "spice_delay_ps", "spice_slew_ps", "rel_err", "spice_delay_schematic_ps",
                 "rel_err_schematic")
