@@ -57,6 +57,13 @@ def test_load_lines_give_each_driver_its_net():
     assert [s.arc for s in stages] == ["CLK^->Qv", "TE_Bv->Z^"]
 
 
+def test_report_dcalc_tristate_edges_are_read_as_rise_and_fall():
+    # report_dcalc (OpenSTA 3.1.0) writes a tristate arc's output edge as Z1, Z0, 0Z or 1Z
+    _, dcalc, _ = _case()
+    arcs = [(b["from_rf"], b["to_rf"], b["Delay"]) for b in dcalc[("t0/TE_B", "t0/Z")]]
+    assert arcs == [("fall", "rise", 0.11), ("fall", "fall", 0.1), ("rise", "rise", 0.12)]
+
+
 def test_netlist_has_the_shape_of_a_write_path_spice_deck():
     text = _netlist()
     inst = [l for l in text.splitlines() if l.startswith("xstage")]
@@ -100,6 +107,8 @@ def test_replay_of_the_enable_stage_switches_its_data_input_while_the_output_is_
     assert 0.2e-9 < t[-2] < t[-1] < 2.2e-9
     # the side load's data input stays a constant low
     assert not re.search(r"t1_A 0 pwl", r.deck)
+    # and Z starts at the low rail whether or not t0 drove it before the first edge
+    assert re.findall(r"^\.ic .*$", r.deck, re.M) == [".ic v(t0_Z)=0"]
 
 
 def test_disable_arcs_and_port_launched_enables_are_refused():

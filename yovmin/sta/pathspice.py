@@ -100,8 +100,11 @@ def parse_paths(text: str) -> list[Path]:
     return [paths[k] for k in sorted(paths)]
 
 
-_DCALC_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
-_RF = {"^": "rise", "v": "fall"}
+_DCALC_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v]|Z1|Z0|0Z|1Z)$")
+# report_dcalc writes a tristate arc's output edge as Z1 / Z0 (enable) or 0Z / 1Z (disable);
+# OpenSTA's Transition::asRiseFall takes them as rise, fall, rise, fall (Liberty's cell_rise of
+# three_state_disable is 0->Z).
+_RF = {"^": "rise", "v": "fall", "Z1": "rise", "Z0": "fall", "0Z": "rise", "1Z": "fall"}
 
 
 def parse_dcalc(text: str) -> dict[tuple[str, str], list[dict]]:

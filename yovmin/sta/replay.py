@@ -191,7 +191,7 @@ def build(path: ps.Path, dcalc: dict, sta_deck: str, corner: Corner, lib: LibInf
         "temp_C": num(corner.temp_C), "model_lib": str(kit.model_lib("combined")),
         "model_section": corner.model_section, "netlist_kind": kind,
         "includes": "\n".join(f'.include "{netlists[c]}"' for c in sorted(set(cells))),
-        "path": deck, "loads": "\n".join(loads),
+        "path": deck, "loads": "\n".join(loads), "initial": "\n".join(_enable_ic(stages, lib, vdd)) or "*",
         "tstep": num(arrival_s / 2000), "tstop": num(tstop), "tmax": num(arrival_s / 500),
         "measures": "\n".join(meas)}, title=f"path {path.index} {path.start} -> {path.end} ({kind}; netlist: {source})")
     expect = tuple(f"s{i}_{q}" for i in range(len(stages)) for q in ("delay", "slew")) + ("path_delay",)
@@ -259,6 +259,24 @@ def _sensitise(deck: str, st: ps.Stage, lib: LibInfo, vdd: float, t_switch: floa
             value = final
         deck = ps.set_source(deck, ps.node(f"{inst}/{p}"), value)
     return deck
+
+
+def _enable_ic(stages: list[ps.Stage], lib: LibInfo, vdd: float) -> list[str]:
+    """``.ic`` at the opposite rail for the output of every three_state_enable stage.
+
+    A tristate output that is released from the start (TE_B high until the launching edge)
+    has no driven level before its enable edge: its operating point is set by leakage alone.
+    ngspice holds a ``.ic`` node at its value for the operating point and releases it for the
+    transient, so the output starts where the characterisation deck starts it, at the rail
+    opposite to the one it is driven to."""
+    out = []
+    for st in stages:
+        c = lib.cells.get(st.cell, {})
+        out_pin, pin = st.to_pin.rsplit("/", 1)[1], st.from_pin.rsplit("/", 1)[1]
+        ts = c.get("three_state", {}).get(out_pin)
+        if ts and pin in _pins_of(ts, c["inputs"]):
+            out.append(f".ic v({ps.node(st.to_pin)})={num(0.0 if st.to_rf == 'rise' else vdd, 4)}")
+    return out
 
 
 def _pins_of(function: str, inputs: list[str]) -> list[str]:

@@ -11,6 +11,8 @@ ${includes}
 ${path}
 * --- loads OpenSTA does not write
 ${loads}
+* --- initial conditions (a tristate output released before its enable edge starts at the opposite rail)
+${initial}
 * --- control
 .control
 set noaskquit
