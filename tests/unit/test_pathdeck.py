@@ -111,7 +111,7 @@ def test_replay_of_the_enable_stage_switches_its_data_input_while_the_output_is_
     assert re.findall(r"^\.ic .*$", r.deck, re.M) == [".ic v(t0_Z)=0"]
 
 
-def test_disable_arcs_and_port_launched_enables_are_refused():
+def test_disable_arcs_are_refused_and_enable_edges_set_the_data_input():
     path, _, stages = _case()
     st = stages[1]
     deck = ps.rename_nodes(_netlist())
@@ -119,8 +119,13 @@ def test_disable_arcs_and_port_launched_enables_are_refused():
                        st.sta_delay, st.sta_slew)
     with pytest.raises(ps.PathDeckError, match="three_state_disable"):
         replay._sensitise(deck, disable, LIB, 1.8, 1e-9)
-    with pytest.raises(ps.PathDeckError, match="launched by a port"):
-        replay._sensitise(deck, st, LIB, 1.8, None)
+    # launched by a port, Z is released from the start (its .ic sets it): A holds its final value
+    port = replay._sensitise(deck, st, LIB, 1.8, None)
+    assert re.search(r"^v\d+ t0_A 0 1\.8$", port, re.M)
+    # the enable edge to a low output (Z0) drives A low
+    z0 = ps.Stage(st.instance, st.cell, st.from_pin, st.to_pin, "fall", "fall", st.in_slew, st.load,
+                  st.sta_delay, st.sta_slew)
+    assert re.search(r"^v\d+ t0_A 0 pwl\(0 1\.8 \S+ 1\.8 \S+ 0\)$", replay._sensitise(deck, z0, LIB, 1.8, 1e-9), re.M)
 
 
 def test_a_stage_that_drives_no_later_point_is_an_error():

@@ -359,6 +359,38 @@ def side_inputs(function: str, inputs: list[str], pin: str, from_rf: str, to_rf:
                         + (f" with when {when!r}" if when else ""))
 
 
+def enable_inputs(function: str, three_state: str, inputs: list[str], pin: str, from_rf: str,
+                  to_rf: str) -> dict[str, int]:
+    """Other inputs for a three_state_enable arc: the driver turns on when ``pin`` switches
+    ``from_rf`` and drives ``function`` to the ``to_rf`` level (Z1 rise, Z0 fall).  A disable
+    arc (the driver turns off) raises: its output is only released, which a path's capacitive
+    load never shows (Liberty's disable delay is a departure into a test load).
+
+    >>> enable_inputs("A", "TE_B", ["A", "TE_B"], "TE_B", "fall", "fall")
+    {'A': 0}
+    >>> enable_inputs("A", "TE_B", ["A", "TE_B"], "TE_B", "fall", "rise")
+    {'A': 1}
+    >>> enable_inputs("A", "TE_B", ["A", "TE_B"], "TE_B", "rise", "fall")
+    Traceback (most recent call last):
+    ...
+    yovmin.sta.pathspice.PathDeckError: TE_B rise is a three_state_disable arc of 'TE_B': the output is only released, and a capacitive path load never moves it
+    """
+    f, ts = parse_function(function), parse_function(three_state)
+    others = [p for p in inputs if p != pin]
+    after = int(from_rf == "rise")
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, bits))
+        if ts({**state, pin: after}):
+            continue
+        if not ts({**state, pin: 1 - after}) or f({**state, pin: after}) != int(to_rf == "rise"):
+            continue
+        return state
+    if all(ts({**dict(zip(others, b)), pin: after}) for b in itertools.product((0, 1), repeat=len(others))):
+        raise PathDeckError(f"{pin} {from_rf} is a three_state_disable arc of {three_state!r}: the output is only "
+                            "released, and a capacitive path load never moves it")
+    raise PathDeckError(f"no input state enables {pin} {from_rf} -> {to_rf} of {function!r} / {three_state!r}")
+
+
 def end_load(end_node: str, cap_F: float) -> str:
     """The capacitor OpenSTA leaves out at the path end (output port set_load)."""
     return f"Cend {end_node} 0 {cap_F:.6g}"

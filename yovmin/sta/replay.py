@@ -213,10 +213,11 @@ def sta_path_delay(path: ps.Path, stages: list[ps.Stage]) -> float:
 def _sensitise(deck: str, st: ps.Stage, lib: LibInfo, vdd: float, t_switch: float | None = None) -> str:
     """Set the stage cell's side inputs so that its arc switches as STA timed it.
 
-    A three_state_enable arc (ebufn_2 TE_B falling) drives an output that floated: its data
-    inputs hold the opposite value until ``t_switch`` (between the launching register's two
-    clock edges, while the output is released) and the final value after, so the output
-    leaves the opposite rail at the enable edge, as the characterisation deck drives it.
+    A three_state_enable arc (ebufn_2 TE_B falling) drives an output that floated.  On a
+    register-launched path the output may be driven before the first clock edge, so its data
+    inputs hold the opposite value until ``t_switch`` (between the two clock edges, while the
+    output is released) and the final value after; the output's ``.ic`` (:func:`_enable_ic`)
+    covers an output released from the start, as on a port-launched path (``t_switch`` None).
     A three_state_disable arc only releases the output: with the path's capacitive loads
     it never moves (Liberty's disable delay is a departure into a test load), so it raises."""
     c = lib.cells[st.cell]
@@ -233,22 +234,19 @@ def _sensitise(deck: str, st: ps.Stage, lib: LibInfo, vdd: float, t_switch: floa
     when = groups[st.arc_index] if st.arc_index < len(groups) else None
     ts = c["three_state"].get(out)
     data = func
-    if ts:
-        func = f"({func}) & !({ts})"
-    state = ps.side_inputs(func, c["inputs"], pin, st.from_rf, st.to_rf, when)
     before = {}
     if ts and pin in _pins_of(ts, c["inputs"]):
-        if parse_function(ts)({**state, pin: int(st.from_rf == "rise")}):
-            raise ps.PathDeckError(f"{st.instance} {st.arc} is a three_state_disable arc: the output is only "
-                                   "released, and a capacitive path load never moves it")
-        if t_switch is None:
-            raise ps.PathDeckError(f"{st.instance} {st.arc} is a three_state_enable arc on a path launched by "
-                                   "a port: the released output has no defined level before the edge")
-        flip = [p for p in _pins_of(data, c["inputs"]) if p in state and p not in _pins_of(ts, c["inputs"])]
+        state = ps.enable_inputs(data, ts, c["inputs"], pin, st.from_rf, st.to_rf)
+        flip = [p for p in _pins_of(data, c["inputs"]) if p in state and p not in _pins_of(ts, c["inputs"])
+                and t_switch is not None]
         before = {**state, **{p: 1 - state[p] for p in flip}}
-        if parse_function(data)(before) == parse_function(data)(state):
+        if flip and parse_function(data)(before) == parse_function(data)(state):
             raise ps.PathDeckError(f"{st.instance} {st.arc}: no data input state gives the opposite output "
                                    "before the enable edge")
+    else:
+        if ts:
+            func = f"({func}) & !({ts})"
+        state = ps.side_inputs(func, c["inputs"], pin, st.from_rf, st.to_rf, when)
     ramp = 10e-12
     for p, v in state.items():
         final = num(vdd if v else 0.0, 4)
