@@ -90,22 +90,26 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 
 ## tt_025C_1v80 sta_datapath
 
-12 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists: 581 s for the 11 extracted decks, 341 s more for the schematic column (2 ngspice workers on a machine at load ~25). Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 1.3%, median 0.5%. Worst stage: nand2_1 B^->Yv in path 3, +27.2% (STA 104.29 ps, SPICE 81.99 ps, input slew 193.15 ps, load 5.236 fF). SDF written and read back with no warning, 1185/1209 delays annotated.
+12 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 423 s: 387 s (2 ngspice workers on cores 2-3, machine load ~15) for the first run, which mapped, timed and replayed paths 1-11 (22 decks) and stopped at path 12 on report_dcalc's Z0 edge, then 36 s for the rerun that replayed path 12 and took paths 1-11 from the deck cache. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 1.9%, median 0.5%. Worst stage: xnor2_1 Bv->Yv in path 8, +14.4% (STA 154.40 ps, SPICE 134.90 ps, input slew 117.38 ps, load 2.268 fF). SDF written and read back with no warning, 1789/1813 delays annotated.
 
-| path | from -> to | stages | STA ps | SPICE ps | rel err |
-|---|---|---|---|---|---|
-| 1 | _390_/Q -> _413_/D | 14 | 2125.64 | 2126.78 | -0.1% |
-| 2 | _366_/Q -> _400_/D | 14 | 2035.31 | 2026.61 | +0.4% |
-| 3 | _366_/Q -> _401_/D | 14 | 2009.06 | 1998.62 | +0.5% |
-| 4 | _390_/Q -> _412_/D | 13 | 1964.02 | 1978.79 | -0.8% |
-| 5 | _366_/Q -> _399_/D | 13 | 1892.25 | 1868.22 | +1.3% |
-| 6 | _390_/Q -> _411_/D | 12 | 1844.08 | 1841.61 | +0.1% |
-| 7 | _390_/Q -> _410_/D | 12 | 1740.30 | 1727.70 | +0.7% |
-| 8 | _366_/Q -> _398_/D | 11 | 1696.10 | 1674.61 | +1.3% |
-| 9 | _366_/Q -> _397_/D | 10 | 1577.02 | 1581.07 | -0.3% |
-| 10 | _390_/Q -> _409_/D | 10 | 1573.14 | 1560.71 | +0.8% |
-| 11 | _402_/Q -> y[0] | 2 | 513.80 | 513.20 | +0.1% |
-| 12 | _416_/Q -> y[0] |  | 236.39 |  | not replayed: OpenSTA write_path_spice segmentation fault |
+Replayed netlists: 11 from OpenSTA write_path_spice, 1 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
+
+Setup checks (ideal clock, period 10000 ps): path 1 _505_/D slack 7164.91 ps, setup 144.60 ps; path 2 _492_/D slack 7270.27 ps, setup 110.58 ps; path 3 _504_/D slack 7277.70 ps, setup 110.60 ps; path 4 _493_/D slack 7251.68 ps, setup 144.59 ps; path 5 _491_/D slack 7384.14 ps, setup 144.47 ps; path 6 _503_/D slack 7452.79 ps, setup 144.44 ps; path 7 _502_/D slack 7518.38 ps, setup 144.57 ps; path 8 _490_/D slack 7609.57 ps, setup 144.47 ps; path 9 _501_/D slack 7661.62 ps, setup 144.57 ps; path 10 _489_/D slack 7777.09 ps, setup 144.55 ps.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
+|---|---|---|---|---|---|---|
+| 1 | _471_/Q -> _505_/D | 20 | 2690.49 | 2700.18 | -0.4% | write_path_spice |
+| 2 | _446_/Q -> _492_/D | 18 | 2619.15 | 2600.50 | +0.7% | write_path_spice |
+| 3 | _471_/Q -> _504_/D | 19 | 2611.70 | 2609.32 | +0.1% | write_path_spice |
+| 4 | _447_/Q -> _493_/D | 20 | 2603.73 | 2634.32 | -1.2% | write_path_spice |
+| 5 | _446_/Q -> _491_/D | 17 | 2471.39 | 2443.86 | +1.1% | write_path_spice |
+| 6 | _471_/Q -> _503_/D | 18 | 2402.77 | 2406.53 | -0.2% | write_path_spice |
+| 7 | _471_/Q -> _502_/D | 18 | 2337.05 | 2338.96 | -0.1% | write_path_spice |
+| 8 | _446_/Q -> _490_/D | 15 | 2245.96 | 2218.45 | +1.2% | write_path_spice |
+| 9 | _471_/Q -> _501_/D | 16 | 2193.81 | 2197.20 | -0.1% | write_path_spice |
+| 10 | _446_/Q -> _489_/D | 13 | 2078.36 | 2056.71 | +1.1% | write_path_spice |
+| 11 | _494_/Q -> y[0] | 2 | 510.85 | 510.33 | +0.1% | write_path_spice |
+| 12 | _508_/Q -> y[0] | 3 | 803.39 | 818.90 | -1.9% | yovmin template |
 
 ## tt_125C_0v45 fault_nand3_chain
 
