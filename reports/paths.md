@@ -2,16 +2,36 @@
 
 Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<design>/stages.csv.
 
-## Notes: library, unreplayed path, schematic column and stage misses
+## Notes: library, netlist origin, schematic column, stage misses, near-threshold corners
 
-- Library: the merged yovmin Liberty at tt_025C_1v80 from extracted netlists (a21oi_2, buf_8, inv_1, inv_4, mux2i_1, nand2_1, nand3_1, o2bb2ai_1, xnor2_1 by `yovmin char`; ebufn_2 by the tristate characteriser; dfrtp_1 with its CLK->Q and clear arcs only, because its setup/hold bisections were still running). fa_1 was not characterised yet, so Yosys mapped the adders onto the other cells. Without a setup check the paths into registers are timed as unconstrained (`-unconstrained` in their path arguments); their arrivals are the same.
-- Path 12 (`_416_/Q -> y[0]` through ebufn_2 TE_B, the three_state_enable arc) is not replayed: OpenSTA 3.1.0 write_path_spice stops with a segmentation fault on it (each path is written by its own sta process, so the other paths are unaffected). The ebufn_2 A->Z path (11) is replayed.
-- Schematic column (kit transistor netlists, no parasitics): the same paths run 1.67-1.74x faster than with the extracted cells the Liberty was made from (path 1: 1270 ps against 2127 ps); the schematic column measures parasitics, not STA error.
-- Worst stage, nand2_1 B^->Yv +27 % (path 3 stage 9, STA 104.3 ps, SPICE 82.0 ps): STA's input slew at `_335_/B` is 193 ps, while the path's own driving arc (o2bb2ai_1 A1_N^->Y^) gives 99.5 ps in STA and 94.9 ps in SPICE. OpenSTA keeps at a pin the largest slew of every arc into its net (graph-based analysis), here from another arc of `_334_`. The cell alone in ngspice with a 193 ps linear ramp and 5.236 fF gives 107.2 ps, so the table is right (-2.7 %): the stage excess is graph-based slew pessimism, and the paths absorb it (+0.5 %). The same holds for nand3_1 C^->Yv +18 % (input slew 195 ps).
+- Library (tt_025C_1v80, sta_datapath): the merged yovmin Liberty from extracted netlists of all twelve cells, characterised afresh in this session (`yovmin char --corner tt_025C_1v80 -j 2`, `make lib`): the ten combinational cells, ebufn_2 (data, three_state_enable, three_state_disable) and dfrtp_1 with clock-to-q, clear, setup/hold, recovery/removal and min_pulse_width (fa_1 3166 s, 1638 points; dfrtp_1 3191 s, 357 points; the other ten 27-659 s). Yosys now maps the adders onto fa_1 and every path into a register ends in a setup check: the ten register-to-register paths carry OpenSTA's slack and the setup time it implies (110.6 ps for D falling, 144.5-144.6 ps for D rising, ideal clock, 10 ns period).
+- Netlist origin: OpenSTA 3.1.0 write_path_spice wrote the netlists of paths 1-11; path 12 (`_508_/Q -> y[0]`, through ebufn_2 TE_B, the three_state_enable arc TE_Bv->Z Z0) is replayed from the yovmin template (`yovmin/sta/decks/path_netlist.sp`, `yovmin/sta/pathdeck.py`), because write_path_spice segfaults on it. Cause (reproduced on a two-flop + ebufn_2 case, OpenSTA source read): WriteSpice::gatePortValues builds a BDD of the stage output's `function` ("A" for ebufn_2 Z) and asks it for the input pin's variable; TE_B is not in the function, Bdd::findNode returns null and Cudd_NodeReadIndex(null) faults (gdb: SIGSEGV at `and $~1,%rdi; mov (%rdi),%eax`, CUDD's Cudd_Regular(node)->index). Any arc whose input is not in its output's function (also dfrtp_1 RESET_B->Q) crashes it. The template writes the same circuit as write_path_spice (clock or port source, one subckt per stage with the gate, its side-input sources, the net's other cells as loads with their other inputs low, 1e-4 ohm wires); the CI tools test replays the worst sta_comb path from both netlists and requires every stage within 0.5 %. In the replay the enable stage's output starts at the opposite rail (`.ic`) and its data input A switches between the two clock edges while Z is released (ebufn_2 _509_ is released from t = 0 here: TE_B = !Q of a flop in reset). Stage error of the enable arc: -4.5 % (STA 145.0 ps, SPICE 151.9 ps, 5 fF port load); whole path -1.9 %. A three_state_disable arc is refused with a message, not replayed: Liberty's disable delay is a departure into a test load, and a capacitive load never moves.
+- Schematic column (kit transistor netlists, no parasitics): the same paths run 1.67-1.71x faster than with the extracted cells the Liberty was made from (path 1: 1612 ps against 2700 ps; path 12 1.55x); the schematic column measures parasitics, not STA error.
+- Worst stage, xnor2_1 Bv->Yv +14.4 % (path 8 stage 14, STA 154.4 ps, SPICE 134.9 ps): STA's input slew at `_370_/B` is 117.4 ps, while the path's own driving arc (nand2_1 `_369_` B^->Yv) gives 58.7 ps in STA and 62.7 ps in SPICE. OpenSTA keeps at a pin the largest slew of every arc into its net (graph-based analysis), as for the nand2_1 B^->Yv +27 % stage of the earlier run (there the cell alone with STA's 193 ps ramp gave -2.7 %); not re-simulated with a 117 ps ramp in this session. The paths absorb it (path 8 +1.2 %).
 - sta_comb on the CI sample library (inv_1, nand2_1, nand3_1, buf_8; the CI test), worst stage, nand2_1 Bv->Y^ -8.8 % (STA 103.4 ps, SPICE 113.4 ps, input slew 101 ps): a 101 ps linear ramp into the cell with the nand3_1 C pin capacitance (2.726 fF) gives 103.4 ps and into a real nand3_1 101.2 ps (the load and its Miller coupling are not the cause); driven by a real nand3_1 edge of 98.6 ps (20-80 %) the cell takes 113.0 ps. The cause is the shape of a real falling edge, of which NLDM keeps only the 20-80 % time. (Measured on the 7-slew sample library before the replay set gmin 1e-15; the current run on the 13-slew sample, with the replay options, has the same worst arc at -11.0 %: STA 109.5 ps, SPICE 123.0 ps, input slew 74.6 ps, 5 fF port load; not re-analysed.)
-- Near-threshold libraries (0.60, 0.45 V at 25 and 125 C; 0.25 V, the lowest supply where inv_1, nand2_1 and nand3_1 all characterise at 25 C): inv_1, nand2_1, nand3_1 on the scaled 13 x 13 grid from the near-threshold sweep (extracted), merged per corner; buf_8 (sta_comb only, on no timed path) on the reduced 3 x 3 grid. Designs: sta_comb (Yosys onto those four cells), the gate-level chains sta_chain (inv_1, nand2_1) and fault_nand3_chain (nand3_1, inv_1; also the CI near-threshold case). -40 C: not reported, see the closing note of issue 6 (the 0.60 V characterisation sessions ran > 15 min per cell and did not finish in this session).
+- Near-threshold libraries: inv_1, nand2_1, nand3_1 on the scaled 13 x 13 grid from the near-threshold sweep (extracted), merged per corner; buf_8 (sta_comb only, on no timed path) on the reduced 3 x 3 grid where sta_comb is reported. Lowest characterised supply per temperature (this session's sweep, `python -m yovmin.characterize.sweep --no-heldout`, extracted, tt; rows in reports/sweep_status.csv): 25 C 0.15 V for all three (inv_1, nand2_1, nand3_1; the reference inv_1 FO4 stops switching at 0.10 V); -40 C 0.30 V for all three (0.40 and 0.35 V were not run; at 0.25 V every cell's probe did not settle within 8.32e3 s while the reference FO4 still switched, which stops at 0.20 V); 125 C 0.15 V for inv_1 and nand2_1 (FO4 stops at 0.10 V) and 0.20 V for nand3_1 (its probe did not settle within 2.53e4 s at 0.15 V). So the lowest corners are sta_chain at tt_025C_0v15, tt_n40C_0v30, tt_125C_0v15 and fault_nand3_chain at tt_025C_0v15, tt_n40C_0v30, tt_125C_0v20 (the 0.25 V sections at 25 C were the lowest reported before). Whole-path errors there: 1.3, 4.0, 2.4 % and 3.8, 1.7, 0.8 % (bound 10 %). The schematic column failed at tt_n40C_0v30 for both designs (operating point: 'Dynamic gmin stepping failed', 'True gmin stepping failed', 'source stepping failed', then no s0_delay crossing) and at tt_025C_0v15 for fault_nand3_chain (s0_slew no value): those runs stopped with the error naming the deck, and these sections were rerun with the extracted column only (the replay then came from the deck cache: '0 s'; the first runs took 16-23 s per design). Near-zero stage delays: the port ramps with the library's second slew point (13.7 ms at tt_025C_0v15, 728 ms at tt_n40C_0v30), and the first inverter after them switches near its low switching voltage, before the input's 50 % point: STA -221 us and -2.23 ms, SPICE +14.2 us and +8.65 ms. Their relative errors (-1662 %, -126 %) say nothing; the difference is 1.7 % and 1.5 % of the input transition time. sta_chain at tt_n40C_0v30, nand2_1 B^->Yv -23.2 % (STA 53.3 ms, SPICE 69.4 ms, input slew 526 ms): a rising input from a subthreshold pull-up, the real-edge against linear-ramp case of the last note (not re-measured at this corner); the path absorbs it (+4.0 %). sta_comb (needs buf_8) is not reported at these corners.
 - Replay options: the replay deck now sets the characterisation decks' `reltol=1e-4 gmin=1e-15`. With ngspice's default gmin (1e-12 S) fault_nand3_chain at 0.25 V replayed 19 % fast (3.650 ms against 4.524 ms; stage 1, nand3_1 Cv->Y^ with the port's linear 144 us ramp, 649 us against the table's 960 us, while the same cell alone with that ramp and 2.015 fF gives 959.8 us at gmin 1e-15). Whole-path error there: +27.1 % -> +2.5 %. At 0.45 V the change is 1.7 points (fault_nand3_chain -4.4 % -> -6.1 %), at 0.60 V 0.3 points.
 - sta_chain (rerun after the fix below: 25 C 0.60 V -7.1 %, 0.45 V -6.6 %, 0.25 V -0.2 %; 125 C 0.60 V -7.2 %, 0.45 V -5.0 %) first missed the bound at every near-threshold corner but 0.25 V (-11.2 % to -13.0 %), sta_comb and fault_nand3_chain did not (worst 6.2 %). Two causes, measured at 0.60 V, 25 C: (1) `u5` has both inputs on net n4. OpenSTA times its B->Y arc with A steady, an arc the circuit does not have, and write_path_spice instantiates u5 twice (as a load of n4 with A and B on n4, and as the stage with A held at VDD), so n4 carries three pin loads where the netlist has two. STA 195.7 ns against 276.0 ns replayed (-28 %); with the one physical u5 (A and B both switching) the stage takes 346.8 ns and the path 1.380 us (-19.9 %). Fixed in the case: u5's A is now on the side input b (not an STA or table error). Without u5's stage the path is -7.2 %. (2) Real edges against linear ramps: every stage whose input is a real rising edge from a subthreshold pull-up (X^->Yv) is slower in the replay by 7-16 %, falling-input stages do not (sta_comb stages at 0.60 V: A^/B^/C^ -7.3 to -15.8 %, Av/Bv/Cv -2.3 to +8.0 %; the two port-driven first stages +6.8 and +8.0 %). inv_1 `u3` of sta_chain: STA 117.8 ns; the cell alone with a linear ramp of STA's slew (158.8 ns) into a real nand2_1 B pin gives 117.2 ns (the table and load are right), in the path with the real nand2_1 edge 132.2 ns. NLDM keeps only the 20-80 % time of the input; the cure is in the characterisation (input edges shaped like a cell's output, e.g. through a driver cell), not in STA.
+
+## tt_025C_0v15 fault_nand3_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 0 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 3.8%, median 3.8%. Worst stage: inv_1 Av->Y^ in path 1, -6.3% (STA 9261819000.00 ps, SPICE 9890220000.00 ps, input slew 3697950750.00 ps, load 2.095 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+Replayed netlists: 1 from OpenSTA write_path_spice, 0 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
+|---|---|---|---|---|---|---|
+| 1 | x -> y | 6 | 48364560000.00 | 50278800000.00 | -3.8% | write_path_spice |
+
+## tt_025C_0v15 sta_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 11 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 1.3%, median 1.3%. Worst stage: inv_1 A^->Yv in path 1, -1662.5% (STA -221233515.62 ps, SPICE 14158900.00 ps, input slew 13721875000.00 ps, load 1.976 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+Replayed netlists: 1 from OpenSTA write_path_spice, 0 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
+|---|---|---|---|---|---|---|
+| 1 | a -> y | 8 | 54768096000.00 | 54086800000.00 | +1.3% | write_path_spice |
 
 ## tt_025C_0v25 fault_nand3_chain
 
@@ -111,6 +131,26 @@ Setup checks (ideal clock, period 10000 ps): path 1 _505_/D slack 7164.91 ps, se
 | 11 | _494_/Q -> y[0] | 2 | 510.85 | 510.33 | +0.1% | write_path_spice |
 | 12 | _508_/Q -> y[0] | 3 | 803.39 | 818.90 | -1.9% | yovmin template |
 
+## tt_125C_0v15 sta_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 4 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 2.4%, median 2.4%. Worst stage: inv_1 A^->Yv in path 1, +15.0% (STA 11828487.31 ps, SPICE 10286000.00 ps, input slew 17221863.28 ps, load 2.018 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+Replayed netlists: 1 from OpenSTA write_path_spice, 0 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
+|---|---|---|---|---|---|---|
+| 1 | a -> y | 8 | 66122898.44 | 64561900.00 | +2.4% | write_path_spice |
+
+## tt_125C_0v20 fault_nand3_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 4 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 0.8%, median 0.8%. Worst stage: inv_1 Av->Y^ in path 1, -6.3% (STA 5804482.42 ps, SPICE 6196480.00 ps, input slew 22287753.91 ps, load 5.000 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+Replayed netlists: 1 from OpenSTA write_path_spice, 0 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
+|---|---|---|---|---|---|---|
+| 1 | s2 -> y | 6 | 56351195.31 | 55911300.00 | +0.8% | write_path_spice |
+
 ## tt_125C_0v45 fault_nand3_chain
 
 1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 7 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 0.5%, median 0.5%. Worst stage: inv_1 Av->Y^ in path 1, -6.0% (STA 125659.52 ps, SPICE 133724.00 ps, input slew 163195.65 ps, load 5.000 fF). SDF written and read back with no warning, 25/25 delays annotated.
@@ -160,6 +200,26 @@ Setup checks (ideal clock, period 10000 ps): path 1 _505_/D slack 7164.91 ps, se
 |---|---|---|---|---|---|
 | 1 | a[4] -> gt | 8 | 101717.59 | 105290.00 | -3.4% |
 | 2 | b[3] -> par | 8 | 99275.15 | 101500.00 | -2.2% |
+
+## tt_n40C_0v30 fault_nand3_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 0 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 1.7%, median 1.7%. Worst stage: inv_1 A^->Yv in path 1, -125.8% (STA -2227526000.00 ps, SPICE 8650830000.00 ps, input slew 727739264000.00 ps, load 1.916 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+Replayed netlists: 1 from OpenSTA write_path_spice, 0 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
+|---|---|---|---|---|---|---|
+| 1 | x -> y | 6 | 1642473728000.00 | 1615840000000.00 | +1.7% | write_path_spice |
+
+## tt_n40C_0v30 sta_chain
+
+1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 0 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 4.0%, median 4.0%. Worst stage: nand2_1 B^->Yv in path 1, -23.2% (STA 53342792000.00 ps, SPICE 69419900000.00 ps, input slew 526252352000.00 ps, load 1.873 fF). SDF written and read back with no warning, 25/25 delays annotated.
+
+Replayed netlists: 1 from OpenSTA write_path_spice, 0 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
+|---|---|---|---|---|---|---|
+| 1 | a -> y | 8 | 1800596096000.00 | 1731330000000.00 | +4.0% | write_path_spice |
 
 ## tt_n40C_0v45 fault_nand3_chain
 
