@@ -176,3 +176,21 @@ def test_own_netlist_replays_as_write_path_spice(sample, comb):
     worst = comb["paths"][0]
     assert worst["deck"] == co.DECK_OPENSTA
     assert res["path_delay"] * 1e12 == pytest.approx(float(worst["spice_ps"]), rel=0.005)
+
+
+@pytest.mark.tools
+def test_path_slews_are_at_most_the_graph_slews(sample, comb):
+    """OpenSTA keeps per pin the largest slew of every arc into the net; along the path's own
+    arcs each stage's input slew is at most that, and its looked-up delay then at most STA's
+    (the tables rise with input slew on these arcs).  The first stage keeps the port's slew."""
+    from yovmin.sta import pathslew, replay
+    build, lib = sample
+    info = replay.lib_info(str(lib.resolve()), tuple(kit.cell_name(c) for c in MAP_SAMPLE))
+    cells = {kit.short_name(c): (v["inputs"], list(v["functions"])) for c, v in info.cells.items()}
+    st = pathslew.relookup(comb["out"] / "stages.csv", lib, cells, comb["out"] / "pathslew")
+    first = st[st["stage"] == 0].iloc[0]
+    assert first["own_slew_ps"] == first["input_slew_ps"]
+    assert first["sta_delay_own_slew_ps"] == pytest.approx(first["sta_delay_ps"], rel=1e-3)
+    assert (st["own_slew_ps"] <= st["input_slew_ps"] * (1 + 1e-3)).all()
+    assert (st["sta_delay_own_slew_ps"] <= st["sta_delay_ps"] * (1 + 1e-3)).all()
+    assert st["sta_delay_own_slew_ps"].sum() > 0.5 * st["sta_delay_ps"].sum()
