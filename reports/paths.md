@@ -9,7 +9,7 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 - Schematic column (kit transistor netlists, no parasitics): the same paths run 1.67-1.71x faster than with the extracted cells the Liberty was made from (path 1: 1612 ps against 2700 ps; path 12 1.55x); the schematic column measures parasitics, not STA error.
 - Worst stage, xnor2_1 Bv->Yv +14.4 % (path 8 stage 14, STA 154.4 ps, SPICE 134.9 ps): STA's input slew at `_370_/B` is 117.4 ps, while the path's own driving arc (nand2_1 `_369_` B^->Yv) gives 58.7 ps in STA and 62.7 ps in SPICE. OpenSTA keeps at a pin the largest slew of every arc into its net (graph-based analysis), as for the nand2_1 B^->Yv +27 % stage of the earlier run (there the cell alone with STA's 193 ps ramp gave -2.7 %); not re-simulated with a 117 ps ramp in this session. The paths absorb it (path 8 +1.2 %).
 - sta_comb on the CI sample library (inv_1, nand2_1, nand3_1, buf_8; the CI test), worst stage, nand2_1 Bv->Y^ -8.8 % (STA 103.4 ps, SPICE 113.4 ps, input slew 101 ps): a 101 ps linear ramp into the cell with the nand3_1 C pin capacitance (2.726 fF) gives 103.4 ps and into a real nand3_1 101.2 ps (the load and its Miller coupling are not the cause); driven by a real nand3_1 edge of 98.6 ps (20-80 %) the cell takes 113.0 ps. The cause is the shape of a real falling edge, of which NLDM keeps only the 20-80 % time. (Measured on the 7-slew sample library before the replay set gmin 1e-15; the current run on the 13-slew sample, with the replay options, has the same worst arc at -11.0 %: STA 109.5 ps, SPICE 123.0 ps, input slew 74.6 ps, 5 fF port load; not re-analysed.)
-- Near-threshold libraries: inv_1, nand2_1, nand3_1 on the scaled 13 x 13 grid from the near-threshold sweep (extracted), merged per corner; buf_8 (sta_comb only, on no timed path) on the reduced 3 x 3 grid where sta_comb is reported. Lowest characterised supply per temperature (this session's sweep, `python -m yovmin.characterize.sweep --no-heldout`, extracted, tt; rows in reports/sweep_status.csv): 25 C 0.15 V for all three (inv_1, nand2_1, nand3_1; the reference inv_1 FO4 stops switching at 0.10 V); -40 C 0.30 V for all three (0.40 and 0.35 V were not run; at 0.25 V every cell's probe did not settle within 8.32e3 s while the reference FO4 still switched, which stops at 0.20 V); 125 C 0.15 V for inv_1 and nand2_1 (FO4 stops at 0.10 V) and 0.20 V for nand3_1 (its probe did not settle within 2.53e4 s at 0.15 V). So the lowest corners are sta_chain at tt_025C_0v15, tt_n40C_0v30, tt_125C_0v15 and fault_nand3_chain at tt_025C_0v15, tt_n40C_0v30, tt_125C_0v20 (the 0.25 V sections at 25 C were the lowest reported before). Whole-path errors there: 1.3, 4.0, 2.4 % and 3.8, 1.7, 0.8 % (bound 10 %). The schematic column failed at tt_n40C_0v30 for both designs (operating point: 'Dynamic gmin stepping failed', 'True gmin stepping failed', 'source stepping failed', then no s0_delay crossing) and at tt_025C_0v15 for fault_nand3_chain (s0_slew no value): those runs stopped with the error naming the deck, and these sections were rerun with the extracted column only (the replay then came from the deck cache: '0 s'; the first runs took 16-23 s per design). Near-zero stage delays: the port ramps with the library's second slew point (13.7 ms at tt_025C_0v15, 728 ms at tt_n40C_0v30), and the first inverter after them switches near its low switching voltage, before the input's 50 % point: STA -221 us and -2.23 ms, SPICE +14.2 us and +8.65 ms. Their relative errors (-1662 %, -126 %) say nothing; the difference is 1.7 % and 1.5 % of the input transition time. sta_chain at tt_n40C_0v30, nand2_1 B^->Yv -23.2 % (STA 53.3 ms, SPICE 69.4 ms, input slew 526 ms): a rising input from a subthreshold pull-up, the real-edge against linear-ramp case of the last note (not re-measured at this corner); the path absorbs it (+4.0 %). sta_comb (needs buf_8) is not reported at these corners.
+- Near-threshold libraries: inv_1, nand2_1, nand3_1 on the scaled 13 x 13 grid from the near-threshold sweep (extracted), merged per corner; buf_8 (sta_comb only, on no timed path) on the reduced 3 x 3 grid where sta_comb is reported. Lowest characterised supply per temperature (this session's sweep, `python -m yovmin.characterize.sweep --no-heldout`, extracted, tt; rows in reports/sweep_status.csv): 25 C 0.15 V for all three (inv_1, nand2_1, nand3_1; the reference inv_1 FO4 stops switching at 0.10 V); -40 C 0.30 V for all three (0.40 and 0.35 V were not run; at 0.25 V every cell's probe did not settle within 8.32e3 s while the reference FO4 still switched, which stops at 0.20 V); 125 C 0.15 V for inv_1 and nand2_1 (FO4 stops at 0.10 V) and 0.20 V for nand3_1 (its probe did not settle within 2.53e4 s at 0.15 V). So the lowest corners are sta_chain at tt_025C_0v15, tt_n40C_0v30, tt_125C_0v15 and fault_nand3_chain at tt_025C_0v15, tt_n40C_0v30, tt_125C_0v20 (the 0.25 V sections at 25 C were the lowest reported before). Whole-path errors there: 1.3, 4.0, 2.4 % and 3.8, 1.7, 0.8 % (bound 10 %). The schematic column failed at tt_n40C_0v30 for both designs (operating point: 'Dynamic gmin stepping failed', 'True gmin stepping failed', 'source stepping failed', then no s0_delay crossing) and at tt_025C_0v15 for fault_nand3_chain (s0_slew no value): those runs stopped with the error naming the deck, and these sections were rerun with the extracted column only (the replay then came from the deck cache: '0 s'; the first runs took 16-23 s per design). Near-zero stage delays: the port ramps with the library's second slew point (13.7 ms at tt_025C_0v15, 728 ms at tt_n40C_0v30), and the first inverter after them switches near its low switching voltage, before the input's 50 % point: STA -221 us and -2.23 ms, SPICE +14.2 us and +8.65 ms. Their relative errors (-1662 %, -126 %) say nothing; the difference is 1.7 % and 1.5 % of the input transition time. sta_chain at tt_n40C_0v30, nand2_1 B^->Yv -23.2 % (STA 53.3 ms, SPICE 69.4 ms, input slew 526 ms): a rising input from a subthreshold pull-up, the real-edge against linear-ramp case of the last note (not re-measured at this corner); the path absorbs it (+4.0 %). sta_comb (Yosys onto inv_1, nand2_1, nand3_1, buf_8; buf_8 characterised on the reduced 3 x 3 grid at tt_n40C_0v30 81 s, tt_125C_0v20 24 s, tt_025C_0v15 64 s) at its lowest corners tt_025C_0v15, tt_n40C_0v30, tt_125C_0v20 (125 C: nand3_1 stops at 0.15 V), extracted column only: +5.2 %, +15.2 %, +13.5 % worst; the two misses are graph-based slew pessimism, measured beside them in their sections (own-slew re-lookup: +7.0 %, +4.1 %).
 - Replay options: the replay deck now sets the characterisation decks' `reltol=1e-4 gmin=1e-15`. With ngspice's default gmin (1e-12 S) fault_nand3_chain at 0.25 V replayed 19 % fast (3.650 ms against 4.524 ms; stage 1, nand3_1 Cv->Y^ with the port's linear 144 us ramp, 649 us against the table's 960 us, while the same cell alone with that ramp and 2.015 fF gives 959.8 us at gmin 1e-15). Whole-path error there: +27.1 % -> +2.5 %. At 0.45 V the change is 1.7 points (fault_nand3_chain -4.4 % -> -6.1 %), at 0.60 V 0.3 points.
 - sta_chain (rerun after the fix below: 25 C 0.60 V -7.1 %, 0.45 V -6.6 %, 0.25 V -0.2 %; 125 C 0.60 V -7.2 %, 0.45 V -5.0 %) first missed the bound at every near-threshold corner but 0.25 V (-11.2 % to -13.0 %), sta_comb and fault_nand3_chain did not (worst 6.2 %). Two causes, measured at 0.60 V, 25 C: (1) `u5` has both inputs on net n4. OpenSTA times its B->Y arc with A steady, an arc the circuit does not have, and write_path_spice instantiates u5 twice (as a load of n4 with A and B on n4, and as the stage with A held at VDD), so n4 carries three pin loads where the netlist has two. STA 195.7 ns against 276.0 ns replayed (-28 %); with the one physical u5 (A and B both switching) the stage takes 346.8 ns and the path 1.380 us (-19.9 %). Fixed in the case: u5's A is now on the side input b (not an STA or table error). Without u5's stage the path is -7.2 %. (2) Real edges against linear ramps: every stage whose input is a real rising edge from a subthreshold pull-up (X^->Yv) is slower in the replay by 7-16 %, falling-input stages do not (sta_comb stages at 0.60 V: A^/B^/C^ -7.3 to -15.8 %, Av/Bv/Cv -2.3 to +8.0 %; the two port-driven first stages +6.8 and +8.0 %). inv_1 `u3` of sta_chain: STA 117.8 ns; the cell alone with a linear ramp of STA's slew (158.8 ns) into a real nand2_1 B pin gives 117.2 ns (the table and load are right), in the path with the real nand2_1 edge 132.2 ns. NLDM keeps only the 20-80 % time of the input; the cure is in the characterisation (input edges shaped like a cell's output, e.g. through a driver cell), not in STA.
 
@@ -32,6 +32,19 @@ Replayed netlists: 1 from OpenSTA write_path_spice, 0 from the yovmin template (
 | path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
 |---|---|---|---|---|---|---|
 | 1 | a -> y | 8 | 54768096000.00 | 54086800000.00 | +1.3% | write_path_spice |
+
+## tt_025C_0v15 sta_comb
+
+2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 5 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 5.1%, median 4.1%. Worst stage: nand2_1 B^->Yv in path 1, +225.5% (STA -1146005625.00 ps, SPICE -352122000.00 ps, input slew 23962526000.00 ps, load 2.001 fF). SDF written and read back with no warning, 290/290 delays annotated.
+
+Replayed netlists: 2 from OpenSTA write_path_spice, 0 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
+
+With the paths' own slews (`python -m yovmin.sta.pathslew`): -0.0 % and -0.2 % (graph slews +5.2 %, +3.0 %).
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
+|---|---|---|---|---|---|---|
+| 1 | b[2] -> par | 8 | 77430592000.00 | 73637000000.00 | +5.1% | write_path_spice |
+| 2 | b[4] -> gt | 7 | 75262024000.00 | 73044000000.00 | +3.0% | write_path_spice |
 
 ## tt_025C_0v25 fault_nand3_chain
 
@@ -151,6 +164,19 @@ Replayed netlists: 1 from OpenSTA write_path_spice, 0 from the yovmin template (
 |---|---|---|---|---|---|---|
 | 1 | s2 -> y | 6 | 56351195.31 | 55911300.00 | +0.8% | write_path_spice |
 
+## tt_125C_0v20 sta_comb
+
+2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 4 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 13.5%, median 8.2%. Worst stage: nand2_1 A^->Yv in path 1, +66.0% (STA 15434589.84 ps, SPICE 9295990.00 ps, input slew 19285373.05 ps, load 5.000 fF). SDF written and read back with no warning, 290/290 delays annotated.
+
+Replayed netlists: 2 from OpenSTA write_path_spice, 0 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
+
+Bound missed (10 %) on path 1: +13.5 %. Measured cause, graph-based slews (as at tt_n40C_0v30): path 1's last stage, nand2_1 A^->Yv, is timed with a 19.3 us input slew where its own driver (nand3_1 Cv->Y^) gives 4.47 us (replay 4.45 us): +66.0 % on that stage; along the path's own slews (`python -m yovmin.sta.pathslew`) the path is +4.1 % and that stage +2.8 %. Path 2 +3.0 % (+2.9 % with own slews).
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
+|---|---|---|---|---|---|---|
+| 1 | b[2] -> par | 8 | 71335117.19 | 62831800.00 | +13.5% | write_path_spice |
+| 2 | a[1] -> gt | 8 | 63997097.66 | 62159600.00 | +3.0% | write_path_spice |
+
 ## tt_125C_0v45 fault_nand3_chain
 
 1 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 7 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 0.5%, median 0.5%. Worst stage: inv_1 Av->Y^ in path 1, -6.0% (STA 125659.52 ps, SPICE 133724.00 ps, input slew 163195.65 ps, load 5.000 fF). SDF written and read back with no warning, 25/25 delays annotated.
@@ -220,6 +246,19 @@ Replayed netlists: 1 from OpenSTA write_path_spice, 0 from the yovmin template (
 | path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
 |---|---|---|---|---|---|---|
 | 1 | a -> y | 8 | 1800596096000.00 | 1731330000000.00 | +4.0% | write_path_spice |
+
+## tt_n40C_0v30 sta_comb
+
+2 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted cell netlists in 5 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 15.2%, median 15.1%. Worst stage: nand2_1 A^->Yv in path 1, -440.7% (STA -22779470000.00 ps, SPICE 6686090000.00 ps, input slew 1005940352000.00 ps, load 1.916 fF). SDF written and read back with no warning, 290/290 delays annotated.
+
+Replayed netlists: 2 from OpenSTA write_path_spice, 0 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
+
+Bound missed (10 %) on both paths: +15.1 % and +15.2 %. Measured cause, graph-based slews: OpenSTA times each stage with the largest slew of every arc into its input net, not the path's own edge; re-looked-up by OpenSTA along the paths' own arcs (`python -m yovmin.sta.pathslew --corner tt_n40C_0v30 --top sta_comb`, slews propagated stage by stage) the same tables give +6.4 % and +7.0 %. Largest single case: path 1 stage 7, nand2_1 Av->Y^, graph slew 381 ms against 144 ms from its own driver (nand3_1 C^->Yv; the replay's edge 128 ms), +32.7 % -> +4.3 %. Remaining stage errors (-23 % to +23 %) follow rising-input stages (nand3_1 B^->Yv -23.3 %, STA output slew 273 ms against 211 ms in the replay): the real-edge against linear-ramp case of the notes.
+
+| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
+|---|---|---|---|---|---|---|
+| 1 | b[3] -> par | 8 | 2515356160000.00 | 2185740000000.00 | +15.1% | write_path_spice |
+| 2 | b[5] -> gt | 7 | 2358911232000.00 | 2047800000000.00 | +15.2% | write_path_spice |
 
 ## tt_n40C_0v45 fault_nand3_chain
 
