@@ -9,7 +9,7 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 - Schematic column (kit transistor netlists, no parasitics): the same paths run 1.67-1.71x faster than with the extracted cells the Liberty was made from (path 1: 1612 ps against 2700 ps; path 12 1.55x); the schematic column measures parasitics, not STA error.
 - Worst stage, xnor2_1 Bv->Yv +14.4 % (path 8 stage 14, STA 154.4 ps, SPICE 134.9 ps): STA's input slew at `_370_/B` is 117.4 ps, while the path's own driving arc (nand2_1 `_369_` B^->Yv) gives 58.7 ps in STA and 62.7 ps in SPICE. OpenSTA keeps at a pin the largest slew of every arc into its net (graph-based analysis), as for the nand2_1 B^->Yv +27 % stage of the earlier run (there the cell alone with STA's 193 ps ramp gave -2.7 %); not re-simulated with a 117 ps ramp in this session. The paths absorb it (path 8 +1.2 %).
 - sta_comb on the CI sample library (inv_1, nand2_1, nand3_1, buf_8; the CI test), worst stage, nand2_1 Bv->Y^ -8.8 % (STA 103.4 ps, SPICE 113.4 ps, input slew 101 ps): a 101 ps linear ramp into the cell with the nand3_1 C pin capacitance (2.726 fF) gives 103.4 ps and into a real nand3_1 101.2 ps (the load and its Miller coupling are not the cause); driven by a real nand3_1 edge of 98.6 ps (20-80 %) the cell takes 113.0 ps. The cause is the shape of a real falling edge, of which NLDM keeps only the 20-80 % time. (Measured on the 7-slew sample library before the replay set gmin 1e-15; the current run on the 13-slew sample, with the replay options, has the same worst arc at -11.0 %: STA 109.5 ps, SPICE 123.0 ps, input slew 74.6 ps, 5 fF port load; not re-analysed.)
-- Near-threshold libraries: inv_1, nand2_1, nand3_1 on the scaled 13 x 13 grid from the near-threshold sweep (extracted), merged per corner; buf_8 (sta_comb only, on no timed path) on the reduced 3 x 3 grid where sta_comb is reported. Lowest characterised supply per temperature (this session's sweep, `python -m yovmin.characterize.sweep --no-heldout`, extracted, tt; rows in reports/sweep_status.csv): 25 C 0.15 V for all three (inv_1, nand2_1, nand3_1; the reference inv_1 FO4 stops switching at 0.10 V); -40 C 0.30 V for all three (0.40 and 0.35 V were not run; at 0.25 V every cell's probe did not settle within 8.32e3 s while the reference FO4 still switched, which stops at 0.20 V); 125 C 0.15 V for inv_1 and nand2_1 (FO4 stops at 0.10 V) and 0.20 V for nand3_1 (its probe did not settle within 2.53e4 s at 0.15 V). So the lowest corners are sta_chain at tt_025C_0v15, tt_n40C_0v30, tt_125C_0v15 and fault_nand3_chain at tt_025C_0v15, tt_n40C_0v30, tt_125C_0v20 (the 0.25 V sections at 25 C were the lowest reported before). Whole-path errors there: 1.3, 4.0, 2.4 % and 3.8, 1.7, 0.8 % (bound 10 %). The schematic column failed at tt_n40C_0v30 for both designs (operating point: 'Dynamic gmin stepping failed', 'True gmin stepping failed', 'source stepping failed', then no s0_delay crossing) and at tt_025C_0v15 for fault_nand3_chain (s0_slew no value): those runs stopped with the error naming the deck, and these sections were rerun with the extracted column only (the replay then came from the deck cache: '0 s'; the first runs took 16-23 s per design). Near-zero stage delays: the port ramps with the library's second slew point (13.7 ms at tt_025C_0v15, 728 ms at tt_n40C_0v30), and the first inverter after them switches near its low switching voltage, before the input's 50 % point: STA -221 us and -2.23 ms, SPICE +14.2 us and +8.65 ms. Their relative errors (-1662 %, -126 %) say nothing; the difference is 1.7 % and 1.5 % of the input transition time. sta_chain at tt_n40C_0v30, nand2_1 B^->Yv -23.2 % (STA 53.3 ms, SPICE 69.4 ms, input slew 526 ms): a rising input from a subthreshold pull-up, the real-edge against linear-ramp case of the last note (not re-measured at this corner); the path absorbs it (+4.0 %). sta_comb (Yosys onto inv_1, nand2_1, nand3_1, buf_8; buf_8 characterised on the reduced 3 x 3 grid at tt_n40C_0v30 81 s, tt_125C_0v20 24 s, tt_025C_0v15 64 s) at its lowest corners tt_025C_0v15, tt_n40C_0v30, tt_125C_0v20 (125 C: nand3_1 stops at 0.15 V), extracted column only: +5.2 %, +15.2 %, +13.5 % worst; the two misses are graph-based slew pessimism, measured beside them in their sections (own-slew re-lookup: +7.0 %, +4.1 %).
+- Near-threshold libraries: inv_1, nand2_1, nand3_1 on the scaled 13 x 13 grid from the near-threshold sweep (extracted), merged per corner; buf_8 (sta_comb only, on no timed path) on the reduced 3 x 3 grid where sta_comb is reported. Lowest characterised supply per temperature (this session's sweep, `python -m yovmin.characterize.sweep --no-heldout`, extracted, tt; rows in reports/sweep_status.csv): 25 C 0.15 V for all three (inv_1, nand2_1, nand3_1; the reference inv_1 FO4 stops switching at 0.10 V); -40 C 0.30 V for all three (nand2_1 and nand3_1 also ok at 0.40 and 0.35 V; at 0.25 V every cell's probe did not settle within 8.32e3 s while the reference FO4 still switched, which stops at 0.20 V); 125 C 0.15 V for inv_1 and nand2_1 (FO4 stops at 0.10 V) and 0.20 V for nand3_1 (its probe did not settle within 2.53e4 s at 0.15 V). So the lowest corners are sta_chain at tt_025C_0v15, tt_n40C_0v30, tt_125C_0v15 and fault_nand3_chain at tt_025C_0v15, tt_n40C_0v30, tt_125C_0v20 (the 0.25 V sections at 25 C were the lowest reported before). Whole-path errors there: 1.3, 4.0, 2.4 % and 3.8, 1.7, 0.8 % (bound 10 %). The schematic column failed at tt_n40C_0v30 for both designs (operating point: 'Dynamic gmin stepping failed', 'True gmin stepping failed', 'source stepping failed', then no s0_delay crossing) and at tt_025C_0v15 for fault_nand3_chain (s0_slew no value): those runs stopped with the error naming the deck, and these sections were rerun with the extracted column only (the replay then came from the deck cache: '0 s'; the first runs took 16-23 s per design). Near-zero stage delays: the port ramps with the library's second slew point (13.7 ms at tt_025C_0v15, 728 ms at tt_n40C_0v30), and the first inverter after them switches near its low switching voltage, before the input's 50 % point: STA -221 us and -2.23 ms, SPICE +14.2 us and +8.65 ms. Their relative errors (-1662 %, -126 %) say nothing; the difference is 1.7 % and 1.5 % of the input transition time. sta_chain at tt_n40C_0v30, nand2_1 B^->Yv -23.2 % (STA 53.3 ms, SPICE 69.4 ms, input slew 526 ms): a rising input from a subthreshold pull-up, the real-edge against linear-ramp case of the last note (not re-measured at this corner); the path absorbs it (+4.0 %). sta_comb (Yosys onto inv_1, nand2_1, nand3_1, buf_8; buf_8 characterised on the reduced 3 x 3 grid at tt_n40C_0v30 81 s, tt_125C_0v20 24 s, tt_025C_0v15 64 s) at its lowest corners tt_025C_0v15, tt_n40C_0v30, tt_125C_0v20 (125 C: nand3_1 stops at 0.15 V), extracted column only: +5.2 %, +15.2 %, +13.5 % worst; the two misses are graph-based slew pessimism, measured beside them in their sections (own-slew re-lookup: +7.0 %, +4.1 %).
 - Replay options: the replay deck now sets the characterisation decks' `reltol=1e-4 gmin=1e-15`. With ngspice's default gmin (1e-12 S) fault_nand3_chain at 0.25 V replayed 19 % fast (3.650 ms against 4.524 ms; stage 1, nand3_1 Cv->Y^ with the port's linear 144 us ramp, 649 us against the table's 960 us, while the same cell alone with that ramp and 2.015 fF gives 959.8 us at gmin 1e-15). Whole-path error there: +27.1 % -> +2.5 %. At 0.45 V the change is 1.7 points (fault_nand3_chain -4.4 % -> -6.1 %), at 0.60 V 0.3 points.
 - sta_chain (rerun after the fix below: 25 C 0.60 V -7.1 %, 0.45 V -6.6 %, 0.25 V -0.2 %; 125 C 0.60 V -7.2 %, 0.45 V -5.0 %) first missed the bound at every near-threshold corner but 0.25 V (-11.2 % to -13.0 %), sta_comb and fault_nand3_chain did not (worst 6.2 %). Two causes, measured at 0.60 V, 25 C: (1) `u5` has both inputs on net n4. OpenSTA times its B->Y arc with A steady, an arc the circuit does not have, and write_path_spice instantiates u5 twice (as a load of n4 with A and B on n4, and as the stage with A held at VDD), so n4 carries three pin loads where the netlist has two. STA 195.7 ns against 276.0 ns replayed (-28 %); with the one physical u5 (A and B both switching) the stage takes 346.8 ns and the path 1.380 us (-19.9 %). Fixed in the case: u5's A is now on the side input b (not an STA or table error). Without u5's stage the path is -7.2 %. (2) Real edges against linear ramps: every stage whose input is a real rising edge from a subthreshold pull-up (X^->Yv) is slower in the replay by 7-16 %, falling-input stages do not (sta_comb stages at 0.60 V: A^/B^/C^ -7.3 to -15.8 %, Av/Bv/Cv -2.3 to +8.0 %; the two port-driven first stages +6.8 and +8.0 %). inv_1 `u3` of sta_chain: STA 117.8 ns; the cell alone with a linear ramp of STA's slew (158.8 ns) into a real nand2_1 B pin gives 117.2 ns (the table and load are right), in the path with the real nand2_1 edge 132.2 ns. NLDM keeps only the 20-80 % time of the input; the cure is in the characterisation (input edges shaped like a cell's output, e.g. through a driver cell), not in STA.
 
