@@ -23,7 +23,9 @@ def merge_summary(rows: list[dict], path: Path) -> None:
         with open(path) as f:
             old = list(csv.DictReader(f))
     keys = {(r["corner"], r["design"]) for r in rows}
-    keep = [r for r in old if (r["corner"], r["design"]) not in keys]
+    # rows written before the deck column: every replayed netlist then came from write_path_spice
+    keep = [{**r, "deck": r.get("deck") or "write_path_spice"} for r in old
+            if (r["corner"], r["design"]) not in keys]
     allrows = sorted(keep + [{k: r[k] for k in SUMMARY_FIELDS} for r in rows],
                      key=lambda r: (r["corner"], r["design"], int(r["path"])))
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -46,12 +48,51 @@ def section(corner: str, top: str, res: dict, ann: dict, kinds: tuple) -> str:
              f"(STA {ws['sta_delay_ps']} ps, SPICE {ws['spice_delay_ps']} ps, input slew {ws['input_slew_ps']} ps, "
              f"load {ws['load_fF']} fF). SDF written and read back with no warning, "
              f"{ann['annotated']}/{ann['total']} delays annotated.", "",
-             "| path | from -> to | stages | STA ps | SPICE ps | rel err |", "|---|---|---|---|---|---|"]
+             f"Replayed netlists: {_deck_count(res['paths'])}.", "",
+             *_setup_checks(res["paths"], res["setup"].period * _time_ps(res)),
+             "| path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |", "|---|---|---|---|---|---|---|"]
     for r in res["paths"]:
         err = f"{float(r['rel_err']):+.1%}" if r["rel_err"] != "" else r.get("note", "").split(" (", 1)[-1].rstrip(")")
         lines.append(f"| {r['path']} | {r.get('note', '').split(' (')[0]} | {r['stages']} | {r['sta_ps']} | "
-                     f"{r['spice_ps']} | {err} |")
+                     f"{r['spice_ps']} | {err} | {r.get('deck', '')} |")
     return "\n".join(lines) + "\n"
+
+
+def _time_ps(res: dict) -> float:
+    """The time unit of the Liberty the paths were timed with, in ps."""
+    from yovmin.sta import replay
+    return replay.lib_info(str(Path(res["setup"].lib).resolve()), ()).time_s * 1e12
+
+
+def _setup_checks(paths: list[dict], period_ps: float) -> list[str]:
+    """A sentence for the paths that end at a register data pin: OpenSTA's slack and the setup
+    time it implies (ideal clock: required = period - setup).
+
+    >>> _setup_checks([{"path": 1, "note": "_390_/Q -> _413_/D (extracted)", "sta_ps": "2125.64",
+    ...                 "slack_ps": "2674.36"}], 5000.0)
+    ['Setup checks (ideal clock, period 5000 ps): path 1 _413_/D slack 2674.36 ps, setup 200.00 ps.', '']
+    """
+    out = []
+    for r in paths:
+        end = r.get("note", "").split(" (")[0].split(" -> ")[-1]
+        if end.endswith("/D") and r.get("slack_ps", "") != "":
+            setup = period_ps - float(r["slack_ps"]) - float(r["sta_ps"])
+            out.append(f"path {r['path']} {end} slack {r['slack_ps']} ps, setup {setup:.2f} ps")
+    if not out:
+        return []
+    return [f"Setup checks (ideal clock, period {period_ps:g} ps): " + "; ".join(out) + ".", ""]
+
+
+def _deck_count(paths: list[dict]) -> str:
+    """Which replayed netlists OpenSTA wrote and which yovmin's template wrote.
+
+    >>> _deck_count([{"deck": "write_path_spice"}, {"deck": "yovmin template"}, {"deck": ""}])
+    '1 from OpenSTA write_path_spice, 1 from the yovmin template (yovmin/sta/decks/path_netlist.sp)'
+    """
+    n_sta = sum(r.get("deck") == "write_path_spice" for r in paths)
+    n_own = sum(r.get("deck") == "yovmin template" for r in paths)
+    return (f"{n_sta} from OpenSTA write_path_spice, {n_own} from the yovmin template "
+            "(yovmin/sta/decks/path_netlist.sp)")
 
 
 def merge_md(text: str, path: Path) -> None:

@@ -55,6 +55,7 @@ class Path:
     slack: float
     args: str = ""
     points: list[Point] = field(default_factory=list)
+    loads: dict[str, list[tuple[str, str]]] = field(default_factory=dict)  # driver pin -> [(load pin, cell)]
 
 
 @dataclass
@@ -80,7 +81,7 @@ class Stage:
 
 
 def parse_paths(text: str) -> list[Path]:
-    """PATH / ARGS / POINT lines written by tcl/paths.tcl."""
+    """PATH / ARGS / POINT / LOAD lines written by tcl/paths.tcl."""
     paths: dict[int, Path] = {}
     for line in text.splitlines():
         tok = line.split()
@@ -94,11 +95,16 @@ def parse_paths(text: str) -> list[Path]:
         elif tok[0] == "POINT":
             paths[int(tok[1])].points.append(
                 Point(tok[3], tok[4], float(tok[5]), float(tok[6]), tok[7]))
+        elif tok[0] == "LOAD":
+            paths[int(tok[1])].loads.setdefault(tok[2], []).append((tok[3], tok[4]))
     return [paths[k] for k in sorted(paths)]
 
 
-_DCALC_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
-_RF = {"^": "rise", "v": "fall"}
+_DCALC_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v]|Z1|Z0|0Z|1Z)$")
+# report_dcalc writes a tristate arc's output edge as Z1 / Z0 (enable) or 0Z / 1Z (disable);
+# OpenSTA's Transition::asRiseFall takes them as rise, fall, rise, fall (Liberty's cell_rise of
+# three_state_disable is 0->Z).
+_RF = {"^": "rise", "v": "fall", "Z1": "rise", "Z0": "fall", "0Z": "rise", "1Z": "fall"}
 
 
 def parse_dcalc(text: str) -> dict[tuple[str, str], list[dict]]:
@@ -351,6 +357,38 @@ def side_inputs(function: str, inputs: list[str], pin: str, from_rf: str, to_rf:
         return state
     raise PathDeckError(f"no side-input state sensitises {pin} {from_rf} -> {to_rf} of {function!r}"
                         + (f" with when {when!r}" if when else ""))
+
+
+def enable_inputs(function: str, three_state: str, inputs: list[str], pin: str, from_rf: str,
+                  to_rf: str) -> dict[str, int]:
+    """Other inputs for a three_state_enable arc: the driver turns on when ``pin`` switches
+    ``from_rf`` and drives ``function`` to the ``to_rf`` level (Z1 rise, Z0 fall).  A disable
+    arc (the driver turns off) raises: its output is only released, which a path's capacitive
+    load never shows (Liberty's disable delay is a departure into a test load).
+
+    >>> enable_inputs("A", "TE_B", ["A", "TE_B"], "TE_B", "fall", "fall")
+    {'A': 0}
+    >>> enable_inputs("A", "TE_B", ["A", "TE_B"], "TE_B", "fall", "rise")
+    {'A': 1}
+    >>> enable_inputs("A", "TE_B", ["A", "TE_B"], "TE_B", "rise", "fall")
+    Traceback (most recent call last):
+    ...
+    yovmin.sta.pathspice.PathDeckError: TE_B rise is a three_state_disable arc of 'TE_B': the output is only released, and a capacitive path load never moves it
+    """
+    f, ts = parse_function(function), parse_function(three_state)
+    others = [p for p in inputs if p != pin]
+    after = int(from_rf == "rise")
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, bits))
+        if ts({**state, pin: after}):
+            continue
+        if not ts({**state, pin: 1 - after}) or f({**state, pin: after}) != int(to_rf == "rise"):
+            continue
+        return state
+    if all(ts({**dict(zip(others, b)), pin: after}) for b in itertools.product((0, 1), repeat=len(others))):
+        raise PathDeckError(f"{pin} {from_rf} is a three_state_disable arc of {three_state!r}: the output is only "
+                            "released, and a capacitive path load never moves it")
+    raise PathDeckError(f"no input state enables {pin} {from_rf} -> {to_rf} of {function!r} / {three_state!r}")
 
 
 def end_load(end_node: str, cap_F: float) -> str:

@@ -15,6 +15,7 @@ from yovmin import kit
 from yovmin.corners import Corner
 from yovmin.spice import ngspice
 from yovmin.spice.deck import fill, num, render
+from yovmin.characterize.arcs import parse_function
 from yovmin.sta import pathspice as ps
 
 DECKS = Path(__file__).parent / "decks"
@@ -108,6 +109,7 @@ class Replay:
     deck: str
     kind: str
     expect: tuple[str, ...]
+    source: str = "write_path_spice"   # who wrote the path netlist: OpenSTA, or yovmin.sta.pathdeck
 
 
 def _launch(deck: str, path: ps.Path, stages: list[ps.Stage], vdd: float) -> tuple[float, float, float]:
@@ -139,7 +141,7 @@ def _clock_node(deck: str, path: ps.Path) -> str:
 
 
 def build(path: ps.Path, dcalc: dict, sta_deck: str, corner: Corner, lib: LibInfo, netlists: dict,
-          kind: str, end_cap_F: float, ports: dict) -> Replay:
+          kind: str, end_cap_F: float, ports: dict, source: str = "write_path_spice") -> Replay:
     """The replay deck of one path: OpenSTA's netlist, fixed, in our template, with our measures."""
     vdd = corner.vdd_V
     stages = ps.stages(path, dcalc)
@@ -156,7 +158,7 @@ def build(path: ps.Path, dcalc: dict, sta_deck: str, corner: Corner, lib: LibInf
             deck = _sensitise_register(deck, st, lib.cells[st.cell], vdd, launch - 0.4 * period,
                                        launch - 1.05 * period)
         else:
-            deck = _sensitise(deck, st, lib, vdd)
+            deck = _sensitise(deck, st, lib, vdd, launch - 0.4 * period if registered else None)
     loads = []
     end = path.points[-1]
     if "/" in end.pin:
@@ -189,11 +191,11 @@ def build(path: ps.Path, dcalc: dict, sta_deck: str, corner: Corner, lib: LibInf
         "temp_C": num(corner.temp_C), "model_lib": str(kit.model_lib("combined")),
         "model_section": corner.model_section, "netlist_kind": kind,
         "includes": "\n".join(f'.include "{netlists[c]}"' for c in sorted(set(cells))),
-        "path": deck, "loads": "\n".join(loads),
+        "path": deck, "loads": "\n".join(loads), "initial": "\n".join(_enable_ic(stages, lib, vdd)) or "*",
         "tstep": num(arrival_s / 2000), "tstop": num(tstop), "tmax": num(arrival_s / 500),
-        "measures": "\n".join(meas)}, title=f"path {path.index} {path.start} -> {path.end} ({kind})")
+        "measures": "\n".join(meas)}, title=f"path {path.index} {path.start} -> {path.end} ({kind}; netlist: {source})")
     expect = tuple(f"s{i}_{q}" for i in range(len(stages)) for q in ("delay", "slew")) + ("path_delay",)
-    return Replay(path, stages, text, kind, expect)
+    return Replay(path, stages, text, kind, expect, source)
 
 
 def launched_by_register(path: ps.Path, stages: list[ps.Stage]) -> bool:
@@ -208,8 +210,16 @@ def sta_path_delay(path: ps.Path, stages: list[ps.Stage]) -> float:
     return path.points[-1].arrival - (0.0 if registered else path.points[0].arrival)
 
 
-def _sensitise(deck: str, st: ps.Stage, lib: LibInfo, vdd: float) -> str:
-    """Set the stage cell's side inputs so that its arc switches as STA timed it."""
+def _sensitise(deck: str, st: ps.Stage, lib: LibInfo, vdd: float, t_switch: float | None = None) -> str:
+    """Set the stage cell's side inputs so that its arc switches as STA timed it.
+
+    A three_state_enable arc (ebufn_2 TE_B falling) drives an output that floated.  On a
+    register-launched path the output may be driven before the first clock edge, so its data
+    inputs hold the opposite value until ``t_switch`` (between the two clock edges, while the
+    output is released) and the final value after; the output's ``.ic`` (:func:`_enable_ic`)
+    covers an output released from the start, as on a port-launched path (``t_switch`` None).
+    A three_state_disable arc only releases the output: with the path's capacitive loads
+    it never moves (Liberty's disable delay is a departure into a test load), so it raises."""
     c = lib.cells[st.cell]
     inst = st.instance
     pin = st.from_pin.rsplit("/", 1)[1]
@@ -223,12 +233,59 @@ def _sensitise(deck: str, st: ps.Stage, lib: LibInfo, vdd: float) -> str:
               if kind == "combinational" and (sense == "non_unate" or (sense == "positive_unate") == same)]
     when = groups[st.arc_index] if st.arc_index < len(groups) else None
     ts = c["three_state"].get(out)
-    if ts:
-        func = f"({func}) & !({ts})"
-    state = ps.side_inputs(func, c["inputs"], pin, st.from_rf, st.to_rf, when)
+    data = func
+    before = {}
+    if ts and pin in _pins_of(ts, c["inputs"]):
+        state = ps.enable_inputs(data, ts, c["inputs"], pin, st.from_rf, st.to_rf)
+        flip = [p for p in _pins_of(data, c["inputs"]) if p in state and p not in _pins_of(ts, c["inputs"])
+                and t_switch is not None]
+        before = {**state, **{p: 1 - state[p] for p in flip}}
+        if flip and parse_function(data)(before) == parse_function(data)(state):
+            raise ps.PathDeckError(f"{st.instance} {st.arc}: no data input state gives the opposite output "
+                                   "before the enable edge")
+    else:
+        if ts:
+            func = f"({func}) & !({ts})"
+        state = ps.side_inputs(func, c["inputs"], pin, st.from_rf, st.to_rf, when)
+    ramp = 10e-12
     for p, v in state.items():
-        deck = ps.set_source(deck, ps.node(f"{inst}/{p}"), num(vdd if v else 0.0, 4))
+        final = num(vdd if v else 0.0, 4)
+        if p in before and before[p] != v:
+            first = num(vdd if before[p] else 0.0, 4)
+            value = f"pwl(0 {first} {num(t_switch)} {first} {num(t_switch + ramp)} {final})"
+        else:
+            value = final
+        deck = ps.set_source(deck, ps.node(f"{inst}/{p}"), value)
     return deck
+
+
+def _enable_ic(stages: list[ps.Stage], lib: LibInfo, vdd: float) -> list[str]:
+    """``.ic`` at the opposite rail for the output of every three_state_enable stage.
+
+    A tristate output that is released from the start (TE_B high until the launching edge)
+    has no driven level before its enable edge: its operating point is set by leakage alone.
+    ngspice holds a ``.ic`` node at its value for the operating point and releases it for the
+    transient, so the output starts where the characterisation deck starts it, at the rail
+    opposite to the one it is driven to."""
+    out = []
+    for st in stages:
+        c = lib.cells.get(st.cell, {})
+        out_pin, pin = st.to_pin.rsplit("/", 1)[1], st.from_pin.rsplit("/", 1)[1]
+        ts = c.get("three_state", {}).get(out_pin)
+        if ts and pin in _pins_of(ts, c["inputs"]):
+            out.append(f".ic v({ps.node(st.to_pin)})={num(0.0 if st.to_rf == 'rise' else vdd, 4)}")
+    return out
+
+
+def _pins_of(function: str, inputs: list[str]) -> list[str]:
+    """The input pins a Liberty function names.
+
+    >>> _pins_of("(A) & !(TE_B)", ["A", "TE_B"])
+    ['A', 'TE_B']
+    >>> _pins_of("TE_B", ["A", "TE_B"])
+    ['TE_B']
+    """
+    return [p for p in inputs if re.search(rf"(?<![\w]){re.escape(p)}(?![\w])", function)]
 
 
 def _sensitise_register(deck: str, st: ps.Stage, c: dict, vdd: float, t_mid: float,
