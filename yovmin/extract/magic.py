@@ -4,6 +4,8 @@ Magic runs in batch in a work folder under build/ (``extract do local``), so not
 written beside the kit's layouts.  With ``-noconsole`` Magic exits 0 even when its
 script fails, so ``extract.tcl`` prints ``YOVMIN_DONE`` at the end and ``YOVMIN_FAIL
 <step>`` on a caught error; a missing marker or netlist is an error naming the cell.
+The netlist kept (and LVS-checked) is Magic's with the FET source/drain resistance counted
+once (``layout_sd_resistance_only``).
 """
 from __future__ import annotations
 
@@ -141,7 +143,7 @@ def extract(cell: str, force: bool = False) -> Extraction:
     raw = run_magic(cell, work)
     wall = time.perf_counter() - t0
     _check_ports(cell, raw)
-    sim = work / f"{raw.stem}.sim.spice"
+    sim = work / f"{raw.stem}.yovmin.spice"
     sim.write_text(layout_sd_resistance_only(raw.read_text()))
     result = lvs.check(cell, sim)
     counts = lvs.count_elements(sim)

@@ -8,6 +8,7 @@ it is the number to check against the layout (benchmarks/rx_geometry.py).
 from __future__ import annotations
 
 from dataclasses import dataclass
+
 import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
