@@ -312,5 +312,6 @@ ngspice 45) and from `yovmin compare`'s drive-slope diagnosis; the bounds were n
     (medians 4.8 / 5.2 % on cell_fall / fall_transition), with no parasitics (kit schematic) 0.75,
     so the kit's own parasitic load lies between none and Magic's C, which has not been checked
     the way R is here (next suspect; pin capacitance, item 4, points the same way).
-    Not rerun with the fix: fa_1, the other corners and the near-threshold sweeps; every extracted result in other builds is stale (the netlists change, so their cache
-    keys do; `yovmin extract` re-extracts by itself because magic.py is newer).
+    Not rerun with the fix: fa_1, the other corners and the near-threshold sweeps; every
+    extracted result in other builds is stale (the netlists change, so their cache keys do;
+    `yovmin extract` re-extracts by itself because magic.py is newer).
