@@ -302,8 +302,9 @@ ngspice 45) and from `yovmin compare`'s drive-slope diagnosis; the bounds were n
     Four more cells after the fix (before = their rows in `kit_compare.csv`): inv_4 10.7 / 15.9 / 12.2 /
     17.1 -> 7.3 / 10.6 / 7.7 / 10.6 %, buf_8 2.7 / 3.2 / 6.6 / 6.1 -> 0.8 / 4.4 / 1.3 / 4.1 %, mux2i_1
     11.0 / 11.2 / 15.7 / 20.7 -> 5.9 / 8.3 / 7.4 / 11.9 %, o2bb2ai_1 9.9 / 9.8 / 14.5 / 14.7 -> 6.2 / 4.2 /
-    7.6 / 8.7 %; pooled over the nine cells (fa_1 not rerun) 6.4 / 6.6 / 7.6 / 10.5 %, pin capacitance
-    14.1 % (ten-cell pooled before: 8.7 / 11.9 / 13.8 / 21.0 %, 17.0 %).
+    7.6 / 8.7 %; fa_1 5.7 / 13.7 / 10.8 / 28.0 -> 2.6 / 7.4 / 3.8 / 20.1 %
+    (3176 s on one core). All ten cells pooled: 8.7 / 11.9 / 13.8 / 20.9 -> 5.6 / 6.8 / 6.4 / 13.6 %,
+    pin capacitance 17.0 -> 16.7 % (`kit_compare.csv` rows updated).
     Per cell after: inv_1 2.0 / 29.8 / 2.4 / 30.1 %, nand2_1 5.1 / 20.9 / 7.2 / 20.7 %, nand3_1 12.4
     / 16.4 / 12.2 / 16.8 %, a21oi_2 9.8 / 6.1 / 9.4 / 7.8 %, xnor2_1 3.1 / 1.7 / 4.9 / 10.1 %. The
     remaining rise misses are item 2's (inv_1 / nand2_1 / nand3_1 rise drive 1.31 / 1.20 / 1.14).
@@ -312,6 +313,6 @@ ngspice 45) and from `yovmin compare`'s drive-slope diagnosis; the bounds were n
     (medians 4.8 / 5.2 % on cell_fall / fall_transition), with no parasitics (kit schematic) 0.75,
     so the kit's own parasitic load lies between none and Magic's C, which has not been checked
     the way R is here (next suspect; pin capacitance, item 4, points the same way).
-    Not rerun with the fix: fa_1, the other corners and the near-threshold sweeps; every
+    Not rerun with the fix: the other corners, the schematic-only items and the near-threshold sweeps; every
     extracted result in other builds is stale (the netlists change, so their cache keys do;
     `yovmin extract` re-extracts by itself because magic.py is newer).
