@@ -14,17 +14,15 @@ from yovmin.sta import pathdeck
 from yovmin.sta import pathspice as ps
 from yovmin.sta import replay
 
+from kit_thresholds import KIT_THRESHOLDS
+
 CASES = Path(__file__).parents[1] / "cases"
 CORNER = Corner.parse("tt_025C_1v80")
 DFF, TBUF = kit.cell_name("dfrtp_1"), kit.cell_name("ebufn_2")
 PERIOD_S = 2e-9
 LIB = replay.LibInfo(
     time_s=1e-9, cap_F=1e-12,
-    thresholds={"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
-                "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
-                "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
-                "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
-                "slew_derate_from_library": 1.0},
+    thresholds=KIT_THRESHOLDS,
     cells={DFF: {"inputs": ["CLK", "D", "RESET_B"], "functions": {"Q": "IQ"}, "three_state": {},
                  "when": {}, "capacitance": {}},
            TBUF: {"inputs": ["A", "TE_B"], "functions": {"Z": "A"}, "three_state": {"Z": "TE_B"},

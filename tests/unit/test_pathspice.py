@@ -11,16 +11,14 @@ from yovmin.corners import Corner
 from yovmin.sta import pathspice as ps
 from yovmin.sta import replay
 
+from kit_thresholds import KIT_THRESHOLDS
+
 CASES = Path(__file__).parents[1] / "cases"
 CORNER = Corner.parse("tt_025C_1v80")
 FULL = {c: kit.cell_name(c) for c in ("dfrtp_1", "fa_1", "inv_1")}
 LIB = replay.LibInfo(
     time_s=1e-9, cap_F=1e-12,
-    thresholds={"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
-                "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
-                "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
-                "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
-                "slew_derate_from_library": 1.0},
+    thresholds=KIT_THRESHOLDS,
     cells={FULL["dfrtp_1"]: {"inputs": ["CLK", "D", "RESET_B"], "functions": {"Q": "IQ"}, "three_state": {},
                              "when": {}, "capacitance": {}},
            FULL["fa_1"]: {"inputs": ["A", "B", "CIN"],
