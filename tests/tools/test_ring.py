@@ -89,3 +89,19 @@ def test_bisection_closes_at_1mV_and_vddmin_is_near_threshold(runs):
 def test_ring_and_chain_agree_per_sample(runs):
     d = np.array([r["vddmin_mV"] for r in runs["ring"]]) - np.array([c["vddmin_mV"] for c in runs["chain"]])
     assert np.abs(d).max() <= AGREE_BOUND_mV, d
+
+
+
+@pytest.mark.tools
+def test_saving_only_the_read_node_changes_nothing(runs, build):
+    """The ring deck keeps only v(y1) (``.save``); without that line ngspice keeps every node
+    at every time point, and the same sample must give the same supplies, outcomes, periods
+    and VDDmin to every printed digit (measured over inv_1 x11 -40 C, 100 samples, and
+    nand2_1 x31 25 C, 12 samples: reports/vddmin_ring.md)."""
+    from yovmin.spice.ngspice import Job, run
+    from yovmin.vddmin import ring
+    j = ring.job(SETUP, montecarlo.sample_seed(SEED, 0))
+    assert j.deck.count("\n.save v(y1)\n") == 1
+    full = run(Job(j.name + "_all_nodes", j.deck.replace("\n.save v(y1)\n", "\n"), j.expect))
+    r = ring.parse(j.name, full)
+    assert (r["vddmin_mV"], r["vth"], r["trace"]) == tuple(runs["ring"][0][k] for k in ("vddmin_mV", "vth", "trace"))

@@ -36,3 +36,18 @@ def test_port_order_other_than_the_kits_is_an_error(tmp_path):
     swapped.write_text(".subckt sky130_fd_sc_hd__inv_1 Y A VGND VNB VPB VPWR\n.ends\n")
     with pytest.raises(magic.ExtractionError, match="inv_1.*A VGND VNB VPB VPWR Y"):
         magic._check_ports("inv_1", swapped)
+
+
+def test_keep_c_renames_capacitors_onto_merged_nets_and_keeps_their_values():
+    """The ring decks' netlist: R shorted, every C kept (C1 on Y.t0 moves to Y), devices as in LVS."""
+    cards = lvs.cards(lvs.shorted(CASE.read_text(), keep_c=True))
+    assert [c for c in cards if c[0][0] == "C"] == [["C0", "A", "Y", "0.0476f"], ["C1", "Y", "VNB", "0.04449f"]]
+    assert not [c for c in cards if c[0][0] == "R"]
+    assert [c for c in cards if c[0][0] == "X"] == [c for c in lvs.cards(lvs.shorted(CASE.read_text()))
+                                                   if c[0][0] == "X"]
+
+
+def test_keep_c_drops_a_capacitor_whose_ends_merge():
+    text = CASE.read_text().replace("C1 Y.t0 VNB", "C1 Y.t0 Y.n0")
+    caps = [c[0] for c in lvs.cards(lvs.shorted(text, keep_c=True)) if c[0][0] == "C"]
+    assert caps == ["C0"]

@@ -84,7 +84,7 @@ def test_every_per_stage_template_has_only_declared_keys():
 
 
 @pytest.mark.parametrize("bad", [dict(gate="nor2_1"), dict(stages=10), dict(stages=1), dict(lib="bsim"),
-                                 dict(criterion="half")])
+                                 dict(criterion="half"), dict(parasitics="r")])
 def test_bad_setup_is_named(bad):
     args = dict(gate="inv_1", stages=11, temp_C=25) | bad
     with pytest.raises(ValueError, match=str(list(bad.values())[0])):
@@ -162,3 +162,19 @@ def test_tables_read_back_the_per_sample_csv_names(tmp_path, monkeypatch):
     assert list(sets) == [("nand2_1", 31, -40.0, "combined", "extracted", 5, 3)]
     assert "| nand2_1 x31 -40 C combined s5 n3 | 3 | +4.0 | 0.0 | +4 | +4 | 4 |" in tables.agreement_table(sets)
     assert "| ring | 3 | 2.0 | 0.20 | 10.0 | 6 |" in tables.timing_table(sets)
+
+
+def test_ring_control_reads_only_the_saved_node(build):
+    """``.save v(y1)``: the control block may read no other node voltage (it would be missing)."""
+    text = ring.ring_deck(Setup("nand2_1", 5, 25, kind="schematic"), 1)
+    assert re.findall(r"^\.save (.*)$", text, re.M) == ["v(y1)"]
+    control = text[text.index(".control"):text.index(".endc")]
+    assert set(re.findall(r"\bv\(\w+\)", control)) == {"v(y1)"}
+
+
+def test_parasitics_choice_names_its_rows_and_files(build):
+    """The rejected R-shorted netlist ("c") never mixes with the default R+C rows."""
+    rc, c = Setup("inv_1", 11, -40, kind="extracted"), Setup("inv_1", 11, -40, kind="extracted", parasitics="c")
+    assert montecarlo.method_name("ring", rc) == "ring" and montecarlo.method_name("ring", c) == "ring-c"
+    assert montecarlo.per_sample_csv("ring", rc, 1, 100).name == "ring_inv_1_11_-40C_combined_extracted_swing_s1_n100.csv"
+    assert montecarlo.per_sample_csv("chain", c, 1, 100).name == "chain_inv_1_11_-40C_combined_extracted-c_s1_n100.csv"

@@ -53,3 +53,17 @@ def dc_netlist(cell: str, kind: str = "extracted") -> Path:
         out.write_text(text)
     return out
 
+
+
+def r_shorted_netlist(cell: str) -> Path:
+    """The extracted netlist with every parasitic R shorted and every C kept on the merged nets:
+    written beside it as ``<cell>.c.spice``.  Tried as a speed-up of the ring transients (inv_1
+    x31, one sample, 25 C: 17.0 s of analysis instead of 27.1 s, same VDDmin) and not adopted:
+    at -40 C it moved the per-sample ring and chain VDDmin by several mV (reports/vddmin_ring.md)."""
+    from yovmin.extract.lvs import shorted
+    src = netlist(cell, "extracted")
+    out = src.with_name(f"{src.stem}.c.spice")
+    text = shorted(src.read_text(), keep_c=True)
+    if not out.exists() or out.read_text() != text:
+        out.write_text(text)
+    return out

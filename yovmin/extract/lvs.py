@@ -77,8 +77,11 @@ def _base(node: str) -> str:
     return re.sub(r"(\.[tn]\d+)+$", "", node)
 
 
-def shorted(text: str) -> str:
-    """The netlist with every R shorted and every C dropped (devices and ports untouched)."""
+def shorted(text: str, keep_c: bool = False) -> str:
+    """The netlist with every R shorted and every C dropped (devices and ports untouched).
+
+    ``keep_c``: keep every C, its ends renamed onto the merged nets (a C whose two ends merge
+    into one net is dropped: it would be shorted)."""
     cs = cards(text)
     parent: dict[str, str] = {}
 
@@ -107,6 +110,10 @@ def shorted(text: str) -> str:
     for c in cs:
         kind = c[0][0].upper()
         if kind in "RC" and not c[0].startswith("."):
+            if kind == "C" and keep_c:
+                a, b = name.get(c[1], c[1]), name.get(c[2], c[2])
+                if a != b:
+                    out.append(" ".join([c[0], a, b, *c[3:]]))
             continue
         if kind == "X":
             params = [i for i, t in enumerate(c) if "=" in t]

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from yovmin.spice.cache import build_dir
-from yovmin.vddmin.ring import CRITERIA, GATES, LIBS, Setup
+from yovmin.vddmin.ring import CRITERIA, GATES, LIBS, PARASITICS, Setup
 
 
 def _common(p) -> None:
@@ -18,6 +18,8 @@ def _common(p) -> None:
     p.add_argument("-j", type=int, default=1, help="parallel ngspice sessions (one per sample)")
     p.add_argument("--lib", default="combined", choices=LIBS, help="sky130 model library (tt_mm corner)")
     p.add_argument("--kind", default="extracted", choices=("extracted", "schematic"), help="cell netlists")
+    p.add_argument("--parasitics", default="rc", choices=PARASITICS,
+                   help="extracted cells: rc = full R+C extraction (default); c = R shorted, C kept")
     p.add_argument("--criterion", default="swing", choices=tuple(CRITERIA), help="ring oscillation criterion")
     p.add_argument("--no-summary", action="store_true", help="do not update reports/vddmin.csv")
 
@@ -61,7 +63,7 @@ def _report(method: str, s: Setup, rows: list[dict], summary: bool) -> np.ndarra
 
 def run(args) -> int:
     from yovmin.vddmin import montecarlo, plots
-    s = Setup(args.gate, args.stages, args.temp, args.lib, args.kind, args.criterion)
+    s = Setup(args.gate, args.stages, args.temp, args.lib, args.kind, args.criterion, args.parasitics)
     methods = ("ring", "chain") if args.vddmin_command == "compare" else (args.vddmin_command,)
     series = {}
     for m in methods:

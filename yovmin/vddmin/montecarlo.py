@@ -43,13 +43,16 @@ def method_name(method: str, s: Setup) -> str:
         name += f"-{s.lib}lib"
     if s.kind != "extracted":
         name += f"-{s.kind}"
+    elif s.parasitics != "rc":
+        name += f"-{s.parasitics}"
     return name
 
 
 def per_sample_csv(method: str, s: Setup, seed: int, samples: int) -> Path:
     crit = f"_{s.criterion}" if method == "ring" else ""
+    par = f"-{s.parasitics}" if s.kind == "extracted" and s.parasitics != "rc" else ""
     return (build_dir() / "vddmin" /
-            f"{method}_{s.gate}_{s.stages}_{s.temp_C:g}C_{s.lib}_{s.kind}{crit}_s{seed}_n{samples}.csv")
+            f"{method}_{s.gate}_{s.stages}_{s.temp_C:g}C_{s.lib}_{s.kind}{par}{crit}_s{seed}_n{samples}.csv")
 
 
 def run(method: str, s: Setup, samples: int = 100, seed: int = 1, workers: int = 1) -> list[dict]:

@@ -29,13 +29,18 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from yovmin import kit
-from yovmin.extract import netlist
+from yovmin.extract import netlist, r_shorted_netlist
 from yovmin.spice import deck
 from yovmin.spice.ngspice import Job, SimulationError
 
 DECKS = Path(__file__).parent / "decks"
 GATES = ("inv_1", "nand2_1", "nand3_1")
 LIBS = ("combined", "ngspice")
+# Extracted cells: "rc" = the full R+C extraction (every row in reports/vddmin.csv); "c" =
+# parasitic R shorted, C kept (extract.r_shorted_netlist), tried as a speed-up and rejected:
+# same per-sample VDDmin at 25 C (inv_1 x11 seed 7, 10 of 10) but not at -40 C (inv_1 x11
+# seed 1: 9 of 100 equal, c - rc -12..+7 mV ring, -5..+7 mV chain).
+PARASITICS = ("rc", "c")
 K_CYCLES = 3
 CRITERIA = {"swing": (1, 0.1, -0.1), "full": (0, 0.9, 0.1)}  # (weight of mid, hi, lo as fractions of VDD)
 RES_MV = 1
@@ -62,6 +67,7 @@ class Setup:
     lib: str = "combined"
     kind: str = "schematic"
     criterion: str = "swing"
+    parasitics: str = "rc"
 
     def __post_init__(self):
         if self.gate not in GATES:
@@ -72,6 +78,8 @@ class Setup:
             raise ValueError(f"unknown model library {self.lib!r}: one of {', '.join(LIBS)}")
         if self.criterion not in CRITERIA:
             raise ValueError(f"unknown oscillation criterion {self.criterion!r}: one of {', '.join(CRITERIA)}")
+        if self.parasitics not in PARASITICS:
+            raise ValueError(f"unknown parasitics {self.parasitics!r}: one of {', '.join(PARASITICS)}")
 
 
 def stage_ports(gate: str, inp: str, out: str) -> str:
@@ -114,8 +122,15 @@ def window0_s(stages: int) -> float:
     return 2 * (K_CYCLES + 1) * 2 * stages * STAGE_DELAY_GUESS_S
 
 
+def cell_netlist(s: Setup) -> Path:
+    """The cell netlist the ring and chain decks of ``s`` include (the same file for both)."""
+    if s.kind == "extracted" and s.parasitics == "c":
+        return r_shorted_netlist(s.gate)
+    return netlist(s.gate, s.kind)
+
+
 def common_values(s: Setup, seed: int) -> dict:
-    cell = netlist(s.gate, s.kind)
+    cell = cell_netlist(s)
     return {"temp_C": deck.num(s.temp_C), "seed": int(seed), "model_lib": str(kit.model_lib(s.lib)),
             "gmin": deck.num(GMIN_S), "vntol": deck.num(VNTOL_V), "cell_netlist": str(cell), "gate": s.gate, "stages": s.stages,
             "v_start": deck.num(V_START), "v_floor": deck.num(V_FLOOR), "coarse_mV": COARSE_MV,

@@ -11,7 +11,7 @@ import numpy as np
 from yovmin.spice.cache import build_dir
 from yovmin.vddmin import montecarlo
 
-_NAME = re.compile(r"^(ring|chain)_(\w+?_\d)_(\d+)_(-?[\d.]+)C_(\w+?)_(extracted|schematic)(?:_(swing|full))?"
+_NAME = re.compile(r"^(ring|chain)_(\w+?_\d)_(\d+)_(-?[\d.]+)C_(\w+?)_(extracted(?:-c)?|schematic)(?:_(swing|full))?"
                    r"_s(\d+)_n(\d+)\.csv$")
 
 
@@ -30,7 +30,8 @@ def per_sample_sets(folder: Path | None = None) -> dict[tuple, dict[str, list[di
 
 
 def _label(k) -> str:
-    return f"{k[0]} x{k[1]} {k[2]:g} C {k[3]} s{k[5]} n{k[6]}"
+    kind = "" if k[4] == "extracted" else f" {k[4]}"
+    return f"{k[0]} x{k[1]} {k[2]:g} C {k[3]}{kind} s{k[5]} n{k[6]}"
 
 
 def agreement_table(sets: dict) -> str:

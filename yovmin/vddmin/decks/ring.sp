@@ -11,6 +11,9 @@
 * state (measured, nand2_1 x11 chain, -40 C: 282 mV with the default, 205 mV with 1e-4 V,
 * 203-205 mV at gmin 1e-17-1e-18 S).  0.1 mV is 1 % of the 1 mV bisection step.
 .option vntol=${vntol}
+* only the node the control block reads is kept (every node of a 101-stage RC ring at every
+* time point was memory and time, not a change to the solution: same output to every digit)
+.save v(y1)
 * --- models and cells
 .lib "${model_lib}" tt_mm
 .include "${cell_netlist}"
