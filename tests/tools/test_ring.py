@@ -97,7 +97,7 @@ def test_saving_only_the_read_node_changes_nothing(runs, build):
     """The ring deck keeps only v(y1) (``.save``); without that line ngspice keeps every node
     at every time point, and the same sample must give the same supplies, outcomes, periods
     and VDDmin to every printed digit (measured over inv_1 x11 -40 C, 100 samples, and
-    nand2_1 x31 25 C, 12 samples: reports/vddmin_ring.md)."""
+    nand2_1 x31 25 C, 4 samples: reports/vddmin_ring.md)."""
     from yovmin.spice.ngspice import Job, run
     from yovmin.vddmin import ring
     j = ring.job(SETUP, montecarlo.sample_seed(SEED, 0))

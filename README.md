@@ -135,7 +135,9 @@ and corner).
   the deck proves the devices stayed the same. The ring counts as oscillating when it sustains 3 cycles of at least
   20 % VDD peak-to-peak; the chain's levels are the stages' own transfer curves (one DC sweep per supply, same
   sample) cascaded from input 0 and from input VDD, and it fails when a level crosses the next stage's inversion
-  voltage. Results: `reports/vddmin.csv`, `reports/vddmin_ring.md`.
+  voltage. Results: `reports/vddmin.csv`, `reports/vddmin_ring.md`. The ring deck keeps only the node it reads
+  (`.save v(y1)`; same output to every digit). `--parasitics c` runs the cells with parasitic R shorted and C kept:
+  faster, but not the default, because at -40 C it moved per-sample VDDmin by up to 12 mV.
 - `yovmin subvt fit|vtc|cascade|extreme` fits I = C1 e^{C2(Vgs−Vth)}(1−e^{−C3 Vds}) to ngspice sweeps of nfet_01v8,
   pfet_01v8_hvt and pfet_01v8 at -40/25/125 C, compares the model's inverter transfer curve with ngspice, computes the
   cascaded-PDF VDDmin for 11 stages to 1M stages (Markov chain on a 400-cell voltage grid, VDDmin at CDF = 25 %)
