@@ -100,29 +100,46 @@ pays for 100 sessions.  The ngspice set is run as a sensitivity below.
 ## Results (gmin 1e-15 S; combined library unless `-ngspicelib`)
 
 `samples` is the count actually run (seed 1, samples 0..n-1); 100 was the target everywhere,
-reduced where the time did not allow it (see *Not done*).
+reduced where the time did not allow it (see *Not done*).  `run at`: *stop 14* = this session
+(per-sample CSVs in `build/vddmin/` of that run); *earlier* = stops 11-13, whose per-sample files
+are gone (only these summary rows and the tables below remain).  The table is `reports/vddmin.csv`.
 
-| gate | stages | temp C | method | samples | mean mV | sigma mV | min mV | max mV |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | 11 | -40 | ring | 100 | 229.3 | 18.0 | 188 | 314 |
-| inv_1 | 11 | 25 | chain | 100 | 139.3 | 23.9 | 95 | 237 |
-| inv_1 | 11 | 25 | chain-ngspicelib | 10 | 99.7 | 10.5 | 78 | 117 |
-| inv_1 | 11 | 25 | ring | 100 | 138.2 | 23.8 | 93 | 237 |
-| inv_1 | 11 | 25 | ring-ngspicelib | 10 | 94.7 | 12.9 | 74 | 116 |
-| inv_1 | 11 | 125 | chain | 100 | 124.1 | 15.9 | 99 | 169 |
-| inv_1 | 11 | 125 | ring | 100 | 124.6 | 15.2 | 104 | 170 |
-| inv_1 | 31 | -40 | ring | 100 | 237.8 | 16.4 | 202 | 308 |
-| inv_1 | 31 | 25 | chain | 100 | 153.6 | 18.3 | 121 | 237 |
-| inv_1 | 31 | 25 | ring | 100 | 152.2 | 19.5 | 105 | 237 |
-| inv_1 | 31 | 125 | chain | 100 | 137.7 | 13.6 | 114 | 173 |
-| inv_1 | 31 | 125 | ring | 100 | 136.3 | 14.9 | 108 | 173 |
-| inv_1 | 101 | 25 | ring | 3 | 160.7 | 10.3 | 152 | 172 |
-| nand2_1 | 11 | 25 | chain | 100 | 130.9 | 21.9 | 88 | 206 |
-| nand2_1 | 11 | 25 | ring | 100 | 130.7 | 21.7 | 95 | 206 |
-| nand3_1 | 11 | 25 | chain | 100 | 128.3 | 20.8 | 84 | 193 |
-| nand3_1 | 11 | 25 | ring | 100 | 128.1 | 20.2 | 89 | 193 |
-| nand3_1 | 11 | 125 | chain | 100 | 183.7 | 13.4 | 159 | 246 |
-| nand3_1 | 11 | 125 | ring | 100 | 184.2 | 13.2 | 161 | 246 |
+| gate | stages | temp C | method | samples | mean mV | sigma mV | min mV | max mV | run at |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 11 | -40 | chain | 100 | 224.8 | 21.8 | 177 | 316 | earlier |
+| inv_1 | 11 | -40 | ring | 100 | 229.1 | 18.0 | 188 | 314 | stop 14 |
+| inv_1 | 11 | 25 | chain | 100 | 139.3 | 23.9 | 95 | 237 | earlier |
+| inv_1 | 11 | 25 | chain-ngspicelib | 10 | 99.7 | 10.5 | 78 | 117 | earlier |
+| inv_1 | 11 | 25 | ring | 100 | 138.2 | 23.8 | 93 | 237 | earlier |
+| inv_1 | 11 | 25 | ring-ngspicelib | 10 | 94.7 | 12.9 | 74 | 116 | earlier |
+| inv_1 | 11 | 125 | chain | 100 | 124.1 | 15.9 | 99 | 169 | earlier |
+| inv_1 | 11 | 125 | ring | 100 | 124.6 | 15.2 | 104 | 170 | earlier |
+| inv_1 | 31 | -40 | chain | 100 | 239.4 | 16.3 | 211 | 315 | earlier |
+| inv_1 | 31 | -40 | ring | 100 | 237.8 | 16.4 | 202 | 308 | earlier |
+| inv_1 | 31 | 25 | chain | 100 | 153.6 | 18.3 | 121 | 237 | earlier |
+| inv_1 | 31 | 25 | ring | 100 | 152.2 | 19.5 | 105 | 237 | earlier |
+| inv_1 | 31 | 125 | chain | 100 | 137.7 | 13.6 | 114 | 173 | earlier |
+| inv_1 | 31 | 125 | ring | 100 | 136.3 | 14.9 | 108 | 173 | earlier |
+| inv_1 | 101 | 25 | chain | 44 | 166.5 | 12.2 | 148 | 192 | earlier |
+| inv_1 | 101 | 25 | ring | 44 | 165.5 | 12.2 | 148 | 191 | earlier |
+| nand2_1 | 11 | -40 | chain | 100 | 212.0 | 20.3 | 170 | 275 | earlier |
+| nand2_1 | 11 | -40 | ring | 100 | 213.1 | 20.4 | 177 | 274 | earlier |
+| nand2_1 | 11 | 25 | chain | 100 | 130.9 | 21.9 | 88 | 206 | earlier |
+| nand2_1 | 11 | 25 | ring | 100 | 130.7 | 21.7 | 95 | 206 | earlier |
+| nand2_1 | 11 | 125 | chain | 100 | 130.9 | 12.2 | 102 | 171 | earlier |
+| nand2_1 | 11 | 125 | ring | 100 | 132.2 | 11.1 | 110 | 169 | earlier |
+| nand2_1 | 31 | 25 | chain | 100 | 147.7 | 17.0 | 113 | 206 | stop 14 |
+| nand2_1 | 31 | 25 | ring | 100 | 146.5 | 17.4 | 115 | 206 | stop 14 |
+| nand2_1 | 31 | 125 | chain | 63 | 142.8 | 10.6 | 127 | 181 | stop 14 |
+| nand2_1 | 31 | 125 | ring | 63 | 141.5 | 11.5 | 123 | 180 | stop 14 |
+| nand3_1 | 11 | -40 | chain | 100 | 208.5 | 21.1 | 158 | 266 | earlier |
+| nand3_1 | 11 | -40 | ring | 100 | 209.2 | 19.7 | 176 | 265 | earlier |
+| nand3_1 | 11 | 25 | chain | 100 | 128.3 | 20.8 | 84 | 193 | earlier |
+| nand3_1 | 11 | 25 | ring | 100 | 128.1 | 20.2 | 89 | 193 | earlier |
+| nand3_1 | 11 | 125 | chain | 100 | 183.7 | 13.4 | 159 | 246 | earlier |
+| nand3_1 | 11 | 125 | ring | 100 | 184.2 | 13.2 | 161 | 246 | earlier |
+| nand3_1 | 31 | 25 | chain | 100 | 146.0 | 15.4 | 115 | 193 | stop 14 |
+| nand3_1 | 31 | 25 | ring | 100 | 144.1 | 17.5 | 107 | 193 | stop 14 |
 
 Plots: `reports/vddmin_vs_stages_ring_25C.png` (mean VDDmin vs log10(stages), +-1 sigma bars,
 one line per gate, sample counts in the legend), `..._ring_125C.png`, `..._ring_-40C.png`,
@@ -195,6 +212,79 @@ Observations:
   per bisection step; the DC chain took 15-25 s), 84 s at 101 stages; ring 588 s per sample at 101
   stages (30.5 s per step, 19.3 steps).
 
+### Added at stop 14 (seed 1, 100 samples unless stated; full R+C extracted cells as every row before)
+
+- **inv_1 x11, -40 C, ring re-run on the current ring deck** (the old row came from an earlier ring
+  deck), on the samples of the chain row: ring 229.1 +- 18.0 mV (188-314; the old row read 229.3 +- 18.0,
+  188-314), chain re-run 224.8 +- 21.8 (177-316, unchanged).  Ring - chain: mean +4.3, sigma 8.3,
+  range -18..+37, worst 37 mV (sample 95: ring 214, chain 177 mV), r 0.93; 17 samples have the ring
+  more than 10 mV above the chain, 4 more than 10 mV below.  The only set whose mean difference is
+  outside -1.9..+1.4 mV; cold, the ring stops first more often than warm (the "every stage mediocre" case
+  of the interpretation under *Ring vs chain*; not separately measured).
+- **nand2_1 x31, 25 C**: ring 146.5 +- 17.4 mV (115-206), chain 147.7 +- 17.0 (113-206); ring - chain
+  -1.2 / 3.8 / worst 23 mV (sample 34: ring 122, chain 145), r 0.98.  Against nand2_1 x11 (130.7 +- 21.7):
+  +15.8 mV from 11 to 31 stages with a smaller sigma, as inv_1 (+14.0 mV, 23.8 -> 19.5).
+- **nand3_1 x31, 25 C**: ring 144.1 +- 17.5 mV (107-193), chain 146.0 +- 15.4 (115-193); ring - chain
+  -1.9 / 5.2 / worst 29 mV (sample 48: ring 111, chain 140), r 0.96; 5 samples have the ring more than
+  10 mV below the chain, none more than 10 mV above.  Against nand3_1 x11 (128.1 +- 20.2): +16.0 mV.
+  At 31 stages, 25 C: inv_1 152.2, nand2_1 146.5, nand3_1 144.1 mV (ring); the nand rings read
+  6-8 mV below inv_1, 2.2-3.1 standard errors (2.6 mV) of a difference of two 100-sample means; at 11
+  stages (100 samples each) the order is the same: 138.2 / 130.7 / 128.1 mV.  Worst |ring - chain| at 25 C is now 29 mV (this set; it was
+  27 mV, inv_1 x31).
+- **nand2_1 x31, 125 C, 63 samples** (the ring run was stopped at the deadline; the chain ran all 100:
+  142.9 +- 11.0 mV, 124-181): on samples 0-62 ring 141.5 +- 11.5 mV (123-180), chain 142.8 +- 10.6
+  (127-181); ring - chain -1.3 / 3.4 / worst 10 mV, r 0.96.  Against nand2_1 x11 at 125 C (132.2 +- 11.1):
+  +9.3 mV; against 25 C at 31 stages (146.5): 5 mV lower, as inv_1 (152.2 -> 136.3).  Unlike nand3_1
+  (184 mV at 11 stages, 125 C), nand2_1 does not rise when hot.
+- **Agreement bound** over every per-sample set on file (earlier and stop 14): mean ring - chain within
+  -1.9..+1.4 mV on the 44-100-sample combined-library sets except inv_1 x11 -40 C (+4.3); worst single sample 41 mV at -40 C (nand3_1 x11, stop 13;
+  here inv_1 x11 37 mV), 29 mV at 25 C (nand3_1 x31, new), 24 mV at 125 C (nand3_1 x11, stop 12).  Stated
+  bound: |ring - chain| <= 41 mV at -40 C and <= 29 mV at 25 and 125 C, each the measured worst.
+- Histograms of the new sets: `reports/vddmin_hist_inv_1_11_-40C.png` (now ring and chain of the same
+  samples), `vddmin_hist_nand2_1_31_25C.png`, `vddmin_hist_nand3_1_31_25C.png`, `vddmin_hist_nand2_1_31_125C.png` (63 samples); vs-stages plots regenerated from `reports/vddmin.csv`.
+
+### Speed-up of long rings: measured; none adopted that changes a result
+
+Where the time goes (`rusage` after each `tran`, seed 1 sample 0, inv_1, 25 C, one otherwise idle core;
+the steps of a sample: 9 passing coarse steps 600 -> 200 mV, 4 failing runs (2 supplies, each re-run
+with the 4x window), 5 passing bisection steps):
+
+| ring | netlist | coarse passes | failing runs incl. 4x | bisection passes | analysis | wall | VDDmin |
+|---|---|---|---|---|---|---|---|
+| inv_1 x31 | R+C | 16.3 s (60 %) | 4.1 s (15 %) | 6.7 s (25 %) | 27.1 s | 31.3 s | 158 mV |
+| inv_1 x31 | R shorted, C kept | 11.3 s | 2.2 s | 3.5 s | 17.0 s | 21.2 s | 158 mV |
+| inv_1 x101 | R+C | | | | | 281 s | 158 mV |
+| inv_1 x101 | R shorted, C kept | 147.0 s (72 %) | 15.4 s (8 %) | 40.5 s (20 %) | 202.9 s | 209 s | 158 mV |
+
+- The time is in the passing steps at high supply (14-18 s each at 101 stages against 3-5 s for a
+  failing run and 7-10 s for a bisection pass): each is 8 periods of 2N sharp edges at a maximum step
+  of 1/2000 of the window.  The 4x re-run of a failing supply is cheap (a stopped ring settles and the
+  time step grows): 8-15 %.  The settling of the held input (first 1/16 of every window) is inside
+  every step and cannot be timed apart in a batch run.
+- **`.save v(y1)`** (the ring deck now keeps only the node its control block reads): identical
+  results on all 100 samples of inv_1 x11 -40 C (every printed value: supplies tried, outcomes,
+  windows, periods, vth) and on 4 samples of nand2_1 x31 25 C.  Time: 23.7 vs 27.1 s of analysis on
+  the inv_1 x31 sample above, but 88-94 s vs 85-90 s on the 4 nand2_1 x31 samples run side by side:
+  no gain that stands out of this machine's noise.  Kept for memory; not counted as a speed-up.
+  Test: `tests/tools/test_ring.py::test_saving_only_the_read_node_changes_nothing` (one CI sample,
+  every printed value equal).
+- **R shorted, C kept** (`--parasitics c`, `extract.r_shorted_netlist`; the resistors are 150 Ohm to
+  1.6 kOhm in inv_1, ten extra nodes per cell): 1.6x less analysis at 31 stages, 1.35x less wall at
+  101.  Same per-sample VDDmin at 25 C (inv_1 x11 seed 7, 10 of 10 for ring and chain; the profiled
+  x31/x101 samples), but **not at -40 C**: inv_1 x11, seed 1, 100 samples, only 9 equal; c - rc ring
+  mean -2.1, sigma 3.8, range -12..+7 mV; chain mean +1.1, sigma 2.1, range -5..+7 mV (ring - chain
+  with c: +1.0 / 6.1 / worst 25 mV).  Rejected; the default stays the full R+C netlist.
+  An interpretation, not separately measured: the resistors drop microvolts at these currents, so a
+  move of several mV says that at -40 C both methods resolve a sample's VDDmin only to a few mV
+  (vntol 0.1 mV, time-step control, gain near one), the same order as the cold ring - chain sigma
+  (6-10 mV); at 25 C the same perturbation moved nothing.
+- **Bracketing the ring from the chain's VDDmin**: not tried.  The ring's window at each supply is
+  extrapolated from the period at the last passing supply and the growth factor measured over the
+  coarse steps, so a different start changes the windows; equality could not be proven, only shown
+  on whole sets.  With the coarse passes at 60-72 % of the time it might save up to about half (an
+  estimate from the table, not measured); the compute to validate it on 100 + 20 samples went to the
+  31-stage sets, which come first in the brief.
+
 ## Mismatch-model sensitivity (inv_1 x11, 25 C, same 10 seeds)
 
 | library | ring mean mV | ring sigma | chain mean mV | chain sigma |
@@ -223,6 +313,22 @@ The combined library is the conservative one, as chosen.
 | inv_1 x31 25 C combined s1 n100 | 100 | -1.3 | 4.3 | -27 | +9 | 27 | 0.98 |
 | inv_1 x31 125 C combined s1 n100 | 100 | -1.4 | 3.9 | -18 | +11 | 18 | 0.97 |
 | nand3_1 x11 125 C combined s1 n100 | 100 | +0.5 | 4.7 | -24 | +15 | 24 | 0.94 |
+| inv_1 x31 -40 C combined s1 n100 (stop 13) | 100 | -1.6 | 6.1 | | | 30 | 0.93 |
+| inv_1 x101 25 C combined s1 n44 (stop 13) | 44 | -1.1 | 2.0 | | | 9 | 0.99 |
+| nand2_1 x11 125 C combined s1 n100 (stop 13) | 100 | +1.4 | 4.8 | | | 18 | |
+| nand2_1 x11 -40 C combined s1 n100 (stop 13) | 100 | +1.1 | 8.4 | | | 31 | |
+| nand3_1 x11 -40 C combined s1 n100 (stop 13) | 100 | +0.8 | 9.8 | | | 41 | |
+| inv_1 x11 -40 C combined s1 n100 (stop 14) | 100 | +4.3 | 8.3 | -18 | +37 | 37 | 0.93 |
+| inv_1 x11 -40 C combined extracted-c s1 n100 (stop 14) | 100 | +1.0 | 6.1 | -17 | +25 | 25 | 0.96 |
+| inv_1 x11 25 C combined s7 n10 (stop 14) | 10 | -1.2 | 4.0 | -7 | +6 | 7 | 0.97 |
+| inv_1 x11 25 C combined extracted-c s7 n10 (stop 14) | 10 | -1.2 | 4.0 | -7 | +6 | 7 | 0.97 |
+| nand2_1 x31 25 C combined s1 n100 (stop 14) | 100 | -1.2 | 3.8 | -23 | +10 | 23 | 0.98 |
+| nand2_1 x31 125 C combined s1 n63 (stop 14) | 63 | -1.3 | 3.4 | -10 | +9 | 10 | 0.96 |
+| nand3_1 x31 25 C combined s1 n100 (stop 14) | 100 | -1.9 | 5.2 | -29 | +10 | 29 | 0.96 |
+Rows above the stop-14 rows are from earlier sessions (per-sample files gone; the stop-13 rows
+are copied from the text of *Added at stop 13*, which gave no min/max).  Stop-14 rows are printed
+by `yovmin vddmin tables` from this session's per-sample CSVs (the `extracted-c` row is the
+rejected R-shorted netlist, for the comparison above).
 
 Bound used by the CI test (`tests/tools/test_ring.py`, inv_1 x11, 25 C, seed 7, 10 samples):
 |ring - chain| <= 23 mV, the measured worst over the 110 samples at 25 C (seed 1 sample 81:
@@ -277,13 +383,49 @@ Total for the table above: 3.4 h of ngspice sessions (summed per-sample wall), a
 elapsed on 3 workers including reruns after the method fixes.  Ring time grows with stages
 (0.6 -> 1.5 -> 13.2 s/step for 11 -> 31 -> 101 stages at 25 C, loaded).
 
-## Not done (time; as of stop 13)
+### Run time at stop 14
 
-- 101 stages: inv_1 at 25 C only, 44 samples (ring 588 s per sample on shared cores); not at -40 or
-  125 C, and not for nand2_1 / nand3_1.
-- nand2_1 and nand3_1 at 31 stages (a nand2_1 x31 25 C run was stopped at 24 of 100 samples).
-- inv_1 x11 at -40 C: the ring rows come from an earlier ring deck whose cached samples are gone, so
-  there is no per-sample ring/chain comparison for that set (the chain is new).
+-j 4 on cores 4-7 (each ngspice on its own core; the other four cores loaded by other work, load
+average 11-16).  The inv_1 x11 -40 C ring rows are the `.save` re-run (15.2 s/sample, while the CI ring
+tests shared the cores); its first run, without `.save`, took 12.1 s/sample at -j 3.  Printed by
+`yovmin vddmin tables`:
+
+| set | method | n | s/sample | s/bisection step | steps/sample | summed s |
+|---|---|---|---|---|---|---|
+| inv_1 x11 -40 C combined s1 n100 | ring | 100 | 15.2 | 0.71 | 21.5 | 1516 |
+| inv_1 x11 -40 C combined s1 n100 | chain | 100 | 5.3 | 0.36 | 14.8 | 533 |
+| inv_1 x11 -40 C combined extracted-c s1 n100 | ring | 100 | 13.6 | 0.64 | 21.1 | 1359 |
+| inv_1 x11 -40 C combined extracted-c s1 n100 | chain | 100 | 5.6 | 0.38 | 14.7 | 563 |
+| inv_1 x11 25 C combined s7 n10 | ring | 10 | 13.1 | 0.62 | 21.0 | 131 |
+| inv_1 x11 25 C combined s7 n10 | chain | 10 | 6.2 | 0.37 | 16.6 | 62 |
+| inv_1 x11 25 C combined extracted-c s7 n10 | ring | 10 | 12.2 | 0.58 | 21.0 | 122 |
+| inv_1 x11 25 C combined extracted-c s7 n10 | chain | 10 | 5.8 | 0.35 | 16.6 | 58 |
+| nand2_1 x31 25 C combined s1 n100 | ring | 100 | 83.6 | 4.14 | 20.2 | 8361 |
+| nand2_1 x31 25 C combined s1 n100 | chain | 100 | 17.4 | 1.07 | 16.3 | 1743 |
+| nand2_1 x31 125 C combined s1 n63 | ring | 63 | 125.1 | 6.13 | 20.4 | 7881 |
+| nand2_1 x31 125 C combined s1 n63 | chain | 63 | 13.1 | 0.80 | 16.5 | 827 |
+| nand2_1 x31 125 C combined s1 n100 | chain | 100 | 16.2 | 0.98 | 16.5 | 1621 |
+| nand3_1 x31 25 C combined s1 n100 | ring | 100 | 151.6 | 7.53 | 20.1 | 15156 |
+| nand3_1 x31 25 C combined s1 n100 | chain | 100 | 25.2 | 1.54 | 16.4 | 2524 |
+
+Ring cost per sample at 31 stages, 25 C, -j 4: nand2_1 84 s, nand3_1 152 s, against inv_1 55 s at
+stop 12 (31 s on one idle core, profile above): the nand rings cost 1.5-2.8x the inverter ring with the
+same 19-21 steps per sample (more devices and extracted nodes per stage).  Elapsed for this session's runs: about 3 h on 4 cores
+(about 12 core-hours of ngspice sessions, summed per-sample wall).
+
+## Not done (as of stop 14)
+
+- 31 stages: nand2_1 at -40 C, nand3_1 at 125 C and -40 C not run; nand2_1 at 125 C has 63 ring samples
+  (chain 100; agreement over the first 63).  The nand rings cost 84-152 s per sample at 31 stages
+  (25 C); each missing set is about 3-5 core-hours (nand2_1 x31 25 C: 2.8, nand3_1 x31 25 C: 4.9,
+  summed per-sample wall of ring and chain).
+- 101 stages: nothing new.  inv_1 x101 at 25 C remains the 44-sample set of stop 13 (ring 165.5 +- 12.2,
+  chain 166.5 +- 12.2 mV; its per-sample files are gone); nothing at -40 or 125 C, nor for nand2_1 /
+  nand3_1.  Measured cost: inv_1 x101 ring 281 s per sample on an idle core (full R+C), so a
+  100-sample set with its chain is about 10 core-hours; the nand rings would be several times that.
+- No result-preserving speed-up was found (see *Speed-up of long rings*): `.save` is identical but
+  gains nothing measurable, the R-shorted netlist is faster but moves -40 C results, and bracketing
+  from the chain's VDDmin was not tried or validated.
 - sigma(Vth) table not re-run (see its note).
-- Earlier entries here (the 101-stage chain and the -40 C chains refused for a fallback op) are
-  resolved by the cascaded-curve chain (*Static chain*).
+- The CI bound (23 mV, inv_1 x11 25 C, its own set) is unchanged; that set (seed 7, 10 samples) was
+  re-run this session with the same figures (ring - chain -1.2 / 4.0 / worst 7 mV).
