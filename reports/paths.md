@@ -4,7 +4,7 @@ Made by `yovmin correlate ... --report`; stage tables under build/sta/<corner>/<
 
 ## Notes: library, netlist origin, schematic column, stage misses, near-threshold corners
 
-- Library (tt_025C_1v80, sta_datapath): the merged yovmin Liberty from extracted netlists of all twelve cells, characterised afresh in this session (`yovmin char --corner tt_025C_1v80 -j 2`, `make lib`): the ten combinational cells, ebufn_2 (data, three_state_enable, three_state_disable) and dfrtp_1 with clock-to-q, clear, setup/hold, recovery/removal and min_pulse_width (fa_1 3166 s, 1638 points; dfrtp_1 3191 s, 357 points; the other ten 27-659 s). Yosys now maps the adders onto fa_1 and every path into a register ends in a setup check: the ten register-to-register paths carry OpenSTA's slack and the setup time it implies (110.6 ps for D falling, 144.5-144.6 ps for D rising, ideal clock, 10 ns period).
+- Library (tt_025C_1v80, sta_datapath): the merged yovmin Liberty from extracted netlists of all twelve cells, characterised afresh at stop 14 **after the source/drain resistance fix** (extract: nrd=nrs=0 where Magic's R network already holds the S/D resistance; README, kit_compare_notes item 11) (`yovmin char --corner tt_025C_1v80 -j 2`, `make lib`): the ten combinational cells, ebufn_2 (data, three_state_enable, three_state_disable) and dfrtp_1 with clock-to-q, clear, setup/hold, recovery/removal and min_pulse_width (on a machine at load 10-15: fa_1 6390 s, 1638 points; dfrtp_1 2792 s, 357 points; the other ten 77-2537 s). Before the fix (same session, same code otherwise) the same 12 paths read worst 1.9 %, median 0.5 %, path 1 2690.5 ps STA / 2700.2 ps SPICE; after it 2.0 % / 0.6 %, path 1 2508.5 / 2514.5 ps: the extraction moves both sides by 7 %, the correlation not. **Every other section of this file (the near-threshold corners and tt_025C_1v80 sta_comb) was run before the fix**, Liberty and replay on the same pre-fix netlists. Yosys now maps the adders onto fa_1 and every path into a register ends in a setup check: the ten register-to-register paths carry OpenSTA's slack and the setup time it implies (110.6 ps for D falling, 144.5-144.6 ps for D rising, ideal clock, 10 ns period).
 - Netlist origin: OpenSTA 3.1.0 write_path_spice wrote the netlists of paths 1-11; path 12 (`_508_/Q -> y[0]`, through ebufn_2 TE_B, the three_state_enable arc TE_Bv->Z Z0) is replayed from the yovmin template (`yovmin/sta/decks/path_netlist.sp`, `yovmin/sta/pathdeck.py`), because write_path_spice segfaults on it. Cause (reproduced on a two-flop + ebufn_2 case, OpenSTA source read): WriteSpice::gatePortValues builds a BDD of the stage output's `function` ("A" for ebufn_2 Z) and asks it for the input pin's variable; TE_B is not in the function, Bdd::findNode returns null and Cudd_NodeReadIndex(null) faults (gdb: SIGSEGV at `and $~1,%rdi; mov (%rdi),%eax`, CUDD's Cudd_Regular(node)->index). Any arc whose input is not in its output's function (also dfrtp_1 RESET_B->Q) crashes it. The template writes the same circuit as write_path_spice (clock or port source, one subckt per stage with the gate, its side-input sources, the net's other cells as loads with their other inputs low, 1e-4 ohm wires); the CI tools test replays the worst sta_comb path from both netlists and requires every stage within 0.5 %. In the replay the enable stage's output starts at the opposite rail (`.ic`) and its data input A switches between the two clock edges while Z is released (ebufn_2 _509_ is released from t = 0 here: TE_B = !Q of a flop in reset). Stage error of the enable arc: -4.5 % (STA 145.0 ps, SPICE 151.9 ps, 5 fF port load); whole path -1.9 %. A three_state_disable arc is refused with a message, not replayed: Liberty's disable delay is a departure into a test load, and a capacitive load never moves.
 - Schematic column (kit transistor netlists, no parasitics): the same paths run 1.67-1.71x faster than with the extracted cells the Liberty was made from (path 1: 1612 ps against 2700 ps; path 12 1.55x); the schematic column measures parasitics, not STA error.
 - Worst stage, xnor2_1 Bv->Yv +14.4 % (path 8 stage 14, STA 154.4 ps, SPICE 134.9 ps): STA's input slew at `_370_/B` is 117.4 ps, while the path's own driving arc (nand2_1 `_369_` B^->Yv) gives 58.7 ps in STA and 62.7 ps in SPICE. OpenSTA keeps at a pin the largest slew of every arc into its net (graph-based analysis), as for the nand2_1 B^->Yv +27 % stage of the earlier run (there the cell alone with STA's 193 ps ramp gave -2.7 %); not re-simulated with a 117 ps ramp in this session. The paths absorb it (path 8 +1.2 %).
@@ -123,26 +123,26 @@ With the paths' own slews (`python -m yovmin.sta.pathslew`): -0.0 % and -0.2 % (
 
 ## tt_025C_1v80 sta_datapath
 
-12 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 423 s: 387 s (2 ngspice workers on cores 2-3, machine load ~15) for the first run, which mapped, timed and replayed paths 1-11 (22 decks) and stopped at path 12 on report_dcalc's Z0 edge, then 36 s for the rerun that replayed path 12 and took paths 1-11 from the deck cache. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 1.9%, median 0.5%. Worst stage: xnor2_1 Bv->Yv in path 8, +14.4% (STA 154.40 ps, SPICE 134.90 ps, input slew 117.38 ps, load 2.268 fF). SDF written and read back with no warning, 1789/1813 delays annotated.
+12 paths timed by OpenSTA on the yovmin Liberty, replayed in ngspice with extracted and schematic cell netlists in 330 s. Whole-path error (STA - SPICE) / SPICE with extracted cells: worst 2.0%, median 0.6%. Worst stage: xnor2_1 Bv->Yv in path 8, +15.1% (STA 144.25 ps, SPICE 125.33 ps, input slew 108.35 ps, load 2.268 fF). SDF written and read back with no warning, 1789/1813 delays annotated.
 
 Replayed netlists: 11 from OpenSTA write_path_spice, 1 from the yovmin template (yovmin/sta/decks/path_netlist.sp).
 
-Setup checks (ideal clock, period 10000 ps): path 1 _505_/D slack 7164.91 ps, setup 144.60 ps; path 2 _492_/D slack 7270.27 ps, setup 110.58 ps; path 3 _504_/D slack 7277.70 ps, setup 110.60 ps; path 4 _493_/D slack 7251.68 ps, setup 144.59 ps; path 5 _491_/D slack 7384.14 ps, setup 144.47 ps; path 6 _503_/D slack 7452.79 ps, setup 144.44 ps; path 7 _502_/D slack 7518.38 ps, setup 144.57 ps; path 8 _490_/D slack 7609.57 ps, setup 144.47 ps; path 9 _501_/D slack 7661.62 ps, setup 144.57 ps; path 10 _489_/D slack 7777.09 ps, setup 144.55 ps.
+Setup checks (ideal clock, period 10000 ps): path 1 _505_/D slack 7357.86 ps, setup 133.69 ps; path 2 _492_/D slack 7452.62 ps, setup 103.55 ps; path 3 _504_/D slack 7462.65 ps, setup 103.58 ps; path 4 _493_/D slack 7446.84 ps, setup 133.69 ps; path 5 _491_/D slack 7559.63 ps, setup 133.53 ps; path 6 _503_/D slack 7627.86 ps, setup 133.49 ps; path 7 _502_/D slack 7688.95 ps, setup 133.58 ps; path 8 _490_/D slack 7771.77 ps, setup 133.53 ps; path 9 _501_/D slack 7822.63 ps, setup 133.59 ps; path 10 _489_/D slack 7928.95 ps, setup 133.57 ps.
 
 | path | from -> to | stages | STA ps | SPICE ps | rel err | netlist |
 |---|---|---|---|---|---|---|
-| 1 | _471_/Q -> _505_/D | 20 | 2690.49 | 2700.18 | -0.4% | write_path_spice |
-| 2 | _446_/Q -> _492_/D | 18 | 2619.15 | 2600.50 | +0.7% | write_path_spice |
-| 3 | _471_/Q -> _504_/D | 19 | 2611.70 | 2609.32 | +0.1% | write_path_spice |
-| 4 | _447_/Q -> _493_/D | 20 | 2603.73 | 2634.32 | -1.2% | write_path_spice |
-| 5 | _446_/Q -> _491_/D | 17 | 2471.39 | 2443.86 | +1.1% | write_path_spice |
-| 6 | _471_/Q -> _503_/D | 18 | 2402.77 | 2406.53 | -0.2% | write_path_spice |
-| 7 | _471_/Q -> _502_/D | 18 | 2337.05 | 2338.96 | -0.1% | write_path_spice |
-| 8 | _446_/Q -> _490_/D | 15 | 2245.96 | 2218.45 | +1.2% | write_path_spice |
-| 9 | _471_/Q -> _501_/D | 16 | 2193.81 | 2197.20 | -0.1% | write_path_spice |
-| 10 | _446_/Q -> _489_/D | 13 | 2078.36 | 2056.71 | +1.1% | write_path_spice |
-| 11 | _494_/Q -> y[0] | 2 | 510.85 | 510.33 | +0.1% | write_path_spice |
-| 12 | _508_/Q -> y[0] | 3 | 803.39 | 818.90 | -1.9% | yovmin template |
+| 1 | _471_/Q -> _505_/D | 20 | 2508.45 | 2514.51 | -0.2% | write_path_spice |
+| 2 | _446_/Q -> _492_/D | 18 | 2443.83 | 2421.75 | +0.9% | write_path_spice |
+| 3 | _471_/Q -> _504_/D | 19 | 2433.77 | 2428.64 | +0.2% | write_path_spice |
+| 4 | _447_/Q -> _493_/D | 20 | 2419.47 | 2444.75 | -1.0% | write_path_spice |
+| 5 | _446_/Q -> _491_/D | 17 | 2306.84 | 2275.81 | +1.4% | write_path_spice |
+| 6 | _471_/Q -> _503_/D | 18 | 2238.65 | 2239.04 | -0.0% | write_path_spice |
+| 7 | _471_/Q -> _502_/D | 18 | 2177.47 | 2174.80 | +0.1% | write_path_spice |
+| 8 | _446_/Q -> _490_/D | 15 | 2094.70 | 2064.18 | +1.5% | write_path_spice |
+| 9 | _471_/Q -> _501_/D | 16 | 2043.78 | 2042.93 | +0.0% | write_path_spice |
+| 10 | _446_/Q -> _489_/D | 13 | 1937.48 | 1913.00 | +1.3% | write_path_spice |
+| 11 | _494_/Q -> y[0] | 2 | 477.53 | 476.96 | +0.1% | write_path_spice |
+| 12 | _508_/Q -> y[0] | 3 | 750.14 | 765.47 | -2.0% | yovmin template |
 
 ## tt_125C_0v15 sta_chain
 
