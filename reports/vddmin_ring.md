@@ -243,6 +243,23 @@ Observations:
 - Histograms of the new sets: `reports/vddmin_hist_inv_1_11_-40C.png` (now ring and chain of the same
   samples), `vddmin_hist_nand2_1_31_25C.png`, `vddmin_hist_nand3_1_31_25C.png`, `vddmin_hist_nand2_1_31_125C.png` (63 samples); vs-stages plots regenerated from `reports/vddmin.csv`.
 
+### The source/drain resistance fix (stop 14) and these rows
+
+Every row of this report, stop 14's included, was simulated on extracted netlists made before the
+extraction fix of stop 14 (`nrd=0 nrs=0` where Magic's R network already holds the source/drain
+resistance, so that the BSIM card's own rsh*nrs, 125 ohm per side on inv_1's nfet, is not added a
+second time: README, reports/kit_compare_notes.md item 11).  Checked after the fix on the same
+samples (`yovmin vddmin compare ... --no-summary`, fixed netlists):
+- inv_1 x11 25 C, seed 7, 10 samples (the CI set): ring and chain per-sample VDDmin identical to the
+  pre-fix values on 10 of 10 samples (ring 129.9 +- 17.2, chain 131.1 +- 16.8 mV, ring - chain
+  -1.2 / 4.0 / worst 7 mV, as before).  In DC and near VDDmin the currents are pA to nA, so 125-259
+  ohm more or less in series moves nothing.
+- inv_1 x11 -40 C, seed 1, samples 0-19: ring 222.8 mV after against 221.8 before (5 of 20 samples
+  equal, differences -6..+7 mV, mean +1.1), chain 214.2 against 215.2 (12 of 20 equal, -6..+2 mV,
+  mean -1.0).  The same few-mV scatter at -40 C as the R-shorted netlist shows above: the cold VDDmin is
+  resolved to a few mV by the numerics, not by the series resistance.
+So the rows stand; differences of a few mV at -40 C should not be read.
+
 ### Speed-up of long rings: measured; none adopted that changes a result
 
 Where the time goes (`rusage` after each `tran`, seed 1 sample 0, inv_1, 25 C, one otherwise idle core;
