@@ -6,6 +6,11 @@ grid the tables were characterised on, simulated directly with the same deck mac
 `report_dcalc` on a one-cell design with `set_input_transition` and `set_load` gives the table lookup.
 User's bound: worst 5 %. The bound is not widened anywhere below.
 
+
+**Stop 14:** the tt_025C_1v80 rows of inv_1, nand2_1, nand3_1 and xnor2_1 in `heldout.csv` were re-run after the
+source/drain resistance fix (README, kit_compare_notes item 11) on the 13 x 7 superset grid: worst inv_1 cell_fall
+7.5 % (29.2 ps, the zero-crossing bend described below; 6.5 % before the fix), every other table of the four cells
+at most 3.9 % (nand2_1 cell_fall).  The other cells' rows and the near-threshold rows are from before the fix.
 ## The grid rule (`yovmin/characterize/grids.py`, `char_grids`)
 
 On the kit's own 7 x 7 grids (slew steps 2.3x, buf_8 2.8x) 97 of 5040 held-out values missed 5 %, worst

@@ -11,6 +11,44 @@ Full kit grids for every table (7x7 delays, 3x3 constraints, 3 pulse widths); no
 tables any more.  `kit_compare_seq.csv` has the numbers; relative error = (ours - kit) / |kit|;
 constraint and disable points whose kit value is within 20 ps of zero count by absolute error only.
 
+## Stop 14: extracted rows after the source/drain resistance fix
+
+The extracted rows of `kit_compare_seq.csv` listed below were re-run after stop 14's extraction fix (`nrd=0
+nrs=0` where Magic's R already holds the S/D resistance; README, kit_compare_notes item 11).  The tables and
+notes further down are from before it (extracted) and stay for the record; the schematic rows did not change
+(the fix touches extracted netlists only).  tt_025C_1v80 is on the full kit grids (dfrtp_1 2792 s at load 10-15);
+the other corners on the reduced grid (`python -m yovmin.characterize.sequential --reduced`: delays at the grid's
+first and last slew and load, 2 x 2; constraints at the smallest slews; 73 points per corner), 2-11 min per
+corner.  Medians: relative for delays, absolute (ps) for constraints and pulse widths.
+
+| corner | points | clock_to_q | clear | combinational | three_state_enable | three_state_disable | setup | hold | recovery | removal | min_pulse_width |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_100C_1v65 | 73 | 10.7 % | 6.7 % | 40.0 % | 42.5 % | 108.8 % | 26 ps | 3 ps | 48 ps | 61 ps | 36 ps |
+| ff_100C_1v95 | 73 | 9.2 % | 4.1 % | 34.2 % | 42.5 % | 130.4 % | 17 ps | 3 ps | 36 ps | 54 ps | 22 ps |
+| ff_n40C_1v56 | 73 | 13.9 % | 6.7 % | 43.5 % | 46.2 % | 136.6 % | 34 ps | 8 ps | 90 ps | 70 ps | 58 ps |
+| ff_n40C_1v65 | 73 | 12.2 % | 5.0 % | 40.7 % | 43.0 % | 147.8 % | 28 ps | 6 ps | 70 ps | 65 ps | 47 ps |
+| ff_n40C_1v76 | 73 | 11.1 % | 3.8 % | 39.2 % | 39.1 % | 160.9 % | 23 ps | 3 ps | 54 ps | 60 ps | 39 ps |
+| ff_n40C_1v95 | 73 | 10.2 % | 2.6 % | 37.1 % | 38.1 % | 199.6 % | 17 ps | 3 ps | 38 ps | 52 ps | 30 ps |
+| ss_100C_1v40 | 73 | 14.4 % | 25.3 % | 10.7 % | 10.3 % | 35.4 % | 53 ps | 30 ps | 369 ps | 404 ps | 160 ps |
+| ss_100C_1v60 | 73 | 13.4 % | 21.6 % | 7.1 % | 6.9 % | 39.8 % | 31 ps | 21 ps | 216 ps | 269 ps | 104 ps |
+| ss_n40C_1v60 | 73 | 13.1 % | 19.3 % | 5.7 % | 7.9 % | 83.5 % | 51 ps | 29 ps | 317 ps | 291 ps | 114 ps |
+| ss_n40C_1v76 | 73 | 11.2 % | 12.4 % | 14.6 % | 14.8 % | 59.5 % | 31 ps | 21 ps | 199 ps | 200 ps | 72 ps |
+| tt_025C_1v80 | 847 | 5.0 % | 2.9 % | 13.3 % | 16.6 % | 96.3 % | 28 ps | 17 ps | 95 ps | 125 ps | 0 ps |
+| tt_100C_1v80 | 73 | 3.7 % | 6.3 % | 22.2 % | 24.9 % | 90.3 % | 15 ps | 3 ps | 74 ps | 100 ps | 25 ps |
+
+- tt_025C_1v80 before -> after the fix: clock_to_q 8.8 -> 5.0 %, clear 3.2 -> 2.9 %, setup 35 -> 28 ps, hold
+  18 -> 17 ps, recovery 63 -> 95 ps, removal 114 -> 125 ps, ebufn_2 A->Z 20 -> 13 %, enable 21 -> 17 %, disable
+  101 -> 96 %.  The flop got faster on both sides of its capture boundary; recovery/removal moved away from the
+  kit (their gap is the capture boundary, measured below; not explained further).
+- ff corners: ebufn_2 35-46 % and clock_to_q 9-14 %: the same ff pfet model-corner gap as the combinational
+  cells (kit_compare_notes: ours/kit rise 1.54-1.65 at ff against 1.25 at tt with the combined library).
+- **ebufn_2 fails by name at ss_n40C_1v28 and ss_n40C_1v44** (`ebufn_2_tri_0.01.sp`: 'disable_fall_transition_0'
+  no value): at 1.28 V, -40 C, ss the enabled driver holds Z at only 0.476 V against the 50 kohm test load
+  (9.5 uA), so the 80 % level the disable transition starts from is never reached.  The test load's resistor
+  is scaled only below 1.28 V (the FO4 rule); it has to follow the driver wherever it cannot hold the level.
+  Not fixed at stop 14; dfrtp_1 characterised at both corners but is not in the CSV (seqcompare takes a corner's
+  two cells together).  ss_n40C_1v40 and ss_n40C_1v35 were not reached.
+
 ## Per arc type, median / worst
 
 | cell | arc type | extracted rel. | extracted abs. (ps) | schematic rel. | schematic abs. (ps) |
