@@ -122,7 +122,7 @@ and corner).
 
 ## Checks against references
 
-Which committed reports come from the fixed extraction (S/D resistance counted once, stop 14): `kit_compare*` at tt_025C_1v80 extracted (all ten cells), `kit_compare_seq*` rows marked stop 14, and the tt_025C_1v80 sta_datapath section of `reports/paths.md`. Everything else extracted (other shipped corners, held-out, near-threshold sweeps and their paths, delay Monte Carlo, VDDmin) was made before it; the VDDmin rows were re-checked sample by sample (`reports/vddmin_ring.md`). CI regenerates its own sample from scratch every run, so the tests always see the current extraction.
+Which committed reports come from the fixed extraction (S/D resistance counted once, stop 14): `kit_compare*` at tt_025C_1v80 extracted (all ten cells), `kit_compare_seq*` rows marked stop 14, the tt_025C_1v80 held-out rows of inv_1, nand2_1, nand3_1 and xnor2_1, and the tt_025C_1v80 sta_datapath section of `reports/paths.md`. Everything else extracted (other shipped corners, held-out, near-threshold sweeps and their paths, delay Monte Carlo, VDDmin) was made before it; the VDDmin rows were re-checked sample by sample (`reports/vddmin_ring.md`). CI regenerates its own sample from scratch every run, so the tests always see the current extraction.
 
 - `yovmin compare --corner tt_025C_1v80` — our tables vs the kit's at the same grid points, per arc type, CSV and
   histograms (`reports/kit_compare.md`, with the measured reasons where a bound is missed).
