@@ -45,14 +45,7 @@ def dc_netlist(cell: str, kind: str = "extracted") -> Path:
     so they drop nV; what they do add are conductances of up to 44 S beside the 1e-18 S of a
     node between two off devices, and with them the operating point's noise (see
     ``characterize/decks/point_leak.sp``)."""
-    from yovmin.extract.lvs import shorted
-    src = netlist(cell, kind)
-    out = src.with_name(f"{src.stem}.dc.spice")
-    text = shorted(src.read_text())
-    if not out.exists() or out.read_text() != text:
-        out.write_text(text)
-    return out
-
+    return _shorted_beside(netlist(cell, kind), "dc", keep_c=False)
 
 
 def r_shorted_netlist(cell: str) -> Path:
@@ -60,10 +53,15 @@ def r_shorted_netlist(cell: str) -> Path:
     written beside it as ``<cell>.c.spice``.  Tried as a speed-up of the ring transients (inv_1
     x31, one sample, 25 C: 17.0 s of analysis instead of 27.1 s, same VDDmin) and not adopted:
     at -40 C it moved the per-sample ring and chain VDDmin by several mV (reports/vddmin_ring.md)."""
+    return _shorted_beside(netlist(cell, "extracted"), "c", keep_c=True)
+
+
+def _shorted_beside(src: Path, tag: str, keep_c: bool) -> Path:
+    """``src`` with every R shorted (C kept or dropped), written beside it as ``<stem>.<tag>.spice``
+    and rewritten only when its text changes (the deck cache keys on included files)."""
     from yovmin.extract.lvs import shorted
-    src = netlist(cell, "extracted")
-    out = src.with_name(f"{src.stem}.c.spice")
-    text = shorted(src.read_text(), keep_c=True)
+    out = src.with_name(f"{src.stem}.{tag}.spice")
+    text = shorted(src.read_text(), keep_c=keep_c)
     if not out.exists() or out.read_text() != text:
         out.write_text(text)
     return out
