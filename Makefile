@@ -49,3 +49,26 @@ VM_SAMPLES ?= 100
 .PHONY: vddmin
 vddmin:
 	$(foreach g,$(VM_GATES),$(foreach n,$(VM_STAGES),$(foreach t,$(VM_TEMPS),$(PY) -m yovmin vddmin compare --gate $(g) --stages $(n) --temp $(t) --samples $(VM_SAMPLES) -j $(J) &&))) $(PY) -m yovmin vddmin plot --method ring --temp 25
+
+# make spec       copy the brief's values (../shared/spec/brief.toml) into spec/ (never retyped)
+# make unmet      the one list of unmet figures and rows not built (also printed at the end of CI)
+# make release VERSION=x.y.z   refuses, printing the list, while `yovmin unmet` holds a row;
+#                 else sets the version in pyproject.toml, commits it and tags vVERSION
+SHARED_SPEC ?= ../shared/spec/brief.toml
+UNMET_ARGS ?=
+PYPROJECT ?= pyproject.toml
+GIT ?= git
+.PHONY: spec unmet release
+spec:
+	@test -f $(SHARED_SPEC) || { echo "make spec: $(SHARED_SPEC) not found" >&2; exit 1; }
+	mkdir -p spec && cp $(SHARED_SPEC) spec/brief.toml
+
+unmet:
+	$(PY) -m yovmin unmet --count $(UNMET_ARGS)
+
+release:
+	@test -n "$(VERSION)" || { echo "make release: give VERSION=x.y.z" >&2; exit 1; }
+	@$(PY) -m yovmin unmet --gate $(UNMET_ARGS)
+	$(PY) -c "import re,sys; p=sys.argv[1]; t=open(p).read(); open(p,'w').write(re.sub(r'(?m)^version = \".*\"', 'version = \"$(VERSION)\"', t, count=1))" $(PYPROJECT)
+	$(GIT) commit -m "release $(VERSION)" $(PYPROJECT)
+	$(GIT) tag -a v$(VERSION) -m "yovmin $(VERSION): yovmin unmet is empty"

@@ -4,6 +4,8 @@ import re
 import numpy as np
 import pytest
 
+from yovmin import provenance
+
 from yovmin.spice import deck
 from yovmin.vddmin import montecarlo, ring, static_chain
 from yovmin.vddmin.ring import DECKS, Setup
@@ -113,8 +115,9 @@ def test_agreement_and_summary(tmp_path):
     montecarlo.update_summary(montecarlo.summary_row("ring", s, np.array([210, 214])), p)
     montecarlo.update_summary(montecarlo.summary_row("chain", s, np.array([190])), p)
     lines = p.read_text().splitlines()
-    assert lines[0] == "gate,stages,temp_C,method,samples,mean_mV,sigma_mV,min_mV,max_mV"
-    assert lines[1:] == ["inv_1,11,25,chain,1,190.0,nan,190,190", "inv_1,11,25,ring,2,212.0,2.8,210,214"]
+    assert lines[0] == "gate,stages,temp_C,method,samples,mean_mV,sigma_mV,min_mV,max_mV,provenance"
+    cur = provenance.CURRENT   # each row stamped with the fixes of the code that made it
+    assert lines[1:] == [f"inv_1,11,25,chain,1,190.0,nan,190,190,{cur}", f"inv_1,11,25,ring,2,212.0,2.8,210,214,{cur}"]
 
 
 # Per-stage / per-device fragments, rendered into the full decks; every other template is a deck.

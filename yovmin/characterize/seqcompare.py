@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from yovmin import kit
+from yovmin import kit, provenance
 from yovmin.characterize import constraint, load_frames
 from yovmin.spice import ngspice
 
@@ -334,9 +334,9 @@ def main(argv=None) -> int:
         if dest.exists():  # rows of other corners/netlists stay; these (corner, netlist) rows are replaced
             old = pd.read_csv(dest)
             keep = ~(old["corner"].isin(df["corner"]) & old["netlist"].isin(df["netlist"]))
-            df_all = pd.concat([old[keep], df], ignore_index=True)
+            df_all = pd.concat([old[keep], provenance.stamp(df)], ignore_index=True)
         else:
-            df_all = df
+            df_all = provenance.stamp(df)
         df_all.to_csv(dest, index=False, float_format="%.4g")
         print(df.to_string(index=False))
     if a.heldout:
@@ -346,6 +346,7 @@ def main(argv=None) -> int:
         summ = (pts.groupby(["corner", "netlist", "cell", "arc_type"])
                 .agg(n_points=("rel_err", "size"), median_rel_err=("rel_err", "median"),
                      worst_rel_err=("rel_err", "max"), worst_abs_err_ps=("abs_err_ps", "max")).reset_index())
+        summ = provenance.stamp(summ)
         summ.to_csv(out / "heldout_seq.csv", index=False, float_format="%.4g")
         print(summ.to_string(index=False))
     if a.recovery:

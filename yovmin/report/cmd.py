@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pandas as pd
 
+from yovmin import provenance
 from yovmin.characterize import combinational, frame_paths
-from yovmin.report import compare, heldout, plots
+from yovmin.report import compare, heldout, plots, unmet
 from yovmin.spice.cache import build_dir
 
 BOUND = {"extracted": 0.10, "schematic": 0.25}
@@ -42,10 +43,10 @@ def run_compare(args) -> int:
             drives.append(compare.drive_ratio(pts))
             print(out / "summary.csv")
     if args.csv and summaries:
-        allsum = pd.concat(summaries, ignore_index=True)
+        allsum = provenance.stamp(pd.concat(summaries, ignore_index=True))
         drive = pd.concat(drives, ignore_index=True)
         if Path(args.csv).exists():  # keep the rows of corners/netlists not compared in this run
-            allsum = merge_rows(pd.read_csv(args.csv), allsum)
+            allsum = merge_rows(pd.read_csv(args.csv), allsum)  # old rows keep their provenance
         if args.md and Path(args.md).exists():
             drive = merge_rows(read_drive_table(Path(args.md).read_text()), drive)
         Path(args.csv).parent.mkdir(parents=True, exist_ok=True)
@@ -158,6 +159,7 @@ def run_heldout(args) -> int:
 
 
 def add_parser(sub) -> None:
+    unmet.add_parser(sub)
     p = sub.add_parser("compare", help="compare our tables with the kit's at the same grid points")
     p.add_argument("--corner", nargs="+", required=True)
     p.add_argument("--netlist", nargs="+", default=["extracted", "schematic"])

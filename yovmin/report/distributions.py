@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
+from yovmin import provenance
 from yovmin.spice.cache import build_dir
 
 SUMMARY_COLUMNS = ["cell", "corner", "arc", "table", "slew", "load", "n", "mean", "sigma",
@@ -101,7 +102,7 @@ def collect(csv: Path) -> pd.DataFrame:
     files = sorted((build_dir() / "mc").glob("*/*.csv"))
     if not files:
         raise FileNotFoundError(f"no Monte Carlo samples under {build_dir() / 'mc'}")
-    s = summarise(pd.concat([pd.read_csv(f, keep_default_na=False) for f in files], ignore_index=True))
+    s = provenance.stamp(summarise(pd.concat([pd.read_csv(f, keep_default_na=False) for f in files], ignore_index=True)))
     csv = Path(csv)
     csv.parent.mkdir(parents=True, exist_ok=True)
     s.to_csv(csv, index=False)

@@ -88,6 +88,33 @@ def write_csv(records: list[Caught], path: Path) -> Path:
     return path
 
 
+# The brief's faults (spec/brief.toml [[faults]] names), recognised in a record's "fault | arc" text.
+BRIEF_FAULTS = (
+    ("nand3_nmos_length_doubled_on_worst_path", r"^nand3_1 nMOS .*length doubled on the worst path"),
+    ("ns_for_ps", r"^time_unit 1ns -> 1ps|ps numbers under time_unit 1ns"),
+    ("rise_fall_swapped_a21oi_2", r"swapped.*\| a21oi_2 "),
+    ("ln_for_log10", r"^ln substituted for log10"),
+    ("ci_rise_fall_swapped", r"rise.* and .*fall.* swapped"),
+    ("ci_unit_off_by_1000", r"^time_unit 1ns -> 1ps|ps numbers under time_unit 1ns|^capacitive_load_unit pf -> ff"),
+    ("ci_wrong_timing_sense", r"^timing_sense \w+ -> \w+"),
+    ("ci_transistor_length_doubled", r"nMOS .*length doubled|pMOS .*length doubled"),
+)
+
+
+def brief_faults(fault: str, arc: str = "") -> list[str]:
+    """The brief's fault names a planted fault stands for.
+
+    >>> brief_faults("cell_rise and cell_fall swapped (they differ by >= 61%)", "a21oi_2 B1->Y cell_rise/cell_fall")
+    ['rise_fall_swapped_a21oi_2', 'ci_rise_fall_swapped']
+    >>> brief_faults("nand3_1 nMOS X5 (gate C) length doubled on the worst path", "tt_025C_0v45 x -> y")
+    ['nand3_nmos_length_doubled_on_worst_path', 'ci_transistor_length_doubled']
+    >>> brief_faults("timing_sense negative_unate -> positive_unate")
+    ['ci_wrong_timing_sense']
+    """
+    text = f"{fault} | {arc} "
+    return [name for name, pat in BRIEF_FAULTS if re.search(pat, text)]
+
+
 # --- copies ----------------------------------------------------------------
 
 def fault_build(src: Path, dst: Path) -> Path:

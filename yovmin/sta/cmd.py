@@ -17,6 +17,7 @@ def default_lib(corner: str) -> Path:
 
 def merge_summary(rows: list[dict], path: Path) -> None:
     """Replace the rows of the same corner and design in reports/paths.csv, keep the others."""
+    from yovmin.provenance import COLUMN, CURRENT
     from yovmin.sta.correlate import SUMMARY_FIELDS
     old = []
     if path.exists():
@@ -24,13 +25,13 @@ def merge_summary(rows: list[dict], path: Path) -> None:
             old = list(csv.DictReader(f))
     keys = {(r["corner"], r["design"]) for r in rows}
     # rows written before the deck column: every replayed netlist then came from write_path_spice
-    keep = [{**r, "deck": r.get("deck") or "write_path_spice"} for r in old
+    keep = [{**r, "deck": r.get("deck") or "write_path_spice", COLUMN: r.get(COLUMN) or "base"} for r in old
             if (r["corner"], r["design"]) not in keys]
-    allrows = sorted(keep + [{k: r[k] for k in SUMMARY_FIELDS} for r in rows],
+    allrows = sorted(keep + [{**{k: r[k] for k in SUMMARY_FIELDS}, COLUMN: CURRENT} for r in rows],
                      key=lambda r: (r["corner"], r["design"], int(r["path"])))
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=list(SUMMARY_FIELDS))
+        w = csv.DictWriter(f, fieldnames=list(SUMMARY_FIELDS) + [COLUMN])
         w.writeheader()
         w.writerows(allrows)
 

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from yovmin.provenance import COLUMN, CURRENT
+
 from yovmin.spice import cache
 from yovmin.spice.cache import build_dir
 from yovmin.spice.ngspice import run_many
@@ -111,11 +113,12 @@ def update_summary(row: dict, path: Path | None = None) -> Path:
         with path.open() as f:
             rows = [r for r in csv.DictReader(f)
                     if tuple(r[k] for k in SUMMARY_FIELDS[:4]) != tuple(str(row[k]) for k in SUMMARY_FIELDS[:4])]
-    rows.append({k: str(row[k]) for k in SUMMARY_FIELDS})
+    rows = [{**r, COLUMN: r.get(COLUMN) or "base"} for r in rows]  # rows written before the column
+    rows.append({**{k: str(row[k]) for k in SUMMARY_FIELDS}, COLUMN: CURRENT})
     rows.sort(key=lambda r: (r["gate"], int(r["stages"]), float(r["temp_C"]), r["method"]))
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as f:
-        w = csv.DictWriter(f, SUMMARY_FIELDS, lineterminator="\n")
+        w = csv.DictWriter(f, SUMMARY_FIELDS + (COLUMN,), lineterminator="\n")
         w.writeheader()
         w.writerows(rows)
     return path
