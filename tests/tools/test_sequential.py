@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pandas as pd
 import pytest
 
 from conftest import need, use_build
@@ -20,6 +21,7 @@ pytestmark = pytest.mark.tools
 CORNER, NETLIST = "tt_025C_1v80", os.environ.get("YOVMIN_SEQ_NETLIST", "schematic")
 JOBS = os.environ.get("YOVMIN_TEST_JOBS", "2")  # ngspice processes for the reduced build
 CASES = Path(__file__).parents[1] / "cases"
+REPORTS = Path(__file__).parents[2] / "reports"
 
 
 @pytest.fixture(scope="module")
@@ -47,14 +49,25 @@ def test_flop_tables_are_physical(build):
         assert g["value"].is_monotonic_increasing and g["value"].iloc[0] > 0, table
     clr = _t(t, timing_type="clear", table="cell_fall").sort_values("j")
     assert clr["value"].is_monotonic_increasing and clr["value"].iloc[0] > 0
-    # data must be stable over a window of positive width around the clock edge
-    for table in ("rise_constraint", "fall_constraint"):
-        s = _t(t, timing_type="setup_rising", table=table)["value"].iloc[0]
-        h = _t(t, timing_type="hold_rising", table=table)["value"].iloc[0]
-        assert s + h > 0, (table, s, h)
-    rec = _t(t, timing_type="recovery_rising")["value"].iloc[0]
-    rem = _t(t, timing_type="removal_rising")["value"].iloc[0]
-    assert rec + rem > 0
+    ts_ps = kit.header(CORNER).time_scale_s * 1e12
+    # setup and hold at the smallest slews against our committed measurement of the same point
+    # (reports/seq_bounds_<netlist>.csv, tt_025C_1v80, 0.01/0.01 ns): within its measured absolute
+    # bound, the bisection interval plus half the spread between the 5 % and 20 % pushout criteria
+    # (schematic: setup rise 38.93 +- 10.86 ps, fall 83.85 +- 5.99; hold rise -21.71 +- 2.25, fall
+    # -38.93 +- 11.98).  A sign flip, a factor of 2 or a unit slip on any of them lands outside.
+    bounds = pd.read_csv(REPORTS / f"seq_bounds_{NETLIST}.csv")
+    assert len(bounds) == 4
+    for b in bounds.itertuples():
+        ours = _t(t, timing_type=b.timing_type, table=b.table, i=b.i, j=b.j)["value"].iloc[0] * ts_ps
+        assert abs(ours - b.value_ps) <= b.bound_ps, (b.timing_type, b.table, ours, b.value_ps, b.bound_ps)
+    # recovery and removal at 0.01/0.01 ns against reports/seq_recovery_<netlist>.csv (the same
+    # bisection, 1 ps resolution: bound 1 ps plus the 0.75 ps interval measured in seq_bounds)
+    r0 = pd.read_csv(REPORTS / f"seq_recovery_{NETLIST}.csv").query("i == 0 and j == 0").iloc[0]
+    step_ps = constraint.RESOLUTION_PS + float(bounds["bisection_interval_ps"].max())
+    rec = _t(t, timing_type="recovery_rising", i=0, j=0)["value"].iloc[0] * ts_ps
+    rem = _t(t, timing_type="removal_rising", i=0, j=0)["value"].iloc[0] * ts_ps
+    assert abs(rec - r0["recovery_pushout_ps"]) <= step_ps, (rec, r0["recovery_pushout_ps"])
+    assert abs(rem - r0["removal_ps"]) <= step_ps, (rem, r0["removal_ps"])
     mpw = _t(t, timing_type="min_pulse_width")
     assert len(mpw) == 3 and (mpw["value"] >= 0.01 / 0.6 - 1e-9).all()
 

@@ -3,7 +3,7 @@
 Every row is computed from the spec (``spec/brief.toml``, a copy of ``../shared/spec/brief.toml``
 made by ``make spec``) and the committed reports under ``reports/``; none is typed here.  Kinds:
 
-- ``figure``: a bound of the brief missed (kit medians, held-out worst, whole-path worst, a planted
+- ``figure``: a bound of the brief missed (kit medians pooled per arc type and per cell, held-out worst, whole-path worst, a planted
   fault not caught by value);
 - ``missing``: a row of the brief not built: a cell x corner x netlist x Liberty entry type that no
   committed report holds a value for, a VDDmin set with fewer samples than the brief's, a fault of
@@ -170,10 +170,11 @@ def kit_figures(spec: dict, reports: Path) -> list[Row]:
     rows = []
     kc = _read(reports, "kit_compare.csv")
     if kc is not None:
-        for r in kc[kc.cell == "ALL"].itertuples():
+        for r in kc.itertuples():   # pooled over the cells ("ALL", the brief's bound) and per cell
             bound = b[f"kit_median_{r.netlist}"]
+            cell = "" if r.cell == "ALL" else f"{r.cell} "
             if r.median_rel_err > bound:
-                rows.append(Row("figure", f"kit_median {r.netlist} {r.corner} {r.arc_type}",
+                rows.append(Row("figure", f"kit_median {r.netlist} {r.corner} {cell}{r.arc_type}",
                                 _pct(r.median_rel_err), f"{bound:.0%}", "reports/kit_compare.csv"))
     ks = _read(reports, "kit_compare_seq.csv")
     if ks is not None:

@@ -186,9 +186,8 @@ def correlate(design: Path, top: str, corner: Corner, lib: Path, n_paths: int = 
             deck = write_path_spice(setup, path, out, stubs).read_text()
         except ToolError as e:
             if "exit code -11" not in str(e):
-                skipped[path.index] = f"{path.start} -> {path.end} (not replayed: OpenSTA write_path_spice {e})"
-                _progress(f"path {path.index}: {skipped[path.index]}")
-                continue
+                raise ToolError(f"path {path.index} {path.start} -> {path.end}: OpenSTA write_path_spice "
+                                f"failed ({e}); no replay, no value") from None
             # write_path_spice segfaults on an arc whose input is not in the output's function
             # (ebufn_2 TE_B->Z): write the same netlist from our template (yovmin.sta.pathdeck)
             source = DECK_YOVMIN
@@ -201,6 +200,8 @@ def correlate(design: Path, top: str, corner: Corner, lib: Path, n_paths: int = 
         except ps.PathDeckError as e:
             if source != DECK_YOVMIN:
                 raise
+            # a disable arc has no replay (its Liberty delay is a departure into a test load): the
+            # path keeps its row with no SPICE value, and `yovmin unmet` lists it as not replayed
             replays = [r for r in replays if r.path.index != path.index]
             skipped[path.index] = f"{path.start} -> {path.end} (not replayed: {e})"
             _progress(f"path {path.index}: {skipped[path.index]}")

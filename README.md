@@ -5,7 +5,7 @@ and finds the minimum supply (VDDmin) at which logic still works.
 
 ```sh
 pip install -e '.[test]' && yovmin char --cell inv_1 --corner tt_025C_1v80
-python -m pytest -m "not slow"
+python -m pytest
 ```
 
 The first command installs the package and its Python dependencies and characterises inv_1 (extracted from the
@@ -36,8 +36,32 @@ no ngspice: results are cached per deck, so an interrupted sweep resumes where i
 
 ## Tests
 
-`python -m pytest -m "not slow"` runs unit tests (no tools), tool tests (marker `tools`: ngspice, magic, netgen,
-sta, yosys) and planted faults (marker `faults`). Long sweeps are behind the marker `slow` or make targets.
+`python -m pytest` runs unit tests (no tools), tool tests (marker `tools`: ngspice, magic, netgen, sta, yosys) and
+planted faults (marker `faults`); nothing is deselected or skipped. Long sweeps are make targets, not tests.
+
+## What is not met: `yovmin unmet`
+
+`yovmin unmet` (`make unmet`) prints one tab-separated row per item, `kind  item  measured  bound  source`, then
+`unmet: N`; CI prints it at its end. Every row is computed from `spec/brief.toml` (a copy of
+`../shared/spec/brief.toml` made by `make spec`; a unit test fails when they differ) and the committed reports:
+
+- `figure`: a bound of the brief missed: pooled kit medians per corner, netlist and arc type (`kit_compare.csv`,
+  and per cell and arc type for dfrtp_1/ebufn_2 in `kit_compare_seq.csv`), held-out worst errors
+  (`heldout*.csv`), whole-path worst errors per corner and design (`paths.csv`), a planted fault not caught by
+  value, or the brief's nand3_1 fault moving its path by no more than 10 % at the lowest characterised supply;
+- `missing`: a row of the brief not built: each cell x corner x netlist x Liberty entry type that no committed
+  report holds a value for (every shipped corner with both netlists; per temperature the spec's supplies and
+  0.05 V steps below them down to the supply where the cell stops switching, extracted), VDDmin sets (gate x
+  stages x temperature x ring/chain) with fewer than 100 samples, faults of the brief not planted, formats the
+  brief names that no module writes (SPEF), timed paths not replayed, temperatures without a near-threshold
+  delay distribution;
+- `stale`: committed result sets made before a fix that moves their numbers. The reports carry a `provenance`
+  column (`yovmin/provenance.py`: `base`, then `sd_once` = source/drain resistance counted once, which applies
+  to extracted netlists only); writers stamp new rows with the newest fix;
+- `next`: the next release's items until a report of the same name exists.
+
+A test of a figure that is not met asserts "met, or on this list" (computed, never typed). `make release
+VERSION=x.y.z` refuses, printing the list, while it holds a row.
 
 ## Packages
 
