@@ -165,7 +165,9 @@ Which committed reports come from the fixed extraction (S/D resistance counted o
   source, one subckt per stage with the gate, its side-input sources and the net's other cells as loads, from
   `LOAD` lines of `paths.tcl`) and replayed by the same code and `.meas`; the enable stage's data input changes
   while the output is released, so the output leaves the opposite rail as in characterisation. A disable arc
-  is not replayed (its Liberty delay is a departure into a test load; a capacitor never moves). The `deck`
+  is not replayed (its Liberty delay is a departure into a test load; a capacitor never moves): its path keeps its
+  row with no SPICE value and `yovmin unmet` lists it as not replayed; any other write_path_spice failure is an
+  error naming the path. The `deck`
   column of `reports/paths.csv` names each path's netlist origin. `python -m yovmin.sta.pathslew --corner C --top TOP` re-looks-up every stage of the correlated paths through report_dcalc at the slews of the path's own arcs, propagated stage by stage (OpenSTA keeps per pin the largest slew of every arc into the net), to tell graph-based slew pessimism from table error (combinational stages).
 - `tests/faults/` plants faults into copies of our Liberty and netlists (time unit off by 1000, capacitance unit off by
   1000, rise/fall swapped on an a21oi_2 arc, a wrong timing_sense, a doubled transistor length, the nand3_1 nMOS length
