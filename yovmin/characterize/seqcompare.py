@@ -342,7 +342,7 @@ def main(argv=None) -> int:
     if a.heldout:
         pts = pd.concat([heldout(c, a.corner, n, workers=a.jobs) for n in a.netlist
                          for c in ("dfrtp_1", "ebufn_2")], ignore_index=True)
-        pts.to_csv(out / "heldout_seq_points.csv", index=False, float_format="%.5g")
+        provenance.stamp(pts).to_csv(out / "heldout_seq_points.csv", index=False, float_format="%.5g")
         summ = (pts.groupby(["corner", "netlist", "cell", "arc_type"])
                 .agg(n_points=("rel_err", "size"), median_rel_err=("rel_err", "median"),
                      worst_rel_err=("rel_err", "max"), worst_abs_err_ps=("abs_err_ps", "max")).reset_index())
@@ -352,19 +352,19 @@ def main(argv=None) -> int:
     if a.recovery:
         for n in a.netlist:
             r = recovery_study(a.corner, n, workers=a.jobs)
-            r.to_csv(out / f"seq_recovery_{n}.csv", index=False, float_format="%.4g")
+            provenance.stamp(r).to_csv(out / f"seq_recovery_{n}.csv", index=False, float_format="%.4g")
             print(r.to_string(index=False))
     if a.removal_probe:
         for n in a.netlist:
             r = removal_study(out / f"seq_recovery_{n}.csv", a.corner, n, workers=a.jobs)
-            r.to_csv(out / f"seq_removal_probe_{n}.csv", index=False, float_format="%.4g")
+            provenance.stamp(r).to_csv(out / f"seq_removal_probe_{n}.csv", index=False, float_format="%.4g")
             print(r.to_string(index=False))
     if a.sensitivity:
         for n in a.netlist:
             s = sensitivity(a.corner, n, workers=a.jobs)
             b = bounds(s)
-            s.to_csv(out / f"seq_pushout_{n}.csv", index=False, float_format="%.4g")
-            b.to_csv(out / f"seq_bounds_{n}.csv", index=False, float_format="%.4g")
+            provenance.stamp(s).to_csv(out / f"seq_pushout_{n}.csv", index=False, float_format="%.4g")
+            provenance.stamp(b).to_csv(out / f"seq_bounds_{n}.csv", index=False, float_format="%.4g")
             print(b.to_string(index=False))
     return 0
 

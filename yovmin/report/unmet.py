@@ -333,6 +333,13 @@ STALE_GROUPS = {  # report: columns naming one result set
 
 def stale_rows(reports: Path) -> list[Row]:
     rows = []
+    for p in sorted(reports.glob("seq_*_*.csv")):   # one netlist per file, named in its stem
+        d = pd.read_csv(p, keep_default_na=False, dtype=str)
+        net = p.stem.rsplit("_", 1)[1]
+        tags = [t for tag in d.get(provenance.COLUMN, pd.Series([""] * len(d))) for t in provenance.stale(tag, net)]
+        for fix in dict.fromkeys(tags):
+            rows.append(Row("stale", p.name, f"{tags.count(fix)} of {len(d)} rows before {fix}", f"made with {fix}",
+                            f"reports/{p.name}"))
     for name, keys in STALE_GROUPS.items():
         d = _read(reports, name)
         if d is None:
