@@ -48,15 +48,18 @@ OPTIONS_RETRY = "reltol=1e-4 noinit gmin=2e-15"
 gmin.  Whether an op converges is erratic in gmin: xnor2_1 extracted at ff_n40C_1v65 and
 ff_n40C_1v76, A&B high, the transient's initial op failed every method at 1e-15 and 8e-16 S and
 converged at 5e-16 and 2e-15 S; that point's cell_fall read 99.779 / 99.749 ps at 5e-16 / 2e-15 S
-(0.03 %).  A second failure is an error naming the deck."""
+(0.03 %).  A failure after OP_RETRIES reruns is an error naming the deck."""
+OP_RETRIES = 1  # whole-session reruns at OPTIONS_RETRY after a transient-op fallback
 OWN_PASSES = 4  # own-window probe passes until each probe point's step fits its transition
 OWN_TOL = 1.2   # ... within 20 %: estimates converge from above (a coarse step widens a crossing)
-PROBE_GROWTH, PROBE_TRIES = 10.0, 8  # 8: cold near-threshold corners need up to 1e7 x the first guess
+# Uniform probe sessions: at most PROBE_TRIES, the window grown PROBE_GROWTH-fold between them (7
+# growths: cold near-threshold corners need up to 1e7 x the first guess); running out is an error
+# naming the last deck ("did not settle": the output never crossed inside the largest window).
+PROBE_GROWTH, PROBE_TRIES = 10.0, 8
 STEPS_PER_EDGE = 200   # max step = (ramp + expected delay) / 200: transitions at slow ramps need it
 STEPS_PER_TRANSITION = 50  # and <= the point's unfloored transition estimate / 50 (small points)
 WINDOW_MARGIN = 3.0    # each edge is followed by 3 x the point's expected |delay| + transition
 TIME_DIGITS = 15  # 9 merged t1 and t1 + ramp at 0.20 V (1.45 s + 2.5 ns): probe cell_rise never landed
-SESSION_TIMEOUT_S = 6 * 3600  # fa_1 extracted: 882 points ran > 1 h on a loaded 8-core machine
 
 
 def snippet(name: str, values: dict) -> str:
@@ -262,9 +265,10 @@ def point_window(s: Setup, exp: Expect, slew: float, load: float) -> tuple[dict,
     return settle, est, tr
 
 
-def _probe_session(s: Setup, pts: list[tuple[int, float, float, float, float, float]], tag: str) -> dict:
-    """Run probe points [(arc index, slew, load, settle, est, tr)]; {(arc, slew, load): {measure
-    table: value}} plus the step each output edge used (keys "_step_rise", "_step_fall")."""
+def _probe_session(s: Setup, pts: list[tuple[int, float, float, float, float, float]],
+                   tag: str) -> tuple[dict, Path]:
+    """Run probe points [(arc index, slew, load, settle, est, tr)]; ({(arc, slew, load): {measure
+    table: value}} plus the step each output edge used (keys "_step_rise", "_step_fall"), the deck)."""
     blocks, names = [], {}
     for k, (a, slew, load, settle, est, tr) in enumerate(pts):
         b, n = tran_block(s, s.arcs[a], k, slew, load, settle, est, tr)
@@ -274,13 +278,13 @@ def _probe_session(s: Setup, pts: list[tuple[int, float, float, float, float, fl
             names[m] = (a, slew, load, t, step_s(s.ramp_s(slew), per_edge(est, e), per_edge(tr, e)))
     job = ngspice.Job(f"probe_{s.cell}", s.deck(blocks), tuple(names),
                       label=f"probe {tag} {s.cell} {s.corner} {s.netlist} ({len(blocks)} points)")
-    res = ngspice.run(job, timeout_s=SESSION_TIMEOUT_S)
+    res = ngspice.run(job)
     out: dict = {}
     for m, (a, slew, load, t, step) in names.items():
         r = out.setdefault((a, slew, load), {})
         r[t] = res[m]
         r["_step_" + edge_of(t)] = step
-    return out
+    return out, cache.entry(job.deck) / f"{job.name}.sp"
 
 
 def _expects(s: Setup, grids: dict, got: dict) -> dict[int, Expect]:
@@ -313,31 +317,33 @@ def probe_both(s: Setup, grids: dict | None = None) -> tuple[dict[int, float], d
     pts = [(a, grids[a][0][i], grids[a][1][j]) for a in range(len(s.arcs))
            for i in probe_positions(len(grids[a][0])) for j in probe_positions(len(grids[a][1]))]
     window = probe_guess_s(s.vdd)
-    for _ in range(PROBE_TRIES):
-        try:
-            got = _probe_session(s, [(a, x, y, window, window, None) for a, x, y in pts], "uniform")
-        except ngspice.SimulationError as e:
-            if e.measure is None:
-                raise
+    for tries in range(PROBE_TRIES):
+        if tries:
             window *= PROBE_GROWTH
+        try:
+            got, deck = _probe_session(s, [(a, x, y, window, window, None) for a, x, y in pts], "uniform")
+        except ngspice.SimulationError as e:
+            if e.measure is None:   # not a missed crossing (failed op, crash, hung): the deck's own error
+                raise
+            deck = e.deck
             continue
         if max(abs(v) for r in got.values() for k, v in r.items() if not k.startswith("_")) < 0.5 * window:
             break
-        window *= PROBE_GROWTH
     else:
-        raise ngspice.SimulationError(Path(f"probe_{s.cell}"), Path("-"), None,
-                                      f"probe of {s.cell} at {s.corner} did not settle in {window:.3g} s")
+        raise ngspice.SimulationError(deck, deck.with_suffix(".log"), None,
+                                      f"probe of {s.cell} at {s.corner} did not settle in {window:.3g} s "
+                                      f"({PROBE_TRIES} windows, each {PROBE_GROWTH:g}x the last)")
     exp = _expects(s, grids, got)
     for n in range(OWN_PASSES):
-        got = _probe_session(s, [(a, x, y, *point_window(s, exp[a], x, y)) for a, x, y in pts],
-                             f"own-window {n + 1}")
+        got, deck = _probe_session(s, [(a, x, y, *point_window(s, exp[a], x, y)) for a, x, y in pts],
+                                   f"own-window {n + 1}")
         exp = _expects(s, grids, got)
         # consistent once every probe point's step resolved its own (faster) transition
         if all(r[f"_step_{e}"] <= abs(r[f"{e}_transition"]) / STEPS_PER_TRANSITION * OWN_TOL
                for r in got.values() for e in EDGES):
             break
     else:
-        raise ngspice.SimulationError(Path(f"probe_{s.cell}"), Path("-"), None,
+        raise ngspice.SimulationError(deck, deck.with_suffix(".log"), None,
                                       f"probe of {s.cell} at {s.corner}: transitions still under "
                                       f"{STEPS_PER_TRANSITION} steps after {OWN_PASSES} own-window passes")
     slowest = {a: 2 * float(max(e.delay.max(), e.tran.max())) for a, e in exp.items()}
@@ -399,16 +405,19 @@ def characterize(cell: str, corner: str, netlist: str = "extracted", ref_corner:
         raise ValueError(f"{cell} is not a combinational cell yovmin characterises "
                          f"({', '.join(COMB_CELLS)})")
     ref = ref_corner or kit_ref(corner)
-    try:
-        return _characterize(Setup(cell, corner, netlist, ref), grids)
-    except ngspice.SimulationError as e:
-        if "transient op" not in e.why:
-            raise
-        print(f"[yovmin] char: {cell} {corner} {netlist}: {e.why} in {e.deck}; rerun whole with "
-              f"{OPTIONS_RETRY}", file=sys.stderr, flush=True)
-    timing, pins, leak, info = _characterize(Setup(cell, corner, netlist, ref, OPTIONS_RETRY), grids)
-    info["options"] = OPTIONS_RETRY
-    return timing, pins, leak, info
+    for k in range(OP_RETRIES + 1):
+        options = OPTIONS_RETRY if k else OPTIONS
+        try:
+            timing, pins, leak, info = _characterize(Setup(cell, corner, netlist, ref, options), grids)
+        except ngspice.SimulationError as e:
+            if "transient op" not in e.why or k == OP_RETRIES:
+                raise   # names the deck; after OP_RETRIES reruns a transient op is an error, no value
+            print(f"[yovmin] char: {cell} {corner} {netlist}: {e.why} in {e.deck}; rerun whole with "
+                  f"{OPTIONS_RETRY}", file=sys.stderr, flush=True)
+            continue
+        if k:
+            info["options"] = options
+        return timing, pins, leak, info
 
 
 def _characterize(s: Setup, grids):
@@ -421,7 +430,7 @@ def _characterize(s: Setup, grids):
     leak_job = ngspice.Job(f"leak_{cell}", s.deck(leak_blocks, dc=True), tuple(leak_names),
                            label=f"{cell} {corner} {netlist} leakage ({len(leak_blocks)} states)")
     try:   # the short leakage session first: a failed operating point stops the cell before its probes
-        leak = leakage.frame(s, ngspice.run(leak_job, timeout_s=SESSION_TIMEOUT_S), leak_names)
+        leak = leakage.frame(s, ngspice.run(leak_job), leak_names)
     except ValueError as e:
         d = cache.entry(leak_job.deck)
         raise ngspice.SimulationError(d / f"{leak_job.name}.sp", d / f"{leak_job.name}.log", None, str(e)) from None
@@ -436,7 +445,7 @@ def _characterize(s: Setup, grids):
     job = ngspice.Job(f"comb_{cell}", s.deck(blocks + cap_blocks), expect,
                       label=f"{cell} {corner} {netlist} ({len(blocks)} points)")
     try:
-        res = ngspice.run(job, timeout_s=SESSION_TIMEOUT_S)
+        res = ngspice.run(job)
     except ngspice.SimulationError as e:
         if e.measure in rows:   # the probes switched: a miss here is the window, not the cell
             arc, table, i, j, slew, load = rows[e.measure]

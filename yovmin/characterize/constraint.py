@@ -14,6 +14,7 @@ that failed, so the true boundary lies between them.
 from __future__ import annotations
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from yovmin.characterize import seqdeck
 from yovmin.corners import Corner
@@ -24,7 +25,7 @@ PUSHOUT = 0.10
 RESOLUTION_PS = 1.0
 TSTEP_S = 5e-12
 # A bisection session whose transient dies with "Timestep too small" is run again whole with the
-# next step factor (never given a value).  Measured: hold rise and removal at slews (1.5, 1.5)
+# next step factor (never given a value): len(TSTEP_RETRY) - 1 = 2 reruns, then an error naming the deck.  Measured: hold rise and removal at slews (1.5, 1.5)
 # died at the clock's falling-edge breakpoint (t = 25.77 ns) only after an earlier transient in
 # the same session (the same iteration alone passes); with tstep 4 or 4.5 ps the pair passes.
 TSTEP_RETRY = (1.0, 0.8, 0.9)
@@ -191,28 +192,28 @@ def passes(result: dict, x_s: float) -> bool:
 
 def run_points(makers: dict, workers: int, what: str) -> dict:
     """Run bisection decks ``makers[name](tstep_factor) -> Job``; a deck that died with
-    "Timestep too small" is rerun with the next factor of TSTEP_RETRY; any other failure, or
-    the last factor failing, is raised naming the deck."""
-    from yovmin.spice import cache, ngspice
+    "Timestep too small" is rerun with the next factor of TSTEP_RETRY; any other failure (a
+    hung session included), or the last factor failing, is raised: the deck's own error."""
+    from yovmin import guard
+    from yovmin.spice import ngspice
     out, pending = {}, dict(makers)
     for k, factor in enumerate(TSTEP_RETRY):
         jobs = {n: mk(factor) for n, mk in pending.items()}
-        try:
-            res = ngspice.run_many(list(jobs.values()), workers, what=what if k == 0 else f"{what} (retry {k})")
-        except ngspice.SimulationError:
-            res = {}
+        failed: dict = {}
+        res = ngspice.run_many(list(jobs.values()), workers, what=what if k == 0 else f"{what} (retry {k})",
+                               failures=failed)
         pending = {}
         for n, jb in jobs.items():
-            hit = res.get(jb.name) or cache.load(jb.deck)
-            if hit is not None:
-                out[n] = hit
+            if jb.name in res:
+                out[n] = res[jb.name]
                 continue
-            log = cache.entry(jb.deck) / f"{jb.name}.log"
-            if k + 1 < len(TSTEP_RETRY) and log.exists() and "timestep too small" in log.read_text().lower():
+            e = failed[jb.name]
+            log = Path(e.log)
+            small = log.exists() and "timestep too small" in log.read_text().lower()
+            if k + 1 < len(TSTEP_RETRY) and small and guard.HUNG not in e.why:
                 pending[n] = makers[n]
             else:
-                ngspice.run(jb)  # raises the deck's own error (naming deck and log)
-                raise ngspice.SimulationError(cache.entry(jb.deck) / f"{jb.name}.sp", log, None, "no result")
+                raise e
         if not pending:
             return out
     return out

@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
+from yovmin import guard
 from yovmin.corners import Corner
 from yovmin.spice.cache import build_dir
 from yovmin.spice.ngspice import SimulationError
@@ -42,9 +43,9 @@ def corners(temps=TEMPS_C, supplies=SUPPLIES_V) -> list[str]:
 def stops_switching(e: SimulationError) -> bool:
     """A measure that found no crossing in a deck that ran to its end, or a probe / FO4 run whose
     window grew to its limit: the output did not cross its threshold.  A killed or crashed ngspice
-    (non-zero exit, timeout) or a convergence failure is not a cell that stops switching: at
-    tt_n40C_0v60 a session ended by SIGTERM ('ngspice exited -15') was reported as inv_1 and
-    nand3_1 stopping there.
+    (non-zero exit, stopped as hung by ``guard``) or a convergence failure is not a cell that stops
+    switching: at tt_n40C_0v60 a session ended by SIGTERM ('ngspice exited -15') was reported as
+    inv_1 and nand3_1 stopping there.
 
     >>> from pathlib import Path
     >>> err = lambda m, why: SimulationError(Path("d.sp"), Path("d.log"), m, why)
@@ -56,7 +57,12 @@ def stops_switching(e: SimulationError) -> bool:
     True
     >>> stops_switching(err("cell_fall__0", "doAnalyses: TRAN:  Timestep too small"))
     False
+    >>> from yovmin import guard
+    >>> stops_switching(err(None, guard.hung_message("the session")))
+    False
     """
+    if guard.HUNG in e.why:
+        return False
     if e.why == "measurement failed (no value)":
         return True
     return any(k in e.why for k in ("did not settle", "does not switch", "stops switching"))

@@ -11,11 +11,10 @@ where it lies; the reduced netlist and netgen's report go under build/.
 from __future__ import annotations
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from yovmin import kit
+from yovmin import guard, kit
 
 
 class LVSError(RuntimeError):
@@ -128,9 +127,12 @@ def _netgen(cell: str, netlist: Path, report: Path) -> str:
     cmd = ["netgen", "-batch", "lvs", f"{netlist} {full}", f"{kit.spice_netlist()} {full}",
            str(kit.netgen_setup()), str(report)]
     try:
-        proc = subprocess.run(cmd, cwd=report.parent, capture_output=True, text=True, timeout=600)
+        proc = guard.run(cmd, f"netgen lvs of {netlist.name}", cwd=report.parent, capture_output=True, text=True)
     except FileNotFoundError:
         raise LVSError(cell, "netgen not found on PATH") from None
+    except guard.Hung as e:
+        (report.parent / f"{report.stem}.log").write_text(e.output + f"\n{e}\n")
+        raise LVSError(cell, str(e), report) from None
     (report.parent / f"{report.stem}.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not report.exists():
         raise LVSError(cell, f"netgen exited {proc.returncode} without a report", report)

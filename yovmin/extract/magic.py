@@ -19,7 +19,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from yovmin import kit
+from yovmin import guard, kit
 from yovmin.extract import lvs, netlist_dir
 from yovmin.spice.cache import build_dir
 
@@ -61,12 +61,13 @@ def run_magic(cell: str, work: Path) -> Path:
     env = dict(os.environ, YOVMIN_CELL=full)
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(TCL)]
     try:
-        proc = subprocess.run(cmd, cwd=work, env=env, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, timeout=600)
+        proc = guard.run(cmd, f"magic script {TCL.name} on {full}", cwd=work, env=env, capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise ExtractionError(cell, "magic not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ExtractionError(cell, "magic did not finish in 600 s") from None
+    except guard.Hung as e:
+        log.write_text(e.output + f"\n{e}\n")
+        raise ExtractionError(cell, str(e), log) from None
     text = proc.stdout + proc.stderr
     log.write_text(text)
     fail = re.search(r"^YOVMIN_FAIL (.*)$", text, re.M)

@@ -8,13 +8,13 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
+from yovmin import guard
 from yovmin.spice import cache
 
 RUNS = 0  # ngspice processes started by this Python process (tests count them)
@@ -100,8 +100,11 @@ def _parse(log_text: str) -> tuple[dict, list[str]]:
     return results, empty
 
 
-def run(job: Job, timeout_s: float = 3600) -> dict:
-    """Run one deck (or return its cached results)."""
+def run(job: Job) -> dict:
+    """Run one deck (or return its cached results).
+
+    No time limit decides anything here: a session that runs past the hung-process guard
+    (``guard.HUNG_AFTER_S``) is an error naming the deck, with what it had written in the log."""
     global RUNS
     hit = cache.load(job.deck)
     if hit is not None:
@@ -115,10 +118,11 @@ def run(job: Job, timeout_s: float = 3600) -> dict:
     RUNS += 1
     t0 = time.perf_counter()
     try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=d, env=env, capture_output=True,
-                              text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(deck, log, None, f"did not finish in {timeout_s:.0f} s") from None
+        proc = guard.run(["ngspice", "-b", deck.name], f"ngspice deck {deck.name}", cwd=d, env=env,
+                         capture_output=True, text=True)
+    except guard.Hung as e:
+        log.write_text(e.output + f"\n{e}\n")
+        raise SimulationError(deck, log, None, guard.hung_message("the session")) from None
     text = proc.stdout + proc.stderr
     log.write_text(text)
     wall = time.perf_counter() - t0
@@ -156,11 +160,14 @@ def _run_one(job: Job) -> dict:
     return run(job)
 
 
-def run_many(jobs: list[Job], workers: int = 1, what: str = "decks") -> dict[str, dict]:
+def run_many(jobs: list[Job], workers: int = 1, what: str = "decks",
+             failures: dict | None = None) -> dict[str, dict]:
     """Run jobs over a process pool; progress (label, done/total) on stderr.
 
     Finished decks are cached as they complete, so an interrupted sweep resumes.
-    The first failure is raised after the others have finished.
+    The first failure is raised after the others have finished, unless ``failures`` is
+    given: then each failed job's error is put there under the job's name and nothing is raised
+    (for a caller that reruns some failures, e.g. the constraint bisection's smaller step).
     """
     out, errors = {}, []
     total = len(jobs)
@@ -169,7 +176,7 @@ def run_many(jobs: list[Job], workers: int = 1, what: str = "decks") -> dict[str
             try:
                 out[job.name] = run(job)
             except SimulationError as e:
-                errors.append(e)
+                errors.append((job.name, e))
             _progress(what, job, i, total)
     else:
         with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -179,10 +186,12 @@ def run_many(jobs: list[Job], workers: int = 1, what: str = "decks") -> dict[str
                 try:
                     out[job.name] = f.result()
                 except SimulationError as e:
-                    errors.append(e)
+                    errors.append((job.name, e))
                 _progress(what, job, i, total)
-    if errors:
-        raise errors[0]
+    if failures is not None:
+        failures.update(errors)
+    elif errors:
+        raise errors[0][1]
     return out
 
 

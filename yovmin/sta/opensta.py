@@ -9,10 +9,11 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pandas as pd
+
+from yovmin import guard
 
 TCL = Path(__file__).parent / "tcl"
 
@@ -21,13 +22,17 @@ class StaError(RuntimeError):
     pass
 
 
-def sta(script: str, env: dict, timeout_s: float = 600) -> str:
-    """Run ``sta -no_init -no_splash -exit tcl/<script>`` with ``env`` added; return its output."""
+def sta(script: str, env: dict) -> str:
+    """Run ``sta -no_init -no_splash -exit tcl/<script>`` with ``env`` added; return its output.
+    A run past the hung-process guard is an error naming the script (``guard``)."""
     exe = shutil.which("sta")
     if exe is None:
         raise StaError("OpenSTA (sta) not on PATH")
-    proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(TCL / script)],
-                          env=dict(os.environ, **env), capture_output=True, text=True, timeout=timeout_s)
+    try:
+        proc = guard.run([exe, "-no_init", "-no_splash", "-exit", str(TCL / script)], f"sta script {script}",
+                         env=dict(os.environ, **env), capture_output=True, text=True)
+    except guard.Hung as e:
+        raise StaError(f"{e} (inputs {env})") from None
     out = proc.stdout + proc.stderr
     bad = [l for l in out.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
     if proc.returncode != 0 or bad:

@@ -4,10 +4,9 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from yovmin import kit
+from yovmin import guard, kit
 
 TCL = Path(__file__).parent / "tcl"
 
@@ -31,8 +30,11 @@ def map_design(design: Path, top: str, lib: Path, out: Path, allowed: list[str])
     out.parent.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, YOVMIN_LIB=str(lib), YOVMIN_DESIGN=str(design), YOVMIN_TOP=top,
                YOVMIN_OUT=str(out), YOVMIN_DONT_USE=" ".join(dont))
-    proc = subprocess.run([exe, "-q", "-c", str(TCL / "yosys_map.tcl")], env=env, capture_output=True,
-                          text=True, timeout=600)
+    try:
+        proc = guard.run([exe, "-q", "-c", str(TCL / "yosys_map.tcl")], f"yosys script yosys_map.tcl on {design}",
+                         env=env, capture_output=True, text=True)
+    except guard.Hung as e:
+        raise YosysError(str(e)) from None
     if proc.returncode != 0:
         raise YosysError(f"yosys map of {design} onto {lib} failed: {(proc.stdout + proc.stderr)[-800:]}")
     stat = Path(str(out) + ".stat").read_text()

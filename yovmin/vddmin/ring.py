@@ -56,6 +56,11 @@ CONFIRM_FACTOR = 4
 GMIN_S = 1e-15
 VNTOL_V = 1e-4  # Newton voltage tolerance in ring/chain decks; measured reason in decks/ring.sp
 STAGE_DELAY_GUESS_S = 0.2e-6  # per stage at V_START, 25 C; the deck quadruples the window up to 3 times
+# Window growths at V_START before a ring that never oscillated is an error naming the deck
+# ("no_oscillation_at_start", see parse).  The count is written in decks/ring.sp as
+# "if tries gt 3" (a placeholder there would re-key every cached ring deck);
+# tests/unit/test_count_limits.py checks that the two agree.
+START_WINDOW_GROWTHS = 3
 
 
 @dataclass(frozen=True)
