@@ -15,6 +15,14 @@ from yovmin.extract.magic import ExtractionError
 from yovmin.kit import KitError
 from yovmin.spice.deck import DeckError
 from yovmin.spice.ngspice import SimulationError
+from yovmin.sta.correlate import ToolError
+from yovmin.sta.opensta import StaError
+from yovmin.sta.yosys import YosysError
+
+# Errors that name their bad input (cell, corner, kit, deck, script, missing file) in their message:
+# printed as one line, no traceback.  FileNotFoundError: our own "no Liberty ...: run yovmin char first".
+CLEAR_ERRORS = (KitError, SimulationError, DeckError, ExtractionError, LVSError, ValueError,
+                FileNotFoundError, StaError, YosysError, ToolError)
 
 STAGES = ("extract", "characterize", "liberty", "report", "sta", "vddmin", "subvt")
 
@@ -33,7 +41,7 @@ def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
     try:
         return int(args.func(args) or 0)
-    except (KitError, SimulationError, DeckError, ExtractionError, LVSError, ValueError) as e:
+    except CLEAR_ERRORS as e:
         print(f"yovmin: error: {e}", file=sys.stderr)
         return 2
 

@@ -34,7 +34,7 @@ def run(args) -> int:
             try:
                 e = f.result()
             except (magic.ExtractionError, LVSError, kit.KitError) as err:
-                failed.append(cell)
+                failed.append(f"{cell} ({err})")
                 print(f"{cell:<10} {'-':>7} {'-':>4} {'-':>5} {'-':>5}  FAILED: {err}", flush=True)
             else:
                 note = " (up to date)" if e.reused else ""

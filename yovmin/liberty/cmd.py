@@ -2,13 +2,14 @@
 from __future__ import annotations
 
 from yovmin.liberty.merge import merge, merge_corner
+from yovmin.liberty.write import merged_lib_path
 
 
 def run(args) -> int:
     if args.inputs:
-        print(merge(args.inputs, args.corner, args.output))
+        print(merge(args.inputs, args.corner, args.output or merged_lib_path(args.corner, args.netlist)))
     else:
-        print(merge_corner(args.corner, args.netlist))
+        print(merge_corner(args.corner, args.netlist, args.output))
     return 0
 
 

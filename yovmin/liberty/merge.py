@@ -18,10 +18,17 @@ HEADER_KEYS = ("time_unit", "capacitive_load_unit", "nom_voltage", "nom_temperat
                "default_operating_conditions")
 
 
+class MergeError(ValueError):
+    """Nothing (or a file that is not there) to merge: names the corner and the folder or files."""
+
+
 def merge(paths: list[Path], corner: str, out: Path) -> Path:
     """Merge the per-cell libraries ``paths`` (all at ``corner``) into ``out``."""
     if not paths:
-        raise FileNotFoundError(f"no per-cell Liberty files to merge for corner {corner}")
+        raise MergeError(f"no per-cell Liberty files to merge for corner {corner}")
+    missing = [str(p) for p in paths if not Path(p).is_file()]
+    if missing:
+        raise MergeError(f"per-cell Liberty not found for corner {corner}: {', '.join(missing)}")
     cells, first = [], None
     for p in sorted(paths):
         lib = parse_liberty(Path(p).read_text())
@@ -42,7 +49,13 @@ def merge(paths: list[Path], corner: str, out: Path) -> Path:
     return out
 
 
-def merge_corner(corner: str, netlist: str) -> Path:
+def merge_corner(corner: str, netlist: str, out: Path | None = None) -> Path:
+    """Merge every per-cell Liberty of ``corner`` under the build folder (what ``make lib`` does);
+    an empty or missing folder is an error naming it and the command that fills it."""
     from yovmin.liberty.write import cell_lib_path
     d = cell_lib_path("x", corner, netlist).parent
-    return merge(sorted(d.glob("*.lib")), corner, merged_lib_path(corner, netlist))
+    libs = sorted(d.glob("*.lib"))
+    if not libs:
+        raise MergeError(f"no per-cell Liberty for corner {corner} ({netlist}) in {d}: run "
+                         f"`yovmin char --corner {corner} --netlist {netlist}` first")
+    return merge(libs, corner, out or merged_lib_path(corner, netlist))
