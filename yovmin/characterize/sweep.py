@@ -22,7 +22,7 @@ import pandas as pd
 
 from yovmin import guard
 from yovmin.corners import Corner
-from yovmin.spice.cache import build_dir
+from yovmin.spice.cache import build_dir, relative_to_build
 from yovmin.spice.ngspice import SimulationError
 
 TEMPS_C = (-40, 25, 125)
@@ -68,6 +68,12 @@ def stops_switching(e: SimulationError) -> bool:
     return any(k in e.why for k in ("did not settle", "does not switch", "stops switching"))
 
 
+def failure_message(cell: str, corner: str, stops: bool, e: SimulationError) -> str:
+    """A status row's message: where the chain stopped and the deck's error, its paths relative to
+    the build folder (reports/sweep_status.csv is committed: no path of the build machine)."""
+    return relative_to_build(f"{cell} {'stops switching' if stops else 'fails'} at {corner}: {e}")
+
+
 def chain(cell: str, temp_C: float, supplies: list[float], netlist: str, heldout: bool) -> list[dict]:
     """One cell at one temperature, supplies descending, until it stops switching."""
     from yovmin.characterize.cmd import char_one
@@ -93,7 +99,7 @@ def chain(cell: str, temp_C: float, supplies: list[float], netlist: str, heldout
             # row says which and names the deck, the chain stops, and the other chains go on.
             stops = stops_switching(e)
             row.update(status="stops_switching" if stops else "error", char_s=time.perf_counter() - t0,
-                       message=f"{cell} {'stops switching' if stops else 'fails'} at {corner}: {e}")
+                       message=failure_message(cell, corner, stops, e))
             print(f"[yovmin] sweep: {row['message']}", file=sys.stderr, flush=True)
             rows.append(row)
             why = "stops switching" if stops else "failed"
@@ -299,6 +305,7 @@ def main(argv=None) -> int:
         return 0
     if a.report_only:
         st = pd.read_csv(status_path(), keep_default_na=False, na_values=[""])
+        st["message"] = st["message"].fillna("").map(relative_to_build)   # rows written before the fix
         st.to_csv("reports/sweep_status.csv", index=False)
         ho = write_heldout(Path(a.heldout_csv), a.netlist) if a.heldout_csv else None
         mcp = Path("reports/delay_mc.csv")

@@ -17,6 +17,22 @@ def build_dir() -> Path:
     return Path(os.environ.get("YOVMIN_BUILD", "build")).resolve()
 
 
+def relative_to_build(text: str, build: Path | None = None, pdk_root: str | None = None) -> str:
+    """``text`` with the build folder (default ``build_dir()``) written ``build`` and $PDK_ROOT's value
+    written ``$PDK_ROOT``: a committed report names a deck where any clone finds it, not a path of
+    the build machine.
+
+    >>> relative_to_build("ngspice deck /w/b/cache/6d1f/fo4.sp: ... (log: /w/b/cache/6d1f/fo4.log); "
+    ...                   "kit not found: /opt/pdk/nokit", Path("/w/b"), "/opt/pdk")
+    'ngspice deck build/cache/6d1f/fo4.sp: ... (log: build/cache/6d1f/fo4.log); kit not found: $PDK_ROOT/nokit'
+    """
+    text = text.replace(str(build or build_dir()) + os.sep, "build/")
+    root = (os.environ.get("PDK_ROOT", "") if pdk_root is None else pdk_root).rstrip("/")
+    if root:
+        text = text.replace(root + "/", "$PDK_ROOT/")
+    return text
+
+
 def cache_root() -> Path:
     return build_dir() / "cache"
 

@@ -27,15 +27,15 @@ temp_C vdd_V
 
 Where a cell stops switching (the chain stops there, lower supplies skipped):
 
-- inv_1 stops switching at tt_025C_0v10: ngspice deck /work/main/build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.sp: reference inv_1 FO4 at tt_025C_0v10 does not switch within 4.41e+03 s: the inverter stops switching here (log: /work/main/build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.log)
-- nand2_1 stops switching at tt_025C_0v10: ngspice deck /work/main/build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.sp: reference inv_1 FO4 at tt_025C_0v10 does not switch within 4.41e+03 s: the inverter stops switching here (log: /work/main/build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.log)
-- nand3_1 stops switching at tt_025C_0v10: ngspice deck /work/main/build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.sp: reference inv_1 FO4 at tt_025C_0v10 does not switch within 4.41e+03 s: the inverter stops switching here (log: /work/main/build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.log)
+- inv_1 stops switching at tt_025C_0v10: ngspice deck build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.sp: reference inv_1 FO4 at tt_025C_0v10 does not switch within 4.41e+03 s: the inverter stops switching here (log: build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.log)
+- nand2_1 stops switching at tt_025C_0v10: ngspice deck build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.sp: reference inv_1 FO4 at tt_025C_0v10 does not switch within 4.41e+03 s: the inverter stops switching here (log: build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.log)
+- nand3_1 stops switching at tt_025C_0v10: ngspice deck build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.sp: reference inv_1 FO4 at tt_025C_0v10 does not switch within 4.41e+03 s: the inverter stops switching here (log: build/cache/6d1f59de488c93b8c2fe774e/fo4_tt_025C_0v10.log)
 
 Where a deck failed (an error naming the deck, no value; the chain stops there):
 
-- fa_1 fails at tt_n40C_0v60: ngspice deck /work/wt-nt40/build/cache/1cc241b10531b81f30bad834/leak_fa_1.sp: Warning: Dynamic gmin stepping failed; fell back to a transient op (log: /work/wt-nt40/build/cache/1cc241b10531b81f30bad834/leak_fa_1.log)
-- a21oi_2 fails at tt_n40C_0v45: ngspice deck /work/wt-nt40/build/cache/fb6908071da0f61479f4981b/leak_a21oi_2.sp: a21oi_2 tt_n40C_0v45 leakage when A1&A2&B1: return-side leakage -1.038e-11 nW is not positive (timing characterised and held-out-checked before the leakage change: 550.1 s char, 542.3 s held-out)
-- mux2i_1 fails at tt_n40C_0v45: ngspice deck /work/wt-nt40/build/cache/c495fb326fea7c5d5b220de1/leak_mux2i_1.sp: Warning: Dynamic gmin stepping failed; fell back to a transient op (log: /work/wt-nt40/build/cache/c495fb326fea7c5d5b220de1/leak_mux2i_1.log)
+- fa_1 fails at tt_n40C_0v60: ngspice deck build/cache/1cc241b10531b81f30bad834/leak_fa_1.sp: Warning: Dynamic gmin stepping failed; fell back to a transient op (log: build/cache/1cc241b10531b81f30bad834/leak_fa_1.log)
+- a21oi_2 fails at tt_n40C_0v45: ngspice deck build/cache/fb6908071da0f61479f4981b/leak_a21oi_2.sp: a21oi_2 tt_n40C_0v45 leakage when A1&A2&B1: return-side leakage -1.038e-11 nW is not positive (timing characterised and held-out-checked before the leakage change: 550.1 s char, 542.3 s held-out)
+- mux2i_1 fails at tt_n40C_0v45: ngspice deck build/cache/c495fb326fea7c5d5b220de1/leak_mux2i_1.sp: Warning: Dynamic gmin stepping failed; fell back to a transient op (log: build/cache/c495fb326fea7c5d5b220de1/leak_mux2i_1.log)
 
 ## Lowest supply at which every cell that was run characterises
 
