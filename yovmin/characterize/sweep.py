@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from yovmin import guard
+from yovmin import guard, provenance
 from yovmin.corners import Corner
 from yovmin.spice.cache import build_dir, relative_to_build
 from yovmin.spice.ngspice import SimulationError
@@ -121,7 +121,7 @@ def save_status(rows: list[dict]) -> Path:
     """Merge ``rows`` into the status table (a rerun replaces its own cell/corner rows)."""
     p = status_path()
     p.parent.mkdir(parents=True, exist_ok=True)
-    new = pd.DataFrame(rows, columns=STATUS_COLUMNS)
+    new = provenance.stamp(pd.DataFrame(rows, columns=STATUS_COLUMNS))
     if p.exists():
         old = pd.read_csv(p, keep_default_na=False, na_values=[""])
         keep = ~old.set_index(["cell", "corner"]).index.isin(new.set_index(["cell", "corner"]).index)
@@ -184,6 +184,7 @@ def write_heldout(csv: Path, netlist: str = "extracted") -> pd.DataFrame:
     if not files:
         raise FileNotFoundError(f"no held-out points under {build_dir() / 'report' / 'heldout'}")
     summ = ho.summarise(pd.concat([pd.read_csv(f, keep_default_na=False) for f in files], ignore_index=True))
+    summ = provenance.stamp(summ)
     csv = Path(csv)
     if csv.exists():   # replace only the (corner, cell) pairs summarised here: a build holding some
         old = pd.read_csv(csv)   # cells of a corner must not drop the other cells' rows of that corner

@@ -16,7 +16,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from yovmin import kit
+from yovmin import guard, kit
 from yovmin.corners import Corner
 from yovmin.extract import netlist as cell_netlist
 from yovmin.spice.cache import build_dir
@@ -45,7 +45,12 @@ def run_tool(cmd: list[str], env: dict, log: Path, what: str, strict: bool = Fal
     """Run yosys or sta; raise naming ``what`` and the log on a non-zero exit or an Error line
     (and, if ``strict``, on any Warning line)."""
     full = dict(os.environ, TMPDIR=os.environ.get("TMPDIR", "/tmp"), **{k: str(v) for k, v in env.items()})
-    proc = subprocess.run(cmd, env=full, capture_output=True, text=True)
+    try:
+        proc = guard.run(cmd, what, env=full, capture_output=True, text=True)
+    except guard.Hung as e:
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text(e.output)
+        raise ToolError(f"{e} (log: {log})") from None
     text = proc.stdout + proc.stderr
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(text)
