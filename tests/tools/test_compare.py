@@ -3,7 +3,8 @@
 User's bounds: median relative error per arc type <= 10 % against the kit's tables with extracted
 netlists; worst error <= 5 % on held-out points.  Each figure the sample computes afresh is met,
 or that figure is on the `yovmin unmet` list (computed from the committed reports, never typed):
-a miss nobody lists fails here.
+a miss nobody lists fails here.  The check is per cell: the sample's two cells pooled are not the
+brief's pooled figure (all cells), which `yovmin unmet` takes from reports/kit_compare.csv.
 """
 
 import pytest
@@ -44,13 +45,6 @@ def test_kit_bound_met_or_listed(points, listed, cell, arc_type):
     p = points[(points.cell == cell) & (points.arc_type == arc_type)]
     assert len(p) >= {"pin_capacitance": 1, "leakage": 1}.get(arc_type, 49), (cell, arc_type, len(p))
     met_or_listed(p["rel_err"].median(), BOUND, f"kit_median {NETLIST} {CORNER} {cell} {arc_type}", listed)
-
-
-@pytest.mark.parametrize("arc_type", compare.DELAY_TABLES + ("pin_capacitance", "leakage"))
-def test_kit_bound_pooled_met_or_listed(points, listed, arc_type):
-    """The brief's figure: the median over every point of an arc type (here the sample's cells)."""
-    p = points[points.arc_type == arc_type]
-    met_or_listed(p["rel_err"].median(), BOUND, f"kit_median {NETLIST} {CORNER} {arc_type}", listed)
 
 
 def test_unit_slip_would_be_caught(points):
