@@ -24,26 +24,25 @@ def rows(d):
     return unmet.compute(d / "brief.toml", d, SHIPPED, package=unmet.ROOT / "yovmin")
 
 
-def edit(d, name, where: dict, **values):
-    p = d / name
-    f = pd.read_csv(p, keep_default_na=False, dtype=str)
+def _select(d, name, where: dict):
+    f = pd.read_csv(d / name, keep_default_na=False, dtype=str)
     m = pd.Series(True, index=f.index)
     for k, v in where.items():
         m &= f[k] == v
     assert m.sum() >= 1, (name, where)
+    return f, m
+
+
+def edit(d, name, where: dict, **values):
+    f, m = _select(d, name, where)
     for k, v in values.items():
         f.loc[m, k] = v
-    f.to_csv(p, index=False)
+    f.to_csv(d / name, index=False)
 
 
 def drop(d, name, where: dict):
-    p = d / name
-    f = pd.read_csv(p, keep_default_na=False, dtype=str)
-    m = pd.Series(True, index=f.index)
-    for k, v in where.items():
-        m &= f[k] == v
-    assert m.sum() >= 1, (name, where)
-    f[~m].to_csv(p, index=False)
+    f, m = _select(d, name, where)
+    f[~m].to_csv(d / name, index=False)
 
 
 def test_case_set_meets_every_row(case):

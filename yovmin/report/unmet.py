@@ -165,43 +165,33 @@ def missing_entries(spec: dict, reports: Path, shipped: list[str]) -> list[Row]:
 
 # ---------------------------------------------------------------- figures
 
-def kit_figures(spec: dict, reports: Path) -> list[Row]:
-    b = spec["bounds"]
+def _over(reports: Path, name: str, figure: str, col: str, bound_of) -> list[Row]:
+    """A figure row for every row of ``name`` whose ``col`` exceeds its bound.  The item names the
+    netlist (extracted where the report has no column: reports/heldout.md), corner, cell (none for
+    the pooled "ALL" rows) and arc type."""
+    d = _read(reports, name)
     rows = []
-    kc = _read(reports, "kit_compare.csv")
-    if kc is not None:
-        for r in kc.itertuples():   # pooled over the cells ("ALL", the brief's bound) and per cell
-            bound = b[f"kit_median_{r.netlist}"]
-            cell = "" if r.cell == "ALL" else f"{r.cell} "
-            if r.median_rel_err > bound:
-                rows.append(Row("figure", f"kit_median {r.netlist} {r.corner} {cell}{r.arc_type}",
-                                _pct(r.median_rel_err), f"{bound:.0%}", "reports/kit_compare.csv"))
-    ks = _read(reports, "kit_compare_seq.csv")
-    if ks is not None:
-        for r in ks.itertuples():
-            bound = b[f"kit_median_{r.netlist}"]
-            if r.median_rel_err > bound:
-                rows.append(Row("figure", f"kit_median {r.netlist} {r.corner} {r.cell} {r.arc_type}",
-                                _pct(r.median_rel_err), f"{bound:.0%}", "reports/kit_compare_seq.csv"))
+    for r in ([] if d is None else d.itertuples()):
+        net = getattr(r, "netlist", "extracted")
+        bound = bound_of(net)
+        cell = "" if r.cell == "ALL" else f"{r.cell} "
+        if getattr(r, col) > bound:
+            rows.append(Row("figure", f"{figure} {net} {r.corner} {cell}{r.arc_type}", _pct(getattr(r, col)),
+                            f"{bound:.0%}", f"reports/{name}"))
     return rows
+
+
+def kit_figures(spec: dict, reports: Path) -> list[Row]:
+    """Kit medians pooled over the cells ("ALL": the brief's bound) and per cell."""
+    bound = lambda net: spec["bounds"][f"kit_median_{net}"]
+    return (_over(reports, "kit_compare.csv", "kit_median", "median_rel_err", bound)
+            + _over(reports, "kit_compare_seq.csv", "kit_median", "median_rel_err", bound))
 
 
 def heldout_figures(spec: dict, reports: Path) -> list[Row]:
-    bound = spec["bounds"]["heldout_worst"]
-    rows = []
-    h = _read(reports, "heldout.csv")
-    if h is not None:   # extracted netlists (reports/heldout.md)
-        for r in h.itertuples():
-            if r.worst_rel_err > bound:
-                rows.append(Row("figure", f"heldout_worst extracted {r.corner} {r.cell} {r.arc_type}",
-                                _pct(r.worst_rel_err), f"{bound:.0%}", "reports/heldout.csv"))
-    hs = _read(reports, "heldout_seq.csv")
-    if hs is not None:
-        for r in hs.itertuples():
-            if r.worst_rel_err > bound:
-                rows.append(Row("figure", f"heldout_worst {r.netlist} {r.corner} {r.cell} {r.arc_type}",
-                                _pct(r.worst_rel_err), f"{bound:.0%}", "reports/heldout_seq.csv"))
-    return rows
+    bound = lambda net: spec["bounds"]["heldout_worst"]
+    return (_over(reports, "heldout.csv", "heldout_worst", "worst_rel_err", bound)
+            + _over(reports, "heldout_seq.csv", "heldout_worst", "worst_rel_err", bound))
 
 
 def path_rows(spec: dict, reports: Path) -> list[Row]:
