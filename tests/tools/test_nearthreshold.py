@@ -2,7 +2,8 @@
 
 Characterised on the scaled grid, merged, read by OpenSTA without a warning, held-out
 midpoints within 5 % of our direct SPICE, and the grid rule visible in the Liberty.
-The Monte Carlo and stop-switching checks are @slow.
+Also in CI: where the reference inverter stops switching, and the delay Monte Carlo on a
+stated sample.
 """
 
 import numpy as np
@@ -75,15 +76,18 @@ def test_heldout_within_bound(nt_build):
     assert (worst <= HELDOUT_BOUND).all(), worst.to_dict()
 
 
-@pytest.mark.slow
 def test_reference_inverter_stops_switching_at_0v10(build):
     # With gmin 1e-15 S and 15-digit PWL times the inv_1 FO4 reference switches at 0.15 V
     # (the sweep characterises inv_1, nand2_1, nand3_1 there at 25 C); at 0.10 V it does not
-    # reach a 20-80 % swing, so the run must end in an error naming its deck, never in a value
+    # reach a 20-80 % swing, so the run must end in an error naming its deck, never in a value.
+    # The three references run over two processes: 55 s on 2 cores (one after the other 88 s).
+    from concurrent.futures import ProcessPoolExecutor
     from yovmin.spice.ngspice import SimulationError
-    with pytest.raises(SimulationError, match=r"fo4_tt_025C_0v10\.sp.*stops switching"):
-        grids.fo4("tt_025C_0v10")
-    assert grids.fo4("tt_025C_0v15")["slew_s"] > grids.fo4("tt_025C_0v20")["slew_s"] > 0
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        fo4 = {v: pool.submit(grids.fo4, f"tt_025C_{v}") for v in ("0v10", "0v15", "0v20")}
+        with pytest.raises(SimulationError, match=r"fo4_tt_025C_0v10\.sp.*stops switching"):
+            fo4["0v10"].result()
+        assert fo4["0v15"].result()["slew_s"] > fo4["0v20"].result()["slew_s"] > 0
 
 
 @pytest.mark.slow
