@@ -12,7 +12,7 @@ from yovmin.characterize import kit_ref, leakage
 from yovmin.characterize.combinational import Setup
 from yovmin.spice import ngspice
 
-pytestmark = [pytest.mark.tools, pytest.mark.slow]
+pytestmark = pytest.mark.tools
 CELL, CORNER = "nand3_1", "tt_n40C_0v45"
 FRESH_RTOL = 1e-4   # session per state vs one session: measured equal to 6 digits
 
