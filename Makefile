@@ -5,6 +5,10 @@
 # make sweep-nt [NT_CELLS=...] [NT_TEMPS=...] [NT_VDDS=...] [J=3]   tt corners -40/25/125 C, 1.80 V down until
 #                                                       each cell stops switching; held-out rows into reports/heldout.csv
 # make mc-nt [NT_CELLS=...] [MC_CORNERS=...] [J=3]      delay Monte Carlo (tt_mm, 100 samples) -> reports/delay_mc.csv
+# make paths-datapath [CORNER=tt_025C_1v80] [J=3]      tests/cases/sta_datapath.v on the merged library of all
+#                                                       twelve cells (make char, dfrtp_1 and ebufn_2 first; fa_1
+#                                                       alone ~3000 s): 10 worst paths, extracted and schematic
+#                                                       replays -> reports/paths.csv, reports/paths.md (bound 10 %)
 PY ?= python
 BUILD ?= $(or $(YOVMIN_BUILD),build)
 CORNER ?= tt_025C_1v80
@@ -49,3 +53,7 @@ VM_SAMPLES ?= 100
 .PHONY: vddmin
 vddmin:
 	$(foreach g,$(VM_GATES),$(foreach n,$(VM_STAGES),$(foreach t,$(VM_TEMPS),$(PY) -m yovmin vddmin compare --gate $(g) --stages $(n) --temp $(t) --samples $(VM_SAMPLES) -j $(J) &&))) $(PY) -m yovmin vddmin plot --method ring --temp 25
+
+.PHONY: paths-datapath
+paths-datapath: $(MERGED)
+	$(PY) -m yovmin correlate --design tests/cases/sta_datapath.v --top sta_datapath --corner $(CORNER) --lib $(MERGED) --paths 10 -j $(J) --report
