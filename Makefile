@@ -9,6 +9,9 @@
 #                                                       twelve cells (make char, dfrtp_1 and ebufn_2 first; fa_1
 #                                                       alone ~3000 s): 10 worst paths, extracted and schematic
 #                                                       replays -> reports/paths.csv, reports/paths.md (bound 10 %)
+# make vddmin-check [J=3]                               inv_1 x11 25 C, 100 samples, seed 1: ring and static chain
+#                                                       on the same samples, prints their per-sample agreement
+#                                                       (reports/vddmin_ring.md: ring - chain mean -1.1, worst 23 mV)
 PY ?= python
 BUILD ?= $(or $(YOVMIN_BUILD),build)
 CORNER ?= tt_025C_1v80
@@ -54,6 +57,9 @@ VM_SAMPLES ?= 100
 vddmin:
 	$(foreach g,$(VM_GATES),$(foreach n,$(VM_STAGES),$(foreach t,$(VM_TEMPS),$(PY) -m yovmin vddmin compare --gate $(g) --stages $(n) --temp $(t) --samples $(VM_SAMPLES) -j $(J) &&))) $(PY) -m yovmin vddmin plot --method ring --temp 25
 
-.PHONY: paths-datapath
+.PHONY: paths-datapath vddmin-check
 paths-datapath: $(MERGED)
 	$(PY) -m yovmin correlate --design tests/cases/sta_datapath.v --top sta_datapath --corner $(CORNER) --lib $(MERGED) --paths 10 -j $(J) --report
+
+vddmin-check:
+	$(PY) -m yovmin vddmin compare --gate inv_1 --stages 11 --temp 25 --samples 100 --seed 1 -j $(J) --no-summary

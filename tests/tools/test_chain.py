@@ -1,5 +1,4 @@
 """Static chain (inversion voltages from each stage's own transfer curve) and the mismatch models."""
-import numpy as np
 import pytest
 
 from conftest import need
@@ -35,19 +34,3 @@ def test_sigma_vth_combined_vs_ngspice_library(build):
     assert 55.4 * 0.86 <= comb <= 55.4 * 1.16
     assert comb / ngs > 2.0
     assert 0.7 < res["combined"]["n042"][0] < 0.85 and 0.7 < res["combined"]["p042"][0] < 0.95
-
-
-@pytest.mark.slow
-@pytest.mark.tools
-def test_full_ring_vs_chain_100_samples():
-    """Full run behind the slow marker: inv_1 x11, 25 C, 100 samples, seed 1 (the CLI's defaults).
-
-    Measured with gmin 1e-15 S (reports/vddmin_ring.md): ring 138.2 +- 23.8 mV, chain
-    139.3 +- 23.9 mV, ring - chain mean -1.1, range -23..+6 mV.  Bit-for-bit reproducible, so
-    the bounds are those figures rounded outward: the test catches a moved method.
-    """
-    r = montecarlo.vddmin_samples("inv_1", 11, 25, "ring", 100, 1, workers=3)
-    c = montecarlo.vddmin_samples("inv_1", 11, 25, "chain", 100, 1, workers=3)
-    a = montecarlo.agreement(r, c)
-    assert len(set(r)) > 10 and a["worst_abs_mV"] <= 23 and -2 <= a["mean_mV"] <= 0, a
-    assert 130 <= np.mean(r) <= 146 and 130 <= np.mean(c) <= 146

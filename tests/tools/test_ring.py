@@ -1,8 +1,9 @@
 """CI share of issue 7 (reduced, stated): inv_1 ring, 11 stages, 25 C, 10 samples, base seed 7,
 extracted netlists, combined library; the static chain on the same samples.
 
-Full runs (100 samples, 31/101 stages, three temperatures and gates) are the CLI's and the
-slow tests' (``tests/tools/test_chain.py``); their numbers are in reports/vddmin_ring.md.
+Full runs (100 samples, 31/101 stages, three temperatures and gates) are the CLI's (``make vddmin``;
+``make vddmin-check`` prints the 100-sample inv_1 x11 25 C ring/chain agreement); their numbers are
+in reports/vddmin_ring.md.
 """
 import numpy as np
 import pytest
