@@ -90,8 +90,11 @@ def test_reference_inverter_stops_switching_at_0v10(build):
         assert fo4["0v15"].result()["slew_s"] > fo4["0v20"].result()["slew_s"] > 0
 
 
-@pytest.mark.slow
 def test_monte_carlo_reproducible_and_spread(nt_build, tmp_path, monkeypatch):
+    # Sample: inv_1 at tt_025C_0v45 (the session's nt sample), tt_mm, 8 samples at the mid-grid
+    # point, seed montecarlo.SEED, run twice: 10.3 s on 2 cores.  The 100-sample runs (make mc-nt,
+    # reports/delay_mc.csv) put sigma/mean of inv_1 there at 18-52 %, so 2 % is a floor that only
+    # a deck without mismatch (or one sample repeated) falls under.
     from yovmin.characterize import montecarlo
     a = montecarlo.run("inv_1", CORNER, samples=8)
     # a fresh cache (same frames): the same seed gives the same samples
