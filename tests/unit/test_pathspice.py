@@ -85,6 +85,19 @@ def test_every_stage_gets_a_delay_and_slew_measure_at_the_library_thresholds():
     assert ".meas" not in r.deck.lower().replace("meas tran", "")
 
 
+def test_path_only_replay_is_the_same_deck_without_the_stage_measures():
+    p, dcalc, deck = _case()
+    netlists = {c: Path(f"/build/netlists/extracted/{kit.short_name(c)}.spice") for c in FULL.values()}
+    ports = {c: kit.kit_subckt_ports(c) for c in FULL.values()}
+    full = _build()
+    only = replay.build(p, dcalc, deck, CORNER, LIB, netlists, "extracted", OUTPUT_LOAD_F, ports,
+                        stage_measures=False)
+    assert only.expect == ("path_delay",)
+    assert [l.split()[2] for l in only.deck.splitlines() if l.startswith("meas tran")] == ["path_delay"]
+    drop = lambda text: [l for l in text.splitlines() if l and not re.match(r"(meas tran|echo \"YOVMIN) s\d+_", l)]
+    assert drop(only.deck)[2:] == drop(full.deck)[2:]   # past the header's placeholder values
+
+
 def test_output_port_load_is_added_and_a_register_endpoint_is_instantiated():
     deck = _build(end_cap=5e-15).deck
     assert re.search(r"^Cend y_0_ 0 5e-15$", deck, re.M)

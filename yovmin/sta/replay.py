@@ -141,8 +141,15 @@ def _clock_node(deck: str, path: ps.Path) -> str:
 
 
 def build(path: ps.Path, dcalc: dict, sta_deck: str, corner: Corner, lib: LibInfo, netlists: dict,
-          kind: str, end_cap_F: float, ports: dict, source: str = "write_path_spice") -> Replay:
-    """The replay deck of one path: OpenSTA's netlist, fixed, in our template, with our measures."""
+          kind: str, end_cap_F: float, ports: dict, source: str = "write_path_spice",
+          stage_measures: bool = True) -> Replay:
+    """The replay deck of one path: OpenSTA's netlist, fixed, in our template, with our measures.
+
+    ``stage_measures=False`` measures the path delay alone (same circuit, same stop time): for a
+    netlist whose stage outputs may not reach the slew thresholds.  At tt_025C_0v15 a nand3_1
+    with its C nMOS length doubled (0.15 -> 0.30 um) holds Y at 107 mV (71 % of VDD; 142 mV
+    unchanged) with C low, so its 80 % slew point does not exist while the path still switches.
+    """
     vdd = corner.vdd_V
     stages = ps.stages(path, dcalc)
     deck = ps.wire_resistors(ps.rename_nodes(ps.strip_control(sta_deck)))
@@ -168,7 +175,7 @@ def build(path: ps.Path, dcalc: dict, sta_deck: str, corner: Corner, lib: LibInf
     th = lib.thresholds
     stage_tpl = (DECKS / "path_stage.meas").read_text()
     meas = []
-    for i, st in enumerate(stages):
+    for i, st in enumerate(stages if stage_measures else ()):
         lo = th[f"slew_lower_threshold_pct_{st.to_rf}"] * vdd / 100
         hi = th[f"slew_upper_threshold_pct_{st.to_rf}"] * vdd / 100
         meas.append(fill(stage_tpl, {
@@ -194,7 +201,8 @@ def build(path: ps.Path, dcalc: dict, sta_deck: str, corner: Corner, lib: LibInf
         "path": deck, "loads": "\n".join(loads), "initial": "\n".join(_enable_ic(stages, lib, vdd)) or "*",
         "tstep": num(arrival_s / 2000), "tstop": num(tstop), "tmax": num(arrival_s / 500),
         "measures": "\n".join(meas)}, title=f"path {path.index} {path.start} -> {path.end} ({kind}; netlist: {source})")
-    expect = tuple(f"s{i}_{q}" for i in range(len(stages)) for q in ("delay", "slew")) + ("path_delay",)
+    expect = tuple(f"s{i}_{q}" for i in range(len(stages) if stage_measures else 0)
+                   for q in ("delay", "slew")) + ("path_delay",)
     return Replay(path, stages, text, kind, expect, source)
 
 
