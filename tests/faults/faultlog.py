@@ -13,7 +13,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parents[1] / "tools"))
 from conftest import use_build  # noqa: E402,F401  (re-exported for the fault tests)
 from char_sample import CORNER, NETLIST, sample_build  # noqa: E402
-from nt_sample import NT_CORNER, nt_sample_build  # noqa: E402,F401
+from nt_sample import NT_CORNER, low_sample_build, nt_sample_build  # noqa: E402,F401
 
 from yovmin.report import faults  # noqa: E402
 
@@ -49,3 +49,11 @@ def nt_sample(tmp_path_factory):
     """The near-threshold CI sample (inv_1 and nand3_1 at tt_025C_0v45, extracted, merged),
     shared with tests/tools/test_correlate.py; $YOVMIN_NT_SAMPLE names an existing one."""
     return nt_sample_build(tmp_path_factory)
+
+
+@pytest.fixture(scope="session")
+def low_sample(tmp_path_factory):
+    """(build, corner) of the lowest-supply sample: inv_1 and nand3_1 (extracted, merged) at the
+    lowest supply where both characterise in reports/sweep_status.csv; $YOVMIN_LOW_SAMPLE names
+    an existing one."""
+    return low_sample_build(tmp_path_factory)

@@ -10,8 +10,8 @@
   replay of that path must move by more than 10 % and its correlation against the unchanged
   Liberty must fail the path bound (10 %).  CI runs it at tt_025C_1v80 on sta_comb and at
   tt_025C_0v45 on the near-threshold sample (inv_1, nand3_1) with the gate-level case
-  tests/cases/fault_nand3_chain.v; the version at the lowest characterised supply is @slow,
-  on the merged Liberties with inv_1 and nand3_1 in ./build.
+  tests/cases/fault_nand3_chain.v, and on the same two cells at the lowest supply where both
+  characterise (tests/tools/nt_sample.py low_sample, from reports/sweep_status.csv).
 """
 import re
 import shutil
@@ -20,7 +20,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from faultlog import CORNER, NETLIST, NT_CORNER, faults_csv, nt_sample, record, sample, use_build  # noqa: F401
+from faultlog import (CORNER, NETLIST, NT_CORNER, faults_csv, low_sample, nt_sample, record,  # noqa: F401
+                      sample, use_build)
 from yovmin import kit
 from yovmin.characterize import combinational, kit_ref, save_frames
 from yovmin.corners import Corner
@@ -102,25 +103,62 @@ def test_nand3_1_length_doubled_on_worst_path_near_threshold(nt_sample, tmp_path
     nand3_1_path_fault(nt_sample, tmp_path, NT_CORNER, CASES / "fault_nand3_chain.v", monkeypatch)
 
 
-@pytest.mark.slow
-def test_nand3_1_length_doubled_on_worst_path_lowest_supply(tmp_path, faults_csv, monkeypatch):
-    """The same at the lowest supply with a merged Liberty holding inv_1 and nand3_1 in
-    ./build (Yosys cannot map onto those two alone, so the design is the gate-level
-    tests/cases/fault_nand3_chain.v)."""
-    from yovmin.spice.cache import build_dir
-    build = build_dir()
-    libs = {}
-    for lib in (build / "lib" / NETLIST).glob("sky130_fd_sc_hd__yovmin__*.lib"):
-        corner = lib.stem.split("__")[-1]
-        text = lib.read_text()
-        if all(f'"{kit.cell_name(c)}"' in text for c in ("inv_1", "nand3_1")):
-            libs[corner] = Corner.parse(corner).vdd_V
-    if not libs:
-        pytest.fail(f"no merged Liberty with inv_1 and nand3_1 in {build}: characterise them first")
-    nand3_1_path_fault(build, tmp_path, min(libs, key=libs.get), CASES / "fault_nand3_chain.v", monkeypatch)
+def test_nand3_1_length_doubled_on_worst_path_lowest_supply(low_sample, tmp_path, faults_csv, monkeypatch):
+    """The same at the lowest supply where inv_1 and nand3_1 both characterise, computed from
+    reports/sweep_status.csv (nt_sample.lowest_corner: tt_025C_0v15), on a sample made in the
+    session (low_sample: full scaled 13 x 13 grid, extracted, no held-out points).  Yosys
+    cannot map onto those two cells alone, so the design is the gate-level
+    tests/cases/fault_nand3_chain.v.
+
+    The faulted path is replayed for its path delay alone (``stage_measures=False``): at
+    0.15 V the nand3_1 with its C nMOS at L = 0.30 um holds Y at 107 mV (71 % of VDD, 142 mV
+    unfaulted; ngspice DC, A = B = VDD, C = 0), so the stage's 80 % slew point does not exist
+    and the full replay ends in an error naming s0_slew.  The longer nMOS is the stronger
+    one here (lower Vth).  Measured (ngspice 45, 2 cores): unfaulted path 50.31 ms replayed,
+    48.42 ms STA (-3.8 %); faulted 32.02 ms: moved 36.4 %, correlation against the unchanged
+    Liberty 51.2 %.  188 s: the sample 174 s (inv_1 47 s, nand3_1 121 s), the test 14 s."""
+    build, corner = low_sample
+    design = CASES / "fault_nand3_chain.v"
+    base, worst, fb, f, arc = plant_on_worst_path(build, tmp_path, corner, design, monkeypatch)
+    ok_s = replay_path_only(build, base, corner)
+    # the path-only deck is the same circuit: its path delay is the full replay's
+    assert ok_s * 1e12 == pytest.approx(float(worst["spice_ps"]), rel=1e-4)
+    bad_s = {}
+
+    def moved():
+        bad_s["v"] = replay_path_only(fb, base, corner)
+        return abs(bad_s["v"] - ok_s) / ok_s
+    record(Caught(f, "replayed path delay change (extracted netlists, path delay only)", arc,
+                  measure(f, moved), PATH_BOUND))
+    sta_s = float(worst["sta_ps"]) * 1e-12
+    record(Caught(f, "path correlation vs unchanged Liberty, |sta - spice| / spice", arc,
+                  abs(sta_s - bad_s["v"]) / bad_s["v"], PATH_BOUND, baseline=abs(float(worst["rel_err"]))))
 
 
-def nand3_1_path_fault(sample, tmp_path, corner, design, monkeypatch):
+def replay_path_only(build, base, corner):
+    """Path delay (s) of ``base``'s worst path replayed with ``build``'s netlists, no stage measures."""
+    from yovmin.sta import correlate as co
+    from yovmin.sta import pathspice as ps
+    from yovmin.sta import replay
+    out, setup = base["out"], base["setup"]
+    idx = int(base["paths"][0]["path"])
+    path = next(p for p in ps.parse_paths((out / "paths.txt").read_text()) if p.index == idx)
+    dcalc = ps.parse_dcalc((out / f"dcalc_{idx}.txt").read_text())
+    deck = co.write_path_spice(setup, path, out, out / "stubs.sp").read_text()
+    used = tuple(sorted(set(re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s", setup.netlist.read_text(), re.M))))
+    info = replay.lib_info(str(setup.lib.resolve()), used)
+    ports = {c: kit.kit_subckt_ports(c) for c in used}
+    with use_build(build):
+        netlists = {c: cell_netlist(kit.short_name(c), NETLIST) for c in used}
+        r = replay.build(path, dcalc, deck, Corner.parse(corner), info, netlists, NETLIST,
+                         setup.output_load * info.cap_F, ports, stage_measures=False)
+        return replay.run([r], 1)[f"path{idx}_{NETLIST}"]["path_delay"]
+
+
+def plant_on_worst_path(sample, tmp_path, corner, design, monkeypatch):
+    """Correlate ``design`` on the sample (its worst path within the path bound), then double the
+    length of the nand3_1 nMOS of the pin the path's nand3_1 stages enter by, in a fault build.
+    Returns (base result, worst path row, fault build, fault name, arc label)."""
     base = correlate(sample, tmp_path / "base", corner, design, monkeypatch)
     worst = base["paths"][0]
     assert abs(float(worst["rel_err"])) <= PATH_BOUND, (
@@ -135,6 +173,12 @@ def nand3_1_path_fault(sample, tmp_path, corner, design, monkeypatch):
     fb = faults.fault_build(sample, tmp_path / "build")
     inst = plant_netlist(fb, "nand3_1", lambda ds: next(i for i, m, g, l in ds if "nfet" in m and g == pin))
     f = f"nand3_1 nMOS {inst} (gate {pin}) length doubled on the worst path"
+    arc = f"{corner} {design.stem} {worst['note']} ({worst['stages']} stages, {len(nand3)} nand3_1)"
+    return base, worst, fb, f, arc
+
+
+def nand3_1_path_fault(sample, tmp_path, corner, design, monkeypatch):
+    base, worst, fb, f, arc = plant_on_worst_path(sample, tmp_path, corner, design, monkeypatch)
     bad = {}
 
     def replay():
@@ -143,7 +187,6 @@ def nand3_1_path_fault(sample, tmp_path, corner, design, monkeypatch):
         assert bad["note"] == worst["note"], "the unchanged Liberty must time the same worst path"
         return abs(float(bad["spice_ps"]) - float(worst["spice_ps"])) / float(worst["spice_ps"])
     moved = measure(f, replay)
-    arc = f"{corner} {design.stem} {worst['note']} ({worst['stages']} stages, {len(nand3)} nand3_1)"
     record(Caught(f, "replayed path delay change (extracted netlists)", arc, moved, PATH_BOUND))
     record(Caught(f, "path correlation vs unchanged Liberty, |sta - spice| / spice", arc,
                   abs(float(bad["rel_err"])), PATH_BOUND, baseline=abs(float(worst["rel_err"]))))
