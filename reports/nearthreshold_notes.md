@@ -42,7 +42,8 @@ inv_1, nand2_1 and nand3_1 characterise at 0.20 and 0.15 V (all four tables, hel
 t1 and t1 + ramp were merged by 9-digit printing (fixed in 2f8ec60), not a cell that failed to switch
 (probe log: cell_rise 81 ms measured at 0.29 s window). `sweep.stops_switching` still treats any missing
 measure as "stops switching". A stop below 0.15 V should be checked against the deck before it is
-believed (slow test: the reference FO4 chain stops at 0.15 V, DC gain 0.71).
+believed (CI test tests/tools/test_nearthreshold.py::test_reference_inverter_stops_switching_at_0v10: the
+reference inv_1 FO4 still switches at 0.15 V, where the inverter's DC gain is 0.71, and stops at 0.10 V).
 
 ## Cost
 
