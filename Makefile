@@ -11,7 +11,8 @@
 #                                                       replays -> reports/paths.csv, reports/paths.md (bound 10 %)
 # make vddmin-check [J=3]                               inv_1 x11 25 C, 100 samples, seed 1: ring and static chain
 #                                                       on the same samples, prints their per-sample agreement
-#                                                       (reports/vddmin_ring.md: ring - chain mean -1.1, worst 23 mV)
+#                                                       (reports/vddmin_ring.md: ring - chain mean -1.1, worst 23 mV;
+#                                                       same to the digit in 841 s on 2 cores, J=2)
 PY ?= python
 BUILD ?= $(or $(YOVMIN_BUILD),build)
 CORNER ?= tt_025C_1v80
