@@ -130,14 +130,9 @@ def built_entries(spec: dict, reports: Path) -> set[tuple]:
     """(cell, corner, netlist, entry type) that a committed report holds a value for."""
     have = set()
     kinds = cell_kinds(spec)
-    kc = _read(reports, "kit_compare.csv")
-    if kc is not None:
-        for r in kc[kc.cell != "ALL"].itertuples():
-            for e in _report_entries(spec, r.arc_type):
-                have.add((r.cell, r.corner, r.netlist, e))
-    ks = _read(reports, "kit_compare_seq.csv")
-    if ks is not None:
-        for r in ks.itertuples():
+    for name in ("kit_compare.csv", "kit_compare_seq.csv"):
+        d = _read(reports, name)
+        for r in ([] if d is None else d[d.cell != "ALL"].itertuples()):
             for e in _report_entries(spec, r.arc_type):
                 have.add((r.cell, r.corner, r.netlist, e))
     sw = _read(reports, "sweep_status.csv")
@@ -151,12 +146,14 @@ def built_entries(spec: dict, reports: Path) -> set[tuple]:
 def missing_entries(spec: dict, reports: Path, shipped: list[str]) -> list[Row]:
     have = built_entries(spec, reports)
     sweep = _read(reports, "sweep_status.csv")
+    kinds = cell_kinds(spec)
     rows = []
     for cell, corners in required_corners(spec, shipped, sweep).items():
+        types = entry_types(spec, kinds[cell])
         for corner in corners:
             nets = spec["corners"]["netlists"] if corner in shipped else ["extracted"]
             for net in nets:
-                for e in entry_types(spec, cell_kinds(spec)[cell]):
+                for e in types:
                     if (cell, corner, net, e) not in have:
                         rows.append(Row("missing", f"liberty {cell} {corner} {net} {e}", "no value",
                                         "a table", "reports/kit_compare*.csv, sweep_status.csv"))
@@ -321,15 +318,19 @@ STALE_GROUPS = {  # report: columns naming one result set
 }
 
 
+def _stale(item: str, source: str, tags, nets) -> list[Row]:
+    """One row per fix newer than some of a result set's rows (``tags``, each row's netlist in ``nets``)."""
+    newer = [f for tag, net in zip(tags, nets) for f in provenance.stale(tag, net)]
+    return [Row("stale", item, f"{newer.count(fix)} of {len(tags)} rows before {fix}", f"made with {fix}", source)
+            for fix in dict.fromkeys(newer)]
+
+
 def stale_rows(reports: Path) -> list[Row]:
     rows = []
     for p in sorted(reports.glob("seq_*_*.csv")):   # one netlist per file, named in its stem
         d = pd.read_csv(p, keep_default_na=False, dtype=str)
-        net = p.stem.rsplit("_", 1)[1]
-        tags = [t for tag in d.get(provenance.COLUMN, pd.Series([""] * len(d))) for t in provenance.stale(tag, net)]
-        for fix in dict.fromkeys(tags):
-            rows.append(Row("stale", p.name, f"{tags.count(fix)} of {len(d)} rows before {fix}", f"made with {fix}",
-                            f"reports/{p.name}"))
+        tags = d[provenance.COLUMN] if provenance.COLUMN in d.columns else [""] * len(d)
+        rows += _stale(p.name, f"reports/{p.name}", list(tags), [p.stem.rsplit("_", 1)[1]] * len(d))
     for name, keys in STALE_GROUPS.items():
         d = _read(reports, name)
         if d is None:
@@ -338,15 +339,9 @@ def stale_rows(reports: Path) -> list[Row]:
             d = d.assign(**{provenance.COLUMN: ""})
         for key, g in d.groupby(keys, sort=True):
             key = key if isinstance(key, tuple) else (key,)
-            tags = {}
-            for r in g.itertuples():
-                net = getattr(r, "netlist", "extracted")
-                for fix in provenance.stale(getattr(r, provenance.COLUMN), net):
-                    tags.setdefault(fix, 0)
-                    tags[fix] += 1
-            for fix, n in tags.items():
-                rows.append(Row("stale", f"{name} {' '.join(str(k) for k in key)}",
-                                f"{n} of {len(g)} rows before {fix}", f"made with {fix}", f"reports/{name}"))
+            nets = g["netlist"] if "netlist" in g.columns else ["extracted"] * len(g)
+            rows += _stale(f"{name} {' '.join(str(k) for k in key)}", f"reports/{name}",
+                           list(g[provenance.COLUMN]), list(nets))
     return rows
 
 
