@@ -1,0 +1,34 @@
+"""One compared entry: the row of ``reports/oracle.csv``."""
+from __future__ import annotations
+
+import math
+from dataclasses import asdict, dataclass
+
+COLUMNS = ("corner", "cell", "arc", "entry_type", "point", "liberty", "oracle", "rel_err", "tol")
+
+
+@dataclass
+class Row:
+    corner: str
+    cell: str
+    arc: str
+    entry_type: str
+    point: str        # "table i,j (x1, x2)" or "off-grid (x1, x2)" or a state
+    liberty: float
+    oracle: float
+    tol: float        # |rel_err| allowed; the reason is a comment beside the constant that sets it
+
+    @property
+    def rel_err(self) -> float:
+        if self.oracle == 0:
+            return 0.0 if self.liberty == 0 else math.inf
+        return (self.liberty - self.oracle) / abs(self.oracle)
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.rel_err) <= self.tol
+
+    def as_dict(self) -> dict:
+        d = asdict(self)
+        d["rel_err"] = self.rel_err
+        return {k: d[k] for k in COLUMNS}
