@@ -16,16 +16,21 @@ class Row:
     point: str        # "table i,j (x1, x2)" or "off-grid (x1, x2)" or a state
     liberty: float
     oracle: float
-    tol: float        # |rel_err| allowed; the reason is a comment beside the constant that sets it
+    tol: float        # |rel_err| allowed (pass/fail rows: the margin, library units); reason beside its constant
+    passed: bool | None = None   # pass/fail rows only: the far-side run passed and the near-side run failed
 
     @property
     def rel_err(self) -> float:
+        if self.passed is not None:
+            return math.nan
         if self.oracle == 0:
             return 0.0 if self.liberty == 0 else math.inf
         return (self.liberty - self.oracle) / abs(self.oracle)
 
     @property
     def ok(self) -> bool:
+        if self.passed is not None:
+            return self.passed
         return abs(self.rel_err) <= self.tol
 
     def as_dict(self) -> dict:
