@@ -17,6 +17,7 @@ from dataclasses import dataclass
 from yovmin.oracle import logic, run
 from yovmin.oracle.dut import Dut
 from yovmin.oracle.lib import Library, Timing
+from yovmin.oracle.rows import Row
 
 GROWTHS = 8            # window x4 each time the output edge is not found
 STEPS_PER_EDGE = 100   # fine pass: tmax = min(ramp, transition) / this
@@ -152,3 +153,85 @@ def edges(dut: Dut, lib: Library, inputs: list[str], outputs: list[str], specs: 
             out[e] = Edge("rise" if g("vend") > g("vbeg") else "fall", g("t_mid") - g("t_in"),
                           abs(g("t_hi") - g("t_lo")) / derate)
     return out
+
+
+SENSE = {"positive_unate": 1.0, "negative_unate": -1.0, "non_unate": 0.0}
+TOL_TABLE = 0.01
+"""|rel err| at a table point: measured worst 0.3 % (ebufn_2 A->Z at 1.8 V, 8 points); set at
+1 % so a swap of rise and fall tables that differ by more than 2 % fails."""
+TOL_OFFGRID = 0.05
+"""|rel err| at the off-grid point (OpenSTA's bilinear interpolation against direct SPICE):
+the held-out checks (reports/heldout.csv) measured <= 3.9 % at the first interval."""
+
+
+def points(t: Timing) -> list[tuple[str, float, float, float]]:
+    """(label, slew, load, tol): one table point (second index of each axis) and the midpoint of the
+    first interval of each axis (off-grid)."""
+    tb = next(iter(t.tables.values()))
+    i1, i2 = tb.index_1, tb.index_2
+    k1, k2 = min(1, len(i1) - 1), min(1, len(i2) - 1)
+    return [(f"table ({i1[k1]:g}, {i2[k2]:g})", float(i1[k1]), float(i2[k2]), TOL_TABLE),
+            (f"off-grid ({(i1[0] + i1[1]) / 2:g}, {(i2[0] + i2[1]) / 2:g})",
+             float((i1[0] + i1[1]) / 2), float((i2[0] + i2[1]) / 2), TOL_OFFGRID)]
+
+
+def arcs(lib: Library, cell: str, timing_type: str = "combinational"):
+    """(output pin, Timing) of every timing group of ``timing_type``."""
+    for p in lib.cells[cell].pins.values():
+        for t in p.timing:
+            if t.timing_type == timing_type:
+                yield p.name, t
+
+
+def measure(dut: Dut, lib: Library, cell: str, extra_sides: dict | None = None) -> dict:
+    """Oracle edges of every combinational arc at its ``points``: {(pin, related_pin, when, label): {
+    'rise': Edge, 'fall': Edge}} keyed by the OUTPUT direction the simulation showed.
+    ``extra_sides``: pins held at a fixed level that the arc's state does not name (e.g. TE_B)."""
+    c = lib.cells[cell]
+    inputs = [p.name for p in c.pins.values() if p.direction == "input"]
+    outputs = [p.name for p in c.pins.values() if p.direction == "output"]
+    specs, where = [], {}
+    for pin, t in arcs(lib, cell):
+        sides = side_state(lib, cell, pin, t, inputs)
+        sides = tuple(sorted({**sides, **(extra_sides or {})}.items()))
+        for label, slew, load, _ in points(t):
+            for rising in (True, False):
+                e = EdgeSpec(t.related_pin, pin, sides, rising, slew, load)
+                specs.append(e)
+                where[e] = (pin, t.related_pin, t.when, label)
+    res = edges(dut, lib, inputs, outputs, specs)
+    out: dict = {}
+    for e, edge_ in res.items():
+        d = out.setdefault(where[e], {})
+        d[f"in_{'rise' if e.rising else 'fall'}"] = edge_
+        if edge_.out_dir != "none":
+            if edge_.out_dir in d:
+                raise run.OracleError(f"oracle {cell} {e.rel}->{e.out}: both input edges move the output "
+                                      f"{edge_.out_dir} (non-unate under one state)")
+            d[edge_.out_dir] = edge_
+    return out
+
+
+def check(dut: Dut, lib: Library, cell: str, oracle: dict | None = None, extra_sides: dict | None = None
+          ) -> list[Row]:
+    oracle = oracle or measure(dut, lib, cell, extra_sides)
+    rows = []
+    for pin, t in arcs(lib, cell):
+        arc = f"{t.related_pin}->{pin}" + (f" when {t.when}" if t.when else "")
+        for label, slew, load, tol in points(t):
+            o = oracle[(pin, t.related_pin, t.when, label)]
+            if label.startswith("table"):
+                sense = 1.0 if o["in_rise"].out_dir == "rise" else -1.0 if o["in_rise"].out_dir == "fall" else 0.0
+                rows.append(Row(dut.corner.name, cell, arc, "timing_sense", "input rise -> output direction",
+                                SENSE.get(t.timing_sense, 0.0), sense, 0.0))
+            for table, d, attr in (("cell_rise", "rise", "delay_s"), ("cell_fall", "fall", "delay_s"),
+                                   ("rise_transition", "rise", "transition_s"),
+                                   ("fall_transition", "fall", "transition_s")):
+                if table not in t.tables:
+                    continue
+                # the Liberty's sense says which input edge feeds this table; the oracle ran both
+                want_in = {1.0: d, -1.0: "fall" if d == "rise" else "rise"}.get(SENSE.get(t.timing_sense))
+                e = o.get(f"in_{want_in}") if want_in else None
+                val = getattr(e, attr) / lib.time_s if e is not None and e.out_dir == d else float("nan")
+                rows.append(Row(dut.corner.name, cell, arc, table, label, t.tables[table].at(slew, load), val, tol))
+    return rows

@@ -31,12 +31,13 @@ class Dut:
                 return cls(cell, Path(netlist), tok[1], tuple(tok[2:]), corner)
         raise ValueError(f"{netlist}: no .subckt for cell {cell}")
 
-    def instance(self, nodes: dict[str, str], name: str = "xdut") -> str:
+    def instance(self, nodes: dict[str, str], name: str = "xdut", rails: dict[str, str] | None = None) -> str:
         """``xdut`` line: signal pins to ``nodes`` (pin -> node, default the pin's name in lower
-        case), power pins to the rails."""
+        case), power pins to the rails (``rails`` overrides, e.g. VGND on a node of its own)."""
+        r = {**RAILS, **(rails or {})}
         out = []
         for p in self.ports:
-            out.append(RAILS.get(p) or nodes.get(p, p.lower()))
+            out.append(r.get(p) or nodes.get(p, p.lower()))
         return f"{name} {' '.join(out)} {self.subckt}"
 
     def prelude(self) -> dict:
