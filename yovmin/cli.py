@@ -13,6 +13,7 @@ import sys
 from yovmin.extract.lvs import LVSError
 from yovmin.extract.magic import ExtractionError
 from yovmin.kit import KitError
+from yovmin.oracle.run import OracleError
 from yovmin.spice.deck import DeckError
 from yovmin.spice.ngspice import SimulationError
 from yovmin.sta.correlate import ToolError
@@ -22,9 +23,9 @@ from yovmin.sta.yosys import YosysError
 # Errors that name their bad input (cell, corner, kit, deck, script, missing file) in their message:
 # printed as one line, no traceback.  FileNotFoundError: our own "no Liberty ...: run yovmin char first".
 CLEAR_ERRORS = (KitError, SimulationError, DeckError, ExtractionError, LVSError, ValueError,
-                FileNotFoundError, StaError, YosysError, ToolError)
+                FileNotFoundError, StaError, YosysError, ToolError, OracleError)
 
-STAGES = ("extract", "characterize", "liberty", "report", "sta", "vddmin", "subvt")
+STAGES = ("extract", "characterize", "liberty", "report", "sta", "vddmin", "subvt", "oracle")
 
 
 def build_parser() -> argparse.ArgumentParser:

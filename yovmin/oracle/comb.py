@@ -106,20 +106,21 @@ def edges(dut: Dut, lib: Library, inputs: list[str], outputs: list[str], specs: 
     title = f"{dut.cell} {dut.corner.name} arcs"
     coarse: dict[EdgeSpec, dict] = {}
     todo = list(specs)
-    window = START_WINDOW_S
     for growth in range(GROWTHS + 1):
         blocks = []
         for k, e in enumerate(todo):
             ramp = ramp_s(lib, e.slew, e.rising)
             t0 = 0.1 * ramp + 1e-12
-            w = window + 4 * ramp
+            w = (START_WINDOW_S + 4 * ramp) * 4 ** growth
             blocks.append(_block(lib, e, t0, t0 + ramp + w, (ramp + w) / 1000, f"c{k}"))
         r = run.simulate(f"{dut.cell}_arcs_coarse", session(dut, lib, inputs, outputs, blocks, title + " coarse"),
                          tuple(f"c{k}_{m}" for k in range(len(todo)) for m in ("vbeg", "vend", "t_in")))
         left = []
         for k, e in enumerate(todo):
             m = {x: r.get(f"c{k}_{x}") for x in ("vbeg", "vend", "t_mid", "t_lo", "t_hi")}
-            settled = min(m["vend"], vdd - m["vend"]) < 0.02 * vdd and None not in m.values()
+            # settled enough: the output crossed both slew thresholds and ends beyond the far one
+            lo, hi = (vdd * th[f"slew_{k}_threshold_pct_rise"] / 100 for k in ("lower", "upper"))
+            settled = None not in m.values() and (m["vend"] > hi or m["vend"] < lo)
             if settled or (abs(m["vend"] - m["vbeg"]) < 0.1 * vdd and growth >= 2):
                 coarse[e] = m
             else:
@@ -127,7 +128,6 @@ def edges(dut: Dut, lib: Library, inputs: list[str], outputs: list[str], specs: 
         todo = left
         if not todo:
             break
-        window *= 4
     else:
         raise run.OracleError(f"oracle {title}: {len(todo)} edges did not settle in {GROWTHS} window growths "
                               f"(first: {todo[0]})")

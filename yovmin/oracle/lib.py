@@ -91,6 +91,7 @@ class Cell:
 @dataclass
 class Library:
     path: Path
+    corner: str            # default_operating_conditions (our libraries name it after the corner)
     vdd_V: float
     temp_C: float
     time_s: float          # one time unit in s
@@ -138,5 +139,5 @@ def read(path: Path) -> Library:
             pins[pin.name] = pin
         leak = {_s(g["when"] or ""): float(g["value"]) for g in c.get_groups("leakage_power")}
         cells[_s(c.args[0]).split("__")[-1]] = Cell(_s(c.args[0]), pins, leak, _num(c, "cell_leakage_power"))
-    return Library(Path(path), float(lib["nom_voltage"]), float(lib["nom_temperature"]),
+    return Library(Path(path), _s(lib["default_operating_conditions"]), float(lib["nom_voltage"]), float(lib["nom_temperature"]),
                    unit(lib["time_unit"], "s"), cap_F, unit(lib["leakage_power_unit"], "W"), th, cells)
