@@ -63,6 +63,11 @@ BOUNDS = [
     # the brief's nand3_1 fault must move the path by MORE than 10 % at the lowest supply: too little fails
     ("faults.csv", dict(fault="nand3_1 nMOS X5 (gate C) length doubled on the worst path"), "measured",
      "0.1001", "0.0999", "fault nand3_nmos_length_doubled_on_worst_path at tt_025C_0v30"),
+    # the independent reference (issue 16): a table point too high and too low against its 1 % tolerance
+    ("oracle.csv", dict(corner="tt_025C_1v80", entry_type="cell_rise", point="table (0.0151824, 0.00133517)"),
+     "rel_err", "0.0099", "0.0101", "oracle tt_025C_1v80 inv_1 A->Y cell_rise table (0.0151824, 0.00133517)"),
+    ("oracle.csv", dict(corner="tt_025C_0v45", entry_type="rise_capacitance"), "rel_err", "-0.0199", "-0.0201",
+     "oracle tt_025C_0v45 inv_1 A rise_capacitance swing 0..VDD"),
     # 100 samples per VDDmin set: one fewer is a missing row
     ("vddmin.csv", dict(method="ring"), "samples", "100", "99", "vddmin inv_1 x11 25C ring"),
 ]
@@ -95,6 +100,9 @@ def test_fault_not_caught_is_a_figure(case):
     ("faults.csv", dict(fault="timing_sense negative_unate -> positive_unate"), "fault ci_wrong_timing_sense"),
     ("vddmin.csv", dict(method="chain"), "vddmin inv_1 x11 25C chain"),
     ("delay_mc.csv", dict(corner="tt_025C_0v30"), "delay_mc 25C"),
+    ("oracle.csv", dict(corner="tt_025C_0v45", entry_type="cell_fall", point="off-grid (591.787, 0.000658529)"),
+     "oracle tt_025C_0v45 inv_1 combinational cell_fall off-grid"),
+    ("oracle.csv", dict(corner="tt_025C_1v80", entry_type="leakage_power"), "oracle tt_025C_1v80 inv_1 leakage_power"),
 ])
 def test_missing_row_follows_its_report_row(case, name, where, item):
     assert item not in unmet.items(rows(case))

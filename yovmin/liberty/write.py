@@ -124,6 +124,24 @@ def _timing_groups(timing: pd.DataFrame, pin: str) -> list[Group]:
     return out
 
 
+def pin_limits(timing: pd.DataFrame, pin: str) -> dict[str, float]:
+    """``max_transition`` of an input pin (the largest slew any of its tables is indexed by: delay and
+    constraint tables where it is the related pin, and its own constrained-pin axis) and
+    ``max_capacitance`` of an output pin (the largest load of its delay tables): past them a timer
+    would extrapolate our tables, so it flags the pin instead."""
+    out = {}
+    rel = timing[timing["related_pin"] == pin]
+    slews = list(rel["index_1"])
+    own = timing[(timing["pin"] == pin) & timing["timing_type"].isin(CONSTRAINT_TYPES)]
+    slews += list(own["index_2"].dropna()) if own["related_pin"].ne(pin).any() else []
+    if slews:
+        out["max_transition"] = fnum(max(slews))
+    loads = timing[(timing["pin"] == pin) & ~timing["timing_type"].isin(CONSTRAINT_TYPES)]["index_2"].dropna()
+    if len(loads):
+        out["max_capacitance"] = fnum(max(loads))
+    return out
+
+
 def _nan(x) -> bool:
     return x is None or (isinstance(x, float) and math.isnan(x))
 
@@ -165,6 +183,11 @@ def cell_group(cell: str, corner: str, timing: pd.DataFrame, pins: pd.DataFrame,
                 p[k] = fnum(r[k])
             p["clock"] = q("true" if bool(r["clock"]) else "false")
         p["direction"] = q(r["direction"])
+        lim = pin_limits(timing, r["pin"])
+        if r["direction"] == "input" and "max_transition" in lim:
+            p["max_transition"] = lim["max_transition"]
+        if r["direction"] == "output" and "max_capacitance" in lim:
+            p["max_capacitance"] = lim["max_capacitance"]
         if r.get("function"):
             p["function"] = q(r["function"])
         if r.get("three_state"):

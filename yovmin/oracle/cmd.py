@@ -12,7 +12,7 @@ from pathlib import Path
 import pandas as pd
 
 from yovmin.corners import Corner
-from yovmin.oracle import cap, comb, leak, lib as libmod, run as run_mod
+from yovmin.oracle import cap, comb, leak, limits, lib as libmod, run as run_mod
 from yovmin.oracle.dut import Dut
 from yovmin.oracle.rows import COLUMNS, Row
 
@@ -22,9 +22,13 @@ TRISTATE = ("ebufn_2",)
 
 def check_cell(cell: str, lib_path: Path, netlist: Path) -> list[Row]:
     """Every entry type of ``cell`` in ``lib_path`` against the oracle."""
-    lib = libmod.read(lib_path)
+    return check_lib(cell, libmod.read(lib_path), netlist)
+
+
+def check_lib(cell: str, lib: libmod.Library, netlist: Path) -> list[Row]:
+    """The same on a Library already read (the planted-fault tests hand in edited copies)."""
     if cell not in lib.cells:
-        raise ValueError(f"{lib_path}: no cell {cell}")
+        raise ValueError(f"{lib.path}: no cell {cell}")
     dut = Dut.of(cell, netlist, Corner.parse(lib.corner))
     rows = cap.check(dut, lib, cell)
     if cell in SEQUENTIAL:
@@ -35,7 +39,7 @@ def check_cell(cell: str, lib_path: Path, netlist: Path) -> list[Row]:
         rows += tristate.check(dut, lib, cell)
     else:
         rows += comb.check(dut, lib, cell) + leak.check(dut, lib, cell)
-    return rows
+    return rows + limits.check(lib, cell, rows)
 
 
 def frame(rows: list[Row]) -> pd.DataFrame:

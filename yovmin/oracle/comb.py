@@ -165,14 +165,16 @@ the held-out checks (reports/heldout.csv) measured <= 3.9 % at the first interva
 
 
 def points(t: Timing) -> list[tuple[str, float, float, float]]:
-    """(label, slew, load, tol): one table point (second index of each axis) and the midpoint of the
-    first interval of each axis (off-grid)."""
+    """(label, slew, load, tol): one table point (second index of each axis), the midpoint of the
+    first interval of each axis (off-grid) and the last point (largest slew and load: the pin
+    limits ``max_transition`` / ``max_capacitance`` are checked against it)."""
     tb = next(iter(t.tables.values()))
     i1, i2 = tb.index_1, tb.index_2
     k1, k2 = min(1, len(i1) - 1), min(1, len(i2) - 1)
     return [(f"table ({i1[k1]:g}, {i2[k2]:g})", float(i1[k1]), float(i2[k2]), TOL_TABLE),
             (f"off-grid ({(i1[0] + i1[1]) / 2:g}, {(i2[0] + i2[1]) / 2:g})",
-             float((i1[0] + i1[1]) / 2), float((i2[0] + i2[1]) / 2), TOL_OFFGRID)]
+             float((i1[0] + i1[1]) / 2), float((i2[0] + i2[1]) / 2), TOL_OFFGRID),
+            (f"table max ({i1[-1]:g}, {i2[-1]:g})", float(i1[-1]), float(i2[-1]), TOL_TABLE)]
 
 
 def arcs(lib: Library, cell: str, timing_type: str = "combinational"):

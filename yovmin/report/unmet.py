@@ -315,7 +315,35 @@ STALE_GROUPS = {  # report: columns naming one result set
     "heldout.csv": ["corner", "cell"], "heldout_seq.csv": ["corner", "netlist"],
     "paths.csv": ["corner", "design"], "sweep_status.csv": ["corner"],
     "vddmin.csv": ["gate", "stages", "temp_C", "method"], "delay_mc.csv": ["corner", "cell"],
+    "oracle.csv": ["corner", "cell"],
 }
+
+
+def oracle_rows(spec: dict, reports: Path) -> list[Row]:
+    """Issue 16's independent reference: every compared entry out of its tolerance
+    (reports/oracle.csv), and every entry of its CI sample (the brief's cells among them) that the
+    report does not hold."""
+    cells = cell_kinds(spec)
+    from yovmin.oracle import sample
+    d = _read(reports, "oracle.csv")
+    rows, have = [], set()
+    for r in ([] if d is None else d.itertuples()):
+        arc = "" if pd.isna(r.arc) else str(r.arc)
+        have.add((r.corner, r.cell, sample.key(arc, r.entry_type, str(r.point))))
+        passfail = str(r.passed).lower() in ("true", "false")
+        ok = str(r.passed).lower() == "true" if passfail else abs(float(r.rel_err)) <= float(r.tol)
+        if not ok:   # NaN (no oracle value, no Liberty value) is not ok
+            rows.append(Row("figure", sample.item(r.corner, r.cell, arc, r.entry_type, str(r.point)),
+                            "pass/fail failed" if passfail else f"{float(r.rel_err):+.2%}",
+                            f"pass/fail at margin {float(r.tol):g}" if passfail else f"|rel err| <= {float(r.tol):g}",
+                            "reports/oracle.csv"))
+    for corner in sample.CORNERS:
+        for cell in [c for c in sample.CELLS if c in cells]:
+            for t, e, k in sorted(sample.required(cell)):
+                if (corner, cell, (t, e, k)) not in have:
+                    rows.append(Row("missing", " ".join(x for x in ("oracle", corner, cell, t, e, k) if x),
+                                    "not compared", "a row", "reports/oracle.csv"))
+    return rows
 
 
 def _stale(item: str, source: str, tags, nets) -> list[Row]:
@@ -359,7 +387,8 @@ def compute(spec_path: Path, reports: Path, shipped: list[str], package: Path | 
     rows = (kit_figures(spec, reports) + heldout_figures(spec, reports) + path_rows(spec, reports)
             + fault_rows(spec, reports) + missing_entries(spec, reports, shipped)
             + vddmin_rows(spec, reports) + format_rows(spec, package or ROOT / "yovmin")
-            + delay_mc_rows(spec, reports) + stale_rows(reports) + next_rows(spec, reports))
+            + delay_mc_rows(spec, reports) + oracle_rows(spec, reports) + stale_rows(reports)
+            + next_rows(spec, reports))
     return sorted(rows, key=lambda r: (KINDS.index(r.kind), r.item))
 
 
