@@ -9,9 +9,11 @@ from yovmin import kit
 from yovmin.corners import Corner
 
 GMIN_S = 1e-15
-"""Every oracle deck: ngspice's default 1e-12 S shunts carry more than a cell's leakage
-(issue 16: dfrtp_1 leakage 3-5x high at 1e-12 S); ``leak`` shows 1e-15 S moves no state by
-more than its stated share."""
+"""Arc and capacitance decks.  ngspice's default 1e-12 S shunts carry more than a cell's leakage
+(issue 16: dfrtp_1 leakage 3-5x high at 1e-12 S); at 1e-17 S no combinational arc or pin
+capacitance of inv_1 and nand3_1 at tt_025C_0v45 moved by more than 0.07 % (nand3_1 C->Y
+cell_fall).  Leakage and tristate decks, which have floating nodes, set their own smaller gmin
+(measured in ``leak`` and ``tristate``)."""
 RAILS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
