@@ -58,6 +58,12 @@ VM_SAMPLES ?= 100
 vddmin:
 	$(foreach g,$(VM_GATES),$(foreach n,$(VM_STAGES),$(foreach t,$(VM_TEMPS),$(PY) -m yovmin vddmin compare --gate $(g) --stages $(n) --temp $(t) --samples $(VM_SAMPLES) -j $(J) &&))) $(PY) -m yovmin vddmin plot --method ring --temp 25
 
+# make oracle     the independent reference (issue 16) on the CI sample (inv_1, nand3_1, a21oi_2, dfrtp_1,
+#                 ebufn_2 at tt_025C_1v80 and tt_025C_0v45, built afresh) -> reports/oracle.csv
+.PHONY: oracle
+oracle:
+	YOVMIN_ORACLE_CSV=$(abspath reports/oracle.csv) $(PY) -m pytest -q tests/tools/test_oracle.py
+
 # make spec       copy the brief's values (../shared/spec/brief.toml) into spec/ (never retyped)
 # make unmet      the one list of unmet figures and rows not built (also printed at the end of CI)
 # make release VERSION=x.y.z   refuses, printing the list, while `yovmin unmet` holds a row;

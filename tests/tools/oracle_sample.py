@@ -9,6 +9,8 @@ per corner.  The oracle's own runs are cached in a folder of their own, so the p
 tests rerun only the decks a fault changes.
 
 $YOVMIN_ORACLE_SAMPLE names an existing folder holding <corner>/ builds of the three (reruns by hand).
+$YOVMIN_ORACLE_CSV: merge every unedited cell's rows into that CSV (``make oracle`` refreshes
+reports/oracle.csv from exactly this sample).
 """
 import os
 import subprocess
@@ -20,7 +22,7 @@ from conftest import use_build
 from nt_sample import NT_CORNER, nt_sample_build
 
 from yovmin.oracle import sample
-from yovmin.oracle.cmd import check_lib
+from yovmin.oracle.cmd import check_lib, merge_csv
 from yovmin.oracle.lib import read
 
 OWN = ("a21oi_2", "dfrtp_1", "ebufn_2")
@@ -34,9 +36,14 @@ def own_build(tmp_path_factory, corner: str) -> Path:
     b = Path(given) / corner if given else tmp_path_factory.getbasetemp() / "oracle_sample" / corner
     if all((b / "lib" / NETLIST / corner / f"{c}.lib").exists() for c in OWN):
         return b
-    subprocess.run([sys.executable, "-m", "yovmin", "char", "--cell", *OWN, "--corner", corner, "--netlist",
-                    NETLIST, "--grid", "reduced", "-j", os.environ.get("YOVMIN_TEST_JOBS", "2")],
-                   env=dict(os.environ, YOVMIN_BUILD=str(b)), check=True)
+    env = dict(os.environ, YOVMIN_BUILD=str(b))
+    jobs = os.environ.get("YOVMIN_TEST_JOBS", "2")
+    # the sequential entry point runs one cell's decks in parallel (``yovmin char`` runs dfrtp_1's
+    # nine constraint bisections one after another: 590 s against about 300 s on 2 cores at 1.8 V)
+    subprocess.run([sys.executable, "-m", "yovmin.characterize.sequential", "--cell", "dfrtp_1", "ebufn_2",
+                    "--corner", corner, "--netlist", NETLIST, "--reduced", "-j", jobs], env=env, check=True)
+    subprocess.run([sys.executable, "-m", "yovmin", "char", "--cell", "a21oi_2", "--corner", corner, "--netlist",
+                    NETLIST, "--grid", "reduced", "-j", jobs], env=env, check=True)
     return b
 
 
@@ -69,4 +76,6 @@ def check(tmp_path_factory, corner: str, cell: str, lib=None):
             return check_lib(cell, lib, net)
         if (corner, cell) not in _ROWS:
             _ROWS[(corner, cell)] = check_lib(cell, read(lib_path), net)
+            if os.environ.get("YOVMIN_ORACLE_CSV"):
+                merge_csv(_ROWS[(corner, cell)], Path(os.environ["YOVMIN_ORACLE_CSV"]))
         return _ROWS[(corner, cell)]
