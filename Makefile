@@ -64,6 +64,13 @@ vddmin:
 oracle:
 	YOVMIN_ORACLE_CSV=$(abspath reports/oracle.csv) $(PY) -m pytest -q tests/tools/test_oracle.py
 
+# make lib-samples   dfrtp_1 and ebufn_2 at tt_025C_0v45 (extracted, reduced grid) -> reports/lib/<corner>/: the
+#                 oracle's CI sample there (their characterisation takes over 20 min on 2 cores)
+LIB_SAMPLE_CORNERS ?= tt_025C_0v45
+.PHONY: lib-samples
+lib-samples:
+	$(foreach c,$(LIB_SAMPLE_CORNERS),$(PY) -m yovmin.characterize.sequential --cell dfrtp_1 ebufn_2 --corner $(c) --netlist extracted --reduced -j $(J) && mkdir -p reports/lib/$(c) && cp $(BUILD)/lib/extracted/$(c)/dfrtp_1.lib $(BUILD)/lib/extracted/$(c)/ebufn_2.lib reports/lib/$(c)/ &&) true
+
 # make spec       copy the brief's values (../shared/spec/brief.toml) into spec/ (never retyped)
 # make unmet      the one list of unmet figures and rows not built (also printed at the end of CI)
 # make release VERSION=x.y.z   refuses, printing the list, while `yovmin unmet` holds a row;

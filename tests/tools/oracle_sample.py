@@ -1,16 +1,22 @@
 """The oracle's CI sample (issue 16): inv_1, nand3_1, a21oi_2, dfrtp_1 and ebufn_2 at tt_025C_1v80
-and tt_025C_0v45, extracted netlists, built from scratch once per pytest session.
+and tt_025C_0v45, built once per pytest session.
 
-inv_1 and nand3_1 come from the sessions' other samples (char_sample: full grid at 1.8 V;
-nt_sample: the near-threshold sweep at 0.45 V); a21oi_2, dfrtp_1 and ebufn_2 are characterised
-here on the reduced grid (``yovmin char --grid reduced``: the kit's 3 x 3 subset for a21oi_2;
-2 x 2 delay tables and constraints at the smallest slews for the other two), one build folder
-per corner.  The oracle's own runs are cached in a folder of their own, so the planted-fault
-tests rerun only the decks a fault changes.
+- inv_1 and nand3_1 (extracted) come from the session's other samples: char_sample (full grid at
+  1.8 V) and nt_sample (the near-threshold sweep at 0.45 V).
+- a21oi_2 (extracted) is characterised here on the reduced grid (the kit's 3 x 3 subset, scaled
+  below the shipped supplies), one build folder per corner.
+- dfrtp_1 and ebufn_2 at 1.8 V: the schematic netlists on the reduced grid (2 x 2 delay tables,
+  constraints at the smallest slews), the build tests/tools/test_sequential.py uses (one build for
+  both: 146 s on 2 cores, against about 8 min for the extracted netlists).
+- dfrtp_1 and ebufn_2 at 0.45 V: the committed Liberty samples reports/lib/tt_025C_0v45/ (the same
+  reduced grid, extracted, ``make lib-samples``) against netlists extracted in the session: their
+  characterisation there took over 20 min on 2 cores (dfrtp_1's nine constraint bisections), too
+  long for CI.  The oracle's runs on them are fresh every session.
 
-$YOVMIN_ORACLE_SAMPLE names an existing folder holding <corner>/ builds of the three (reruns by hand).
-$YOVMIN_ORACLE_CSV: merge every unedited cell's rows into that CSV (``make oracle`` refreshes
-reports/oracle.csv from exactly this sample).
+The oracle's own runs are cached in a folder of their own, so the planted-fault tests rerun only
+the decks a fault changes.  $YOVMIN_ORACLE_SAMPLE names an existing folder holding <corner>/ and
+seq/ builds (reruns by hand).  $YOVMIN_ORACLE_CSV: merge every unedited cell's rows into that CSV
+(``make oracle`` refreshes reports/oracle.csv from exactly this sample).
 """
 import os
 import subprocess
@@ -25,37 +31,59 @@ from yovmin.oracle import sample
 from yovmin.oracle.cmd import check_lib, merge_csv
 from yovmin.oracle.lib import read
 
-OWN = ("a21oi_2", "dfrtp_1", "ebufn_2")
-NETLIST = "extracted"
+HI = "tt_025C_1v80"
+SEQ = ("dfrtp_1", "ebufn_2")
+REPORTS_LIB = Path(__file__).parents[2] / "reports" / "lib"
+JOBS = os.environ.get("YOVMIN_TEST_JOBS", "2")
 _ROWS: dict = {}
-_LIBS: dict = {}
 
 
-def own_build(tmp_path_factory, corner: str) -> Path:
+def _folder(tmp_path_factory, name: str) -> Path:
     given = os.environ.get("YOVMIN_ORACLE_SAMPLE")
-    b = Path(given) / corner if given else tmp_path_factory.getbasetemp() / "oracle_sample" / corner
-    if all((b / "lib" / NETLIST / corner / f"{c}.lib").exists() for c in OWN):
-        return b
+    return Path(given) / name if given else tmp_path_factory.getbasetemp() / "oracle_sample" / name
+
+
+def seq_build(tmp_path_factory) -> Path:
+    """dfrtp_1 and ebufn_2 at 1.8 V, schematic netlists, reduced grid (shared with test_sequential)."""
+    b = _folder(tmp_path_factory, "seq")
+    if not all((b / "lib" / "schematic" / HI / f"{c}.lib").exists() for c in SEQ):
+        subprocess.run([sys.executable, "-m", "yovmin.characterize.sequential", "--cell", *SEQ, "--corner", HI,
+                        "--netlist", "schematic", "--reduced", "-j", JOBS],
+                       env=dict(os.environ, YOVMIN_BUILD=str(b)), check=True)
+    return b
+
+
+def a21_build(tmp_path_factory, corner: str) -> Path:
+    """a21oi_2 on the reduced grid (extracted); at 0.45 V the sequential cells' netlists too."""
+    b = _folder(tmp_path_factory, corner)
     env = dict(os.environ, YOVMIN_BUILD=str(b))
-    jobs = os.environ.get("YOVMIN_TEST_JOBS", "2")
-    # the sequential entry point runs one cell's decks in parallel (``yovmin char`` runs dfrtp_1's
-    # nine constraint bisections one after another: 590 s against about 300 s on 2 cores at 1.8 V)
-    subprocess.run([sys.executable, "-m", "yovmin.characterize.sequential", "--cell", "dfrtp_1", "ebufn_2",
-                    "--corner", corner, "--netlist", NETLIST, "--reduced", "-j", jobs], env=env, check=True)
-    subprocess.run([sys.executable, "-m", "yovmin", "char", "--cell", "a21oi_2", "--corner", corner, "--netlist",
-                    NETLIST, "--grid", "reduced", "-j", jobs], env=env, check=True)
+    if not (b / "lib" / "extracted" / corner / "a21oi_2.lib").exists():
+        subprocess.run([sys.executable, "-m", "yovmin", "char", "--cell", "a21oi_2", "--corner", corner,
+                        "--netlist", "extracted", "--grid", "reduced", "-j", JOBS], env=env, check=True)
+    if corner != HI:
+        for c in SEQ:
+            if not (b / "netlists" / "extracted" / f"{c}.spice").exists():
+                subprocess.run([sys.executable, "-m", "yovmin", "extract", "--cell", c], env=env, check=True)
     return b
 
 
 def paths(tmp_path_factory) -> dict[tuple[str, str], tuple[Path, Path]]:
-    """{(corner, cell): (per-cell Liberty, extracted netlist)} of the whole sample."""
-    builds = {("tt_025C_1v80", c): sample_build(tmp_path_factory) for c in ("inv_1", "nand3_1")}
-    builds.update({(NT_CORNER, c): nt_sample_build(tmp_path_factory) for c in ("inv_1", "nand3_1")})
+    """{(corner, cell): (per-cell Liberty, netlist)} of the whole sample."""
+    out = {}
+    for corner, b in ((HI, sample_build(tmp_path_factory)), (NT_CORNER, nt_sample_build(tmp_path_factory))):
+        for c in ("inv_1", "nand3_1"):
+            out[(corner, c)] = (b / "lib" / "extracted" / corner / f"{c}.lib", b / "netlists" / "extracted" / f"{c}.spice")
     for corner in sample.CORNERS:
-        b = own_build(tmp_path_factory, corner)
-        builds.update({(corner, c): b for c in OWN})
-    return {(corner, cell): (b / "lib" / NETLIST / corner / f"{cell}.lib", b / "netlists" / NETLIST / f"{cell}.spice")
-            for (corner, cell), b in builds.items()}
+        b = a21_build(tmp_path_factory, corner)
+        out[(corner, "a21oi_2")] = (b / "lib" / "extracted" / corner / "a21oi_2.lib",
+                                    b / "netlists" / "extracted" / "a21oi_2.spice")
+        for c in SEQ:
+            if corner == HI:
+                s = seq_build(tmp_path_factory)
+                out[(corner, c)] = (s / "lib" / "schematic" / HI / f"{c}.lib", s / "netlists" / "schematic" / f"{c}.spice")
+            else:
+                out[(corner, c)] = (REPORTS_LIB / corner / f"{c}.lib", b / "netlists" / "extracted" / f"{c}.spice")
+    return out
 
 
 def cache(tmp_path_factory) -> Path:
@@ -64,8 +92,7 @@ def cache(tmp_path_factory) -> Path:
 
 def library(tmp_path_factory, corner: str, cell: str):
     """The sample's Liberty of one cell, read (a fresh object each call: faults edit copies)."""
-    lib_path, _ = paths(tmp_path_factory)[(corner, cell)]
-    return read(lib_path)
+    return read(paths(tmp_path_factory)[(corner, cell)][0])
 
 
 def check(tmp_path_factory, corner: str, cell: str, lib=None):

@@ -39,7 +39,10 @@ def check_lib(cell: str, lib: libmod.Library, netlist: Path) -> list[Row]:
         rows += tristate.check(dut, lib, cell)
     else:
         rows += comb.check(dut, lib, cell) + leak.check(dut, lib, cell)
-    return rows + limits.check(lib, cell, rows)
+    rows += limits.check(lib, cell, rows)
+    for r in rows:
+        r.netlist = Path(netlist).parent.name
+    return rows
 
 
 def frame(rows: list[Row]) -> pd.DataFrame:

@@ -4,7 +4,7 @@ from __future__ import annotations
 import math
 from dataclasses import asdict, dataclass
 
-COLUMNS = ("corner", "cell", "arc", "entry_type", "point", "liberty", "oracle", "rel_err", "tol")
+COLUMNS = ("corner", "cell", "netlist", "arc", "entry_type", "point", "liberty", "oracle", "rel_err", "tol")
 
 
 @dataclass
@@ -18,6 +18,7 @@ class Row:
     oracle: float
     tol: float        # |rel_err| allowed (pass/fail rows: the margin, library units); reason beside its constant
     passed: bool | None = None   # pass/fail rows only: the far-side run passed and the near-side run failed
+    netlist: str = ""            # extracted / schematic: the netlist folder's name
 
     @property
     def rel_err(self) -> float:
