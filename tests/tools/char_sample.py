@@ -24,7 +24,8 @@ MAP_SAMPLE = KIT_SAMPLE + MAP_HELPERS
 
 def sample_build(tmp_path_factory) -> Path:
     """Build folder holding the sample's frames and Liberty (made on first call in a session)."""
-    build = tmp_path_factory.getbasetemp() / "char_sample" / "build"
+    given = os.environ.get("YOVMIN_FAULT_SAMPLE")   # an existing build of the same (reruns by hand)
+    build = Path(given) if given else tmp_path_factory.getbasetemp() / "char_sample" / "build"
     merged = build / "lib" / NETLIST / f"sky130_fd_sc_hd__yovmin__{CORNER}.lib"
     if not merged.exists():
         env = dict(os.environ, YOVMIN_BUILD=str(build))

@@ -12,6 +12,7 @@ of the shorter of the input ramp and the output transition.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from yovmin.oracle import logic, run
@@ -159,22 +160,33 @@ SENSE = {"positive_unate": 1.0, "negative_unate": -1.0, "non_unate": 0.0}
 TOL_TABLE = 0.01
 """|rel err| at a table point: measured worst 0.3 % (ebufn_2 A->Z at 1.8 V, 8 points); set at
 1 % so a swap of rise and fall tables that differ by more than 2 % fails."""
-TOL_OFFGRID = 0.05
-"""|rel err| at the off-grid point (OpenSTA's bilinear interpolation against direct SPICE):
-the held-out checks (reports/heldout.csv) measured <= 3.9 % at the first interval."""
+# Off-grid rows: the table tolerance plus the interpolation error the oracle's own values show
+# there (its bilinear value from the four surrounding table points against its direct value).  A
+# fixed bound does not fit every grid: on the CI's reduced a21oi_2 grid at 1.8 V (slews 0.01 / 0.122
+# / 1.5 ns) the midpoint of the first interval is 13 % off a straight line, on the full grid 0.2 %.
 
 
 def points(t: Timing) -> list[tuple[str, float, float, float]]:
-    """(label, slew, load, tol): one table point (second index of each axis), the midpoint of the
-    first interval of each axis (off-grid) and the last point (largest slew and load: the pin
-    limits ``max_transition`` / ``max_capacitance`` are checked against it)."""
+    """(label, slew, load, tol): the four table points of the first interval of each axis, the
+    midpoint of that interval (off-grid, tolerance set in ``check``) and the last point (largest
+    slew and load: the pin limits ``max_transition`` / ``max_capacitance`` are checked there)."""
     tb = next(iter(t.tables.values()))
     i1, i2 = tb.index_1, tb.index_2
-    k1, k2 = min(1, len(i1) - 1), min(1, len(i2) - 1)
-    return [(f"table ({i1[k1]:g}, {i2[k2]:g})", float(i1[k1]), float(i2[k2]), TOL_TABLE),
-            (f"off-grid ({(i1[0] + i1[1]) / 2:g}, {(i2[0] + i2[1]) / 2:g})",
-             float((i1[0] + i1[1]) / 2), float((i2[0] + i2[1]) / 2), TOL_OFFGRID),
-            (f"table max ({i1[-1]:g}, {i2[-1]:g})", float(i1[-1]), float(i2[-1]), TOL_TABLE)]
+    out = [(f"table ({i1[a]:g}, {i2[b]:g})", float(i1[a]), float(i2[b]), TOL_TABLE)
+           for a in range(min(2, len(i1))) for b in range(min(2, len(i2)))]
+    if len(i1) > 1 and len(i2) > 1:
+        out.append((f"off-grid ({(i1[0] + i1[1]) / 2:g}, {(i2[0] + i2[1]) / 2:g})",
+                    float((i1[0] + i1[1]) / 2), float((i2[0] + i2[1]) / 2), math.nan))
+    out.append((f"table max ({i1[-1]:g}, {i2[-1]:g})", float(i1[-1]), float(i2[-1]), TOL_TABLE))
+    return list(dict.fromkeys(out))
+
+
+def _bilinear(corners: dict, x1: float, x2: float) -> float:
+    """Bilinear value at (x1, x2) from {(slew, load): value} at the four corners of its cell."""
+    (a1, a2), (b1, b2) = min(corners), max(corners)
+    u, w = (x1 - a1) / (b1 - a1), (x2 - a2) / (b2 - a2)
+    return ((1 - u) * (1 - w) * corners[(a1, a2)] + (1 - u) * w * corners[(a1, b2)]
+            + u * (1 - w) * corners[(b1, a2)] + u * w * corners[(b1, b2)])
 
 
 def arcs(lib: Library, cell: str, timing_type: str = "combinational"):
@@ -199,18 +211,20 @@ def measure(dut: Dut, lib: Library, cell: str, extra_sides: dict | None = None) 
         for label, slew, load, _ in points(t):
             for rising in (True, False):
                 e = EdgeSpec(t.related_pin, pin, sides, rising, slew, load)
-                specs.append(e)
-                where[e] = (pin, t.related_pin, t.when, label)
+                if e not in where:
+                    specs.append(e)
+                where.setdefault(e, []).append((pin, t.related_pin, t.when, label))
     res = edges(dut, lib, inputs, outputs, specs)
     out: dict = {}
     for e, edge_ in res.items():
-        d = out.setdefault(where[e], {})
-        d[f"in_{'rise' if e.rising else 'fall'}"] = edge_
-        if edge_.out_dir != "none":
-            if edge_.out_dir in d:
-                raise run.OracleError(f"oracle {cell} {e.rel}->{e.out}: both input edges move the output "
-                                      f"{edge_.out_dir} (non-unate under one state)")
-            d[edge_.out_dir] = edge_
+        for k in where[e]:
+            d = out.setdefault(k, {})
+            d[f"in_{'rise' if e.rising else 'fall'}"] = edge_
+            if edge_.out_dir != "none":
+                if edge_.out_dir in d:
+                    raise run.OracleError(f"oracle {cell} {e.rel}->{e.out}: both input edges move the output "
+                                          f"{edge_.out_dir} (non-unate under one state)")
+                d[edge_.out_dir] = edge_
     return out
 
 
@@ -220,7 +234,9 @@ def check(dut: Dut, lib: Library, cell: str, oracle: dict | None = None, extra_s
     rows = []
     for pin, t in arcs(lib, cell):
         arc = f"{t.related_pin}->{pin}" + (f" when {t.when}" if t.when else "")
-        for label, slew, load, tol in points(t):
+        pts = points(t)
+        grid = [(sl, ld, oracle[(pin, t.related_pin, t.when, lb)]) for lb, sl, ld, _ in pts if lb.startswith("table (")]
+        for label, slew, load, tol in pts:
             o = oracle[(pin, t.related_pin, t.when, label)]
             if label.startswith("table"):
                 sense = 1.0 if o["in_rise"].out_dir == "rise" else -1.0 if o["in_rise"].out_dir == "fall" else 0.0
@@ -235,5 +251,10 @@ def check(dut: Dut, lib: Library, cell: str, oracle: dict | None = None, extra_s
                 want_in = {1.0: d, -1.0: "fall" if d == "rise" else "rise"}.get(SENSE.get(t.timing_sense))
                 e = o.get(f"in_{want_in}") if want_in else None
                 val = getattr(e, attr) / lib.time_s if e is not None and e.out_dir == d else float("nan")
-                rows.append(Row(dut.corner.name, cell, arc, table, label, t.tables[table].at(slew, load), val, tol))
+                row_tol = tol
+                if math.isnan(tol):   # off-grid: the table tolerance plus our own interpolation error there
+                    own = {(sl, ld): getattr(g.get(d), attr, math.nan) / lib.time_s for sl, ld, g in grid}
+                    row_tol = TOL_TABLE + abs(_bilinear(own, slew, load) - val) / abs(val)
+                rows.append(Row(dut.corner.name, cell, arc, table, label, t.tables[table].at(slew, load), val,
+                                row_tol))
     return rows
