@@ -10,7 +10,7 @@ and tt_025C_0v45, built once per pytest session.
   both: 146 s on 2 cores, against about 8 min for the extracted netlists).
 - dfrtp_1 and ebufn_2 at 0.45 V: the committed Liberty samples reports/lib/tt_025C_0v45/ (the same
   reduced grid, extracted, ``make lib-samples``) against netlists extracted in the session: their
-  characterisation there took over 20 min on 2 cores (dfrtp_1's nine constraint bisections), too
+  characterisation there took 19 min on 2 cores (dfrtp_1 1094 s, its nine constraint bisections), too
   long for CI.  The oracle's runs on them are fresh every session.
 
 The oracle's own runs are cached in a folder of their own, so the planted-fault tests rerun only
