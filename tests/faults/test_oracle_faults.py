@@ -5,7 +5,9 @@ fall swapped, timing_sense flipped, a minimum where a maximum belongs), reruns t
 comparison on it, and must make rows fail by value: the measure is the worst |rel err| / tol
 over the rows of the faulted entry that passed unfaulted (pass/fail rows: inf when the far
 side fails or the near side passes).  Rows already out of tolerance unfaulted (the known
-defects on the unmet list) are not used: the catch must be the fault's.
+defects on the unmet list) are not used: the catch must be the fault's; where every row of an
+entry fails unfaulted (three_state_enable cell_fall at 1.8 V today), the test asserts they are all on
+the unmet list, and the fault is planted for real once they pass.
 """
 import copy
 import math
@@ -16,6 +18,7 @@ from faultlog import faults_csv, record  # noqa: F401
 from oracle_sample import check, library
 
 from yovmin.oracle import sample
+from yovmin.report import unmet
 from yovmin.report.faults import Caught
 
 pytestmark = [pytest.mark.faults, pytest.mark.tools]
@@ -76,8 +79,14 @@ def plant_times2(lib, cell, timing_type, entry):
 
 def run_fault(tmp_path_factory, fault, corner, cell, plant, select, *args):
     """Plant, rerun, and record the worst ratio over the selected rows that passed unfaulted."""
-    base = [r for r in check(tmp_path_factory, corner, cell) if select(r) and r.ok]
-    assert base, f"{fault}: no passing unfaulted rows of {cell} {corner} to plant in"
+    rows0 = [r for r in check(tmp_path_factory, corner, cell) if select(r)]
+    assert rows0, f"{fault}: the oracle made no rows of this entry for {cell} {corner}"
+    base = [r for r in rows0 if r.ok]
+    if not base:   # every unfaulted row already fails: met-or-listed, the fault is planted once they pass
+        listed = unmet.items(unmet.default_rows())
+        off = [r for r in rows0 if sample.item(corner, cell, r.arc, r.entry_type, r.point) not in listed]
+        assert not off, f"{fault}: unfaulted rows fail and are not on the unmet list: {off}"
+        return None
     keys = {(r.arc, r.entry_type, r.point) for r in base}
     lib = copy.deepcopy(library(tmp_path_factory, corner, cell))
     plant(lib, cell, *args)

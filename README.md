@@ -174,6 +174,22 @@ Which committed reports come from the fixed extraction (S/D resistance counted o
   row with no SPICE value and `yovmin unmet` lists it as not replayed; any other write_path_spice failure is an
   error naming the path. The `deck`
   column of `reports/paths.csv` names each path's netlist origin. `python -m yovmin.sta.pathslew --corner C --top TOP` re-looks-up every stage of the correlated paths through report_dcalc at the slews of the path's own arcs, propagated stage by stage (OpenSTA keeps per pin the largest slew of every arc into the net), to tell graph-based slew pessimism from table error (combinational stages).
+- `yovmin oracle --cell … --corner …` (`yovmin/oracle/`, issue 16) — an independent reference for every Liberty
+  entry type: its own decks and measurement code (it imports nothing from `yovmin/characterize`, `yovmin/spice` or
+  `yovmin/liberty`), on the same extracted or schematic netlist. Delay and transition at the table's first four
+  points, the midpoint of that interval and the last point (the timing_sense is read from the simulation, never
+  from the Liberty); input capacitance by small-signal AC at 121 DC bias points integrated over the swing (one
+  number for rise and fall: gate charge is a state function); leakage per `when` state by `.op` on the full R+C
+  netlist at gmin 1e-18 S (ground side; the supply side's KCL difference is each state's numerical floor);
+  three_state_enable from Z held at the opposite rail until the edge; three_state_disable at the characteriser's
+  test-load definition; dfrtp_1 clock-to-q and clear; setup, hold, recovery, removal and min_pulse_width by
+  pass/fail on either side of the Liberty value; the pin limits `max_transition` / `max_capacitance` (written
+  from each corner's own grid) against the last table point. Each tolerance is a constant with its measured
+  reason beside it; off-grid rows add the interpolation error the oracle's own values show there. CI runs it on
+  inv_1, nand3_1, a21oi_2, dfrtp_1 and ebufn_2 at tt_025C_1v80 and tt_025C_0v45 (`tests/tools/test_oracle.py`,
+  planted faults in `tests/faults/test_oracle_faults.py`); `make oracle` refreshes `reports/oracle.csv`, whose
+  rows out of tolerance are on `yovmin unmet`. dfrtp_1 and ebufn_2 at 0.45 V are the committed reduced-grid
+  samples `reports/lib/tt_025C_0v45/` (`make lib-samples`: 19 min on 2 cores, too long for CI).
 - `tests/faults/` plants faults into copies of our Liberty and netlists (time unit off by 1000, capacitance unit off by
   1000, rise/fall swapped on an a21oi_2 arc, a wrong timing_sense, a doubled transistor length, the nand3_1 nMOS length
   on the worst path, ln for log10) and requires each to fail on a value outside its tolerance
