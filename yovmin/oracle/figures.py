@@ -15,11 +15,18 @@ right, so the comparison is a two-sample test at ``CONFIDENCE`` (two-sided):
   each set, so the ratio of the two is F).  See ``sigma_bounds`` for the correction for
   the samples' kurtosis.
 
+Run with the report's seed instead (20261216, 100 samples), the oracle's deck gives the report's
+inv_1 tt_025C_0v45 mean and sigma of all four tables within 0.06 %: the same draws and the same
+definitions.  The check itself never uses that seed.  One seed draws the same devices at every corner (for the
+report as for the oracle), so the rows of one cell at several corners are not independent checks.
+
 Subthreshold fit.  The report gives, per device and temperature, C1, C2, C3 and Vth of
 I = C1 exp(C2 (Vgs - Vth)) (1 - exp(-C3 Vds)) (magnitudes; a pFET with |Vgs|, |Vds|), with
 the fit's largest |ln(I_fit / I_sim)| over its fitted points.  The oracle simulates the
 device at a handful of grid points inside the fitted window (``decks/fig_iv*.sp``, one
 operating point each) and requires the formula within that stated residual at every point.
+Points under the fit's own floor (10 x the |Vgs| = 0 current at that |Vds|) are left out, as
+the fit left them out.
 
 Delay definitions are the report's (``yovmin/characterize/montecarlo.py``, read, not
 imported): delay from the input's 50 % to the output's 50 %, transition = the output's
@@ -28,6 +35,7 @@ units ns and pF (the kit's hd header, which the report's tables follow).
 """
 from __future__ import annotations
 
+import functools
 import hashlib
 import math
 from dataclasses import dataclass
@@ -115,6 +123,13 @@ def _arc(label: str) -> tuple[str, str, str]:
     return rel.strip(), out.strip(), when.strip()
 
 
+@functools.lru_cache(maxsize=4)
+def _liberty(path: Path):
+    """A Liberty read once per process (the kit's takes ~16 s)."""
+    from yovmin.oracle import lib as libmod
+    return libmod.read(path)
+
+
 def side_inputs(dut: Dut, rel: str, out: str, when: str, liberty: Path | None) -> dict[str, int]:
     """The other inputs' state: the arc's ``when``, else the one sensitising state of the output's
     function (read from ``liberty``, needed only when the cell has other inputs)."""
@@ -124,8 +139,7 @@ def side_inputs(dut: Dut, rel: str, out: str, when: str, liberty: Path | None) -
         return {}
     if liberty is None:
         raise ValueError(f"{dut.cell}: inputs {', '.join(others)} besides {rel}; give a Liberty for their state")
-    from yovmin.oracle import lib as libmod
-    cell = libmod.read(liberty).cells[dut.cell]
+    cell = _liberty(Path(liberty)).cells[dut.cell]
     ins = [p for p in others if cell.pins[p].direction == "input"]
     if when:
         return logic.state_of(when, ins)
@@ -185,13 +199,14 @@ def _edge_dir(g: dict, vdd: float) -> str | None:
 
 
 def mc_samples(dut: Dut, arc: str, slew: float, load: float, samples: int = MC_SAMPLES,
-               seed: int = MC_SEEDS[0], liberty: Path | None = None) -> dict[str, np.ndarray]:
-    """Own tt_mm samples of one arc at one point: {table: values (library units)}.  The window
+               seed: int = MC_SEEDS[0], sides: dict[str, int] | None = None) -> dict[str, np.ndarray]:
+    """Own tt_mm samples of one arc at one point, the other inputs held at ``sides`` (pin -> 0/1):
+    {table: values (library units)}.  The window
     after the ramp starts at WINDOW_RAMPS ramps and grows x4 (at most WINDOW_GROWTHS times) for the
     samples whose edges are not complete (the session draws all again, simulates only those); then
     it is an error naming the deck."""
-    rel, out, when = _arc(arc)
-    sides = side_inputs(dut, rel, out, when, liberty)
+    rel, out, _ = _arc(arc)
+    sides = sides or {}
     vdd = dut.corner.vdd_V
     name = f"fig_mc_{dut.cell}"
     ramp = slew * TIME_UNIT_S * SLEW_DERATE / ((SLEW_HI_PCT - SLEW_LO_PCT) / 100)
@@ -276,14 +291,15 @@ def compare_mc(fig: McFigure, own: np.ndarray) -> list[Row]:
 
 
 def _mc_job(args) -> dict[str, np.ndarray]:
-    dut, arc, slew, load, samples, seed, liberty = args
-    return mc_samples(dut, arc, slew, load, samples, seed, liberty)
+    return mc_samples(*args)
 
 
 def own_mc(dut: Dut, arc: str, slew: float, load: float, samples: int = MC_SAMPLES,
            seeds: tuple[int, ...] = MC_SEEDS, liberty: Path | None = None, workers: int = 2) -> dict[str, np.ndarray]:
     """``samples`` per seed, one session per seed over a pool of ``workers``: {table: all values}."""
-    jobs = [(dut, arc, slew, load, samples, s, liberty) for s in seeds]
+    rel, out, when = _arc(arc)
+    sides = side_inputs(dut, rel, out, when, liberty)
+    jobs = [(dut, arc, slew, load, samples, s, sides) for s in seeds]
     if workers > 1 and len(jobs) > 1:
         from concurrent.futures import ProcessPoolExecutor
         with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
@@ -332,6 +348,7 @@ DEVICE_SIZE_UM = {        # (w, l): the sizes inv_1 uses (its netlists); the fit
     "pfet_01v8": (1.0, 0.15),
 }
 FLOOR_RATIO = 10.0        # the fit's window leaves out currents under 10 x the Vgs = 0 current (junction leakage)
+ABSTOL_A = 1e-18          # see decks/fig_iv.sp: the fit's currents reach 1e-14 A, ngspice's default abstol is 1e-12 A
 VGS_STEP_V, VDS_STEP_V = 0.01, 0.02   # the fit's sweep grid: its stated residual holds on these points
 VGS_FRACTIONS = (0.2, 0.5, 0.8, 1.0)  # points across the fitted |Vgs| window ...
 VDS_POINTS_V = (0.04, 0.1, 0.3)       # ... and |Vds| (inside vds_lo .. vds_hi of every row)
@@ -382,7 +399,7 @@ def iv_deck(fig: SubvtFigure, points: list[tuple[float, float]]) -> str:
     blocks = [run.render("fig_iv_point.sp", key=f"i{k}", vgs=f"{g:g}", vds=f"{d:g}", vg=f"{sign * g:g}",
                          vd=f"{sign * d:g}", neg_sign=str(-sign)) for k, (g, d) in enumerate(points)]
     return run.render("fig_iv.sp", title=f"{fig.device} {fig.temp_C:g} C subthreshold points",
-                      temp=f"{fig.temp_C:g}", gmin=f"{GMIN_S:g}", model_lib=str(kit.model_lib()),
+                      temp=f"{fig.temp_C:g}", gmin=f"{GMIN_S:g}", abstol=f"{ABSTOL_A:g}", model_lib=str(kit.model_lib()),
                       section=SUBVT_SECTION, device=fig.device, w_um=f"{w:g}", l_um=f"{l:g}",
                       points="\n".join(blocks))
 
