@@ -72,10 +72,27 @@ KURTOSIS_MEASURED = {
     # 2.04, 1.16 and 1.16 us.  With this K the 40-sample sigma bound is wider than x2, and so is the
     # report's own precision: the 99 % range of the sigma of 100 samples drawn from those 300 is
     # 0.79-2.73 us (cell_fall) and 0.75-3.87 us (fall_transition).  The mean rows still check.
+    # inv_1 at the other corners of the report: the same draws give the same heavy fall side.
+    ("inv_1", "tt_025C_0v35", "cell_rise"): 4.9,
+    ("inv_1", "tt_025C_0v35", "rise_transition"): 4.9,
+    ("inv_1", "tt_025C_0v35", "cell_fall"): 40.2,
+    ("inv_1", "tt_025C_0v35", "fall_transition"): 91.1,
     ("inv_1", "tt_025C_0v45", "cell_rise"): 4.6,
     ("inv_1", "tt_025C_0v45", "rise_transition"): 4.7,
     ("inv_1", "tt_025C_0v45", "cell_fall"): 49.5,
     ("inv_1", "tt_025C_0v45", "fall_transition"): 75.8,
+    ("inv_1", "tt_025C_0v60", "cell_rise"): 3.8,
+    ("inv_1", "tt_025C_0v60", "rise_transition"): 3.8,
+    ("inv_1", "tt_025C_0v60", "cell_fall"): 35.1,
+    ("inv_1", "tt_025C_0v60", "fall_transition"): 76.3,
+    ("inv_1", "tt_125C_0v45", "cell_rise"): 3.4,
+    ("inv_1", "tt_125C_0v45", "rise_transition"): 3.4,
+    ("inv_1", "tt_125C_0v45", "cell_fall"): 25.0,
+    ("inv_1", "tt_125C_0v45", "fall_transition"): 25.8,
+    ("inv_1", "tt_125C_0v60", "cell_rise"): 3.2,
+    ("inv_1", "tt_125C_0v60", "rise_transition"): 3.2,
+    ("inv_1", "tt_125C_0v60", "cell_fall"): 20.0,
+    ("inv_1", "tt_125C_0v60", "fall_transition"): 21.1,
 }
 KURTOSIS_SEEDS = (9001, 9002, 9003)   # kurtosis_run: 100 samples each
 TIME_UNIT_S = 1e-9        # the report's units: ns ...
@@ -201,10 +218,9 @@ def _edge_dir(g: dict, vdd: float) -> str | None:
 def mc_samples(dut: Dut, arc: str, slew: float, load: float, samples: int = MC_SAMPLES,
                seed: int = MC_SEEDS[0], sides: dict[str, int] | None = None) -> dict[str, np.ndarray]:
     """Own tt_mm samples of one arc at one point, the other inputs held at ``sides`` (pin -> 0/1):
-    {table: values (library units)}.  The window
-    after the ramp starts at WINDOW_RAMPS ramps and grows x4 (at most WINDOW_GROWTHS times) for the
-    samples whose edges are not complete (the session draws all again, simulates only those); then
-    it is an error naming the deck."""
+    {table: values (library units)}.  The window after the ramp starts at WINDOW_RAMPS ramps and
+    grows x4 (at most WINDOW_GROWTHS times) for the samples whose edges are not complete (the
+    session draws all again, simulates only those); then it is an error naming the deck."""
     rel, out, _ = _arc(arc)
     sides = sides or {}
     vdd = dut.corner.vdd_V
@@ -213,7 +229,7 @@ def mc_samples(dut: Dut, arc: str, slew: float, load: float, samples: int = MC_S
     window = WINDOW_RAMPS * ramp
     r: dict[str, float] = {}
     todo = set(range(samples))
-    for growth in range(WINDOW_GROWTHS + 1):
+    for _ in range(WINDOW_GROWTHS + 1):
         deck, ramp = mc_deck(dut, rel, out, sides, slew, load, samples, seed, window, todo)
         got = run.simulate(name, deck, tuple(f"s{k}_{e}_{m}" for k in sorted(todo) for e in "rf"
                                              for m in ("t_in", "vend")))
