@@ -59,10 +59,12 @@ vddmin:
 	$(foreach g,$(VM_GATES),$(foreach n,$(VM_STAGES),$(foreach t,$(VM_TEMPS),$(PY) -m yovmin vddmin compare --gate $(g) --stages $(n) --temp $(t) --samples $(VM_SAMPLES) -j $(J) &&))) $(PY) -m yovmin vddmin plot --method ring --temp 25
 
 # make oracle     the independent reference (issue 16) on the CI sample (inv_1, nand3_1, a21oi_2, dfrtp_1,
-#                 ebufn_2 at tt_025C_1v80 and tt_025C_0v45, built afresh) -> reports/oracle.csv
+#                 ebufn_2 at tt_025C_1v80 and tt_025C_0v45, built afresh) and the reported figures (every
+#                 subthreshold fit, inv_1's delay Monte Carlo at tt_025C_0v45) -> reports/oracle.csv
 .PHONY: oracle
 oracle:
 	YOVMIN_ORACLE_CSV=$(abspath reports/oracle.csv) $(PY) -m pytest -q tests/tools/test_oracle.py
+	$(PY) -m yovmin extract --cell inv_1 && $(PY) -m yovmin oracle --figures --csv reports/oracle.csv
 
 # make lib-samples   dfrtp_1 and ebufn_2 at tt_025C_0v45 (extracted, reduced grid) -> reports/lib/<corner>/: the
 #                 oracle's CI sample there (their characterisation takes over 20 min on 2 cores)

@@ -50,15 +50,20 @@ def frame(rows: list[Row]) -> pd.DataFrame:
                           "ok": str(r.ok).lower()} for r in rows], columns=list(COLUMNS) + ["passed", "ok"])
 
 
+def family(entry_type: str) -> str:
+    """Reported figures (delay Monte Carlo, subthreshold fit) and Liberty entries are replaced apart."""
+    return "figure" if entry_type.startswith(("delay_mc", "subvt")) else "liberty"
+
+
 def merge_csv(rows: list[Row], path: Path) -> pd.DataFrame:
-    """Replace the (corner, cell) rows of ``path`` with ``rows``; stamped with the fixes applied."""
+    """Replace the (corner, cell, family) rows of ``path`` with ``rows``; stamped with the fixes applied."""
     from yovmin import provenance
     new = provenance.stamp(frame(rows))
     p = Path(path)
     if p.exists():
         old = pd.read_csv(p, keep_default_na=False, dtype=str)
-        keys = set(zip(new["corner"], new["cell"]))
-        old = old[[k not in keys for k in zip(old["corner"], old["cell"])]]
+        keys = set(zip(new["corner"], new["cell"], new["entry_type"].map(family)))
+        old = old[[k not in keys for k in zip(old["corner"], old["cell"], old["entry_type"].map(family))]]
         new = pd.concat([old, new.astype(str)], ignore_index=True)
     new = new.sort_values(["corner", "cell", "arc", "entry_type", "point"], kind="stable")
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -66,9 +71,19 @@ def merge_csv(rows: list[Row], path: Path) -> pd.DataFrame:
     return new
 
 
+def figure_rows(b: Path) -> list[Row]:
+    """The reported figures against their own simulations: every subthreshold fit of
+    reports/subvt_fit.csv, and the delay Monte Carlo of inv_1 at tt_025C_0v45 (the CI's row)."""
+    from yovmin.oracle import figures
+    net = b / "netlists" / "extracted" / "inv_1.spice"
+    if not net.exists():
+        raise FileNotFoundError(f"netlist of inv_1 not found: {net} (yovmin extract --cell inv_1 first)")
+    return figures.check_subvt() + figures.check_delay_mc(net, "inv_1", "tt_025C_0v45")
+
+
 def run(args) -> int:
     b = Path(args.build) if args.build else run_mod.work_dir().parent
-    rows = []
+    rows = figure_rows(b) if args.figures else []
     for corner in args.corner:
         for cell in args.cell:
             lib_path = b / "lib" / args.netlist / corner / f"{cell}.lib"
@@ -90,8 +105,10 @@ def run(args) -> int:
 
 def add_parser(sub) -> None:
     p = sub.add_parser("oracle", help="compare characterised Liberty with an independent simulation")
-    p.add_argument("--cell", nargs="+", required=True)
-    p.add_argument("--corner", nargs="+", required=True)
+    p.add_argument("--cell", nargs="+", default=[])
+    p.add_argument("--corner", nargs="+", default=[])
+    p.add_argument("--figures", action="store_true",
+                   help="also the reported figures: subthreshold fits, inv_1 delay Monte Carlo at tt_025C_0v45")
     p.add_argument("--netlist", default="extracted", choices=("extracted", "schematic"))
     p.add_argument("--build", help="build folder holding lib/ and netlists/ (default: $YOVMIN_BUILD)")
     p.add_argument("--csv", help="merge the rows into this CSV (reports/oracle.csv)")

@@ -36,7 +36,6 @@ units ns and pF (the kit's hd header, which the report's tables follow).
 from __future__ import annotations
 
 import functools
-import hashlib
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -105,10 +104,6 @@ WINDOW_RAMPS = 2.0        # first window after the ramp, in ramps; grown x4 ...
 WINDOW_GROWTHS = 3        # ... at most this many times while a sample's edge is not found
 MC_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
-
-def _deck_path(name: str, deck: str) -> Path:
-    """Where ``run.simulate`` keeps a deck (same key), for error messages."""
-    return run.work_dir() / f"{name}_{hashlib.sha256(deck.encode()).hexdigest()[:16]}" / "deck.sp"
 
 
 @dataclass(frozen=True)
@@ -243,7 +238,7 @@ def mc_samples(dut: Dut, arc: str, slew: float, load: float, samples: int = MC_S
             break
         window *= 4
     else:
-        raise run.OracleError(f"oracle deck {_deck_path(name, deck)}: samples {sorted(todo)} not complete "
+        raise run.OracleError(f"oracle deck {run.deck_path(name, deck)}: samples {sorted(todo)} not complete "
                               f"after {WINDOW_GROWTHS} window growths (last window {window / 4:.3e} s)")
     vals: dict[str, list[float]] = {t: [] for t in MC_TABLES}
     for k in range(samples):
@@ -255,7 +250,7 @@ def mc_samples(dut: Dut, arc: str, slew: float, load: float, samples: int = MC_S
     out_vals = {t: np.asarray(v) for t, v in vals.items() if v}
     for t, v in out_vals.items():
         if len(v) != samples:
-            raise run.OracleError(f"oracle deck {_deck_path(name, deck)}: {t} in {len(v)} of {samples} samples "
+            raise run.OracleError(f"oracle deck {run.deck_path(name, deck)}: {t} in {len(v)} of {samples} samples "
                                   "(the output moved the same way on both input edges)")
     return out_vals
 
@@ -429,7 +424,7 @@ def own_iv(fig: SubvtFigure) -> dict[tuple[float, float], float]:
     out = {p: r[f"i{k}"] for k, p in enumerate(allp)}
     bad = [p for p, i in out.items() if not i > 0]
     if bad:
-        raise run.OracleError(f"oracle deck {_deck_path(f'fig_iv_{fig.device}_{fig.temp_C:g}C', deck)}: "
+        raise run.OracleError(f"oracle deck {run.deck_path(f'fig_iv_{fig.device}_{fig.temp_C:g}C', deck)}: "
                               f"non-positive current at {bad[0]}")
     return out
 

@@ -51,10 +51,14 @@ def parse(log: str) -> dict[str, float]:
     return out
 
 
+def deck_path(name: str, deck: str) -> Path:
+    """Where ``simulate`` keeps a deck (its run folder is named by ``name`` and the text's hash)."""
+    return work_dir() / f"{name}_{hashlib.sha256(deck.encode()).hexdigest()[:16]}" / "deck.sp"
+
+
 def simulate(name: str, deck: str, expect: tuple[str, ...]) -> dict[str, float]:
     """Run ``deck`` (text) once (cached by its hash); return every result, all of ``expect`` present."""
-    key = hashlib.sha256(deck.encode()).hexdigest()[:16]
-    d = work_dir() / f"{name}_{key}"
+    d = deck_path(name, deck).parent
     done = d / "results.json"
     if done.exists():
         res = json.loads(done.read_text())

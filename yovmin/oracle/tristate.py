@@ -42,7 +42,6 @@ disable (after, below the shipped supplies, the two FO4 decks that size its pull
 """
 from __future__ import annotations
 
-import hashlib
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -226,10 +225,6 @@ def _leak_block(lib: Library, state: dict, key: str, gmin: float) -> str:
                       va=f"{vdd * state['A']:g}", vte_b=f"{vdd * state['TE_B']:g}", vdd=f"{vdd:g}")
 
 
-def _deck_path(name: str, deck: str) -> Path:
-    """Where ``run.simulate`` keeps this deck (its naming), for error messages."""
-    return run.work_dir() / f"{name}_{hashlib.sha256(deck.encode()).hexdigest()[:16]}" / "deck.sp"
-
 
 def _session(dut: Dut, lib: Library, runs: list[Run], whens: list[str], rpull: float | None, tag: str,
              info: dict) -> tuple[dict, str]:
@@ -257,7 +252,7 @@ def _session(dut: Dut, lib: Library, runs: list[Run], whens: list[str], rpull: f
         raise run.OracleError(f"{e} (an edge run e<k> with no e<k>_growths result did not settle "
                               f"in {GROWTHS} window growths)") from e
     info.setdefault("session_s", {})[tag] = round(time.perf_counter() - t, 1)
-    return res, f"oracle deck {_deck_path(name, deck)}"
+    return res, f"oracle deck {run.deck_path(name, deck)}"
 
 
 def points(tab: Table, frac: tuple[float, float] = (0.5, 0.5)) -> list[tuple[str, float, float]]:
