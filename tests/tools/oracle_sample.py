@@ -13,13 +13,15 @@ and tt_025C_0v45, built once per pytest session.
   characterisation there took 19 min on 2 cores (dfrtp_1 1094 s, its nine constraint bisections), too
   long for CI.  The oracle's runs on them are fresh every session.
 
-The oracle's own runs are cached in a folder of their own, so the planted-fault tests rerun only
+The oracle's own runs are cached in a folder of their own (the sample's cells are compared
+``YOVMIN_TEST_JOBS`` at a time), so the planted-fault tests rerun only
 the decks a fault changes.  $YOVMIN_ORACLE_SAMPLE names an existing folder holding <corner>/ and
 seq/ builds (reruns by hand).  $YOVMIN_ORACLE_CSV: merge every unedited cell's rows into that CSV
 (``make oracle`` refreshes reports/oracle.csv from exactly this sample).
 """
 import os
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 import sys
 from pathlib import Path
 
@@ -95,14 +97,24 @@ def library(tmp_path_factory, corner: str, cell: str):
     return read(paths(tmp_path_factory)[(corner, cell)][0])
 
 
+def _check_one(args):
+    cell, lib_path, net, build = args
+    with use_build(build):
+        return check_lib(cell, read(lib_path), net)
+
+
 def check(tmp_path_factory, corner: str, cell: str, lib=None):
-    """Oracle rows of one sample cell (the unedited Liberty's rows are computed once)."""
-    lib_path, net = paths(tmp_path_factory)[(corner, cell)]
-    with use_build(cache(tmp_path_factory)):
+    """Oracle rows of one sample cell.  The unedited Liberty's rows of the whole sample are computed
+    once, on the first call, ``JOBS`` cells at a time."""
+    p = paths(tmp_path_factory)
+    with use_build(cache(tmp_path_factory)) as build:
         if lib is not None:
-            return check_lib(cell, lib, net)
-        if (corner, cell) not in _ROWS:
-            _ROWS[(corner, cell)] = check_lib(cell, read(lib_path), net)
+            return check_lib(cell, lib, p[(corner, cell)][1])
+        if not _ROWS:
+            keys = sorted(p)
+            with ProcessPoolExecutor(max_workers=int(JOBS)) as pool:
+                done = pool.map(_check_one, [(c, *p[(k, c)], build) for k, c in keys])
+                _ROWS.update(zip(keys, done))
             if os.environ.get("YOVMIN_ORACLE_CSV"):
-                merge_csv(_ROWS[(corner, cell)], Path(os.environ["YOVMIN_ORACLE_CSV"]))
+                merge_csv([r for k in keys for r in _ROWS[k]], Path(os.environ["YOVMIN_ORACLE_CSV"]))
         return _ROWS[(corner, cell)]

@@ -430,6 +430,13 @@ def check(dut: Dut, lib: Library, cell: str = "ebufn_2", rpull_ohm: float | None
             inf.setdefault("interpolation_error", {})[f"{e.arc} {e.entry_type} {e.point}"] = ie
             tol += abs(ie)
         rows.append(Row(corner, cell, e.arc, e.entry_type, e.point, e.liberty, edges[e.run][e.what] / lib.time_s, tol))
+    # timing_sense of the data arc: the data runs above made Z cross 50 % towards A's new level
+    # (a run whose Z does not get there is an error), so Z follows A: positive_unate
+    data = [t for t in lib.cells[cell].pins["Z"].timing if t.timing_type == "combinational"]
+    for t in data:
+        rows.append(Row(corner, cell, f"A->Z combinational when {t.when}" if t.when else "A->Z combinational",
+                        "timing_sense", "input rise -> output direction", comb.SENSE.get(t.timing_sense, 0.0),
+                        1.0, 0.0))
     c = lib.cells[cell]
     leak = inf["leakage_W"]
     for w, p in leak.items():
