@@ -40,7 +40,9 @@ no ngspice: results are cached per deck, so an interrupted sweep resumes where i
 planted faults (marker `faults`); nothing is deselected or skipped. The CI samples are characterised afresh in
 each session: inv_1, nand2_1, nand3_1, buf_8 at tt_025C_1v80; inv_1 and nand3_1 at tt_025C_0v45 and at the lowest
 supply where both switch (computed from `reports/sweep_status.csv`: tt_025C_0v15, where the brief's nand3_1 fault is
-planted); dfrtp_1 and ebufn_2 at tt_025C_1v80 on the reduced grid. Long runs are make targets, not tests:
+planted); dfrtp_1 and ebufn_2 at tt_025C_1v80 on the reduced grid (schematic netlists); for the independent reference
+(below) also a21oi_2 at tt_025C_1v80 and tt_025C_0v45 on the reduced grid, and the committed reduced-grid
+dfrtp_1 and ebufn_2 Liberty at tt_025C_0v45 (`reports/lib/`). Long runs are make targets, not tests:
 `make paths-datapath` (sta_datapath on the whole library), `make vddmin-check` (inv_1 x11 25 C ring vs chain,
 100 samples: 841 s on 2 cores, the committed figures to the digit), `make sweep-nt`, `make mc-nt`, `make vddmin`.
 
