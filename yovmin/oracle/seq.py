@@ -124,7 +124,8 @@ class Wave:
     def _add(self, pin: str, pts) -> None:
         for t, v in pts:
             if t <= self.pts[pin][-1][0]:
-                raise ValueError(f"{pin} edge at {t:.4e} s is not after its previous corner {self.pts[pin][-1][0]:.4e} s")
+                raise ValueError(f"{pin} edge at {t:.4e} s is not after its previous corner "
+                                 f"{self.pts[pin][-1][0]:.4e} s")
             self.pts[pin].append((t, v))
 
     def edge(self, pin: str, t50: float, ramp: float, to: int) -> None:
@@ -505,17 +506,20 @@ def constraint_probes(lib: Library, cell: str, axes: dict, edges: dict) -> list[
                 continue
             for name, tab in t.tables.items():
                 c = Check(pin, t.timing_type, name)
+                what = f"{lib.path}: {cell} {t.related_pin}->{pin} {t.timing_type} {name}"
                 if c not in CHECKS or t.related_pin != c.related:
-                    raise ValueError(f"{lib.path}: {cell} {t.related_pin}->{pin} {t.timing_type} {name}: no oracle deck")
-                want, got = CONSTRAINT_AXES[:1 if tab.index_2 is None else 2], axes[(pin, t.related_pin, t.timing_type, name)]
+                    raise ValueError(f"{what}: no oracle deck")
+                want = CONSTRAINT_AXES[:1 if tab.index_2 is None else 2]
+                got = axes[(pin, t.related_pin, t.timing_type, name)]
                 if got != want:
-                    raise ValueError(f"{lib.path}: {cell} {pin} {t.timing_type} {name} has axes {got}, the oracle reads {want}")
+                    raise ValueError(f"{what} has axes {got}, the oracle reads {want}")
                 for kind, s1, s2 in _points(tab):
                     probes.append(Probe(c, kind, s1, s2, tab.at(s1, s2) * lib.time_s, margin))
     return probes
 
 
-def constraint_rows(dut: Dut, lib: Library, cell: str, probes: list[Probe], edges: dict, part: int = 0) -> list[Row]:
+def constraint_rows(dut: Dut, lib: Library, cell: str, probes: list[Probe], edges: dict,
+                    part: int = 0) -> list[Row]:
     """One session: the pass/fail rows of ``probes``."""
     if not probes:
         return []
