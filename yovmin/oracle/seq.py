@@ -44,7 +44,6 @@ cell_leakage_power is the mean over the Liberty's states (equal probabilities, a
 """
 from __future__ import annotations
 
-import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -252,29 +251,32 @@ def _edge_blocks(lib: Library, runs: list[EdgeRun], G: float, ra: float, tmax: f
 def measure_edges(dut: Dut, lib: Library, runs: list[EdgeRun], phase_s: float, step_s: float) -> dict:
     """Delay and transition (s) of every run's rise, fall and clear edge:
     {(run, "rise"|"fall"|"clear"): (delay_s, transition_s)}.  ``phase_s``, ``step_s``: first
-    guesses only; a phase in which Q does not settle grows x4 (``GROWTHS`` times), and a max
-    step above the fastest measured Q transition / ``STEPS_PER_EDGE`` is rerun at that step."""
+    guesses only; a phase in which Q does not settle grows x4 (``GROWTHS`` times), and a run
+    whose max step was above the fastest measured Q transition / ``STEPS_PER_EDGE`` is rerun at
+    the measured phase and step."""
     vdd = lib.vdd_V
     derate = lib.thresholds["slew_derate_from_library"]
     ra = min(ramp_s(lib, r.clk_slew, True) for r in runs)
+    ramp = max(ramp_s(lib, x, True) for r in runs for x in (r.clk_slew, r.rb_slew))
     G, step = phase_s, min(step_s, phase_s / 200)
     title = f"{dut.cell} {dut.corner.name} clk->q and clear, {' and '.join(r.kind for r in runs)} point"
     for attempt in range(GROWTHS + 1):
         blocks, meta = _edge_blocks(lib, runs, G, ra, step)
         r = run.simulate(f"{dut.cell}_seq_edges_{runs[0].kind}", _session(dut, title, blocks),
                          tuple(f"{key}_v_end" for *_, key in meta))
-        out, fastest = {}, math.inf
+        out = {}
         for k, er, name, do, key in meta:
             g = {m: r.get(f"{key}_{m}") for m in ("delay", "slew", "v_end")}
             rail = vdd if do == "rise" else 0.0
             if None in g.values() or abs(g["v_end"] - rail) > SETTLE_FRAC * vdd:
                 break
-            tr = g["slew"] / derate
-            out[(er, name)] = (g["delay"], tr)
-            fastest = min(fastest, tr)
+            out[(er, name)] = (g["delay"], g["slew"] / derate)
         else:
+            fastest = min(tr for _, tr in out.values())
             if step <= fastest / STEPS_PER_EDGE:
                 return out
+            # the first guesses were off (a Liberty far from the truth): redo at the measured scale
+            G = PHASE_DELAYS * max(d + tr for d, tr in out.values()) + 2 * ramp
             step = fastest / (2 * STEPS_PER_EDGE)
             continue
         G, step = 4 * G, 4 * step
@@ -463,7 +465,7 @@ def constraint_blocks(lib: Library, probes: list[Probe], G_of, ra: float, tmax: 
         r1 = ramp_s(lib, p.s1, p.check.table == "rise_constraint" or p.check.pin == "CLK")
         r2 = r1 if p.s2 is None else ramp_s(lib, p.s2, p.check.table == "rise_constraint")
         q_dir = CHECKS[p.check]
-        G = G_of(r1, r2)
+        G = G_of(p, r1, r2)   # the relaxed separation G also holds L + margin
         runs = [("r", G), ("s", p.value_s + p.margin_s)]
         if not (p.check.timing_type == "min_pulse_width" and p.value_s - p.margin_s <= 0):
             runs.append(("u", p.value_s - p.margin_s))
@@ -526,8 +528,9 @@ def constraint_rows(dut: Dut, lib: Library, cell: str, probes: list[Probe], edge
     vdd, meas = lib.vdd_V, edges["edges"]
     U = max(d + tr for d, tr in meas.values())
     ra = ramp_s(lib, min(r.clk_slew for r in edges["runs"].values()), True)
-    blocks, sides = constraint_blocks(lib, probes, lambda r1, r2: PHASE_DELAYS * U + 2 * max(r1, r2), ra,
-                                      min(tr for _, tr in meas.values()) / STEPS_PER_EDGE, CONSTRAINT_LOAD_F)
+    blocks, sides = constraint_blocks(lib, probes, lambda p, r1, r2: max(PHASE_DELAYS * U + 2 * max(r1, r2),
+                                                                      2 * (abs(p.value_s) + p.margin_s)),
+                                      ra, min(tr for _, tr in meas.values()) / STEPS_PER_EDGE, CONSTRAINT_LOAD_F)
     expect = tuple(f"{k}_q_worst" for *_, k in sides) + tuple(f"k{n}_tref" for n, p in enumerate(probes)
                                                              if CHECKS[p.check] is not None)
     title = f"{dut.cell} {dut.corner.name} constraints part {part}"
