@@ -1,4 +1,4 @@
-* --- ${key}: ${what}
+* --- ${key}: ${what} (results: the .meas printout, 7 digits; echo prints 6)
 alter c${out} = ${cload}
 ${alters}
 tran ${tmax} ${tstop} 0 ${tmax}
@@ -8,10 +8,4 @@ meas tran ${key}_vend find v(${out}) at=${tend}
 meas tran ${key}_t_mid when v(${out})=${vout} cross=1 td=${t0}
 meas tran ${key}_t_lo when v(${out})=${vlo} cross=1 td=${t0}
 meas tran ${key}_t_hi when v(${out})=${vhi} cross=1 td=${t0}
-echo "ORACLE ${key}_t_in $$&${key}_t_in"
-echo "ORACLE ${key}_vbeg $$&${key}_vbeg"
-echo "ORACLE ${key}_vend $$&${key}_vend"
-echo "ORACLE ${key}_t_mid $$&${key}_t_mid"
-echo "ORACLE ${key}_t_lo $$&${key}_t_lo"
-echo "ORACLE ${key}_t_hi $$&${key}_t_hi"
 destroy all
