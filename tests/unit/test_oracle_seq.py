@@ -107,7 +107,8 @@ def test_q_high_in_reset_is_no_state():
 
 def test_off_grid_point_is_the_index_midpoint():
     t = Table(np.array([0.01, 0.5, 1.5]), np.array([0.0005, 0.01]), np.zeros((3, 2)))
-    assert seq._points(t) == [("table", 0.01, 0.0005), ("off-grid", 0.255, 0.00525)]
+    assert seq._points(t) == [("table", 0.01, 0.0005), ("off-grid", 0.255, 0.00525), ("table", 0.01, 0.01),
+                              ("table", 0.5, 0.0005), ("table", 0.5, 0.01)]   # + the rest of its cell
     one = Table(np.array([0.01]), np.array([0.01]), np.zeros((1, 1)))
     assert seq._points(one) == [("table", 0.01, 0.01)]
 

@@ -37,6 +37,49 @@ SEQ_STATES = {
     "ebufn_2": {"A": {"TE_B": 0}, "TE_B": {"A": 0}},
 }
 NODESETS = {"dfrtp_1": {"Q": 0.0}}
+LATCH_ORDER = {"dfrtp_1": ("RESET_B", "D", "CLK")}
+"""Cells that hold state: measured by ``cap_latch.sp`` (a quasi-static transient from reset, the
+pins in this order, each in its SEQ_STATES state) instead of DC bias points."""
+LATCH_RAMP_DELAYS = 200.0
+"""The latch deck's ramp: this x the Liberty's largest rising_edge cell_rise (a time scale only:
+200x and 800x gave means within 0.1 % for every dfrtp_1 pin at 1.8 V and 0.45 V)."""
+
+
+def measure_latch(dut: Dut, lib: Library, cell: str, ramp_x: float = LATCH_RAMP_DELAYS) -> dict[str, tuple]:
+    """{pin: (rise, fall)} charge / VDD (library units) from one quasi-static transient."""
+    c = lib.cells[cell]
+    inputs = [p.name for p in c.pins.values() if p.direction == "input"]
+    outputs = [p.name for p in c.pins.values() if p.direction == "output"]
+    vdd = lib.vdd_V
+    scale = max(float(tb.values.max()) for p in c.pins.values() for t in p.timing
+                if t.timing_type == "rising_edge" for n, tb in t.tables.items() if n == "cell_rise") * lib.time_s
+    ramp = ramp_x * scale
+    level = {p: 0.0 for p in inputs}                 # everything low: RESET_B low holds the flop reset
+    waves = {p: [(0.0, 0.0)] for p in inputs}
+    t, meas = 2 * ramp, []
+
+    def move(p, to, tag=None):
+        nonlocal t
+        waves[p] += [(t, level[p]), (t + ramp, to)]
+        if tag:
+            meas.append(f".meas tran {tag} integ i(v{p.lower()}) from={t - 0.5 * ramp:.9e} to={t + 2 * ramp:.9e}")
+        level[p] = to
+        t += 3 * ramp
+    for pin in LATCH_ORDER[cell]:
+        for p, b in SEQ_STATES[cell][pin].items():     # the pin's state (no edge measured)
+            if level[p] != vdd * b:
+                move(p, vdd * b)
+        move(pin, vdd, f"q_{pin.lower()}_rise")
+        move(pin, 0.0, f"q_{pin.lower()}_fall")
+    src = "\n".join(f"v{p.lower()} {p.lower()} 0 pwl({' '.join(f'{a:.9e} {b:.6g}' for a, b in w)})"
+                     for p, w in waves.items())
+    deck = run.render("cap_latch.sp", title=f"{cell} {dut.corner.name}", **dut.prelude(), dut=dut.instance({}),
+                      loads="\n".join(f"c{o.lower()} {o.lower()} 0 1e-15" for o in outputs), sources=src,
+                      ramp=f"{ramp:.4g}", tmax=f"{ramp / 200:.4e}", tstop=f"{t:.9e}", meas="\n".join(meas))
+    names = tuple(f"q_{p.lower()}_{e}" for p in LATCH_ORDER[cell] for e in ("rise", "fall"))
+    r = run.simulate(f"{cell}_cap_latch", deck, names)
+    return {p: tuple(abs(r[f"q_{p.lower()}_{e}"]) / vdd / lib.cap_F for e in ("rise", "fall"))
+            for p in LATCH_ORDER[cell]}
 
 
 def side_state(lib: Library, cell: str, pin: str, inputs: list[str]) -> dict:
@@ -85,11 +128,23 @@ def measure(dut: Dut, lib: Library, cell: str, bias_points: int = BIAS_POINTS) -
     return out
 
 
-def check(dut: Dut, lib: Library, cell: str, oracle: dict[str, float] | None = None) -> list[Row]:
-    oracle = oracle or measure(dut, lib, cell)
+def check(dut: Dut, lib: Library, cell: str, oracle: dict | None = None) -> list[Row]:
+    if cell in LATCH_ORDER:
+        got = oracle or measure_latch(dut, lib, cell)
+        how = "quasi-static ramp from reset"
+        # one number per pin, as for the AC method: the up and down ramps' charges split unevenly
+        # where a node drifts during the slow ramp (dfrtp_1 RESET_B at 0.45 V: 3.01 / 3.99 fF at a
+        # 200x ramp, 3.23 / 3.76 at 800x) while their mean held (3.499 / 3.496); at 1.8 V the two
+        # ramps agree within 1 % and the mean moved 0.1 % from 200x to 800x.
+        oracle = {p: dict.fromkeys(("capacitance", "rise_capacitance", "fall_capacitance"), (r + f) / 2)
+                  for p, (r, f) in got.items()}
+    else:
+        got = oracle or measure(dut, lib, cell)
+        how = "swing 0..VDD"
+        oracle = {p: dict.fromkeys(("capacitance", "rise_capacitance", "fall_capacitance"), c) for p, c in got.items()}
     rows = []
-    for pin, c in oracle.items():
+    for pin, cs in oracle.items():
         p = lib.cells[cell].pins[pin]
         for entry in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            rows.append(Row(dut.corner.name, cell, pin, entry, "swing 0..VDD", getattr(p, entry), c, TOL))
+            rows.append(Row(dut.corner.name, cell, pin, entry, how, getattr(p, entry), cs[entry], TOL))
     return rows

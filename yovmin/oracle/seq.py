@@ -47,6 +47,7 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from yovmin.oracle import logic, run
@@ -80,7 +81,7 @@ DELAY_TOL = 0.01
 tt_025C_0v45, of which 0.43 % is the characterisation's gmin (its own clk->q deck at gmin 1e-15
 reads cell_rise 15938 ns instead of 15870 ns); the oracle's own numerics <= 0.1 %.  Rise and
 fall differ by >= 6.5 % at the table points (transitions at 1.8 V), > 2 x tol."""
-OFFGRID_TOL = 0.05
+OFFGRID_TOL = 0.05      # used only where the off-grid point's four table points are not all run
 """Off-grid points: the release requirement on points the tables never saw (5 %); measured
 <= 3.4 % (1.8 V clear fall_transition) and <= 2.0 % (0.45 V clear cell_fall), the tables'
 interpolation error.  There CLK->Q cell_rise and cell_fall differ by 8 % at 1.8 V (< 2 x tol):
@@ -187,6 +188,8 @@ def _points(tab: Table) -> list[tuple[str, float, float | None]]:
         m1 = float(tab.index_1[:2].mean())
         m2 = None if i2 is None else float(i2[:2].mean())
         out.append(("off-grid", m1, m2))
+        if i2 is not None and len(tab.index_1) > 1 and len(i2) > 1:   # the rest of the off-grid point's cell
+            out += [("table", float(tab.index_1[a]), float(i2[b])) for a, b in ((0, 1), (1, 0), (1, 1))]
     return out
 
 
@@ -301,7 +304,7 @@ def edge_rows(dut: Dut, lib: Library, cell: str, axes: dict, pool) -> tuple[list
     for (kind, s, c), (kind2, s2, c2) in zip(pre, pcl):
         if kind != kind2 or c != c2:
             raise ValueError(f"{lib.path}: {cell} rising_edge and clear points differ in load ({c} vs {c2})")
-        runs[kind] = EdgeRun(kind, s, s2, c)
+        runs[(kind, s, s2, c)] = EdgeRun(kind, s, s2, c)
     # window hint only (never a result): the Liberty's slowest delay + transition, its fastest transition
     big = max(float(t.tables[f"cell_{d}"].values.max() + t.tables[f"{d}_transition"].values.max())
               for t in (t_re, t_cl) for d in ("rise", "fall") if f"cell_{d}" in t.tables)
@@ -311,21 +314,33 @@ def edge_rows(dut: Dut, lib: Library, cell: str, axes: dict, pool) -> tuple[list
     edges = {}
     for got in pool.map(lambda er: measure_edges(dut, lib, [er], phase, step), runs.values()):
         edges.update(got)
+    def own(er, name):
+        if name == "clear":   # no when: the table must bound both CLK levels, so the slower one
+            lo, hi = edges[(er, "clear_clk0")], edges[(er, "clear_clk1")]
+            return max(lo[0], hi[0]), max(lo[1], hi[1])
+        return edges[(er, name)]
+
     rows = []
     corner = dut.corner.name
-    for kind, er in runs.items():
-        tol = DELAY_TOL if kind == "table" else OFFGRID_TOL
+    tables = [er for er in runs.values() if er.kind == "table"]
+    for er in runs.values():
         for name, t, arc in (("rise", t_re, "CLK->Q rising_edge"), ("fall", t_re, "CLK->Q rising_edge"),
                              ("clear", t_cl, "RESET_B->Q clear")):
             d = "rise" if name == "rise" else "fall"
             s = er.clk_slew if name != "clear" else er.rb_slew
-            if name == "clear":   # no when: the table must bound both CLK levels, so the slower one
-                lo, hi = edges[(er, "clear_clk0")], edges[(er, "clear_clk1")]
-                delay, tr = max(lo[0], hi[0]), max(lo[1], hi[1])
-            else:
-                delay, tr = edges[(er, name)]
-            for entry, val in ((f"cell_{d}", delay), (f"{d}_transition", tr)):
-                rows.append(Row(corner, cell, arc, entry, _ptext(kind, s, er.load),
+            for k, entry in enumerate((f"cell_{d}", f"{d}_transition")):
+                val = own(er, name)[k]
+                tol = DELAY_TOL
+                if er.kind != "table":   # + the interpolation error of our own values over the point's cell
+                    tol = OFFGRID_TOL
+                    if len(tables) == 4:
+                        tab = Table(np.array(sorted({x.clk_slew if name != "clear" else x.rb_slew for x in tables})),
+                                    np.array(sorted({x.load for x in tables})), np.zeros((2, 2)))
+                        for x in tables:
+                            i = list(tab.index_1).index(x.clk_slew if name != "clear" else x.rb_slew)
+                            tab.values[i, list(tab.index_2).index(x.load)] = own(x, name)[k]
+                        tol = DELAY_TOL + abs(tab.at(s, er.load) - val) / abs(val)
+                rows.append(Row(corner, cell, arc, entry, _ptext(er.kind, s, er.load),
                                 t.tables[entry].at(s, er.load), val / lib.time_s, tol))
     return rows, {"edges": edges, "runs": runs}
 
@@ -499,7 +514,7 @@ def behaves(q_dir: str | None, q_worst: float, vdd: float, vmid: float) -> bool:
 def constraint_probes(lib: Library, cell: str, axes: dict, edges: dict) -> list[Probe]:
     """Every setup/hold/recovery/removal/min_pulse_width table of the Liberty at its first
     point and (a second index point given) its off-grid point."""
-    meas, table = edges["edges"], edges["runs"]["table"]
+    meas, table = edges["edges"], next(iter(edges["runs"].values()))   # the first point: the table point
     margin = MARGIN_FRAC * max(meas[(table, "rise")][0], meas[(table, "fall")][0])
     probes = []
     for pin in PINS:
