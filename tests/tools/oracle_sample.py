@@ -110,11 +110,11 @@ def check(tmp_path_factory, corner: str, cell: str, lib=None):
     with use_build(cache(tmp_path_factory)) as build:
         if lib is not None:
             return check_lib(cell, lib, p[(corner, cell)][1])
-        if not _ROWS:
+        if (corner, cell) not in _ROWS:   # all or nothing: a failed cell fails every test that asks
             keys = sorted(p)
             with ProcessPoolExecutor(max_workers=int(JOBS)) as pool:
-                done = pool.map(_check_one, [(c, *p[(k, c)], build) for k, c in keys])
-                _ROWS.update(zip(keys, done))
+                done = dict(zip(keys, pool.map(_check_one, [(c, *p[(k, c)], build) for k, c in keys])))
+            _ROWS.update(done)
             if os.environ.get("YOVMIN_ORACLE_CSV"):
                 merge_csv([r for k in keys for r in _ROWS[k]], Path(os.environ["YOVMIN_ORACLE_CSV"]))
         return _ROWS[(corner, cell)]
