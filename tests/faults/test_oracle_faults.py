@@ -1,6 +1,7 @@
 """Planted faults in the CI sample's Liberty (issue 16), caught by the independent reference.
 
-Each fault edits a copy of one sample cell's Liberty as read by the oracle (values x2, rise and
+Each fault edits a copy of one sample cell's Liberty (faults of one kind in one cell share a copy
+and one rerun: a row is compared with its own entry only, so none hides another) as read by the oracle (values x2, rise and
 fall swapped, timing_sense flipped, a minimum where a maximum belongs), reruns the oracle's
 comparison on it, and must make rows fail by value: the measure is the worst |rel err| / tol
 over the rows of the faulted entry that passed unfaulted (pass/fail rows: inf when the far
@@ -79,34 +80,52 @@ def plant_times2(lib, cell, timing_type, entry):
 
 def run_fault(tmp_path_factory, fault, corner, cell, plant, select, *args):
     """Plant, rerun, and record the worst ratio over the selected rows that passed unfaulted."""
-    rows0 = [r for r in check(tmp_path_factory, corner, cell) if select(r)]
-    assert rows0, f"{fault}: the oracle made no rows of this entry for {cell} {corner}"
-    base = [r for r in rows0 if r.ok]
-    if not base:   # every unfaulted row already fails: met-or-listed, the fault is planted once they pass
-        listed = unmet.items(unmet.default_rows())
-        off = [r for r in rows0 if sample.item(corner, cell, r.arc, r.entry_type, r.point) not in listed]
-        assert not off, f"{fault}: unfaulted rows fail and are not on the unmet list: {off}"
-        return None
-    keys = {(r.arc, r.entry_type, r.point) for r in base}
+    return run_faults(tmp_path_factory, {fault: select}, corner, cell, plant, *args)[fault]
+
+
+def run_faults(tmp_path_factory, faults: dict, corner, cell, plant, *args):
+    """One planted copy, one rerun of the oracle, one record per entry in ``faults`` ({name: row
+    selector}): each must be caught on its own rows (the rows of one entry are compared with their
+    own values only, so planting several entries in one copy hides none of them)."""
+    rows0 = check(tmp_path_factory, corner, cell)
     lib = copy.deepcopy(library(tmp_path_factory, corner, cell))
     plant(lib, cell, *args)
-    rows = [r for r in check(tmp_path_factory, corner, cell, lib) if (r.arc, r.entry_type, r.point) in keys]
-    assert rows, f"{fault}: the faulted run lost every selected row"
-    worst = max(rows, key=ratio)
-    return record(Caught(fault, "oracle vs Liberty, |rel err| / tol (pass/fail: inf when wrong)",
-                         f"{cell} {corner} {worst.arc} {worst.entry_type} {worst.point}", ratio(worst), 1.0,
-                         baseline=max(ratio(r) for r in base)))
+    rows1 = {(r.arc, r.entry_type, r.point): r for r in check(tmp_path_factory, corner, cell, lib)}
+    got = {}
+    for fault, select in faults.items():
+        sel0 = [r for r in rows0 if select(r)]
+        assert sel0, f"{fault}: the oracle made no rows of this entry for {cell} {corner}"
+        base = [r for r in sel0 if r.ok]
+        if not base:   # every unfaulted row already fails: met-or-listed, the fault is planted once they pass
+            listed = unmet.items(unmet.default_rows())
+            off = [r for r in sel0 if sample.item(corner, cell, r.arc, r.entry_type, r.point) not in listed]
+            assert not off, f"{fault}: unfaulted rows fail and are not on the unmet list: {off}"
+            got[fault] = None
+            continue
+        rows = [rows1[(r.arc, r.entry_type, r.point)] for r in base if (r.arc, r.entry_type, r.point) in rows1]
+        assert rows, f"{fault}: the faulted run lost every selected row"
+        worst = max(rows, key=ratio)
+        got[fault] = record(Caught(fault, "oracle vs Liberty, |rel err| / tol (pass/fail: inf when wrong)",
+                                   f"{cell} {corner} {worst.arc} {worst.entry_type} {worst.point}", ratio(worst), 1.0,
+                                   baseline=max(ratio(r) for r in base)))
+    return got
 
 
 def selector(timing_type, entry):
     return lambda r: sample.entry_of(r.arc, r.entry_type) == (timing_type, entry)
 
 
-@pytest.mark.parametrize("timing_type,entry", sorted(WHERE), ids=lambda x: x or "attr")
-def test_values_times_two(tmp_path_factory, faults_csv, timing_type, entry):  # noqa: F811
-    cell = WHERE[(timing_type, entry)]
-    run_fault(tmp_path_factory, f"{timing_type} {entry} values x2".strip(), HI, cell, plant_times2,
-              selector(timing_type, entry), timing_type, entry)
+def plant_all_times2(lib, cell, entries):
+    for timing_type, entry in entries:
+        plant_times2(lib, cell, timing_type, entry)
+
+
+@pytest.mark.parametrize("cell", sorted(set(WHERE.values())))
+def test_values_times_two(tmp_path_factory, faults_csv, cell):  # noqa: F811
+    """Every entry type planted in this cell (WHERE) x2 in one copy; each caught on its own rows."""
+    entries = sorted(k for k, c in WHERE.items() if c == cell)
+    run_faults(tmp_path_factory, {f"{t} {e} values x2".strip(): selector(t, e) for t, e in entries}, HI, cell,
+               plant_all_times2, entries)
 
 
 SWAPS = {  # (timing type, pair of Liberty names), planted where the two differ by more than 2 tol
@@ -128,15 +147,22 @@ def plant_swap(lib, cell, timing_type, pair):
     assert n, f"swap {pair} in {cell} {timing_type}: nothing to swap"
 
 
-@pytest.mark.parametrize("name", sorted(SWAPS))
-def test_rise_fall_swapped(tmp_path_factory, faults_csv, name):  # noqa: F811
-    cell, timing_type, pair = SWAPS[name]
+def _swap_selector(timing_type, pair):
     if timing_type in CONSTRAINTS:
-        sel = lambda r: sample.entry_of(r.arc, r.entry_type)[0] == timing_type  # noqa: E731
-    else:
-        sel = lambda r: sample.entry_of(r.arc, r.entry_type) in {(timing_type, e) for e in pair}  # noqa: E731
-    run_fault(tmp_path_factory, f"{name}: {pair[0]} and {pair[1]} swapped", HI, cell, plant_swap, sel,
-              timing_type, pair)
+        return lambda r: sample.entry_of(r.arc, r.entry_type)[0] == timing_type
+    return lambda r: sample.entry_of(r.arc, r.entry_type) in {(timing_type, e) for e in pair}
+
+
+def plant_swaps(lib, cell, names):
+    for n in names:
+        plant_swap(lib, cell, *SWAPS[n][1:])
+
+
+@pytest.mark.parametrize("cell", sorted({v[0] for v in SWAPS.values()}))
+def test_rise_fall_swapped(tmp_path_factory, faults_csv, cell):  # noqa: F811
+    names = sorted(n for n, v in SWAPS.items() if v[0] == cell)
+    run_faults(tmp_path_factory, {f"{n}: {SWAPS[n][2][0]} and {SWAPS[n][2][1]} swapped": _swap_selector(*SWAPS[n][1:])
+                                  for n in names}, HI, cell, plant_swaps, names)
 
 
 def plant_sense(lib, cell, timing_type):
@@ -175,12 +201,19 @@ def plant_first_failing(lib, cell, timing_type, step):
             tb.values = tb.values - step
 
 
-@pytest.mark.parametrize("timing_type", CONSTRAINTS)
-def test_constraint_at_first_failing_point(tmp_path_factory, faults_csv, timing_type):  # noqa: F811
-    sel = lambda r: sample.entry_of(r.arc, r.entry_type)[0] == timing_type  # noqa: E731
-    margin = max(r.tol for r in check(tmp_path_factory, HI, "dfrtp_1") if sel(r))
-    run_fault(tmp_path_factory, f"{timing_type} at the first failing scan point (boundary - 2 x margin)", HI,
-              "dfrtp_1", plant_first_failing, sel, timing_type, 2 * margin)
+def plant_all_first_failing(lib, cell, steps):
+    for timing_type, step in steps.items():
+        plant_first_failing(lib, cell, timing_type, step)
+
+
+def test_constraint_at_first_failing_point(tmp_path_factory, faults_csv):  # noqa: F811
+    """Every constraint type moved to its first failing scan point (boundary - 2 x the oracle's margin)
+    in one copy; each caught on its own rows."""
+    rows = check(tmp_path_factory, HI, "dfrtp_1")
+    sel = {t: (lambda r, t=t: sample.entry_of(r.arc, r.entry_type)[0] == t) for t in CONSTRAINTS}
+    steps = {t: 2 * max(r.tol for r in rows if sel[t](r)) for t in CONSTRAINTS}
+    run_faults(tmp_path_factory, {f"{t} at the first failing scan point (boundary - 2 x margin)": sel[t]
+                                  for t in CONSTRAINTS}, HI, "dfrtp_1", plant_all_first_failing, steps)
 
 
 def plant_max_transition_smallest(lib, cell):
